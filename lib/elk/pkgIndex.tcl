@@ -1,0 +1,6 @@
+package ifneeded elk 0.1 [list apply {{dir} {
+    foreach file {cell.tcl ota.tcl spice.tcl} {
+        source [file join $dir $file]
+    }
+    package provide elk 0.1
+}} $dir]

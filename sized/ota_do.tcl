@@ -1,0 +1,16 @@
+# Sizes of the double-output OTA ota_do (W and L in um, currents in A)
+kit sky130A
+cell ota_do
+ibias 2.3e-6
+replica_ratio 1.0592
+groups {
+    input     {model nfet_g5v0d10v5 l 2.0  w 5.0 nf 1}
+    bias_n    {model nfet_g5v0d10v5 l 4.0  w 4.0 nf 1}
+    bias_p    {model pfet_g5v0d10v5 l 4.0  w 4.0 nf 1}
+    vcp_diode {model pfet_g5v0d10v5 l 8.0  w 1.0 nf 1}
+    vcn_diode {model nfet_g5v0d10v5 l 10.0 w 2.0 nf 1}
+    mirror_p  {model pfet_g5v0d10v5 l 1.0  w 4.0 nf 1}
+    cascode_p {model pfet_g5v0d10v5 l 1.0  w 4.0 nf 1}
+    mirror_n  {model nfet_g5v0d10v5 l 1.0  w 2.0 nf 1}
+    cascode_n {model nfet_g5v0d10v5 l 1.0  w 2.0 nf 1}
+}
