@@ -1,5 +1,5 @@
 * ota_do transconductance, output conductance, lag and replica ratio
-.param vcm=1.5 ibias=2.3u
+.param vcm=1.5 ibias=9.2u
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias VDD IBIAS {ibias}

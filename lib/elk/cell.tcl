@@ -82,8 +82,10 @@ proc elk::cell::check {record source} {
         fail $source "unknown kit '$kit' (known: [join [dict keys $kits] {, }])"
     }
     number $source ibias [dict get $record ibias]
-    if {[dict exists $record replica_ratio]} {
-        number $source replica_ratio [dict get $record replica_ratio]
+    foreach key {replica_ratio replica_trim} {
+        if {[dict exists $record $key]} {
+            number $source $key [dict get $record $key]
+        }
     }
 
     dict for {group sizes} [dict get $record groups] {

@@ -14,8 +14,8 @@ namespace eval elk::ota {
         MBD    bias_n    unit    IBIAS IBIAS VSS VSS
         MTAIL1 bias_n    unit    tail IBIAS VSS VSS
         MTAIL2 bias_n    unit    tail IBIAS VSS VSS
-        MBCP   bias_n    unit    VCP  IBIAS VSS VSS
-        MBPB   bias_n    unit    PB   IBIAS VSS VSS
+        MBCP   bias_c    unit    VCP  IBIAS VSS VSS
+        MBPB   bias_c    unit    PB   IBIAS VSS VSS
 
         MPPB   bias_p    unit    PB   PB   VDD VDD
         MPCN   bias_p    unit    VCN  PB   VDD VDD
@@ -48,6 +48,11 @@ proc elk::ota::devices {record} {
     set ratio 1.0
     if {[dict exists $record replica_ratio]} {
         set ratio [dict get $record replica_ratio]
+    }
+
+    # drawn replica width: ideal ratio times the simulated correction
+    if {[dict exists $record replica_trim]} {
+        set ratio [expr {$ratio * [dict get $record replica_trim]}]
     }
     set kit [dict get $record kit]
     set groups [dict get $record groups]
