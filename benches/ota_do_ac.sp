@@ -1,5 +1,6 @@
 * ota_do transconductance, output conductance, lag and replica ratio
-.param vcm=1.5 ibias=9.2u
+* written by bin/elkbiquadsizer bench from sized/ota_do.tcl
+.param vcm=1.5 ibias=9.2e-06
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias VDD IBIAS {ibias}
