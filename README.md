@@ -1,0 +1,23 @@
+# elkbiquadsizer
+
+elkbiquadsizer sizes, draws and signs off gm-C filter sections on the SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1). The sections are the three-transconductor biquad built from double-output transconductors. The tool is plain Tcl and drives ngspice, xschem and Magic through their own scripting.
+
+The first cell is the double-output transconductor `ota_do`. Its sizes live in sized/ota_do.tcl, which the netlist writer, the bench writer and the Magic layout generator all read. How it was sized is in doc/ota_do.md.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+    make            # netlist, bench, layout and LEF of every cell into build/
+    make test       # unit tests, then the sign-off run of the section
+
+The unit tests end with a line such as `24 passed, 0 failed`. The command line can also be used directly:
+
+    bin/elkbiquadsizer netlist ota_do      # the schematic as SPICE
+    bin/elkbiquadsizer bench ota_do        # the OTA testbench
+
+## Tools
+
+The project needs ngspice, Magic, netgen and the SKY130 PDK under $PDK_ROOT (default /opt/pdk), and tclsh 8.6 with tcllib. It also needs `signoff`, the sign-off command of this machine, which `make test` runs as `signoff run signoff/biquad_hq.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Until the whole section is built the run ends SIGNOFF OPEN, and every item that is not met yet is listed in signoff/pending.
+
+.ci/run installs the Debian packages, builds everything and runs `make test` on a clean clone.
