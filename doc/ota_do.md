@@ -1,0 +1,63 @@
+# ota_do, the double-output transconductor
+
+ota_do is the symmetrical current-mirror OTA of the section, with a second pair of outputs. An NMOS input pair at L = 2 um works into two PMOS diodes. Each diode is copied 1:1 to an output branch, and side B is folded back by an NMOS mirror, so the main output delivers gm (INP - INN). A third PMOS on each diode, at the ratio 1/k1, gives the replica outputs OUTRP and OUTRN. Every branch that ends on an output, the replicas included, has a low-voltage cascode. The tail is mirrored from the IBIAS input, and the cell makes its own cascode biases.
+
+| port | direction | description |
+|---|---|---|
+| INP, INN | input | differential input, common mode 1.5 V |
+| OUT | output | main output, gm (INP - INN) |
+| OUTRP, OUTRN | output | replica outputs, 1/k1 times the currents of sides A and B |
+| IBIAS | input | bias current into an NMOS diode, 9.2 uA nominal |
+| VDD, VSS | supply | 3.0 V to 5.5 V, ground |
+
+## Sizes
+
+The sizes are in sized/ota_do.tcl. The netlist writer, the bench writer and the layout generator all read that dict, so a later sizer only has to rewrite it. In the dict w is the finger width, so the SPICE width is w times nf.
+
+| group | devices | device | L (um) | finger W (um) x nf | current |
+|---|---|---|---|---|---|
+| input | MINP1, MINP2, MINN1, MINN2 | nfet_g5v0d10v5 | 2 | 5 x 4 | 4.6 uA each |
+| bias_n | MBD (diode), MTAIL1, MTAIL2 | nfet_g5v0d10v5 | 4 | 8 x 2 | 9.2 uA each |
+| bias_c | MBCP, MBPB | nfet_g5v0d10v5 | 4 | 4 x 1 | 2.3 uA each |
+| bias_p | MPPB (diode), MPCN | pfet_g5v0d10v5 | 4 | 4 x 1 | 2.3 uA each |
+| vcp_diode | MPCP | pfet_g5v0d10v5 | 8 | 1 x 1 | 2.3 uA |
+| vcn_diode | MNCN | nfet_g5v0d10v5 | 10 | 1 x 1 | 2.3 uA |
+| mirror_p | MPDP, MPOP, MPDN, MPON, replicas MPRP, MPRN | pfet_g5v0d10v5 | 1 | 4 x 1 (replicas 4.24 x 1) | 9.2 uA |
+| cascode_p | MCDP, MCOP, MCDN, MCON, replicas MCRP, MCRN | pfet_g5v0d10v5 | 1 | 4 x 1 (replicas 4.24 x 1) | 9.2 uA |
+| mirror_n | MNMD, MNMO | nfet_g5v0d10v5 | 1 | 4 x 1 | 9.2 uA |
+| cascode_n | MCNMD, MCNMO | nfet_g5v0d10v5 | 1 | 4 x 1 | 9.2 uA |
+
+The diode paths of both mirrors are wide-swing cascodes: the cascode sits inside the diode loop, so the mirror devices of the diode and the output see nearly the same VDS.
+
+## How it was sized
+
+We started from the worked example of the plan. Each input side carries about 2.3 uA, and with gm/ID near 15 at L = 2 um that gives the 34.57 uS that C1 = 6 pF needs for f0d = 1.00 MHz. The first simulation of that point (schematic, TT, 3.3 V, 27 C) gave gm = 36.4 uS and gm/go = 7100, but two figures fell short.
+
+The first was matching. Two OTAs side by side over 40 mismatch samples spread gm1/gm2 by about 8 % (one sigma), so the worst Qd sample came near 9 % against the 4 % that the plan allows. The kit models Vth mismatch only, at 12 mV um for pfet_g5v0d10v5 and 8.2 mV um for nfet_g5v0d10v5. At 2.3 uA the L = 1 um mirrors sit in moderate inversion, where a wider device hardly helps because gm/ID rises with W. Only current helps, about as 1/sqrt(I) once the mirrors are in strong inversion. The mirror study (doc/mirror_study.md) compares the candidates, and we took 9.2 uA per side, four times the worked example, with every current density kept. gm rises fourfold with it, so C1 and C2 of the section must rise too (C1 near 24 pF for f0d = 1.00 MHz). This is left to the sizer.
+
+The second was the replica ratio. pfet_g5v0d10v5 at L = 1 um has a strong narrow-width effect in moderate inversion. At 2.3 uA a finger 5.92 % wider gave only 3.9 % more current, and the replica ratio came out at 1.047 instead of 1.0592. At 9.2 uA the mirrors are in strong inversion and the effect shrinks to about 0.3 %. The replica keeps the L and finger count of its parent and gets a trimmed finger width. The dict holds the ideal ratio (replica_ratio 1.0592) apart from a correction factor (replica_trim 1.0008), and the drawn finger is their product with the parent width, snapped to the 5 nm grid (4.24 um). The factor was set from the OTA bench on the schematic so that the 12 row points sit inside the 0.5 % window. Note that one grid step on a 4 um finger is 0.12 %, coarser than the 0.1 % that the plan quotes for the trim. Wider fingers would be needed for that.
+
+The NMOS mirror was first drawn at W = 2 um. At 9.2 uA it left the triode edge at SS, 3.0 V, 125 C and the gain fell to about 550, so it went to W = 4 um with its cascode, and the VCN diode was narrowed to 1 um to lift VCN. The cascode bias branches run at a quarter of IBIAS to save current.
+
+The plan's layout section asks for the replica to have the same finger width as its parent, while its transconductor section asks for a trimmed finger width. We follow the trimmed width, because the ratio 1.0592 cannot be made with equal fingers at the same finger count.
+
+## Headroom
+
+At the worst corner for headroom (SS, 3.0 V, -40 C) every device is in saturation on the schematic. The PMOS mirrors have 0.48 V across them against a saturation voltage of 0.25 V, the output PMOS cascode 1.01 V with OUT at 1.5 V, the NMOS mirror 0.34 V against 0.13 V, and the tail 0.40 V against 0.15 V.
+
+## Figures
+
+The rows of signoff/biquad_hq.toml hold gm, gm/go, lag at 1 MHz and the replica ratio at tt, ss and ff, each at 3.0 and 5.5 V and at -40 and 125 C. On the schematic (`signoff sim signoff/biquad_hq.toml ota --schematic`, run on commit 96b33f7) the 12 points gave:
+
+| figure | row | least | greatest |
+|---|---|---|---|
+| gm (uS) | 96 to 200 | 112.3 (ss, 3.0 V, 125 C) | 185.6 (ff, 5.5 V, -40 C) |
+| gm/go | at least 2000 | 3017 (ff, 3.0 V, 125 C) | 12809 (ff, 5.5 V, -40 C) |
+| lag at 1 MHz (degree) | at most 1.0 | 0.445 (ff, 5.5 V, -40 C) | 0.636 (ff, 3.0 V, 125 C) |
+| replica ratio | 1.0539 to 1.0645 | 1.0568 (ff, 3.0 V, -40 C) | 1.0606 (ss, 5.5 V, 125 C) |
+
+The gm window follows from the trim range. f0d goes as gm/C, the MIM capacitance spreads by 11.5 % either way, and Itune of 0.5x to 2x moves gm by about 0.57x to 1.74x, so a nominal gm between about 89 and 213 uS can still be trimmed to f0d = 1.00 MHz. The row is tighter than that. One OTA draws 52 uA from VDD at TT, 3.3 V and 27 C, IBIAS included.
+
+## Linear range
+
+The input pair has no degeneration. A DC sweep of ota_do alone (TT, 3.3 V, 27 C, output held at 1.5 V) shows gm 10 % down at 47 mV of differential input, and the output current saturates at the tail current, 18.3 uA. In the section OTA3 must deliver gm3 (VOUT - V2), and at 1 MHz VOUT - V2 is about 5 VIN, so OTA3 runs out of current near 27 mV peak at the input. This does not depend on the scale of the OTA, because the replica currents scale with it. The rule for the section is that every input pair is degenerated alike, with a degeneration that tracks Itune so that the gm ratios still track, and that the tails carry 0.25 V peak at VOUT at f0d. A 1 MHz transient of the section must show it before layout. With degeneration the current can stay where matching needs it while gm falls, so C1 could come back towards 6 pF. The row vout_compression holds the case and is pending until the section exists.
