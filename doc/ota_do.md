@@ -35,9 +35,9 @@ We started from the worked example of the plan. Each input side carries about 2.
 
 The first was matching. Two OTAs side by side over 40 mismatch samples spread gm1/gm2 by about 8 % (one sigma), so the worst Qd sample came near 9 % against the 4 % that the plan allows. The kit models Vth mismatch only, at 12 mV um for pfet_g5v0d10v5 and 8.2 mV um for nfet_g5v0d10v5. At 2.3 uA the L = 1 um mirrors sit in moderate inversion, where a wider device hardly helps because gm/ID rises with W. Only current helps, about as 1/sqrt(I) once the mirrors are in strong inversion. The mirror study (doc/mirror_study.md) compares the candidates, and we took 9.2 uA per side, four times the worked example, with every current density kept. gm rises fourfold with it, so C1 and C2 of the section must rise too (C1 near 24 pF for f0d = 1.00 MHz). This is left to the sizer.
 
-The second was the replica ratio. pfet_g5v0d10v5 at L = 1 um has a strong narrow-width effect in moderate inversion. At 2.3 uA a finger 5.92 % wider gave only 3.9 % more current, and the replica ratio came out at 1.047 instead of 1.0592. At 9.2 uA the mirrors are in strong inversion and the effect shrinks to about 0.3 %. The replica keeps the L and finger count of its parent and gets a trimmed finger width. The dict holds the ideal ratio (replica_ratio 1.0592) apart from a correction factor (replica_trim 1.0008), and the drawn finger is their product with the parent width, snapped to the 5 nm grid (4.24 um). The factor was set from the OTA bench on the schematic so that the 12 row points sit inside the 0.5 % window. Note that one grid step on a 4 um finger is 0.12 %, coarser than the 0.1 % that the plan quotes for the trim. Wider fingers would be needed for that.
+The second was the replica ratio. pfet_g5v0d10v5 at L = 1 um has a strong narrow-width effect in moderate inversion. At 2.3 uA a finger 5.92 % wider gave only 3.9 % more current, and the replica ratio came out at 1.047 instead of 1.0592. At 9.2 uA the mirrors are in strong inversion and the untrimmed ratio came out about 0.2 % low. The replica keeps the L and finger count of its parent and gets a trimmed finger width. The dict holds the ideal ratio (replica_ratio 1.0592) apart from a correction factor (replica_trim 1.0008), and the drawn finger is their product with the parent width, snapped to the 5 nm grid (4.24 um). The factor was set from the OTA bench on the schematic so that the 12 row points sit inside the 0.5 % window. Note that one grid step on a 4 um finger is 0.12 %, coarser than the 0.1 % that the plan quotes for the trim. Wider fingers would be needed for that.
 
-The NMOS mirror was first drawn at W = 2 um. At 9.2 uA it left the triode edge at SS, 3.0 V, 125 C and the gain fell to about 550, so it went to W = 4 um with its cascode, and the VCN diode was narrowed to 1 um to lift VCN. The cascode bias branches run at a quarter of IBIAS to save current.
+The NMOS mirror was first drawn at W = 2 um. At 9.2 uA it went into triode at SS, 3.0 V, 125 C and the gain fell to about 550, so it went to W = 4 um with its cascode, and the VCN diode was narrowed to 1 um to lift VCN. The cascode bias branches run at a quarter of IBIAS to save current.
 
 The plan's layout section asks for the replica to have the same finger width as its parent, while its transconductor section asks for a trimmed finger width. We follow the trimmed width, because the ratio 1.0592 cannot be made with equal fingers at the same finger count.
 
