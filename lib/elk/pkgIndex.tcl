@@ -1,5 +1,5 @@
 package ifneeded elk 0.1 [list apply {{dir} {
-    foreach file {cell.tcl ota.tcl spice.tcl bench.tcl study.tcl} {
+    foreach file {cell.tcl ota.tcl spice.tcl bench.tcl study.tcl measure.tcl} {
         source [file join $dir $file]
     }
     package provide elk 0.1

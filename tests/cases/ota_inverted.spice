@@ -1,0 +1,20 @@
+* ota_pole.spice with every output current turned round, as if INP and INN were swapped
+.subckt ota_do INP INN OUT OUTRP OUTRN IBIAS VDD VSS
+* bias input
+Rbias IBIAS VSS 100k
+
+* differential input
+Ediff vd 0 INP INN 1
+
+* pole, 1/(2 pi 1 kOhm 1.768388 pF) = 90.000 MHz
+Rpole vd vp 1k
+Cpole vp 0 1.768388p
+
+* main output sinks 138 uS times (INP - INN), go 27.6 nS
+Gout OUT 0 vp 0 138u
+Rout OUT 0 {1/27.6n}
+
+* replica outputs, turned round as well
+Grp OUTRP 0 vd 0 73.0848u
+Grn OUTRN 0 vd 0 -73.0848u
+.ends ota_do

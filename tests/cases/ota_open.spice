@@ -1,0 +1,19 @@
+* ota_pole.spice without its output resistor, so go is zero and gm/go has no value
+.subckt ota_do INP INN OUT OUTRP OUTRN IBIAS VDD VSS
+* bias input
+Rbias IBIAS VSS 100k
+
+* differential input
+Ediff vd 0 INP INN 1
+
+* pole, 1/(2 pi 1 kOhm 1.768388 pF) = 90.000 MHz
+Rpole vd vp 1k
+Cpole vp 0 1.768388p
+
+* main output sources 138 uS times (INP - INN)
+Gout 0 OUT vp 0 138u
+
+* replica outputs, 1.0592 times each side of gm/2
+Grp 0 OUTRP vd 0 73.0848u
+Grn 0 OUTRN vd 0 -73.0848u
+.ends ota_do
