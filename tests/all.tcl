@@ -5,10 +5,12 @@
 # counted as failed, but it does not fail the run. A listed miss that
 # passes fails the run, so the list never goes stale.
 
-package require tcltest 2
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+
+# set ahead of tcltest, whose cleanupTests unsets every env entry made after it loads
+set ::env(ELK_ROOT) $root
+package require tcltest 2
 set logdir [file join $root build tests]
 file mkdir $logdir
 set log [file join $logdir tcltest.log]
@@ -29,7 +31,6 @@ close $handle
 
 tcltest::configure -testdir $here -singleproc 1 -outfile $log -verbose {body error}
 lappend auto_path [file join $root lib]
-set ::env(ELK_ROOT) $root
 
 tcltest::runAllTests
 tcltest::configure -outfile stdout

@@ -360,8 +360,3 @@ test measure-1.18 {meas lines are figures as well} -body {
 } -result {ok 1}
 
 cleanupTests
-
-# cleanupTests takes every env element that is newer than tcltest itself,
-# ELK_ROOT from tests/all.tcl included, so it is put back for the files that
-# run after this one.
-set ::env(ELK_ROOT) $root
