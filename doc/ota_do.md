@@ -47,7 +47,7 @@ At the worst corner for headroom (SS, 3.0 V, -40 C) every device is in saturatio
 
 ## Figures
 
-The rows of signoff/biquad_hq.toml hold gm, gm/go, lag at 1 MHz and the replica ratio at tt, ss and ff, each at 3.0 and 5.5 V and at -40 and 125 C. On the schematic (`signoff sim signoff/biquad_hq.toml ota --schematic`, run on commit 96b33f7) the 12 points gave:
+The rows of signoff/biquad_hq.toml hold gm, gm/go, lag at 1 MHz and the replica ratio at tt, ss and ff, each at 3.0 and 5.5 V and at -40 and 125 C. On the schematic (`signoff sim signoff/biquad_hq.toml ota --schematic`, run on commit 080c00e) the 12 points gave:
 
 | figure | row | least | greatest |
 |---|---|---|---|
