@@ -379,11 +379,14 @@ dict for {name entry} $plan {
         set pole_node [elk::study::pole_from_op [dict get $figures probe_g] [dict get $figures probe_c]]
 
         set lags {}
+        set gains {}
         foreach point $points {
-            set lag [elk::study::run_figures [file join $directory lag_[point_name $point]] lag_deg]
-            dict set lags [point_name $point] [dict get $lag lag_deg]
+            set bench [elk::study::run_figures [file join $directory lag_[point_name $point]] {lag_deg gain}]
+            dict set lags [point_name $point] [dict get $bench lag_deg]
+            dict set gains [point_name $point] [dict get $bench gain]
         }
         lassign [elk::study::worst_lag $lags] worst_lag worst_point
+        set gain_index [elk::study::least [dict values $gains]]
 
         set pairs {}
         foreach seed $seeds {
@@ -400,6 +403,7 @@ dict for {name entry} $plan {
             pole_phase $pole_phase pole_op $pole_op pole_node $pole_node \
             node_g [dict get $figures probe_g] node_c [dict get $figures probe_c] \
             lags $lags lag $worst_lag lag_point $worst_point \
+            gain [lindex [dict values $gains] $gain_index] gain_point [lindex [dict keys $gains] $gain_index] \
             sigma [dict get $spread sigma] mean [dict get $spread mean] \
             qd [dict get $spread worst_error] \
             qd_seed [lindex $seeds [dict get $spread worst_sample]] \
@@ -453,6 +457,12 @@ if {[dict get $pick chosen] ne ""} {
     lappend lines "Chosen: [dict get $pick chosen], the least supply current of the candidates that pass ($limits): [join [dict get $pick passing] {, }]."
 } else {
     lappend lines "No candidate passes ($limits). Closest: [dict get $pick best]."
+}
+lappend lines ""
+lappend lines "Least gm/go of the main output over the same points (row ota_gain asks at least 2000, not part of the pick)" "" \
+    "| candidate | least gm/go | at |" "|---|---|---|"
+dict for {name result} $results {
+    lappend lines [format "| %s | %.0f | %s |" $name [dict get $result gain] [dict get $result gain_point]]
 }
 lappend lines ""
 set header "| point |"
