@@ -56,7 +56,7 @@ The rows of signoff/biquad_hq.toml hold gm, gm/go, lag at 1 MHz and the replica 
 | lag at 1 MHz (degree) | at most 1.0 | 0.445 (ff, 5.5 V, -40 C) | 0.636 (ff, 3.0 V, 125 C) |
 | replica ratio | 1.0539 to 1.0645 | 1.0568 (ff, 3.0 V, -40 C) | 1.0606 (ss, 5.5 V, 125 C) |
 
-The gm window follows from the trim range. f0d goes as gm/C, the MIM capacitance spreads by 11.5 % either way, and Itune of 0.5x to 2x moves gm by about 0.57x to 1.74x, so a nominal gm between about 89 and 213 uS can still be trimmed to f0d = 1.00 MHz. The row is tighter than that. One OTA draws 52 uA from VDD at TT, 3.3 V and 27 C, IBIAS included.
+The gm window follows from the trim range. f0d goes as gm/C, the MIM capacitance spreads by 11.5 % either way, and Itune of 0.5x to 2x moves gm by about 0.57x to 1.74x, so a nominal gm between about 89 and 213 uS can still be trimmed to f0d = 1.00 MHz. The row is tighter than that. One OTA draws 71 uA from VDD at TT, 3.3 V and 27 C, with IBIAS and both replica branches included (doc/mirror_study.md). Scaled to the section (OTA2 with its smaller g'm2 replica, OTA3 at a quarter, and Itune at 2x) that comes to roughly 300 uA against the 400 uA budget, so there is little room left to raise currents further.
 
 ## Linear range
 
