@@ -1,0 +1,185 @@
+# Routing: first-metal stubs, second-metal tracks in the channels and
+# third-metal spines between channels
+
+namespace eval elk::layout {
+    variable stub_width 0.30
+    variable via1_size 0.26
+    variable via2_size 0.28
+    variable track_width 0.30
+    variable track_pitch 0.50
+    variable track_space 0.30
+    variable spine_width 0.40
+    variable spine_pitch 0.80
+}
+
+# A spine for every net that reaches more than one channel. Spines whose
+# channel ranges overlap keep a full pitch apart. The longest are placed first.
+proc elk::layout::place_spines {terminals supplies left right} {
+    variable spine_pitch
+    set pitch [iu $spine_pitch]
+    set nets [dict create]
+    foreach terminal $terminals {
+        set net [dict get $terminal net]
+        if {$net in $supplies} {
+            continue
+        }
+        dict lappend nets $net $terminal
+    }
+
+    set wanted {}
+    dict for {net list} $nets {
+        set orders {}
+        set xs {}
+        foreach terminal $list {
+            lappend orders [dict get $terminal order]
+            lappend xs [dict get $terminal x]
+        }
+        set orders [lsort -integer -unique $orders]
+        if {[llength $orders] < 2} {
+            continue
+        }
+        set xs [lsort -integer $xs]
+        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        set span [expr {[lindex $orders end] - [lindex $orders 0]}]
+        lappend wanted [list $net $middle [lindex $orders 0] [lindex $orders end] $span]
+    }
+    set wanted [lsort -integer -decreasing -index 4 [lsort -index 0 $wanted]]
+
+    set spines [dict create]
+    set margin [iu 1.0]
+    foreach item $wanted {
+        lassign $item net middle low high
+        set step 0
+        while 1 {
+            set found ""
+            foreach candidate [list [expr {$middle + $step}] [expr {$middle - $step}]] {
+                if {$candidate < $left + $margin || $candidate > $right - $margin} {
+                    continue
+                }
+                set free 1
+                dict for {other spine} $spines {
+                    if {[dict get $spine high] < $low || [dict get $spine low] > $high} {
+                        continue
+                    }
+                    if {abs([dict get $spine x] - $candidate) < $pitch} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {
+                    set found $candidate
+                    break
+                }
+            }
+            if {$found ne ""} {
+                break
+            }
+            incr step 10
+            if {$step > $right - $left} {
+                error "no room for the spine of net $net"
+            }
+        }
+        dict set spines $net [dict create x $found low $low high $high]
+    }
+    return $spines
+}
+
+# Left-edge track assignment in one channel. Track 0 lies next to the row.
+# Returns a dict net -> {track t x0 x1}.
+proc elk::layout::assign_tracks {terminals spines order ports} {
+    variable track_space
+    set extension [iu 0.24]
+    set nets [dict create]
+    foreach terminal $terminals {
+        if {[dict get $terminal order] != $order || [dict get $terminal supply]} {
+            continue
+        }
+        dict lappend nets [dict get $terminal net] [dict get $terminal x]
+    }
+
+    set intervals {}
+    dict for {net xs} $nets {
+        if {[dict exists $spines $net]} {
+            lappend xs [dict get $spines $net x]
+        } elseif {[llength $xs] < 2 && $net ni $ports} {
+            continue
+        }
+        set xs [lsort -integer $xs]
+        set x0 [expr {[lindex $xs 0] - $extension}]
+        set x1 [expr {[lindex $xs end] + $extension}]
+        # a port alone in its channel still gets a track for its label
+        if {$x1 - $x0 < [iu 1.0]} {
+            set x1 [expr {$x0 + [iu 1.0]}]
+        }
+        lappend intervals [list $net $x0 $x1]
+    }
+    set intervals [lsort -integer -index 1 [lsort -index 0 $intervals]]
+
+    set space [iu $track_space]
+    set ends {}
+    set result [dict create]
+    foreach interval $intervals {
+        lassign $interval net x0 x1
+        set track -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {$x0 - [lindex $ends $t] >= $space} {
+                set track $t
+                break
+            }
+        }
+        if {$track < 0} {
+            set track [llength $ends]
+            lappend ends $x1
+        } else {
+            lset ends $track $x1
+        }
+        dict set result $net [dict create track $track x0 $x0 x1 $x1]
+    }
+    return $result
+}
+
+proc elk::layout::draw_via1 {x y} {
+    variable via1_size
+    set half [expr {[iu $via1_size] / 2}]
+    paint_rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc elk::layout::draw_via2 {x y} {
+    variable via2_size
+    set half [expr {[iu $via2_size] / 2}]
+    paint_rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vertical first-metal stub from a terminal to a track (with its via) or
+# into a ring bar. The stub runs a little past the via.
+proc elk::layout::draw_stub {x from to {via 1}} {
+    variable stub_width
+    variable via1_size
+    set half [expr {[iu $stub_width] / 2}]
+    set end $to
+    if {$via} {
+        set beyond [expr {[iu $via1_size] / 2 + [iu 0.06]}]
+        set end [expr {$to > $from ? $to + $beyond : $to - $beyond}]
+        draw_via1 $x $to
+    }
+    paint_rect m1 [expr {$x - $half}] $from [expr {$x + $half}] $end
+}
+
+proc elk::layout::draw_track {x0 x1 y} {
+    variable track_width
+    set half [expr {[iu $track_width] / 2}]
+    paint_rect m2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+proc elk::layout::draw_spine {x ys} {
+    variable spine_width
+    variable via2_size
+    set half [expr {[iu $spine_width] / 2}]
+    set ys [lsort -integer $ys]
+    set beyond [expr {[iu $via2_size] / 2 + [iu 0.06]}]
+    foreach y $ys {
+        draw_via2 $x $y
+    }
+    paint_rect m3 [expr {$x - $half}] [expr {[lindex $ys 0] - $beyond}] \
+        [expr {$x + $half}] [expr {[lindex $ys end] + $beyond}]
+}
