@@ -1,11 +1,15 @@
 # Cell assembly: levels of device rows, channels, rings and ports
 #
 # A level is one row of devices with a gate channel on one side and a
-# source/drain channel on the other, closed by tap bars. Drains and sources
-# leave their row on first metal towards the source/drain channel and gates
-# towards the gate channel, so a channel is only ever entered from one side
-# and its tracks can be packed without vertical constraints. Nets that reach
-# more than one channel are joined by third-metal spines.
+# source/drain channel on the other, closed by tap bars. Every terminal
+# leaves its row on first metal towards one of the two channels, so a channel
+# is only ever entered from one side and its tracks can be packed without
+# vertical constraints. Nets that reach more than one channel are joined by
+# third-metal spines.
+#
+# Gates leave towards the gate channel, and so do the drains of diodes and
+# the nets a floorplan names in toward_gates. The other sources and drains
+# leave towards the source/drain channel.
 
 namespace eval elk::layout {
     # device diffusion to the inner edge of a tap bar, along the row
@@ -17,8 +21,6 @@ namespace eval elk::layout {
     variable empty_channel 1.05
     # between the tap bars of an NMOS level and a PMOS level
     variable well_gap 1.20
-    # unrouted columns keep a stub of this length
-    variable short_stub 0.45
 
     variable supplies {n VSS p VDD}
 }
@@ -88,11 +90,20 @@ proc elk::layout::number_channels {level first} {
     return $level
 }
 
-# Terminals of a level: every contact column once, and one gate per device
+# Terminals of a level: every contact column once, and one gate per device,
+# taken at its middle finger
 proc elk::layout::level_terminals {level} {
     set supply [dict get $level supply]
     set gate_order [dict get $level gate_order]
     set sd_order [dict get $level sd_order]
+    set toward {}
+    if {[dict exists $level toward_gates]} {
+        set toward [dict get $level toward_gates]
+    }
+    foreach device [dict get $level devices] {
+        lappend toward [dict get $device g]
+    }
+
     set terminals {}
     set seen {}
     set index 0
@@ -104,18 +115,20 @@ proc elk::layout::level_terminals {level} {
             lassign $column x0 y0 x1 y1
             set cx [expr {$x + ($x0 + $x1) / 2}]
             set net [column_net $device $k]
+            set order [expr {$net ne $supply && $net in $toward ? $gate_order : $sd_order}]
             if {$cx ni $seen} {
                 lappend seen $cx
-                lappend terminals [dict create net $net x $cx order $sd_order \
+                lappend terminals [dict create net $net x $cx order $order \
                     supply [expr {$net eq $supply}] kind column device $index column $k]
             }
             incr k
         }
-        set pads [dict get $cell pads]
-        set gx [expr {$x + ([lindex $pads 0 0] + [lindex $pads end 2]) / 2}]
+        set finger [expr {[dict get $device nf] / 2}]
+        lassign [lindex [dict get $cell pads] $finger] x0 y0 x1 y1
         set net [dict get $device g]
-        lappend terminals [dict create net $net x $gx order $gate_order \
-            supply [expr {$net eq $supply}] kind gate device $index]
+        lappend terminals [dict create net $net x [expr {$x + ($x0 + $x1) / 2}] \
+            order $gate_order supply [expr {$net eq $supply}] kind gate \
+            device $index finger $finger]
         incr index
     }
     return $terminals
@@ -261,7 +274,6 @@ proc elk::layout::place_device {device} {
 }
 
 proc elk::layout::draw_levels {levels channels spines} {
-    variable short_stub
     set landings [dict create]
     foreach level $levels {
         set devices [dict get $level devices]
@@ -270,29 +282,28 @@ proc elk::layout::draw_levels {levels channels spines} {
             draw_gate_bar $device
         }
 
+        set vias [dict create]
         foreach terminal [dict get $level terminals] {
-            set device [lindex $devices [dict get $terminal device]]
             set net [dict get $terminal net]
             set order [dict get $terminal order]
-            set side [dict get $level sides $order]
-            if {[dict get $terminal kind] eq "gate"} {
-                set from [gate_attach $device $side]
-            } else {
-                set from [column_attach $device [dict get $terminal column] $side]
-            }
-            set x [dict get $terminal x]
             set tracks [dict get $channels $order]
-            if {[dict get $terminal supply]} {
+            set supply [dict get $terminal supply]
+            if {!$supply && ![dict exists $tracks $net]} {
+                continue
+            }
+            set side [dict get $level sides $order]
+            set from [draw_exit [lindex $devices [dict get $terminal device]] $terminal $side]
+            set x [dict get $terminal x]
+            if {$supply} {
                 set bar [expr {$side eq "below" ? [dict get $level bottom] : [dict get $level top]}]
                 draw_stub $x $from $bar 0
-            } elseif {[dict exists $tracks $net]} {
-                draw_stub $x $from [track_y $level $order [dict get $tracks $net track]]
             } else {
-                # an unrouted column still needs metal of the minimum area
-                set length [iu $short_stub]
-                draw_stub $x $from [expr {$side eq "below" ? $from - $length : $from + $length}] 0
+                set y [track_y $level $order [dict get $tracks $net track]]
+                draw_stub $x $from $y
+                dict lappend vias $y $x
             }
         }
+        bridge_landings $vias
 
         foreach order [list [dict get $level gate_order] [dict get $level sd_order]] {
             dict for {net track} [dict get $channels $order] {
@@ -314,32 +325,59 @@ proc elk::layout::draw_levels {levels channels spines} {
     }
 }
 
-# First-metal bar over the gate contacts of every finger of a device
+# Landings on one track closer than the metal spacing belong to one net and
+# are joined, as a gate beside its own drain on a short diode can be.
+proc elk::layout::bridge_landings {vias} {
+    variable via1_size
+    set half [expr {[iu $via1_size] / 2}]
+    set beyond [expr {$half + [iu 0.06]}]
+    set space [iu 0.14]
+    dict for {y xs} $vias {
+        set xs [lsort -integer -unique $xs]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a - 2 * $half < $space} {
+                paint_rect m1 $a [expr {$y - $beyond}] $b [expr {$y + $beyond}]
+            }
+        }
+    }
+}
+
+# Local interconnect over the gate contacts of every finger, as wide as the
+# generator's own pads
 proc elk::layout::draw_gate_bar {device} {
     set pads [dict get $device cell pads]
     set x [dict get $device x]
     set y [dict get $device y]
-    paint_rect m1 [expr {$x + [lindex $pads 0 0] - [iu 0.06]}] [expr {$y + [lindex $pads 0 1] - [iu 0.03]}] \
-        [expr {$x + [lindex $pads end 2] + [iu 0.06]}] [expr {$y + [lindex $pads 0 3] + [iu 0.03]}]
+    set surround [iu [dict get $sky130::ruleset metal_surround]]
+    paint_rect li [expr {$x + [lindex $pads 0 0] - $surround}] [expr {$y + [lindex $pads 0 1]}] \
+        [expr {$x + [lindex $pads end 2] + $surround}] [expr {$y + [lindex $pads 0 3]}]
 }
 
-proc elk::layout::gate_attach {device side} {
-    set pads [dict get $device cell pads]
+# An mcon where the terminal leaves the row: on the gate contact of its
+# finger, or at the end of its contact column that faces the channel.
+# Returns where the first-metal stub starts.
+proc elk::layout::draw_exit {device terminal side} {
+    set x [dict get $device x]
     set y [dict get $device y]
-    if {$side eq "below"} {
-        return [expr {$y + [lindex $pads 0 3] + [iu 0.03]}]
+    set cut [iu 0.17]
+    set over [iu 0.06]
+    set cx [dict get $terminal x]
+    if {[dict get $terminal kind] eq "gate"} {
+        lassign [lindex [dict get $device cell pads] [dict get $terminal finger]] x0 y0 x1 y1
+        set a [expr {$y + $y0}]
+        set b [expr {$y + $y1}]
+    } else {
+        lassign [lindex [dict get $device cell columns] [dict get $terminal column]] x0 y0 x1 y1
+        if {$side eq "below"} {
+            set a [expr {$y + $y0}]
+            set b [expr {$a + $cut}]
+        } else {
+            set b [expr {$y + $y1}]
+            set a [expr {$b - $cut}]
+        }
     }
-    return [expr {$y + [lindex $pads 0 1] - [iu 0.03]}]
-}
-
-# The stub starts inside the generator's own metal over the contact column
-proc elk::layout::column_attach {device column side} {
-    lassign [lindex [dict get $device cell columns] $column] x0 y0 x1 y1
-    set y [dict get $device y]
-    if {$side eq "below"} {
-        return [expr {$y + $y0 + [iu 0.10]}]
-    }
-    return [expr {$y + $y1 - [iu 0.10]}]
+    paint_rect mcon [expr {$cx - $cut / 2}] $a [expr {$cx + $cut / 2}] $b
+    return [expr {$side eq "below" ? $b + $over : $a - $over}]
 }
 
 # Supplies are labelled on the first metal of their ring, other ports on

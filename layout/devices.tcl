@@ -82,14 +82,13 @@ proc elk::layout::device_cell {model w l nf gates} {
     set kind [dict get $kinds $model]
 
     set name [string map {. p} "dev_${model}_w${w}_l${l}_nf${nf}_$gates"]
-    # First metal over the source and drain contacts is cut to one mcon at
-    # the end that faces the source/drain channel. A full-length strip only
-    # adds capacitance to the gates beside it (about 2 fF on each drain node).
+    # The generator draws diffusion, poly, contacts and local interconnect
+    # only. First metal is added where a terminal leaves the row, so that no
+    # strip of it runs beside the gates.
     set top [expr {$gates eq "above"}]
-    if {$top} {set cover +1} else {set cover -1}
     set parameters [dict merge [[dict get $kind defaults]] [dict create \
         w $w l $l nf $nf guard 0 topc $top botc [expr {!$top}] \
-        full_metal 1 viasrc $cover viadrn $cover viagate 100]]
+        full_metal 1 viasrc 0 viadrn 0 viagate 0]]
 
     cellname create $name
     load $name

@@ -2,7 +2,7 @@
 # third-metal spines between channels
 
 namespace eval elk::layout {
-    variable stub_width 0.30
+    variable stub_width 0.23
     variable via1_size 0.26
     variable via2_size 0.28
     variable track_width 0.30
@@ -150,16 +150,19 @@ proc elk::layout::draw_via2 {x y} {
     paint_rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Vertical first-metal stub from a terminal to a track (with its via) or
-# into a ring bar. The stub runs a little past the via.
+# Vertical first-metal stub from a terminal to a track, landing on a via,
+# or into a ring bar. The landing is only as wide as the via so that it
+# clears a gate stub passing beside it at the shortest gate length.
 proc elk::layout::draw_stub {x from to {via 1}} {
     variable stub_width
     variable via1_size
     set half [expr {[iu $stub_width] / 2}]
     set end $to
     if {$via} {
-        set beyond [expr {[iu $via1_size] / 2 + [iu 0.06]}]
+        set pad [expr {[iu $via1_size] / 2}]
+        set beyond [expr {$pad + [iu 0.06]}]
         set end [expr {$to > $from ? $to + $beyond : $to - $beyond}]
+        paint_rect m1 [expr {$x - $pad}] [expr {$to - $beyond}] [expr {$x + $pad}] [expr {$to + $beyond}]
         draw_via1 $x $to
     }
     paint_rect m1 [expr {$x - $half}] $from [expr {$x + $half}] $end
