@@ -12,14 +12,17 @@ CELLS = ota_do
 all: netlists benches layouts
 
 netlists: $(CELLS:%=build/netlist/%.spice)
-benches: $(CELLS:%=build/benches/%_ac.sp)
+benches: $(CELLS:%=build/benches/%_ac.sp) $(CELLS:%=build/benches/%_lin.sp)
 layouts: $(CELLS:%=build/layout/%.mag)
 
 build/netlist/%.spice: sized/%.tcl $(SOURCES)
 	$(TOOL) netlist $* -o $@
 
 build/benches/%_ac.sp: sized/%.tcl $(SOURCES)
-	$(TOOL) bench $* -o $@
+	$(TOOL) bench $* ac -o $@
+
+build/benches/%_lin.sp: sized/%.tcl $(SOURCES)
+	$(TOOL) bench $* lin -o $@
 
 # Magic writes the .mag, the .gds and the LEF in one run
 build/layout/%.mag: sized/%.tcl $(LAYOUT_SOURCES)

@@ -1,0 +1,12 @@
+* ota_do stand-in with a tanh transfer, set by .param gm, imax and vos from the test
+.subckt ota_do INP INN OUT OUTRP OUTRN IBIAS VDD VSS
+Rbias IBIAS VSS 100k
+
+* main output saturates at imax either way, centred on vos
+Bout 0 OUT I = {imax} * tanh({gm} * (v(INP) - v(INN) - {vos}) / {imax})
+Rout OUT 0 1G
+
+* replica outputs
+Grp 0 OUTRP INP INN {0.5*gm}
+Grn 0 OUTRN INP INN {-0.5*gm}
+.ends ota_do

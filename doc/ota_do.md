@@ -60,4 +60,12 @@ The gm window follows from the trim range. f0d goes as gm/C, the MIM capacitance
 
 ## Linear range
 
-The input pair has no degeneration. A DC sweep of ota_do alone (TT, 3.3 V, 27 C, output held at 1.5 V) shows gm 10 % down at 47 mV of differential input, and the output current saturates at the tail current, 18.3 uA. In the section OTA3 must deliver gm3 (VOUT - V2), and at 1 MHz VOUT - V2 is about 5 VIN, so OTA3 runs out of current near 27 mV peak at the input. This does not depend on the scale of the OTA, because the replica currents scale with it. The rule for the section is that every input pair is degenerated alike, with a degeneration that tracks Itune so that the gm ratios still track, and that the tails carry 0.25 V peak at VOUT at f0d. A 1 MHz transient of the section must show it before layout. With degeneration the current can stay where matching needs it while gm falls, so C1 could come back towards 6 pF. The row vout_compression holds the case and is pending until the section exists.
+The input pair has no degeneration. The linear-range bench (benches/ota_do_lin.sp) sweeps the differential input of ota_do alone with the output held at 1.5 V. It reports the input at which the incremental gm has fallen to 90 % of its peak, on the narrower side, and the output current at the end of the sweep in the weaker direction. On the schematic (`signoff sim signoff/biquad_hq.toml ota_lin --schematic`) it gave:
+
+| corner | gm peak (uS) | 10 % compression (mV, differential) | output current limit (uA) |
+|---|---|---|---|
+| tt, 3.3 V, 27 C | 145.8 | 46.5 | 18.27 |
+| ss, 3.0 V, 125 C | 112.3 | 60.1 | 18.16 |
+| ff, 5.5 V, -40 C | 185.6 | 37.2 | 18.48 |
+
+The output current saturates at the tail current, as expected. In the section OTA3 must deliver gm3 (VOUT - V2), and at 1 MHz VOUT - V2 is about 5 VIN, so OTA3 runs out of current near 27 mV peak at the input. This does not depend on the scale of the OTA, because the replica currents scale with it. The rule for the section is that every input pair is degenerated alike, with a degeneration that tracks Itune so that the gm ratios still track, and that the tails carry 0.25 V peak at VOUT at f0d. A 1 MHz transient of the section must show it before layout. With degeneration the current can stay where matching needs it while gm falls, so C1 could come back towards 6 pF. The row vout_compression holds the case and is pending until the section exists.
