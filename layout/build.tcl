@@ -237,8 +237,14 @@ proc elk::layout::build {cell record floorplan ports} {
     # routing plan
     set spines [place_spines $terminals [dict values $supplies] 0 $width]
     set channels [dict create]
-    for {set k 0} {$k < $order} {incr k} {
-        dict set channels $k [assign_tracks $terminals $spines $k $ports]
+    foreach level $levels {
+        set quiet {}
+        if {[dict exists $level quiet]} {
+            set quiet [dict get $level quiet]
+        }
+        foreach k [list [dict get $level gate_order] [dict get $level sd_order]] {
+            dict set channels $k [assign_tracks $terminals $spines $k $ports $quiet]
+        }
     }
 
     # placement along y; levels of one polarity share a bar

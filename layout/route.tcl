@@ -85,8 +85,10 @@ proc elk::layout::place_spines {terminals supplies left right} {
 }
 
 # Left-edge track assignment in one channel. Track 0 lies next to the row.
+# A quiet net keeps the tracks on either side of it free along its length,
+# which takes the coupling off the nodes that set the OTA's excess phase.
 # Returns a dict net -> {track t x0 x1}.
-proc elk::layout::assign_tracks {terminals spines order ports} {
+proc elk::layout::assign_tracks {terminals spines order ports quiet} {
     variable track_space
     set extension [iu 0.24]
     set nets [dict create]
@@ -116,23 +118,29 @@ proc elk::layout::assign_tracks {terminals spines order ports} {
     set intervals [lsort -integer -index 1 [lsort -index 0 $intervals]]
 
     set space [iu $track_space]
-    set ends {}
+    set placed {}
     set result [dict create]
     foreach interval $intervals {
         lassign $interval net x0 x1
-        set track -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {$x0 - [lindex $ends $t] >= $space} {
-                set track $t
+        set calm [expr {$net in $quiet}]
+        for {set track 0} 1 {incr track} {
+            set free 1
+            foreach other $placed {
+                lassign $other t a b still
+                set reach [expr {$calm || $still ? 1 : 0}]
+                if {abs($t - $track) > $reach} {
+                    continue
+                }
+                if {$x0 < $b + $space && $a < $x1 + $space} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
                 break
             }
         }
-        if {$track < 0} {
-            set track [llength $ends]
-            lappend ends $x1
-        } else {
-            lset ends $track $x1
-        }
+        lappend placed [list $track $x0 $x1 $calm]
         dict set result $net [dict create track $track x0 $x0 x1 $x1]
     }
     return $result

@@ -11,10 +11,11 @@ On a fresh machine, from the repository root:
     make            # netlist, bench, layout and LEF of every cell into build/
     make test       # unit tests, then the sign-off run of the section
 
-The unit tests end with a line such as `24 passed, 0 failed`. The command line can also be used directly:
+The unit tests end with a line of the form `N passed, N failed`. The command line can also be used directly:
 
     bin/elkbiquadsizer netlist ota_do      # the schematic as SPICE
-    bin/elkbiquadsizer bench ota_do        # the OTA testbench
+    bin/elkbiquadsizer bench ota_do ac     # the AC testbench of the OTA
+    bin/elkbiquadsizer bench ota_do lin    # its linear-range testbench
 
 ## Tools
 
