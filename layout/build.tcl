@@ -389,8 +389,6 @@ proc elk::layout::draw_exit {device terminal side} {
 # Supplies are labelled on the first metal of their ring, other ports on
 # their spine where they have one, else on their track.
 proc elk::layout::label_ports {levels channels spines ports} {
-    variable supplies
-    variable band_width
     set size [iu 0.20]
     set index 0
     foreach port $ports {
@@ -401,7 +399,6 @@ proc elk::layout::label_ports {levels channels spines ports} {
                 break
             }
             if {[dict get $level supply] eq $port} {
-                set half [expr {[iu $band_width] / 2}]
                 set x [expr {[lindex [dict get $level bars] 0] + [iu 1.0]}]
                 set place [list $x [dict get $level bottom] metal1]
                 break
