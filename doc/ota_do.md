@@ -56,7 +56,38 @@ The rows of signoff/biquad_hq.toml hold gm, gm/go, lag at 1 MHz and the replica 
 | lag at 1 MHz (degree) | at most 1.0 | 0.445 (ff, 5.5 V, -40 C) | 0.636 (ff, 3.0 V, 125 C) |
 | replica ratio | 1.0539 to 1.0645 | 1.0568 (ff, 3.0 V, -40 C) | 1.0606 (ss, 5.5 V, 125 C) |
 
+After extraction (`signoff run signoff/biquad_hq.toml`, run on commit 00cd883, parasitics "c") every row is met at the 12 points:
+
+| point | gm (uS) | gm/go | lag at 1 MHz (degree) | replica ratio |
+|---|---|---|---|---|
+| tt, 3.0 V, -40 C | 182.0 | 6210 | 0.608 | 1.0577 |
+| tt, 5.5 V, -40 C | 184.2 | 12404 | 0.584 | 1.0582 |
+| tt, 3.0 V, 125 C | 113.1 | 3028 | 0.827 | 1.0587 |
+| tt, 5.5 V, 125 C | 114.4 | 9465 | 0.797 | 1.0597 |
+| ss, 3.0 V, -40 C | 180.6 | 6295 | 0.618 | 1.0586 |
+| ss, 5.5 V, -40 C | 182.7 | 11961 | 0.592 | 1.0590 |
+| ss, 3.0 V, 125 C | 112.3 | 3031 | 0.837 | 1.0596 |
+| ss, 5.5 V, 125 C | 113.5 | 9435 | 0.806 | 1.0606 |
+| ff, 3.0 V, -40 C | 183.3 | 6118 | 0.599 | 1.0568 |
+| ff, 5.5 V, -40 C | 185.7 | 12745 | 0.576 | 1.0574 |
+| ff, 3.0 V, 125 C | 113.9 | 3016 | 0.818 | 1.0577 |
+| ff, 5.5 V, 125 C | 115.3 | 9461 | 0.791 | 1.0588 |
+
+Only the lag moves with the layout. About 0.06 degree of the rise over the schematic comes from source and drain junctions, which the schematic leaves out, and the rest from wiring on dp, dn and nd (11.1, 10.4 and 5.9 fF).
+
 The gm window follows from the trim range. f0d goes as gm/C, the MIM capacitance spreads by 11.5 % either way, and Itune of 0.5x to 2x moves gm by about 0.57x to 1.74x, so a nominal gm between about 89 and 213 uS can still be trimmed to f0d = 1.00 MHz. The row is tighter than that. One OTA draws 71 uA from VDD at TT, 3.3 V and 27 C, with IBIAS and both replica branches included (doc/mirror_study.md). Scaled to the section (OTA2 with its smaller g'm2 replica, OTA3 at a quarter, and Itune at 2x) that comes to roughly 300 uA against the 400 uA budget, so there is little room left to raise currents further.
+
+## Layout
+
+layout/draw.tcl draws ota_do in Magic from the same dict, with the kit's own device generators, and writes build/layout/ota_do.mag, its GDS and lef/ota_do.lef. The cell is 59.32 um by 34.59 um (2063 um2) and holds three rows:
+
+| row | devices, left to right |
+|---|---|
+| PMOS, in one n-well | MPPB MPCN MPCP, then MCOP MCRP MPRP MPOP MPDP MCDP MCDN MPDN MPON MPRN MCRN MCON |
+| input | dummy, MINP1 MINN1 MINN2 MINP2 (ABBA), dummy, and beside it the NMOS mirror MCNMD MNMD MNMO MCNMO in its own ring |
+| bias | dummy, MBCP MTAIL1 MBD MTAIL2 MBPB MNCN, dummy |
+
+Neighbours of equal finger width share a source or drain column, so the 16 input fingers form one strip. The replicas sit beside their parents at the least diffusion spacing and do not share diffusion with them, because their fingers are 0.24 um wider. Every row is closed in a tap ring contacted on all four sides, p+ to VSS for NMOS and n+ to VDD for PMOS. The ports are labelled in the top cell: INP, INN, OUTRP and OUTRN on metal 2, OUT and IBIAS on metal 3, VDD and VSS on the metal 1 of their rings.
 
 ## Linear range
 
