@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work from hand calculation, single-device
 runs and small-signal models of the section. A second reading of the plan and
-the specification added cases S1 to S3. Rows R11 and R12 were found while the
+the specification added cases S1 to S3. Rows R11 to R13 were found while the
 transconductor was sized. Each row gives the covering test or run, or the
 later part of the work that builds it.
 
@@ -109,6 +109,19 @@ later part of the work that builds it.
        set from the OTA bench, kept apart from the ideal 1/k1
      - row ota_replica_ratio at the 12 points; tests/cell.test checks the
        drawn width
+   * - R13
+     - ota_do at twice its nominal bias (18.4 uA per side), 3.0 V and 125 C:
+       the VCP diode at L = 8 um needs 2.7 V, VCP falls to 0.29 V, the output
+       cascodes leave saturation and gm/go drops to about 450. At half the
+       bias and 125 C the lag reaches 0.94 degree on the schematic
+     - medium
+     - None in ota_do. The section needs about 1.6x Itune only when slow and
+       hot, where 450 still costs under 0.1 dB of DC gain. The bias cell,
+       which makes every cascode bias from ITUNE, must track Itune over 0.5x
+       to 2x, with bias devices at the cascodes' own length
+     - schematic runs of the OTA bench at 0.5x and 2x bias (closing note of
+       this part); the dc_gain_error row at the trimmed Itune comes with the
+       section
    * - S1
      - No row holds Qn, so a g'm2 replica of wrong sign or size passes every
        row while the gain at 1 MHz is 3.2 dB high

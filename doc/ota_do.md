@@ -77,6 +77,10 @@ Only the lag moves with the layout. About 0.06 degree of the rise over the schem
 
 The gm window follows from the trim range. f0d goes as gm/C, the MIM capacitance spreads by 11.5 % either way, and Itune of 0.5x to 2x moves gm by about 0.57x to 1.74x, so a nominal gm between about 89 and 213 uS can still be trimmed to f0d = 1.00 MHz. The row is tighter than that. One OTA draws 71 uA from VDD at TT, 3.3 V and 27 C, with IBIAS and both replica branches included (doc/mirror_study.md). Scaled to the section (OTA2 with its smaller g'm2 replica, OTA3 at a quarter, and Itune at 2x) that comes to roughly 300 uA against the 400 uA budget, so there is little room left to raise currents further.
 
+## Over the tuning range
+
+The rows hold at nominal bias. We also ran the OTA bench on the schematic at half and twice the bias, at the same 12 points. At half the bias (4.6 uA per side) gm/go stays above 4900 and the lag reaches 0.94 degree at 3.0 V and 125 C. At twice the bias the lag falls to 0.52 degree at most, but at 3.0 V and 125 C gm/go drops to about 450. There the VCP diode (L = 8 um) needs 2.7 V, VCP falls to 0.29 V, and the output cascodes leave saturation. The replica ratio stays between 1.0532 and 1.0624 over all three bias points. The section needs high Itune only when slow and hot, and the bias cell that replaces the cell's own cascode bias must track Itune better.
+
 ## Layout
 
 layout/draw.tcl draws ota_do in Magic from the same dict, with the kit's own device generators, and writes build/layout/ota_do.mag, its GDS and lef/ota_do.lef. The cell is 59.32 um by 34.59 um (2063 um2) and holds three rows:
