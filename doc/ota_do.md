@@ -79,7 +79,7 @@ The gm window follows from the trim range. f0d goes as gm/C, the MIM capacitance
 
 ## Over the tuning range
 
-The rows hold at nominal bias. We also ran the OTA bench on the schematic at half and twice the bias, at the same 12 points. At half the bias (4.6 uA per side) gm/go stays above 4900 and the lag reaches 0.94 degree at 3.0 V and 125 C. At twice the bias the lag falls to 0.52 degree at most, but at 3.0 V and 125 C gm/go drops to about 450. There the VCP diode (L = 8 um) needs 2.7 V, VCP falls to 0.29 V, and the output cascodes leave saturation. The replica ratio stays between 1.0532 and 1.0624 over all three bias points. The section needs high Itune only when slow and hot, and the bias cell that replaces the cell's own cascode bias must track Itune better.
+The rows hold at nominal bias. We also ran the OTA bench on the schematic at half and twice the bias, at the same 12 points. At half the bias (4.6 uA per side) gm/go stays above 4900 and the lag reaches 0.94 degree at 3.0 V and 125 C. At twice the bias the lag falls to 0.52 degree at most, but at 3.0 V and 125 C gm/go drops to about 450. There the VCP diode (L = 8 um) needs 2.7 V, VCP falls to 0.29 V, and the output cascodes leave saturation. The replica ratio moves with the bias, from 1.0532 to 1.0571 at half the bias (just under the 1.0539 of the row at its lowest, because the narrow-width effect grows as the mirrors leave strong inversion) and from 1.0579 to 1.0624 at twice the bias. The section needs high Itune only when slow and hot, and the bias cell that replaces the cell's own cascode bias must track Itune better.
 
 ## Layout
 
