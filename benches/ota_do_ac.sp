@@ -4,12 +4,12 @@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias VDD IBIAS {ibias}
-Vinp INP 0 DC {vcm} AC 0.5
-Vinn INN 0 DC {vcm} AC 0.5 180
 Vout OUT 0 DC {vcm} AC 0
 Vorp OUTRP 0 DC {vcm}
 Vorn OUTRN 0 DC {vcm}
 xdut INP INN OUT OUTRP OUTRN IBIAS VDD VSS ota_do
+Vinp INP 0 DC {vcm} AC 0.5
+Vinn INN 0 DC {vcm} AC 0.5 180
 
 .control
 set num_threads=1

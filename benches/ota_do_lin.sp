@@ -4,14 +4,14 @@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias VDD IBIAS {ibias}
+Vout OUT 0 DC {vcm} AC 0
+Vorp OUTRP 0 DC {vcm}
+Vorn OUTRN 0 DC {vcm}
+xdut INP INN OUT OUTRP OUTRN IBIAS VDD VSS ota_do
 Vcm CM 0 DC {vcm}
 Vid ID 0 DC 0
 Einp INP CM ID 0 0.5
 Einn INN CM ID 0 -0.5
-Vout OUT 0 DC {vcm}
-Vorp OUTRP 0 DC {vcm}
-Vorn OUTRN 0 DC {vcm}
-xdut INP INN OUT OUTRP OUTRN IBIAS VDD VSS ota_do
 
 .control
 set num_threads=1

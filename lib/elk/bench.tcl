@@ -1,18 +1,23 @@
 # ngspice benches written from a size record
 
 namespace eval elk::bench {
-    variable ac_template {* @CELL@ transconductance, output conductance, lag and replica ratio
-* written by bin/elkbiquadsizer bench from sized/@CELL@.tcl
-.param vcm=@VCM@ ibias=@IBIAS@
-Vdd VDD 0 {vdd}
+    variable header {* written by bin/elkbiquadsizer bench from sized/@CELL@.tcl
+.param vcm=@VCM@ ibias=@IBIAS@}
+
+    # supplies, bias and the outputs held at vcm, shared by every bench
+    variable fixture {Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias VDD IBIAS {ibias}
-Vinp INP 0 DC {vcm} AC 0.5
-Vinn INN 0 DC {vcm} AC 0.5 180
 Vout OUT 0 DC {vcm} AC 0
 Vorp OUTRP 0 DC {vcm}
 Vorn OUTRN 0 DC {vcm}
-xdut INP INN OUT OUTRP OUTRN IBIAS VDD VSS @CELL@
+xdut INP INN OUT OUTRP OUTRN IBIAS VDD VSS @CELL@}
+
+    variable ac_template {* @CELL@ transconductance, output conductance, lag and replica ratio
+@HEADER@
+@FIXTURE@
+Vinp INP 0 DC {vcm} AC 0.5
+Vinn INN 0 DC {vcm} AC 0.5 180
 
 .control
 set num_threads=1
@@ -50,23 +55,14 @@ echo "replica_ratio = $replica_ratio"
 .endc
 .end
 }
-}
 
-namespace eval elk::bench {
     variable lin_template {* @CELL@ linear range of the transconductance
-* written by bin/elkbiquadsizer bench from sized/@CELL@.tcl
-.param vcm=@VCM@ ibias=@IBIAS@
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
-Ibias VDD IBIAS {ibias}
+@HEADER@
+@FIXTURE@
 Vcm CM 0 DC {vcm}
 Vid ID 0 DC 0
 Einp INP CM ID 0 0.5
 Einn INN CM ID 0 -0.5
-Vout OUT 0 DC {vcm}
-Vorp OUTRP 0 DC {vcm}
-Vorn OUTRN 0 DC {vcm}
-xdut INP INN OUT OUTRP OUTRN IBIAS VDD VSS @CELL@
 
 .control
 set num_threads=1
@@ -95,16 +91,21 @@ echo "iout_limit_ua = $&iout_limit_ua"
 }
 }
 
+proc elk::bench::fill {template record vcm} {
+    variable header
+    variable fixture
+    set text [string map [list @HEADER@ $header @FIXTURE@ $fixture] $template]
+    set values [list @CELL@ [dict get $record cell] @VCM@ $vcm \
+        @IBIAS@ [format %g [dict get $record ibias]]]
+    return [string map $values $text]
+}
+
 proc elk::bench::ac {record {vcm 1.5}} {
     variable ac_template
-    set cell [dict get $record cell]
-    set ibias [dict get $record ibias]
-    return [string map [list @CELL@ $cell @VCM@ $vcm @IBIAS@ [format %g $ibias]] $ac_template]
+    return [fill $ac_template $record $vcm]
 }
 
 proc elk::bench::lin {record {vcm 1.5}} {
     variable lin_template
-    set cell [dict get $record cell]
-    set ibias [dict get $record ibias]
-    return [string map [list @CELL@ $cell @VCM@ $vcm @IBIAS@ [format %g $ibias]] $lin_template]
+    return [fill $lin_template $record $vcm]
 }
