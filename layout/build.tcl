@@ -58,16 +58,23 @@ proc elk::layout::place_level {level devices number} {
     return $level
 }
 
-# Width of a floorplan as it would be placed, for floorplan decisions
-proc elk::layout::floorplan_width {floorplan devices} {
-    set width 0
+# Levels placed along x, and the width of the widest
+proc elk::layout::place_levels {floorplan devices} {
+    set levels {}
     set number 0
+    set width 0
     foreach level $floorplan {
         incr number
         set level [place_level $level $devices $number]
         set width [expr {max($width, [lindex [dict get $level bars] end])}]
+        lappend levels $level
     }
-    return $width
+    return [list $levels $width]
+}
+
+# Width of a floorplan as it would be placed, for floorplan decisions
+proc elk::layout::floorplan_width {floorplan devices} {
+    lindex [place_levels $floorplan $devices] 1
 }
 
 proc elk::layout::opposite {side} {
@@ -211,15 +218,7 @@ proc elk::layout::build {cell record floorplan ports} {
     set devices [device_map [elk::ota::devices $record]]
 
     # placement along x, every level as wide as the widest
-    set levels {}
-    set number 0
-    set width 0
-    foreach level $floorplan {
-        incr number
-        set level [place_level $level $devices $number]
-        set width [expr {max($width, [lindex [dict get $level bars] end])}]
-        lappend levels $level
-    }
+    lassign [place_levels $floorplan $devices] levels width
     set list {}
     set terminals {}
     set order 0
