@@ -186,21 +186,6 @@ proc record_text {record banner} {
 
 # decks
 
-proc bench_sources {cell ibias} {
-    global vcm
-    return [join [list \
-        ".param vcm=$vcm ibias=[format %g $ibias]" \
-        "Vdd VDD 0 {vdd}" \
-        "Vss VSS 0 0" \
-        "Ibias VDD IBIAS {ibias}" \
-        "Vinp INP 0 DC {vcm} AC 0.5" \
-        "Vinn INN 0 DC {vcm} AC 0.5 180" \
-        "Vout OUT 0 DC {vcm} AC 0" \
-        "Vorp OUTRP 0 DC {vcm}" \
-        "Vorn OUTRN 0 DC {vcm}" \
-        "xdut INP INN OUT OUTRP OUTRN IBIAS VDD VSS $cell"] \n]
-}
-
 proc operating_name {device parameter} {
     return op_[string tolower [dict get $device name]]_$parameter
 }
@@ -233,10 +218,10 @@ proc node_devices {devices node} {
 }
 
 proc operating_deck {record netlist devices} {
-    global nominal probe_low probe_high
+    global nominal probe_low probe_high vcm
     set cell [dict get $record cell]
     set lines [list [header "$cell mirror pole and supply current" $nominal 1 0] \
-        ".include $netlist" [bench_sources $cell [dict get $record ibias]] \
+        ".include $netlist" [elk::bench::ac_sources $record $vcm] \
         "Iprobe 0 xdut.dp DC 0 AC 0" .control "set num_threads=1" "set numdgt=10" op \
         "let supply_a = -i(vdd)" "print supply_a"]
     foreach device [node_devices $devices dp] {

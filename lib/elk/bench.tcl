@@ -2,7 +2,9 @@
 
 namespace eval elk::bench {
     variable header {* written by bin/elkbiquadsizer bench from sized/@CELL@.tcl
-.param vcm=@VCM@ ibias=@IBIAS@}
+@PARAMS@}
+
+    variable params {.param vcm=@VCM@ ibias=@IBIAS@}
 
     # supplies, bias and the outputs held at vcm, shared by every bench
     variable fixture {Vdd VDD 0 {vdd}
@@ -13,11 +15,14 @@ Vorp OUTRP 0 DC {vcm}
 Vorn OUTRN 0 DC {vcm}
 xdut INP INN OUT OUTRP OUTRN IBIAS VDD VSS @CELL@}
 
+    # differential AC drive of 1 V
+    variable ac_sources {@FIXTURE@
+Vinp INP 0 DC {vcm} AC 0.5
+Vinn INN 0 DC {vcm} AC 0.5 180}
+
     variable ac_template {* @CELL@ transconductance, output conductance, lag and replica ratio
 @HEADER@
-@FIXTURE@
-Vinp INP 0 DC {vcm} AC 0.5
-Vinn INN 0 DC {vcm} AC 0.5 180
+@AC_SOURCES@
 
 .control
 set num_threads=1
@@ -93,8 +98,11 @@ echo "iout_limit_ua = $&iout_limit_ua"
 
 proc elk::bench::fill {template record vcm} {
     variable header
+    variable params
     variable fixture
-    set text [string map [list @HEADER@ $header @FIXTURE@ $fixture] $template]
+    variable ac_sources
+    set text [string map [list @HEADER@ $header @AC_SOURCES@ $ac_sources] $template]
+    set text [string map [list @PARAMS@ $params @FIXTURE@ $fixture] $text]
     set values [list @CELL@ [dict get $record cell] @VCM@ $vcm \
         @IBIAS@ [format %g [dict get $record ibias]]]
     return [string map $values $text]
@@ -108,4 +116,10 @@ proc elk::bench::ac {record {vcm 1.5}} {
 proc elk::bench::lin {record {vcm 1.5}} {
     variable lin_template
     return [fill $lin_template $record $vcm]
+}
+
+# The parameters, fixture and AC drive of the AC bench, for decks of other tools
+proc elk::bench::ac_sources {record {vcm 1.5}} {
+    variable ac_sources
+    return [fill "@PARAMS@\n$ac_sources" $record $vcm]
 }
