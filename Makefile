@@ -8,8 +8,35 @@ SOURCES = $(wildcard lib/elk/*.tcl) $(TOOL)
 LAYOUT_SOURCES = $(wildcard layout/*.tcl) $(wildcard lib/elk/*.tcl)
 
 CELLS = ota_do
+RECORDS = biquad_hq inverse_gaussian5
+TABLE_CORNERS = tt ss ff
+TABLE_SOURCES = tools/tables.tcl tools/gmid_sweep.sp lib/elk/tables.tcl
+TABLES = $(TABLE_CORNERS:%=tests/cases/tables/$(PDK)_%.tbl)
+BUILD_TABLES = $(TABLE_CORNERS:%=build/tables/$(PDK)_%.tbl)
 
-all: netlists benches layouts
+all: records build-tables netlists benches layouts
+
+# sizing records: build/sized is held equal to the committed sized/ by signoff
+records: $(RECORDS:%=build/sized/%.tcl)
+
+build/sized/inverse_gaussian5.tcl: targets/inverse_gaussian5 $(SOURCES)
+	$(TOOL) size targets/inverse_gaussian5 -o $@
+
+build/sized/biquad_hq.tcl: targets/inverse_gaussian5 $(SOURCES)
+	$(TOOL) size targets/inverse_gaussian5 -section A -f0d 1e6 -name biquad_hq -o $@
+
+sized: records
+	cp $(RECORDS:%=build/sized/%.tcl) sized/
+
+# gm/ID tables, one ngspice run per corner; PDK_ROOT is left to the environment
+tables: $(TABLES)
+build-tables: $(BUILD_TABLES)
+
+$(TABLES) &: $(TABLE_SOURCES)
+	PDK=$(PDK) tclsh tools/tables.tcl -out tests/cases/tables
+
+$(BUILD_TABLES) &: $(TABLE_SOURCES)
+	PDK=$(PDK) tclsh tools/tables.tcl -out build/tables
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 benches: $(CELLS:%=build/benches/%_ac.sp) $(CELLS:%=build/benches/%_lin.sp)
@@ -37,4 +64,4 @@ test: all
 clean:
 	rm -rf build
 
-.PHONY: all netlists benches layouts test clean
+.PHONY: all records sized tables build-tables netlists benches layouts test clean

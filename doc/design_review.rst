@@ -57,9 +57,9 @@ later part of the work that builds it.
      - high
      - LHP pair for the first-release section, every branch on V1, V2 and VOUT
        cascoded, OTAs characterised with the section's DC currents connected
-     - row ota_gain guards the cascoded output of ota_do (at least 2000); the
-       pairing test and the dc_gain_error row come with the sizer and the
-       section
+     - row ota_gain guards the cascoded output of ota_do (at least 2000);
+       tests split-2.0 to split-2.3 print and rank both pairings of pole
+       pair A; the dc_gain_error row comes with the section
    * - R6
      - OTA3 at a quarter tail delivers 63 % of its tail at 100 kHz and
        0.5 Vpp, about -39 dBc of HD3
@@ -72,7 +72,8 @@ later part of the work that builds it.
      - medium
      - Clustering tolerance that grows with multiplicity, exact conjugates,
        two real roots allowed to form one quadratic factor
-     - not built yet: root finder tests of the sizer core
+     - tests poly-2.0 to poly-2.3 (double and triple roots), poly-3.0 and
+       poly-3.1 (nearly real pairs), poly-1.0 to poly-1.4 (first target)
    * - R8
      - Short mirrors match worse, so the 40-sample Qd row is missed
      - medium

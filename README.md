@@ -2,17 +2,21 @@
 
 elkbiquadsizer sizes, draws and signs off gm-C filter sections on the SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1). The sections are the three-transconductor biquad built from double-output transconductors. The tool is plain Tcl and drives ngspice, xschem and Magic through their own scripting.
 
+The sizer reads a rational target H(s) from targets/, factors it with its own root finder, splits it into Fig. 2 sections and a lossy integrator, and writes the ideal component values of each section into a sizing record under sized/. The first target is the fifth-order inverse Gaussian of the paper's Section 4, and the first-release section is its higher-Q pole pair placed at f0d = 1.00 MHz. How the sizer works is in doc/sizer.md.
+
 The first cell is the double-output transconductor `ota_do`. Its sizes live in sized/ota_do.tcl, which the netlist writer, the bench writer and the Magic layout generator all read. How it was sized is in doc/ota_do.md.
 
 ## Commands
 
 On a fresh machine, from the repository root:
 
-    make            # netlist, bench, layout and LEF of every cell into build/
+    make            # sizing records, tables, netlist, bench, layout and LEF of every cell into build/
     make test       # unit tests, then the sign-off run of the section
 
-The unit tests end with a line of the form `N passed, N failed`. The command line can also be used directly:
+The unit tests end with a line of the form `N passed, N failed`. `make sized` and `make tables` write the committed sizing records (sized/) and the gm/ID tables (tests/cases/tables/) again; sign-off holds the committed copies equal to the ones that `make` builds. The command line can also be used directly:
 
+    bin/elkbiquadsizer split targets/inverse_gaussian5     # factors, pairings and their scores
+    bin/elkbiquadsizer size targets/inverse_gaussian5 -section A -f0d 1e6 -name biquad_hq
     bin/elkbiquadsizer netlist ota_do      # the schematic as SPICE
     bin/elkbiquadsizer bench ota_do ac     # the AC testbench of the OTA
     bin/elkbiquadsizer bench ota_do lin    # its linear-range testbench
