@@ -17,6 +17,14 @@ The unit tests end with a line of the form `N passed, N failed`. `make sized` an
 
     bin/elkbiquadsizer split targets/inverse_gaussian5     # factors, pairings and their scores
     bin/elkbiquadsizer size targets/inverse_gaussian5 -section A -f0d 1e6 -name biquad_hq
+
+The second command sizes the first-release section and prints its pairing candidates, its values and the product check, for example
+
+    section  zeros  f0d (kHz)       Qd  f0n (kHz)        Qn  gm1 (uS)  gm2 (uS)  gm3 (uS)        k1        k2  C1 (pF)  C2 (pF)
+    A        Z1          1000 0.917043    485.822  0.613645        50        50      12.5  0.944091  -2.89785  8.67762  7.29759
+
+With `-o FILE` it also writes the sizing record, once the product check has passed. The views of a cell come from its size record:
+
     bin/elkbiquadsizer netlist ota_do      # the schematic as SPICE
     bin/elkbiquadsizer bench ota_do ac     # the AC testbench of the OTA
     bin/elkbiquadsizer bench ota_do lin    # its linear-range testbench
