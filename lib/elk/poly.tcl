@@ -39,6 +39,22 @@ proc elk::poly::multiply {a b} {
     return $result
 }
 
+proc elk::poly::add {args} {
+    set count 0
+    foreach p $args {
+        set count [expr {max($count, [llength $p])}]
+    }
+    set result [lrepeat $count 0.0]
+    foreach p $args {
+        set i 0
+        foreach x $p {
+            lset result $i [expr {[lindex $result $i] + $x}]
+            incr i
+        }
+    }
+    return $result
+}
+
 proc elk::poly::product {polynomials} {
     set result {1.0}
     foreach p $polynomials {

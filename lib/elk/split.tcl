@@ -74,29 +74,13 @@ proc elk::split::score {pole zero} {
     set lag2 [elk::poly::multiply $lag $lag]
     set first_term [elk::poly::multiply {0.0 1.0} [elk::poly::scale $lag $c1]]
     set second_term [elk::poly::multiply {0.0 0.0 1.0} [elk::poly::scale $lag2 [expr {$c1 * $c2}]]]
-    set denominator [add {1.0} $first_term $second_term]
-    set numerator [add {1.0} \
-        [elk::poly::scale [add $first_term $second_term] $first] \
+    set denominator [elk::poly::add {1.0} $first_term $second_term]
+    set numerator [elk::poly::add {1.0} \
+        [elk::poly::scale [elk::poly::add $first_term $second_term] $first] \
         [elk::poly::scale [elk::poly::multiply {0.0 1.0} [elk::poly::scale $lag $c2]] $second]]
     set ideal [dict get $targets w0n]
     set shift [expr {100.0 * ([dominant $numerator] / [dominant $denominator] / $ideal - 1.0)}]
     return [dict create dc $dc shift $shift replica $replica k1 $k1 k2 $k2]
-}
-
-proc elk::split::add {args} {
-    set count 0
-    foreach p $args {
-        set count [expr {max($count, [llength $p])}]
-    }
-    set result [lrepeat $count 0.0]
-    foreach p $args {
-        set i 0
-        foreach x $p {
-            lset result $i [expr {[lindex $result $i] + $x}]
-            incr i
-        }
-    }
-    return $result
 }
 
 # w0 of the two roots of least magnitude, a complex pair or two real roots
