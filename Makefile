@@ -1,11 +1,16 @@
 # elkbiquadsizer build
 
-PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TOOL = bin/elkbiquadsizer
 SOURCES = $(wildcard lib/elk/*.tcl) $(TOOL)
 LAYOUT_SOURCES = $(wildcard layout/*.tcl) $(wildcard lib/elk/*.tcl)
+
+# The kit is found through PDK_ROOT alone. Every recipe that simulates or
+# draws starts with need_pdk, which stops make there when the kit is missing,
+# so the sizing records, netlists and benches still build without it.
+pdk_missing = $(if $(strip $(PDK_ROOT)),$(if $(wildcard $(PDK_ROOT)/$(PDK)),,no $(PDK) under PDK_ROOT ($(PDK_ROOT))),PDK_ROOT is not set: point it at the folder that holds $(PDK))
+need_pdk = $(if $(pdk_missing),$(error $(pdk_missing)))
 
 CELLS = ota_do
 RECORDS = biquad_hq inverse_gaussian5
@@ -28,14 +33,16 @@ build/sized/biquad_hq.tcl: targets/inverse_gaussian5 $(SOURCES)
 sized: records
 	cp $(RECORDS:%=build/sized/%.tcl) sized/
 
-# gm/ID tables, one ngspice run per corner; PDK_ROOT is left to the environment
+# gm/ID tables, one ngspice run per corner
 tables: $(TABLES)
 build-tables: $(BUILD_TABLES)
 
 $(TABLES) &: $(TABLE_SOURCES)
+	$(need_pdk)
 	PDK=$(PDK) tclsh tools/tables.tcl -out tests/cases/tables
 
 $(BUILD_TABLES) &: $(TABLE_SOURCES)
+	$(need_pdk)
 	PDK=$(PDK) tclsh tools/tables.tcl -out build/tables
 
 netlists: $(CELLS:%=build/netlist/%.spice)
@@ -53,11 +60,13 @@ build/benches/%_lin.sp: sized/%.tcl $(SOURCES)
 
 # Magic writes the .mag, the .gds and the LEF in one run
 build/layout/%.mag: sized/%.tcl $(LAYOUT_SOURCES)
+	$(need_pdk)
 	mkdir -p build/layout build/lef
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl < /dev/null > build/layout/$*.log 2>&1 || (tail -40 build/layout/$*.log; exit 1)
 	test -s build/layout/$*.gds && test -s build/lef/$*.lef
 
 test: all
+	$(need_pdk)
 	tclsh tests/all.tcl
 	signoff run signoff/biquad_hq.toml
 

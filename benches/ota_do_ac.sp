@@ -1,9 +1,9 @@
 * ota_do transconductance, output conductance, lag and replica ratio
 * written by bin/elkbiquadsizer bench from sized/ota_do.tcl
-.param vcm=1.5 ibias=9.2e-06
+.param vcm=1.5 ibias=1.2e-05 bias=1
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Ibias VDD IBIAS {ibias}
+Ibias VDD IBIAS {ibias*bias}
 Vout OUT 0 DC {vcm} AC 0
 Vorp OUTRP 0 DC {vcm}
 Vorn OUTRN 0 DC {vcm}

@@ -1,11 +1,22 @@
 Design review
 =============
 
-The plan was reviewed before design work from hand calculation, single-device
-runs and small-signal models of the section. A second reading of the plan and
-the specification added cases S1 to S3. Rows R11 to R13 were found while the
-transconductor was sized. Each row gives the covering test or run, or the
-later part of the work that builds it.
+The plan was first reviewed before design work, from hand calculation,
+single-device runs and small-signal models of the section (R1 to R10). The
+layout and first sign-off of the transconductor then found R11 to R13, and a
+second reading of the plan and the specification added S1 to S3. After that
+the plan's transconductor was revised (current per side, linearised input
+stage, bias cell), and the revision was checked against the requirements and
+the plan with schematic runs of the candidate input stages, a section with
+ideal OTA1 and OTA2 around a transistor OTA3, and the mismatch header of the
+mirror study. Nothing was simulated after extraction in that check. T1 and
+T2 come from the comparison of candidate stages that came before it, and M1
+and M2 concern the bench runner and the model set. No requirement or limit
+was eased.
+
+Each row gives the covering test, row or run, or the later part of the work
+that builds it. Rows are named as in the sign-off configuration of the
+section.
 
 .. list-table::
    :header-rows: 1
@@ -79,8 +90,8 @@ later part of the work that builds it.
      - medium
      - A study of mirror pole against the 40-sample spread picks the mirror
        width and current. See R11 for what it found
-     - doc/mirror_study.md from tools/mirror_study.tcl; qd_error_mc row after
-       extraction comes with the section
+     - the mirror study (Mirror study of ota_do, section Results); row
+       qd_error_mc after extraction, not built yet
    * - R9
      - A guard-ring check in KLayout Python needs a second runtime
      - high
@@ -93,59 +104,140 @@ later part of the work that builds it.
      - One process per trim point, loops bounded by count
      - CI wall time in each closing note
    * - R11
-     - At 2.3 uA per input side and L = 1 um the 40-sample spread of gm1/gm2
-       of two OTAs is about 8 %, so the worst Qd sample is near 9 %. In
+     - At 2.3 uA per input side with 4/1 um mirrors the 40-sample spread of
+       gm1/gm2 of two OTAs is 8.4 %, so the worst Qd sample is near 9 %. In
        moderate inversion a wider mirror hardly helps
      - high
-     - ota_do runs 9.2 uA per side at the same current densities, which
-       brings the worst Qd sample under 4 %. gm rises fourfold, so C1 and C2
-       must rise with it (C1 near 24 pF for f0d = 1.00 MHz)
-     - doc/mirror_study.md; row ota_gm; the capacitor sizing comes with the
-       sizer
+     - At least 9.2 uA per side in every OTA, with every current density of
+       the first sizing kept, and the mirror width chosen by the input-stage
+       study. C1 and C2 follow the simulated gm of the chosen stage
+     - the mirror study (Mirror study of ota_do, section Results); the
+       input-stage study and its pick tests; row qd_error_mc after
+       extraction, not built yet
    * - R12
      - pfet_g5v0d10v5 at L = 1 um shows a strong narrow-width effect, so a
        finger 5.92 % wider gives only 3.9 % more current at 2.3 uA
      - medium
      - The replica finger width carries a correction factor (replica_trim)
        set from the OTA bench, kept apart from the ideal 1/k1
-     - row ota_replica_ratio at the 12 points; tests/cell.test checks the
-       drawn width
+     - row ota_replica_ratio at the 12 row points after extraction; tests
+       ota-1.1 and ota-1.2 check the drawn replica finger
    * - R13
-     - ota_do at twice its nominal bias (18.4 uA per side), 3.0 V and 125 C:
-       the VCP diode at L = 8 um needs 2.7 V, VCP falls to 0.29 V, the output
-       cascodes leave saturation and gm/go drops to about 450. At half the
-       bias and 125 C the lag reaches 0.94 degree on the schematic
+     - At twice the nominal bias, 3.0 V and 125 C the cell's own cascode
+       bias (a W/L = 1/8 um PMOS diode) needs 2.7 V, the output cascodes
+       leave saturation and gm/go falls to about 450. At half the bias and
+       125 C the lag reaches 0.94 degree on the schematic
      - medium
-     - None in ota_do. The section needs about 1.6x Itune only when slow and
-       hot, where 450 still costs under 0.1 dB of DC gain. The bias cell,
-       which makes every cascode bias from ITUNE, must track Itune over 0.5x
-       to 2x, with bias devices at the cascodes' own length
-     - schematic runs of the OTA bench at 0.5x and 2x bias (closing note of
-       this part); the dc_gain_error row at the trimmed Itune comes with the
-       section
+     - A bias cell makes every cascode bias from a branch that follows
+       Itune, with every branch of the section in saturation from 0.5x to 2x
+       at every corner
+     - not built yet: the bias cell driven by ITUNE, its start-up transient,
+       and the gm/go rows at 0.5x and 2x bias
    * - S1
      - No row holds Qn, so a g'm2 replica of wrong sign or size passes every
        row while the gain at 1 MHz is 3.2 dB high
      - high
      - Row qn_error (signed Qn of the fitted zero pair against the sized Qn,
        within 5 %), with a fault that swaps the g'm2 replica currents
-     - not built yet: pending row biquad_hq:spec:qn_error; the fault comes
-       with the section
+     - not built yet: the section benches with row qn_error, pending until
+       then, and its fault
    * - S2
-     - OTA3 must deliver gm3 times VOUT - V2, which is 4.96 VIN at 1 MHz, but
-       its current cannot exceed its tail. It overloads near 27 mV peak input
+     - OTA3 must steer gm3 (V2 - VOUT), which is 4.96 VIN at 1 MHz, but its
+       current cannot exceed its tail. A plain pair overloads near 27 mV
+       peak input
      - high
-     - Still open. All input pairs must be degenerated alike, tracking Itune,
-       and the tails sized for 0.25 V peak at VOUT at f0d, checked by a 1 MHz
-       transient before the section is laid out
-     - pending row biquad_hq:spec:vout_compression; the mechanism was seen on
-       ota_do alone (doc/ota_do.md, linear range)
+     - Every OTA of the section gets the same linearised input stage, chosen
+       by the input-stage study. See F1 for the current it must deliver
+     - rows ota_lin_peak_ratio and ota_lin_compression at nominal and 0.6x
+       bias after extraction; row vout_compression of the section, pending
+       until the section exists
    * - S3
      - Clock drivers and the cascode gate on the 5.5 V supply see more than
        5.5 V in transients, because coupling overshoots the rails
      - high
      - Clock drivers and the cascode gate run from an internal rail clamped
-       well below 5.5 V that follows VDD at low supply, with a level shifter
-       into it
-     - not built yet: pending row elk:sample_hold:sizing and the stress rows
-       of sample_hold
+       below 5.5 V, with a level shifter into it
+     - not built yet: the clamped internal rail of the sample-and-hold and
+       its stress rows vgs_max, vgd_max and vds_max
+   * - T1
+     - A Krummenacher-Joehl pair with its triode devices' gates on the
+       inputs grows the 10 % compression point only from 48 to 68 mV at
+       this current density, while gm falls four to 28 times, because the
+       triode devices inherit the pair's overdrive of about 0.09 V
+     - high
+     - Dropped from the candidate stages
+     - the input-stage study report
+   * - T2
+     - The multi-tanh doublet (45/2 and 5/2 um) holds 0.29 V within 1 dB,
+       but its gm depends to first order on the offsets of its sub-pairs.
+       Over 40 samples gm1/gm2 spreads by 4.60 % and the worst Qd sample is
+       5.05 %. Enlarging every device cuts the spread but lags 1.36 degree
+       at TT
+     - high
+     - Matching is a bar of the input-stage study. Where the stage is a
+       doublet, only its narrow devices are enlarged
+     - the input-stage study and its pick tests; row qd_error_mc after
+       extraction, not built yet
+   * - F1
+     - At FF and -40 C, with Itune trimmed to about 0.64x, OTA3's peak demand
+       is 1.19 times its tail with the doublet, although the voltage-driven
+       compression bar passes at -0.77 dB. A section with a transistor OTA3
+       there gives +2.7 dB and 17.5 % HD3 at VOUT
+     - high
+     - The peak output current of the stage must be at least 1.4 times
+       gm x 0.304 V at the trimmed bias of the typical, fast and slow
+       corners. The section's swing bench runs at the trimmed Itune at every
+       point of the rows, at f0d and at 0.64 f0d
+     - the peak current bar of the input-stage study; rows
+       ota_lin_peak_ratio and ota_lin_compression at nominal and 0.6x bias
+       after extraction; row vout_compression, pending until the section
+       exists
+   * - F2
+     - The Qd row was one draw of 40 samples. With sigma of gm1/gm2 at
+       3.66 % a fresh draw exceeds 4 % in about 69 % of cases, and the draws
+       move when a layout edit reorders devices
+     - high
+     - A bar on sigma of gm1/gm2, at most 2.6 % over 200 samples, besides
+       the worst of 40 within 4 %
+     - the sigma bar of the input-stage study; row qd_error_mc after
+       extraction, not built yet
+   * - F3
+     - With gm near 55 uS and 1 um cascodes, gm/go of a main OTA is about
+       2000 at TT with no margin, so the study's gm/go bar could not be met
+       at the corners
+     - medium
+     - Output cascodes at L = 2 um. OTA3's gm/go of about 300 in the
+       section is allowed for in the Table 1 prediction
+     - row ota_gain after extraction; the Table 1 DC gain invariant, not
+       built yet
+   * - F4
+     - The sample-and-hold text still gave 116 kOhm for the section's
+       output, which is now 1/gm3, about 70 to 130 kOhm
+     - low
+     - Numbers brought up to date in the plan's Sample-and-hold section.
+       The 150 kOhm source of every sample-and-hold bench stays above the
+       section's output resistance
+     - not built yet: row sample_error of sample_hold, driven through
+       150 kOhm
+   * - M1
+     - A parameter passed to a generated bench was written ahead of the
+       bench's own .param line, and ngspice keeps the later definition, so
+       it was silently dropped
+     - medium
+     - The bench runner writes the run's parameters after every line of the
+       deck, just ahead of .end
+     - tests measure-2.0 to measure-2.7 (a parameter that the deck also
+       defines, with and without a control block, and one that only the run
+       defines)
+   * - M2
+     - The kit's ngspice library and its combined models give about 20 %
+       different gm/go and 10 % different lag on the same cell, and the
+       notes did not say which made their figures
+     - medium
+     - Every simulation uses the combined models that signoff uses, found
+       through PDK_ROOT alone, and every note names the models and ngspice
+       options of its figures
+     - the settings of the mirror study (Mirror study of ota_do, section
+       What is measured) and of the gm/ID tables (Sizer core, section gm/ID
+       tables); test tables-1.1 on the model line of every table; make and
+       the CI script stop when PDK_ROOT is unset

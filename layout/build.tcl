@@ -42,14 +42,21 @@ proc elk::layout::place_level {level devices number} {
     set supply [dict get $supplies $polarity]
     set clear [expr {[iu $tap_width] / 2 + [iu $ring_clear]}]
 
+    set quiet {}
+    if {[dict exists $level quiet]} {
+        set quiet [dict get $level quiet]
+    }
+
     set bars [list 0]
     set placed {}
     set segment 0
     foreach slots [dict get $level segments] {
         incr segment
-        set list [choose_flips [segment_devices $slots $devices $supply L${number}S$segment]]
+        set list [choose_flips [segment_devices $slots $devices $supply L${number}S$segment] $quiet]
         lassign [place_segment $list [expr {[lindex $bars end] + $clear}] $gates] list edge
-        lappend placed {*}$list
+        foreach device $list {
+            lappend placed [dict replace $device segment [expr {$segment - 1}]]
+        }
         lappend bars [expr {$edge + $clear}]
     }
     dict set level supply $supply
@@ -72,9 +79,86 @@ proc elk::layout::place_levels {floorplan devices} {
     return [list $levels $width]
 }
 
-# Width of a floorplan as it would be placed, for floorplan decisions
-proc elk::layout::floorplan_width {floorplan devices} {
-    lindex [place_levels $floorplan $devices] 1
+# A level narrower than the cell is filled from the left, unless it names
+# devices to centre. The segments from the first of those on then move right
+# until the named devices sit about the middle of the cell, as far as the
+# room left over allows.
+proc elk::layout::fit_level {level width} {
+    set bars [dict get $level bars]
+    set room [expr {$width - [lindex $bars end]}]
+    if {[dict exists $level centre] && $room > 0} {
+        set names [dict get $level centre]
+        set first ""
+        set low ""
+        set high ""
+        foreach device [dict get $level devices] {
+            if {[dict get $device name] ni $names} {
+                continue
+            }
+            lassign [dict get $device cell diffusion] x0 y0 x1 y1
+            set x [dict get $device x]
+            set segment [dict get $device segment]
+            if {$first eq "" || $segment < $first} {set first $segment}
+            if {$low eq "" || $x + $x0 < $low} {set low [expr {$x + $x0}]}
+            if {$high eq "" || $x + $x1 > $high} {set high [expr {$x + $x1}]}
+        }
+        if {$first eq ""} {
+            error "level [dict get $level name] centres devices that it does not hold: $names"
+        }
+        set shift [expr {min($room, max(0, ($width - $low - $high) / 2))}]
+        set devices {}
+        foreach device [dict get $level devices] {
+            if {[dict get $device segment] >= $first} {
+                dict set device x [expr {[dict get $device x] + $shift}]
+            }
+            lappend devices $device
+        }
+        for {set i [expr {max($first, 1)}]} {$i < [llength $bars]} {incr i} {
+            lset bars $i [expr {[lindex $bars $i] + $shift}]
+        }
+        dict set level devices $devices
+    }
+    lset bars end $width
+    return [dict replace $level bars $bars]
+}
+
+# Small segments, given as polarity and slots, each go at the end of the
+# lowest level of their polarity that has room for them, or else of the
+# narrowest one
+proc elk::layout::add_fillers {floorplan fillers devices} {
+    foreach {polarity slots} $fillers {
+        lassign [place_levels $floorplan $devices] levels width
+        set chosen ""
+        set narrowest ""
+        set index 0
+        foreach level $levels {
+            if {[dict get $level polarity] eq $polarity} {
+                set trial [lindex $floorplan $index]
+                dict lappend trial segments $slots
+                set wide [lindex [dict get [place_level $trial $devices 0] bars] end]
+                if {$wide <= $width} {
+                    set chosen $index
+                    break
+                }
+                set own [lindex [dict get $level bars] end]
+                if {$narrowest eq "" || $own < $least} {
+                    set narrowest $index
+                    set least $own
+                }
+            }
+            incr index
+        }
+        if {$chosen eq ""} {
+            if {$narrowest eq ""} {
+                error "no level of polarity $polarity to take $slots"
+            }
+            set chosen $narrowest
+        }
+        set level [lindex $floorplan $chosen]
+        dict lappend level segments $slots
+        lset floorplan $chosen $level
+    }
+    return $floorplan
 }
 
 proc elk::layout::opposite {side} {
@@ -211,11 +295,11 @@ proc elk::layout::track_y {level order track} {
     return [expr {[dict get $level row_top] + $offset}]
 }
 
-proc elk::layout::build {cell record floorplan ports} {
+# Placement and routing plan of a floorplan, with the size it comes to
+proc elk::layout::plan {floorplan devices ports} {
     variable supplies
     variable well_gap
     variable tap_width
-    set devices [device_map [elk::ota::devices $record]]
 
     # placement along x, every level as wide as the widest
     lassign [place_levels $floorplan $devices] levels width
@@ -223,9 +307,7 @@ proc elk::layout::build {cell record floorplan ports} {
     set terminals {}
     set order 0
     foreach level $levels {
-        set bars [dict get $level bars]
-        lset bars end $width
-        set level [number_channels [dict replace $level bars $bars] $order]
+        set level [number_channels [fit_level $level $width] $order]
         incr order 2
         set found [level_terminals $level]
         lappend terminals {*}$found
@@ -234,7 +316,13 @@ proc elk::layout::build {cell record floorplan ports} {
     set levels $list
 
     # routing plan
-    set spines [place_spines $terminals [dict values $supplies] 0 $width]
+    set quiet {}
+    foreach level $levels {
+        if {[dict exists $level quiet]} {
+            lappend quiet {*}[dict get $level quiet]
+        }
+    }
+    set spines [place_spines $terminals [dict values $supplies] 0 $width [lsort -unique $quiet]]
     set channels [dict create]
     foreach level $levels {
         set quiet {}
@@ -266,10 +354,142 @@ proc elk::layout::build {cell record floorplan ports} {
     }
     set levels $list
 
+    return [dict create levels $levels channels $channels spines $spines \
+        width $width height [dict get $previous top]]
+}
+
+# Area of a floorplan as it would be drawn, for floorplan decisions
+proc elk::layout::floorplan_area {floorplan devices ports} {
+    set plan [plan $floorplan $devices $ports]
+    return [expr {[dict get $plan width] * [dict get $plan height]}]
+}
+
+proc elk::layout::check_floorplan {floorplan devices} {
+    set placed {}
+    foreach level $floorplan {
+        foreach slots [dict get $level segments] {
+            foreach slot $slots {
+                if {[string match dummy* $slot]} {
+                    continue
+                }
+                if {$slot in $placed} {
+                    error "floorplan places $slot twice"
+                }
+                lappend placed $slot
+            }
+        }
+    }
+    foreach name [dict keys $devices] {
+        if {$name ni $placed} {
+            error "floorplan leaves out $name"
+        }
+    }
+}
+
+# Rectangle of a device's cell moved to where the device is placed
+proc elk::layout::placed_rect {device rect} {
+    lassign $rect x0 y0 x1 y1
+    set x [dict get $device x]
+    set y [dict get $device y]
+    return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+}
+
+# Distance between two rectangles, negative where they overlap
+proc elk::layout::rect_gap {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set gap_x [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+    set gap_y [expr {max($by0 - $ay1, $ay0 - $by1)}]
+    return [expr {max($gap_x, $gap_y)}]
+}
+
+proc elk::layout::rect_um {rect} {
+    return [format "(%.3f, %.3f)-(%.3f, %.3f) um" {*}[lmap value $rect {um $value}]]
+}
+
+# The plan is checked against itself before anything is drawn. Devices may
+# only touch by sharing a contact column with their left neighbour, every
+# device keeps its ring clearance inside its own strip, and levels do not
+# overlap. Any error here is a fault of the generator or of a floorplan, and
+# drawing on would only move it to DRC and LVS.
+proc elk::layout::check_placement {plan} {
+    variable device_gap
+    variable ring_clear
+    variable tap_width
+    set gap [iu $device_gap]
+    set half_tap [expr {[iu $tap_width] / 2}]
+    set clear [expr {$half_tap + [iu $ring_clear]}]
+
+    set previous ""
+    foreach level [dict get $plan levels] {
+        set name [dict get $level name]
+        set bars [dict get $level bars]
+        set bottom [expr {[dict get $level bottom] + $half_tap}]
+        set top [expr {[dict get $level top] - $half_tap}]
+        if {$previous ne "" && [dict get $level bottom] < [dict get $previous top]} {
+            error "placement: level $name starts below the top of level [dict get $previous name]"
+        }
+        foreach left [lrange $bars 0 end-1] right [lrange $bars 1 end] {
+            if {$right - $left < 2 * $clear} {
+                error "placement: level $name has a strip from [um $left] to [um $right] um with no room inside its ring"
+            }
+        }
+
+        set devices [dict get $level devices]
+        set count [llength $devices]
+        for {set i 0} {$i < $count} {incr i} {
+            set device [lindex $devices $i]
+            set label "[dict get $device name] in level $name"
+            set diffusion [placed_rect $device [dict get $device cell diffusion]]
+            lassign $diffusion x0 - x1 -
+            lassign [placed_rect $device [dict get $device cell bbox]] - y0 - y1
+            set segment [dict get $device segment]
+            set low [expr {[lindex $bars $segment] + $clear}]
+            set high [expr {[lindex $bars $segment+1] - $clear}]
+            if {$x0 < $low || $x1 > $high} {
+                error "placement: $label at [rect_um $diffusion] leaves its strip, [um $low] to [um $high] um"
+            }
+            if {$y0 < $bottom || $y1 > $top} {
+                error "placement: $label reaches from [um $y0] to [um $y1] um, past its ring at [um $bottom] and [um $top] um"
+            }
+
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set other [lindex $devices $j]
+                set pair "[dict get $device name] and [dict get $other name] in level $name"
+                foreach {a b} [list $device $other $other $device] {
+                    set area [placed_rect $b [dict get $b cell diffusion]]
+                    foreach channel [dict get $a cell channels] {
+                        set channel [placed_rect $a $channel]
+                        if {[rect_gap $channel $area] < 0} {
+                            error "placement: $pair overlap, a gate of [dict get $a name] at [rect_um $channel] lies on the diffusion of [dict get $b name]"
+                        }
+                    }
+                }
+                set other_diffusion [placed_rect $other [dict get $other cell diffusion]]
+                set apart [rect_gap $diffusion $other_diffusion]
+                if {$j == $i + 1 && [dict get $other shared]} {
+                    set column [expr {[dict get $device x] + [column_x [dict get $device cell columns] end]}]
+                    set other_column [expr {[dict get $other x] + [column_x [dict get $other cell columns] 0]}]
+                    if {$column != $other_column} {
+                        error "placement: $pair share a column that sits at [um $column] um in one and [um $other_column] um in the other"
+                    }
+                } elseif {$apart < $gap} {
+                    error "placement: $pair are [um $apart] um apart, less than the [um $gap] um between unshared diffusions"
+                }
+            }
+        }
+        set previous $level
+    }
+}
+
+proc elk::layout::build {cell devices floorplan ports} {
+    check_floorplan $floorplan $devices
+    set plan [plan $floorplan $devices $ports]
+    check_placement $plan
     cellname create $cell
     load $cell
-    draw_levels $levels $channels $spines
-    label_ports $levels $channels $spines $ports
+    draw_levels [dict get $plan levels] [dict get $plan channels] [dict get $plan spines]
+    label_ports [dict get $plan levels] [dict get $plan channels] [dict get $plan spines] $ports
 }
 
 proc elk::layout::place_device {device} {

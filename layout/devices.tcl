@@ -6,14 +6,14 @@ namespace eval elk::layout {
     variable cells {}
     variable scratch ""
 
-    # per model: generator, diffusion contact type, gate contact type
+    # per model: generator, diffusion contact type, channel type
     variable kinds {
         nfet_g5v0d10v5 {draw sky130::sky130_fd_pr__nfet_g5v0d10v5_draw
                         defaults sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults
-                        contact mvndiffc}
+                        contact mvndiffc gate mvnmos}
         pfet_g5v0d10v5 {draw sky130::sky130_fd_pr__pfet_g5v0d10v5_draw
                         defaults sky130::sky130_fd_pr__pfet_g5v0d10v5_defaults
-                        contact mvpdiffc}
+                        contact mvpdiffc gate mvpmos}
     }
 }
 
@@ -33,18 +33,35 @@ proc elk::layout::paint_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Rectangles of a saved .mag, by layer name
+# Rectangles of a saved .mag, by layer name, in internal units. Magic saves
+# a cell in lambda, without a magscale line, whenever all of it lies on the
+# lambda grid, and in internal units only when it needs the finer grid.
+# Which of the two a device gets depends on its W and L, so the scale must be
+# read from every file.
 proc elk::layout::read_mag {path} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
+
+    lassign [tech lambda] lambda_units internal_units
+    set numerator 1
+    set denominator 1
+    regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator
+    set scale [expr {$numerator * $internal_units}]
+    set divisor [expr {$denominator * $lambda_units}]
+    if {$scale % $divisor != 0} {
+        error "$path: magscale $numerator $denominator is finer than the internal grid"
+    }
+    set scale [expr {$scale / $divisor}]
+
     set layers [dict create]
     set layer ""
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>$} $line -> name]} {
             set layer $name
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            dict lappend layers $layer [list $x0 $y0 $x1 $y1]
+            dict lappend layers $layer [list [expr {$x0 * $scale}] [expr {$y0 * $scale}] \
+                [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
         }
     }
     return $layers
@@ -118,8 +135,35 @@ proc elk::layout::device_cell {model w l nf gates} {
     if {[llength $columns] != $nf + 1 || [llength $pads] != $nf} {
         error "$name: expected [expr {$nf + 1}] contact columns and $nf gate contacts"
     }
+    check_gates $name $layers [dict get $kind gate] $w $l $nf
     set cell [dict create name $name columns $columns pads $pads \
-        bbox [bounds $all] diffusion [bounds $diffusion]]
+        bbox [bounds $all] diffusion [bounds $diffusion] \
+        channels [dict get $layers [dict get $kind gate]]]
     dict set cells $key $cell
     return $cell
+}
+
+# The cell as read back must have nf gates of W by L. The kit draws each
+# gate from its centre, so W and L may come out one internal unit long when
+# half of them is off the grid.
+proc elk::layout::check_gates {name layers type w l nf} {
+    if {![dict exists $layers $type]} {
+        error "$name: no $type in the generated device"
+    }
+    set rects [dict get $layers $type]
+    lassign [bounds $rects] x0 y0 x1 y1
+    set area 0
+    foreach rect $rects {
+        lassign $rect a b c d
+        incr area [expr {($c - $a) * ($d - $b)}]
+    }
+    set height [expr {$y1 - $y0}]
+    set width [iu $w]
+    set length [iu $l]
+    set least [expr {$nf * ($width - 1) * ($length - 1)}]
+    set most [expr {$nf * ($width + 1) * ($length + 1)}]
+    if {abs($height - $width) > 1 || $area < $least || $area > $most} {
+        error [format "%s: gates read back %.3f um tall with %.3f um2 in all, not %d of %s um by %s um" \
+            $name [um $height] [expr {[um 1] * [um $area]}] $nf $w $l]
+    }
 }

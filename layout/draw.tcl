@@ -20,8 +20,8 @@ proc elk::layout::main {root cell} {
     set record [elk::cell::read [file join $root sized $cell.tcl]]
     set devices [device_map [elk::ota::devices $record]]
     snap internal
-    set floorplan [floorplan_$cell $devices]
-    build $cell $record $floorplan $elk::ota::ports
+    set floorplan [floorplan_$cell $record $devices]
+    build $cell $devices $floorplan $elk::ota::ports
 
     select top cell
     set here [pwd]

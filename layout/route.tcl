@@ -13,8 +13,9 @@ namespace eval elk::layout {
 }
 
 # A spine for every net that reaches more than one channel. Spines whose
-# channel ranges overlap keep a full pitch apart. The longest are placed first.
-proc elk::layout::place_spines {terminals supplies left right} {
+# channel ranges overlap keep a full pitch apart, and two pitches beside a
+# quiet net. The longest are placed first.
+proc elk::layout::place_spines {terminals supplies left right quiet} {
     variable spine_pitch
     set pitch [iu $spine_pitch]
     set nets [dict create]
@@ -26,20 +27,26 @@ proc elk::layout::place_spines {terminals supplies left right} {
         dict lappend nets $net $terminal
     }
 
+    # The spine goes where its tracks need the least extension, which is at
+    # the median of the ends of the net's spans in its channels.
     set wanted {}
     dict for {net list} $nets {
-        set orders {}
-        set xs {}
+        set spans [dict create]
         foreach terminal $list {
-            lappend orders [dict get $terminal order]
-            lappend xs [dict get $terminal x]
+            dict lappend spans [dict get $terminal order] [dict get $terminal x]
         }
-        set orders [lsort -integer -unique $orders]
+        set orders [lsort -integer [dict keys $spans]]
         if {[llength $orders] < 2} {
             continue
         }
-        set xs [lsort -integer $xs]
-        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        set ends {}
+        foreach order $orders {
+            set xs [lsort -integer [dict get $spans $order]]
+            lappend ends [lindex $xs 0] [lindex $xs end]
+        }
+        set ends [lsort -integer $ends]
+        set half [expr {[llength $ends] / 2}]
+        set middle [expr {([lindex $ends $half-1] + [lindex $ends $half]) / 2}]
         set span [expr {[lindex $orders end] - [lindex $orders 0]}]
         lappend wanted [list $net $middle [lindex $orders 0] [lindex $orders end] $span]
     }
@@ -49,6 +56,7 @@ proc elk::layout::place_spines {terminals supplies left right} {
     set margin [iu 1.0]
     foreach item $wanted {
         lassign $item net middle low high
+        set calm [expr {$net in $quiet}]
         set step 0
         while 1 {
             set found ""
@@ -61,7 +69,8 @@ proc elk::layout::place_spines {terminals supplies left right} {
                     if {[dict get $spine high] < $low || [dict get $spine low] > $high} {
                         continue
                     }
-                    if {abs([dict get $spine x] - $candidate) < $pitch} {
+                    set apart [expr {$calm || [dict get $spine calm] ? 2 * $pitch : $pitch}]
+                    if {abs([dict get $spine x] - $candidate) < $apart} {
                         set free 0
                         break
                     }
@@ -79,7 +88,7 @@ proc elk::layout::place_spines {terminals supplies left right} {
                 error "no room for the spine of net $net"
             }
         }
-        dict set spines $net [dict create x $found low $low high $high]
+        dict set spines $net [dict create x $found low $low high $high calm $calm]
     }
     return $spines
 }

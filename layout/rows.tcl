@@ -75,30 +75,39 @@ proc elk::layout::segment_devices {slots devices supply prefix} {
 }
 
 # Source and drain sides are chosen by dynamic programming so that the most
-# neighbours share a column. Ties keep the drain on the even columns.
-proc elk::layout::choose_flips {devices} {
+# neighbours share a column. Among those, quiet nets get the fewest columns,
+# which keeps their junctions and tracks short. One shared column weighs more
+# than all the columns of the segment. Remaining ties keep the drain on the
+# even columns.
+proc elk::layout::choose_flips {devices quiet} {
     set count [llength $devices]
     if {$count == 0} {
         return {}
     }
-    set score [list [list 0 0]]
+    set weight 1
+    foreach device $devices {
+        incr weight [expr {[dict get $device nf] + 1}]
+    }
+    set first [lindex $devices 0]
+    set score [list [list [expr {-[quiet_columns $first 0 $quiet]}] \
+        [expr {-[quiet_columns $first 1 $quiet]}]]]
     set from [list [list 0 0]]
     for {set i 1} {$i < $count} {incr i} {
         set row {}
         set back {}
         foreach flip {0 1} {
-            set best -1
+            set best ""
             set choice 0
             foreach previous {0 1} {
                 set left [dict replace [lindex $devices [expr {$i - 1}]] flip $previous]
                 set right [dict replace [lindex $devices $i] flip $flip]
-                set value [expr {[lindex $score end $previous] + [shares $left $right]}]
-                if {$value > $best} {
+                set value [expr {[lindex $score end $previous] + $weight * [shares $left $right]}]
+                if {$best eq "" || $value > $best} {
                     set best $value
                     set choice $previous
                 }
             }
-            lappend row $best
+            lappend row [expr {$best - [quiet_columns [lindex $devices $i] $flip $quiet]}]
             lappend back $choice
         }
         lappend score $row
@@ -115,6 +124,17 @@ proc elk::layout::choose_flips {devices} {
         lappend result [dict replace $device flip $flip]
     }
     return $result
+}
+
+proc elk::layout::quiet_columns {device flip quiet} {
+    set device [dict replace $device flip $flip]
+    set count 0
+    for {set k 0} {$k <= [dict get $device nf]} {incr k} {
+        if {[column_net $device $k] in $quiet} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # Place a segment from its inner left edge. Returns the devices with their

@@ -190,8 +190,10 @@ set bars {
     ratio_1.0644 replica_ratio 1.0644  passes  {ratio 1.0644}
     gain_1990    gain          1990    fails   {go 69.346734e-9}
     gain_2010    gain          2010    passes  {go 68.656716e-9}
-    gm_95.5      gm_us         95.5    fails   {gm 95.5e-6 go 19.1e-9}
-    gm_96.5      gm_us         96.5    passes  {gm 96.5e-6 go 19.3e-9}
+    gm_31.5      gm_us         31.5    fails   {gm 31.5e-6 go 6.3e-9}
+    gm_32.5      gm_us         32.5    passes  {gm 32.5e-6 go 6.5e-9}
+    gm_66.5      gm_us         66.5    fails   {gm 66.5e-6 go 13.3e-9}
+    gm_65.5      gm_us         65.5    passes  {gm 65.5e-6 go 13.1e-9}
 }
 set tolerances {gm_us {1e-3 1} gain {5e-3 1} lag_deg {0.01 0} replica_ratio {1e-4 0}}
 
@@ -209,11 +211,11 @@ foreach {name figure expected verdict change} $bars {
     incr number
 }
 
-test bench-4.8 {gain cases are gm/go of their parameters} -body {
+test bench-4.12 {gain cases are gm/go of their parameters} -body {
     list [format %.1f [expr {138e-6 / 69.346734e-9}]] [format %.1f [expr {138e-6 / 68.656716e-9}]]
 } -result {1990.0 2010.0}
 
-test bench-4.9 {pole_for inverts lag_of} -body {
+test bench-4.13 {pole_for inverts lag_of} -body {
     format %.6f [lag_of [pole_for 1.01]]
 } -result 1.010000
 

@@ -94,27 +94,58 @@ test cell-1.16 {errors carry their own code} -body {
     dict get $options -errorcode
 } -result {ELK CELL}
 
-# devices of the committed record
+# devices of the committed record and of each input stage
 
-test ota-1.0 {every device of the topology is written} -body {
-    llength [elk::ota::devices $good]
-} -result 29
+# the committed record with another stage's own groups in place of its own
+proc with_stage {stage groups} {
+    set shared [dict get $::good groups]
+    foreach group {input input_narrow input_centre tail tail_centre degen degen_diode} {
+        dict unset shared $group
+    }
+    dict set shared tail {model nfet_g5v0d10v5 l 4.0 w 8.0 nf 2}
+    set record $::good
+    dict set record stage $stage
+    dict set record groups [dict merge $shared $groups]
+    return $record
+}
+
+set stage_groups {
+    plain   {input {model nfet_g5v0d10v5 l 2.0 w 5.0 nf 4}}
+    doublet {input {model nfet_g5v0d10v5 l 2.0 w 4.5 nf 5}
+             input_narrow {model nfet_g5v0d10v5 l 8.0 w 3.0 nf 2}}
+    triplet {input {model nfet_g5v0d10v5 l 2.0 w 4.5 nf 5}
+             input_narrow {model nfet_g5v0d10v5 l 8.0 w 2.5 nf 2}
+             input_centre {model nfet_g5v0d10v5 l 8.0 w 2.0 nf 1}
+             tail_centre {model nfet_g5v0d10v5 l 4.0 w 3.2 nf 2}}
+    triode  {input {model nfet_g5v0d10v5 l 2.0 w 5.0 nf 2}
+             degen {model nfet_g5v0d10v5 l 4.0 w 4.0 nf 1}
+             degen_diode {model nfet_g5v0d10v5 l 8.0 w 1.0 nf 1}}
+}
+
+test ota-1.0 {device count of each stage: 25 shared devices and the stage's own} -body {
+    lmap stage {plain doublet triplet triode} {
+        llength [elk::ota::devices [with_stage $stage [dict get $stage_groups $stage]]]
+    }
+} -result {31 35 40 35}
 
 test ota-1.1 {replica finger width is the trimmed ratio on the grid} -body {
     set widths {}
     foreach device [elk::ota::devices $good] {
         dict set widths [dict get $device name] [dict get $device w]
     }
-    list [dict get $widths MPOP] [dict get $widths MPRP] [dict get $widths MCRN] \
-        [dict get $widths MNMO]
-} -result {4.0 4.24 4.24 4.0}
+    set ratio [expr {[dict get $good replica_ratio] * [dict get $good replica_trim]}]
+    list [expr {[dict get $widths MPRP] == [elk::cell::snap [expr {[dict get $widths MPOP] * $ratio}]]}] \
+        [expr {[dict get $widths MCRN] == [elk::cell::snap [expr {[dict get $widths MCON] * $ratio}]]}] \
+        [expr {[dict get $widths MPRP] != [dict get $widths MPOP]}]
+} -result {1 1 1}
 
 test ota-1.2 {replica keeps the finger count and length of its parent} -body {
     foreach device [elk::ota::devices $good] {
         dict set found [dict get $device name] [list [dict get $device l] [dict get $device nf]]
     }
-    expr {[dict get $found MPRP] eq [dict get $found MPOP]}
-} -result 1
+    list [expr {[dict get $found MPRP] eq [dict get $found MPOP]}] \
+        [expr {[dict get $found MCRP] eq [dict get $found MCOP]}]
+} -result {1 1}
 
 test ota-1.3 {missing group is reported} -body {
     set broken [dict remove [dict get $good groups] cascode_n]
@@ -122,11 +153,55 @@ test ota-1.3 {missing group is reported} -body {
     set message
 } -result {ota_do: missing key 'groups cascode_n'}
 
+test ota-1.4 {a stage's own group is required} -body {
+    set record [with_stage triplet [dict get $stage_groups doublet]]
+    catch {elk::ota::devices $record} message
+    set message
+} -result {ota_do: missing key 'groups input_centre'}
+
+test ota-1.5 {unknown stage is refused} -body {
+    catch {elk::ota::devices [dict replace $good stage quadruplet]} message
+    set message
+} -result {ota_do: unknown stage 'quadruplet' (known: plain, doublet, triplet, triode)}
+
+test ota-1.6 {a record without a stage is refused} -body {
+    catch {elk::ota::devices [dict remove $good stage]} message
+    set message
+} -result {ota_do: missing key 'stage'}
+
+# Every input device drains into a mirror node, and the two halves of every
+# input device sit on the same input, drain and source.
+test ota-1.7 {input devices of each stage drain into dp or dn from one source node per side} -body {
+    set result {}
+    foreach stage {plain doublet triplet triode} {
+        set record [with_stage $stage [dict get $stage_groups $stage]]
+        set drains {}
+        foreach device [elk::ota::devices $record] {
+            if {![string match input* [dict get $device group]]} continue
+            dict lappend drains [dict get $device d] [dict get $device g]
+        }
+        lappend result $stage [lsort -unique [dict get $drains dp]] [lsort -unique [dict get $drains dn]]
+    }
+    set result
+} -result {plain INP INN doublet INP INN triplet INP INN triode INP INN}
+
+test ota-1.8 {the doublet pairs a wide and a narrow device on each tail} -body {
+    set record [with_stage doublet [dict get $stage_groups doublet]]
+    set tails {}
+    foreach device [elk::ota::devices $record] {
+        if {![string match input* [dict get $device group]]} continue
+        dict lappend tails [dict get $device s] \
+            "[dict get $device g]:[dict get $device group]"
+    }
+    list [lsort -unique [dict get $tails ta]] [lsort -unique [dict get $tails tb]]
+} -result {{INN:input_narrow INP:input} {INN:input INP:input_narrow}}
+
 test spice-1.0 {netlist gives the total width and finger count} -body {
-    set text [elk::spice::subckt ota_do $elk::ota::ports [elk::ota::devices $good]]
-    regexp -line {^XMINP1 .*$} $text line
+    set record [with_stage doublet [dict get $stage_groups doublet]]
+    set text [elk::spice::subckt ota_do $elk::ota::ports [elk::ota::devices $record]]
+    regexp -line {^XMBN1 .*$} $text line
     set line
-} -result {XMINP1 dp INP tail VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=20 nf=4}
+} -result {XMBN1 dn INN tb VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=22.5 nf=5}
 
 test spice-1.1 {ports in the order of the symbol} -body {
     set text [elk::spice::subckt ota_do $elk::ota::ports [elk::ota::devices $good]]

@@ -1,4 +1,4 @@
-# Linear range bench on tanh stand-ins of ota_do
+# Linear-range bench on tanh stand-ins of ota_do
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -15,64 +15,175 @@ set handle [open $deck w]
 puts -nonewline $handle [elk::bench::lin [elk::cell::read [file join $root sized ota_do.tcl]]]
 close $handle
 
-set figures {gm_peak_us lin_mv iout_limit_ua}
+set figures {peak_ratio compression_db iout_limit_ua}
+set peak $elk::bench::lin_peak
+set sweep $elk::bench::lin_sweep
 
-proc run_tanh {name vos} {
+proc run_case {name cell params} {
     elk::measure::run $::deck -dir [file join $::scratch $name] \
-        -cell [file join $::cases ota_tanh.spice] -expect $::figures \
-        -params [dict create gm 138u imax 18.4u vos $vos]
+        -cell [file join $::cases $cell] -expect $::figures -params $params
 }
 
-# Hand values. gm falls to 0.9 of its peak where tanh^2 = 0.1, so the range
-# is atanh(sqrt(0.1)) imax/gm less the offset; the current at the sweep end
-# on the weaker side is imax tanh(gm (0.4 - |vos|)/imax).
-proc hand_lin_mv {vos} {
-    set x [expr {sqrt(0.1)}]
-    set atanh [expr {0.5 * log((1 + $x) / (1 - $x))}]
-    expr {1000 * ($atanh * 18.4e-6 / 138e-6 - abs($vos))}
+# Hand values for I = imax tanh(gm v / imax). The fundamental of a sine of
+# peak A is (2/pi) times the integral over 0..pi of I(A cos t) cos t dt,
+# summed here by the midpoint rule on 20000 steps.
+proc hand_fundamental {gm imax amplitude} {
+    set steps 20000
+    set pi [expr {acos(-1)}]
+    set sum 0.0
+    for {set k 0} {$k < $steps} {incr k} {
+        set t [expr {$pi * ($k + 0.5) / $steps}]
+        set sum [expr {$sum + $imax * tanh($gm * $amplitude * cos($t) / $imax) * cos($t)}]
+    }
+    expr {2.0 * $sum / $steps}
 }
-proc hand_limit_ua {vos} {
-    set u [expr {138e-6 * (0.4 - abs($vos)) / 18.4e-6}]
-    expr {18.4 * (exp(2 * $u) - 1) / (exp(2 * $u) + 1)}
+proc hand_compression {gm imax} {
+    expr {20 * log10($gm * $::peak / [hand_fundamental $gm $imax $::peak])}
+}
+proc hand_ratio {gm imax} {
+    expr {$imax * tanh($gm * $::sweep / $imax) / ($gm * $::peak)}
 }
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+# imax that puts a figure at a target for gm = 40 uS, by bisection; the
+# ratio falls and the compression rises as imax falls
+proc imax_for {figure target} {
+    set low 1e-6
+    set high 1e-3
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set value [hand_$figure 40e-6 $middle]
+        if {($figure eq "ratio") == ($value > $target)} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    expr {sqrt($low * $high)}
 }
 
-test lin-1.0 {centred tanh: range, limit and peak gm by hand} -body {
-    set result [run_tanh centred 0]
-    list [near [dict get $result lin_mv] [hand_lin_mv 0] 0.005] \
-        [near [dict get $result iout_limit_ua] [hand_limit_ua 0] 0.001] \
-        [near [dict get $result gm_peak_us] 138 0.001]
-} -result {1 1 1}
+proc near {value expected tolerance {relative 1}} {
+    set error [expr {abs($value - $expected)}]
+    if {$relative} {
+        set error [expr {$error / abs($expected)}]
+    }
+    if {$error <= $tolerance} {
+        return ok
+    }
+    return "$value is off $expected by more than $tolerance"
+}
 
-test lin-1.1 {hand value of the range itself} -body {
-    format %.2f [hand_lin_mv 0]
-} -result 43.66
+# row bounds of the sign-off configuration for the ota_lin bench
+proc bounds {figure} {
+    set handle [open [file join $::root signoff biquad_hq.toml]]
+    set text [read $handle]
+    close $handle
+    set result {}
+    foreach block [regexp -all -inline {\[\[spec\]\][^\[]*} $text] {
+        if {![regexp "figure = \"ota_lin.$figure\"" $block]} {
+            continue
+        }
+        foreach key {min max} {
+            if {[regexp "\n$key = (\[-0-9.eE+\]+)" $block -> value]} {
+                dict set result $key $value
+            }
+        }
+    }
+    return $result
+}
 
-# an offset makes the two sides unequal; the narrower one must be taken
-test lin-1.2 {positive offset: the negative side is narrower} -body {
-    set result [run_tanh plus 0.005]
-    list [near [dict get $result lin_mv] [hand_lin_mv 0.005] 0.005] \
-        [near [dict get $result iout_limit_ua] [hand_limit_ua 0.005] 0.001]
-} -result {1 1}
+proc side {figure value} {
+    set row [bounds $figure]
+    if {[dict size $row] == 0} {
+        return "no row"
+    }
+    if {[dict exists $row min] && $value < [dict get $row min]} {
+        return fails
+    }
+    if {[dict exists $row max] && $value > [dict get $row max]} {
+        return fails
+    }
+    return passes
+}
 
-test lin-1.3 {negative offset: the positive side is narrower} -body {
-    set result [run_tanh minus -0.005]
-    list [near [dict get $result lin_mv] [hand_lin_mv -0.005] 0.005] \
-        [near [dict get $result iout_limit_ua] [hand_limit_ua -0.005] 0.001]
-} -result {1 1}
+# hand values
 
-test lin-1.4 {an offset shrinks the range by its own size} -body {
-    set centred [dict get [run_tanh centred_again 0] lin_mv]
-    set shifted [dict get [run_tanh plus_again 0.005] lin_mv]
-    expr {abs($centred - $shifted - 5.0) < 0.2}
+# The stand-in's 1 GOhm output load takes 1.5 nA from the held output, about
+# 1e-4 of the current limit, so the ratio is held to 3e-4.
+test lin-1.0 {centred tanh: peak ratio and compression by hand} -body {
+    set result [run_case centred ota_tanh_cm.spice {gm 40u imax 18.4u kcm 0}]
+    list [near [dict get $result peak_ratio] [hand_ratio 40e-6 18.4e-6] 3e-4] \
+        [near [dict get $result compression_db] [hand_compression 40e-6 18.4e-6] 0.002 0] \
+        [near [dict get $result iout_limit_ua] [expr {18.4 * tanh(40.0 * $sweep / 18.4)}] 1e-4]
+} -result {ok ok ok}
+
+# The series of the fundamental, x - x^3/4 + x^5/12 - 17 x^7/576 with
+# x = 40 uS x 0.304 V / 18.4 uA = 0.6609, gives 0.5979 and 0.870 dB.
+test lin-1.1 {hand values of the centred case} -body {
+    list [format %.4f [hand_ratio 40e-6 18.4e-6]] [format %.4f [hand_compression 40e-6 18.4e-6]]
+} -result {1.4226 0.8710}
+
+test lin-1.2 {a pair from a plain tanh: 138 uS into 18.4 uA compresses by several dB} -body {
+    set result [run_case plain ota_tanh_cm.spice {gm 138u imax 18.4u kcm 0}]
+    list [near [dict get $result compression_db] [hand_compression 138e-6 18.4e-6] 0.002 0] \
+        [expr {[dict get $result compression_db] > 5}]
+} -result {ok 1}
+
+# the worst common mode, from either end
+
+test lin-2.0 {limit falling with the common mode: worst at 1.25 V} -body {
+    set result [run_case low_worst ota_tanh_cm.spice {gm 40u imax 18.4u kcm 0.4}]
+    set imax [expr {18.4e-6 * (1 - 0.4 * 0.25)}]
+    list [near [dict get $result peak_ratio] [hand_ratio 40e-6 $imax] 3e-4] \
+        [near [dict get $result compression_db] [hand_compression 40e-6 $imax] 0.002 0] \
+        [near [dict get $result peak_ratio_cm1.25] [dict get $result peak_ratio] 1e-9]
+} -result {ok ok ok}
+
+test lin-2.1 {limit rising with the common mode: worst at 1.75 V} -body {
+    set result [run_case high_worst ota_tanh_cm.spice {gm 40u imax 18.4u kcm -0.4}]
+    set imax [expr {18.4e-6 * (1 - 0.4 * 0.25)}]
+    list [near [dict get $result peak_ratio] [hand_ratio 40e-6 $imax] 3e-4] \
+        [near [dict get $result compression_db] [hand_compression 40e-6 $imax] 0.002 0] \
+        [near [dict get $result peak_ratio_cm1.75] [dict get $result peak_ratio] 1e-9]
+} -result {ok ok ok}
+
+# bias reaches the cell
+
+test lin-3.0 {bias of 0.6 scales the current limit} -body {
+    set nominal [run_case bias_1 ota_tanh_bias.spice {gm 40u}]
+    set low [run_case bias_0.6 ota_tanh_bias.spice {gm 40u bias 0.6}]
+    set ibias [dict get [elk::cell::read [file join $root sized ota_do.tcl]] ibias]
+    list [near [dict get $nominal iout_limit_ua] [expr {2e6 * $ibias * tanh(40e-6 * $sweep / (2 * $ibias))}] 1e-3] \
+        [near [dict get $low iout_limit_ua] [expr {1.2e6 * $ibias * tanh(40e-6 * $sweep / (1.2 * $ibias))}] 1e-3]
+} -result {ok ok}
+
+# each row, just past and just inside
+
+set number 0
+foreach {figure target verdict} {
+    ratio       1.39 fails
+    ratio       1.41 passes
+    compression 1.01 fails
+    compression 0.99 passes
+} {
+    set name [expr {$figure eq "ratio" ? "peak_ratio" : "compression_db"}]
+    test lin-4.$number "$name at $target $verdict its row" -body {
+        set imax [imax_for $figure $target]
+        set value [dict get [run_case bar_${figure}_$target ota_tanh_cm.spice \
+            [dict create gm 40u imax $imax kcm 0]] $name]
+        list [near $value $target 2e-3] [side $name $value]
+    } -result [list ok $verdict]
+    incr number
+}
+
+# broken cells
+
+test lin-5.0 {a cell with no transconductance gives no figures} -body {
+    catch {run_case dead ota_tanh_cm.spice {gm 0 imax 18.4u kcm 0}} message
+    string match *ota_do_lin.sp* $message
 } -result 1
 
-test lin-2.0 {no compression in the sweep is a failure, not a figure} -body {
-    catch {elk::measure::run $::deck -dir [file join $::scratch linear] \
-        -cell [file join $::cases ota_linear.spice] -expect $::figures} message
+test lin-5.1 {a missing stand-in parameter fails the run} -body {
+    catch {run_case unset ota_tanh_cm.spice {gm 40u imax 18.4u}} message
     string match *ota_do_lin.sp* $message
 } -result 1
 

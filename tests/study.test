@@ -299,4 +299,274 @@ test study-4.8 {RC stand-in through ngspice and the same pole code} -setup {
         [format %.2f [expr {$phase / 1e6}]]
 } -result {1 1 50.00}
 
+
+# shared decks and records
+
+test study-5.0 {the model set is named without its path} -body {
+    elk::study::models_name
+} -result {$PDK_ROOT/sky130A/libs.tech/combined}
+
+test study-5.1 {no PDK_ROOT stops with a message} -setup {
+    set saved [array get ::env PDK_ROOT]
+    unset -nocomplain ::env(PDK_ROOT)
+} -body {
+    reason {elk::study::models}
+} -cleanup {
+    array set ::env $saved
+} -match glob -result {PDK_ROOT: not set*}
+
+test study-5.2 {the SS header takes high R and C} -body {
+    set text [elk::study::header /kit {a title} {corner ss vdd 3.0 temp 125} 7 1]
+    list [string match "\* a title\n*" $text] \
+        [regexp -all -line {^\.include /kit/.*(_high|ss)[^/]*\.spice$} $text] \
+        [regexp -line {^\.option seed=7$} $text] [regexp -line {^\.param MC_MM_SWITCH=1 } $text] \
+        [regexp -line {^\.temp 125$} $text] [regexp -line {^\.param vdd=3.0$} $text]
+} -result {1 6 1 1 1 1}
+
+test study-5.3 {scaling keeps whole finger counts and snaps widths} -body {
+    list [elk::study::scaled {w 4.5 nf 5} 2.0 case] \
+        [elk::study::scaled {w 6.0 nf 4} [expr {10.6 / 9.2}] case]
+} -result [list {w 4.5 nf 10} [list w [elk::cell::snap [expr {6.0 * 10.6 / 9.2}]] nf 4]]
+
+test study-5.4 {a width that cannot be snapped near its scale fails} -body {
+    reason {elk::study::scaled {w 0.42 nf 1} 1.0059 case}
+} -match glob -result {*off the scaled width by more than 0.5 %*}
+
+# input stage: needed Itune
+
+set stage_cases [file join $cases input_stage]
+set grid $elk::study::input::grid
+
+proc power_law {exponent} {
+    lmap ratio $::grid {expr {40e-6 * $ratio ** $exponent}}
+}
+
+test study-6.0 {needed Itune of a 0.75 power law, capacitance up 11.5 %} -body {
+    set trim [elk::study::input::trim $grid [power_law 0.75] [expr {40e-6 * 1.115}]]
+    list [dict get $trim reach] [format %.9f [dict get $trim ratio]]
+} -result [list ok [format %.9f [expr {1.115 ** (1 / 0.75)}]]]
+
+test study-6.1 {needed Itune of the same law, capacitance down 11.5 %} -body {
+    set trim [elk::study::input::trim $grid [power_law 0.75] [expr {40e-6 * 0.885}]]
+    list [dict get $trim reach] [format %.9f [dict get $trim ratio]]
+} -result [list ok [format %.9f [expr {0.885 ** (1 / 0.75)}]]]
+
+test study-6.2 {a target on a grid point gives that point} -body {
+    format %.9f [dict get [elk::study::input::trim $grid [power_law 0.75] [expr {40e-6 * 1.4 ** 0.75}]] ratio]
+} -result 1.400000000
+
+test study-6.3 {a target beyond 2x is out of reach, flagged high} -body {
+    elk::study::input::trim $grid [power_law 0.75] [expr {40e-6 * 2 ** 0.75 * 1.001}]
+} -result {ratio 2.0 reach high}
+
+test study-6.4 {a target under 0.5x is out of reach, flagged low} -body {
+    elk::study::input::trim $grid [power_law 0.75] [expr {40e-6 * 0.5 ** 0.75 * 0.999}]
+} -result {ratio 0.5 reach low}
+
+test study-6.5 {an out-of-reach trim fails its bar at the end of the range} -body {
+    set candidate [dict create name far figures [elk::study::read_dict [file join $stage_cases passing.tcl]]]
+    list [lmap miss [elk::study::input::misses [dict set candidate figures trim ss_3.0V_125C 2.0]] {lindex $miss 0}] \
+        [lmap miss [elk::study::input::misses [dict set candidate figures trim ss_3.0V_125C 0.5]] {lindex $miss 0}]
+} -result {trim trim}
+
+test study-6.6 {gm that does not rise with bias fails} -body {
+    set gms [power_law 0.75]
+    lset gms 5 [lindex $gms 4]
+    reason {elk::study::input::trim $grid $gms 40e-6}
+} -match glob -result {*gm does not rise with bias*}
+
+test study-6.7 {a garbled gm fails the trim} -body {
+    set gms [power_law 0.75]
+    lset gms 3 4.1e-5x
+    reason {elk::study::input::trim $grid $gms 40e-6}
+} -match glob -result {*not a number*}
+
+test study-6.8 {alpha of a 0.75 power law} -body {
+    format %.9f [elk::study::input::alpha $grid [power_law 0.75]]
+} -result 0.750000000
+
+test study-6.9 {gm between grid points follows the same law} -body {
+    format %.6e [elk::study::input::gm_at $grid [power_law 0.75] 1.7]
+} -result [format %.6e [expr {40e-6 * 1.7 ** 0.75}]]
+
+# input stage: section supply and samples
+
+# By hand: core 141.8 - 32.2 = 109.6, OTA2 109.6 - 38.1 (1 - 0.34509/1.0592)
+# = 83.9131, OTA3 (109.6 - 38.1)/4 = 17.875, bias cell 32.2 + 10 = 42.2.
+test study-7.0 {section supply estimate by hand} -body {
+    format %.4f [expr {[elk::study::input::section_supply 141.8e-6 38.1e-6 32.2e-6] * 1e6}]
+} -result 253.5881
+
+test study-7.1 {a replica current above the OTA current fails} -body {
+    reason {elk::study::input::section_supply 40e-6 41e-6 1e-6}
+} -match glob -result {*OTA current*replica current*}
+
+test study-7.1.1 {replica and bias currents together above the OTA current fail} -body {
+    reason {elk::study::input::section_supply 40e-6 20e-6 20e-6}
+} -match glob -result {*OTA current*bias current*}
+
+test study-7.1.2 {a garbled bias current fails} -body {
+    reason {elk::study::input::section_supply 40e-6 10e-6 1e-6x}
+} -match glob -result {*bias current*}
+
+test study-7.2 {samples are numbered seed by seed} -body {
+    list [elk::study::input::sample_number 1 1] [elk::study::input::sample_number 1 20] \
+        [elk::study::input::sample_number 2 1] [elk::study::input::sample_number 2 20] \
+        [elk::study::input::sample_place 21] [elk::study::input::sample_place 40] \
+        [elk::study::input::sample_place 200]
+} -result {1 20 21 40 {2 1} {2 20} {10 20}}
+
+# The case decks put gm1/gm2 = 1.03 at sample 21 (seed 2, pair 1) and 1.09
+# at sample 41 (seed 3, pair 1), so the worst of the first 40 is sample 21.
+test study-7.3 {200 samples from 10 decks: spread over all, worst over the first 40} -body {
+    set folders [lmap seed {01 02 03 04 05 06 07 08 09 10} {file join $cases pairs mc_$seed}]
+    set pairs [elk::study::input::samples $folders]
+    set spread [elk::study::input::spread $pairs]
+    list [llength $pairs] [lmap gm [lindex $pairs 20] {format %.3e $gm}] [dict get $spread worst_sample] \
+        [format %.9f [dict get $spread worst_error]] [format %.9f [dict get $spread sigma]] \
+        [dict get $spread head]
+} -result [list 200 {1.030e-04 1.000e-04} 20 [format %.9f [expr {sqrt(1.03) - 1}]] 0.007736189 40]
+
+test study-7.4 {two equal pairs in one deck fail} -body {
+    reason {elk::study::input::deck_pairs [file join $cases pairs_shared mc_01]}
+} -match glob -result {*pairs 1 and 2 are equal*}
+
+test study-7.5 {nine decks fail} -body {
+    set folders [lmap seed {01 02 03 04 05 06 07 08 09} {file join $cases pairs mc_$seed}]
+    reason {elk::study::input::samples $folders}
+} -match glob -result {*9 decks, expected exactly 10*}
+
+test study-7.6 {a deck that did not run fails the samples} -body {
+    set folders [lmap seed {01 02 03 04 05 06 07 08 09} {file join $cases pairs mc_$seed}]
+    lappend folders [file join $runs unrun]
+    reason {elk::study::input::samples $folders}
+} -match glob -result {*no exit status*}
+
+# input stage: bars and the pick
+
+proc stage_candidate {name case args} {
+    set figures [elk::study::read_dict [file join $::stage_cases $case.tcl]]
+    foreach {bar point value} $args {
+        dict set figures $bar $point $value
+    }
+    return [dict create name $name figures $figures]
+}
+
+proc missed {candidate} {
+    lmap miss [elk::study::input::misses $candidate] {lindex $miss 0}
+}
+
+test study-8.0 {the case candidate meets every bar} -body {
+    missed [stage_candidate a passing]
+} -result {}
+
+set edges {
+    peak_ratio     ff_3.0V_-40C            1.399     1.401
+    compression_db ss_3.0V_125C            1.001     0.999
+    trim           tt_3.0V_-40C            0.549     0.551
+    trim           ss_3.0V_125C            1.801     1.799
+    lag            ss_3.0V_125C            1.001     0.999
+    gain           {ff_5.5V_-40C at 0.5x}  1999      2001
+    gain           {tt_3.0V_-40C at 1x}    1999      2001
+    gain_high      {ss_3.0V_125C at 2x}    999       1001
+    sigma          tt_3.3V_27C             0.02601   0.02599
+    qd             tt_3.3V_27C             0.04001   0.03999
+    supply         tt_3.3V_27C             340.1e-6  339.9e-6
+}
+set index 0
+foreach {bar point past inside} $edges {
+    test study-8.1.$index "$bar just past its bar at $point fails, just inside passes" -body {
+        set failing [stage_candidate a passing $bar $point $past]
+        set passing [stage_candidate a passing $bar $point $inside]
+        list [missed $failing] [dict get [elk::study::input::pick [list $failing]] chosen] \
+            [missed $passing] [dict get [elk::study::input::pick [list $passing]] chosen]
+    } -result [list $bar {} {} a]
+    incr index
+}
+
+test study-8.2 {a figure on its limit meets the bar} -body {
+    missed [stage_candidate a passing peak_ratio tt_3.3V_27C 1.4 lag tt_3.0V_-40C 1.0 \
+        trim tt_3.0V_-40C 0.55 trim tt_3.0V_125C 1.8 supply tt_3.3V_27C 340e-6]
+} -result {}
+
+test study-8.3 {the miss names the worst point and counts the points} -body {
+    elk::study::input::misses [stage_candidate a passing lag tt_3.0V_125C 1.2 lag ss_3.0V_125C 1.1]
+} -result {{lag tt_3.0V_125C 1.2 0.19999999999999996 2 4}}
+
+test study-8.4 {least supply among passing, in both orders} -body {
+    set low [stage_candidate low passing supply tt_3.3V_27C 250e-6]
+    set high [stage_candidate high passing supply tt_3.3V_27C 300e-6]
+    list [dict get [elk::study::input::pick [list $low $high]] chosen] \
+        [dict get [elk::study::input::pick [list $high $low]] chosen]
+} -result {low low}
+
+test study-8.5 {a failing candidate with less supply is passed over, in both orders} -body {
+    set cheap [stage_candidate cheap passing supply tt_3.3V_27C 200e-6 lag ss_3.0V_125C 1.01]
+    set fine [stage_candidate fine passing supply tt_3.3V_27C 300e-6]
+    list [dict get [elk::study::input::pick [list $cheap $fine]] chosen] \
+        [dict get [elk::study::input::pick [list $fine $cheap]] chosen] \
+        [dict get [elk::study::input::pick [list $cheap $fine]] passing]
+} -result {fine fine fine}
+
+test study-8.6 {equal supply goes to the smaller sigma, in both orders} -body {
+    set wide [stage_candidate wide passing sigma tt_3.3V_27C 0.024]
+    set narrow [stage_candidate narrow passing sigma tt_3.3V_27C 0.018]
+    list [dict get [elk::study::input::pick [list $wide $narrow]] chosen] \
+        [dict get [elk::study::input::pick [list $narrow $wide]] chosen]
+} -result {narrow narrow}
+
+test study-8.7 {a full tie goes to the first listed} -body {
+    set first [stage_candidate first passing]
+    set second [stage_candidate second passing]
+    list [dict get [elk::study::input::pick [list $first $second]] chosen] \
+        [dict get [elk::study::input::pick [list $second $first]] chosen]
+} -result {first second}
+
+test study-8.8 {with none passing, the fewest missed bars is named closest, in both orders} -body {
+    set one [stage_candidate one passing qd tt_3.3V_27C 0.08]
+    set two [stage_candidate two passing lag ss_3.0V_125C 1.01 sigma tt_3.3V_27C 0.0261]
+    list [elk::study::input::pick [list $two $one]] \
+        [dict get [elk::study::input::pick [list $one $two]] best]
+} -result [list [dict create chosen {} best one passing {} misses [dict create \
+    two [list [list lag ss_3.0V_125C 1.01 [expr {(1.01 - 1.0) / 1.0}] 1 4] \
+              [list sigma tt_3.3V_27C 0.0261 [expr {(0.0261 - 0.026) / 0.026}] 1 1]] \
+    one [list [list qd tt_3.3V_27C 0.08 [expr {(0.08 - 0.04) / 0.04}] 1 1]]]] one]
+
+test study-8.9 {with equal counts the smaller worst shortfall is closest, in both orders} -body {
+    set near [stage_candidate near passing supply tt_3.3V_27C 350e-6]
+    set far [stage_candidate far passing gain {tt_3.0V_-40C at 1x} 1500]
+    list [dict get [elk::study::input::pick [list $far $near]] best] \
+        [dict get [elk::study::input::pick [list $near $far]] best]
+} -result {near near}
+
+test study-8.10 {a garbled figure fails the pick} -body {
+    reason {elk::study::input::pick [list [stage_candidate a passing] [stage_candidate b garbled]]}
+} -match glob -result {*figure 'trim' is '1.4x1', not a number*}
+
+test study-8.11 {a missing figure fails the pick} -body {
+    reason {elk::study::input::pick [list [stage_candidate a passing] [stage_candidate b missing]]}
+} -match glob -result {*b has no figure 'qd'*}
+
+test study-8.12 {a figure without points fails the pick} -body {
+    set empty [stage_candidate b passing]
+    dict set empty figures lag {}
+    reason {elk::study::input::pick [list [stage_candidate a passing] $empty]}
+} -match glob -result {*b figure 'lag' holds no points*}
+
+test study-8.13 {no candidates fail} -body {
+    reason {elk::study::input::pick {}}
+} -match glob -result {*no candidates*}
+
+test study-8.14 {why a candidate lost} -body {
+    set chosen [stage_candidate chosen passing supply tt_3.3V_27C 290e-6]
+    set dear [stage_candidate dear passing supply tt_3.3V_27C 312.5e-6]
+    set poor [stage_candidate poor passing peak_ratio ss_3.0V_125C 1.2 trim ss_3.0V_125C 2.0]
+    set pick [elk::study::input::pick [list $chosen $dear $poor]]
+    list [elk::study::input::reason $dear $chosen [dict get $pick misses dear]] \
+        [elk::study::input::reason $poor $chosen [dict get $pick misses poor] \
+            {trim {ss_3.0V_125C high}}]
+} -result [list {meets every bar, draws 22.5 uA more than chosen} \
+    [join {{peak ratio 1.200 at ss_3.0V_125C (1 of 4 points), bar at least 1.400}
+           {needed Itune beyond 2.000 x (out of reach) at ss_3.0V_125C (1 of 4 points), bar 0.550 x to 1.800 x}} {; }]]
+
 cleanupTests

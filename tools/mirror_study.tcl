@@ -10,13 +10,6 @@ proc usage {} {
     exit 2
 }
 
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # command line
 
 set options [dict create \
@@ -35,17 +28,8 @@ if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 4} {
 }
 set out [file normalize [dict get $options -out]]
 
-set pdk_root /opt/pdk
-if {[info exists env(PDK_ROOT)]} {
-    set pdk_root $env(PDK_ROOT)
-}
-set pdk sky130A
-if {[info exists env(PDK)]} {
-    set pdk $env(PDK)
-}
-set models [file join $pdk_root $pdk libs.tech combined]
-if {![file isdirectory $models]} {
-    puts stderr "mirror_study: no combined models under $models"
+if {[catch {elk::study::models} models]} {
+    puts stderr "mirror_study: $models"
     exit 1
 }
 
@@ -68,43 +52,13 @@ set probe_low 1e3
 set probe_high 1e6
 set vcm 1.5
 
-# SS runs with high R and C and FF with low, as in the sign-off corners
-set corners {
-    tt {fet tt res nom cap nom rescap res_typical__cap_typical}
-    ss {fet ss res high cap high rescap res_high__cap_high}
-    ff {fet ff res low cap low rescap res_low__cap_low}
-}
-
 proc point_name {point} {
-    dict with point {
-        return ${corner}_${vdd}V_${temp}C
-    }
+    return [elk::study::point_name $point]
 }
 
 proc header {title point seed mismatch} {
-    global models corners
-    set corner [dict get $point corner]
-    set files [dict get $corners $corner]
-    set lines [list "* $title" \
-        ".param MC_MM_SWITCH=$mismatch MC_PR_SWITCH=0" \
-        ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    set continuous [list \
-        parameters_fet_[dict get $files fet].spice \
-        parameters_res_[dict get $files res].spice \
-        parameters_cap_[dict get $files cap].spice \
-        models_global.spice models_fet.spice models_bjt.spice models_diodes.spice \
-        models_resistors.spice models_capacitors.spice]
-    foreach file $continuous {
-        lappend lines ".include [file join $models continuous $file]"
-    }
-    lappend lines ".include [file join $models corners $corner.spice]"
-    lappend lines ".include [file join $models corners $corner specialized_cells.spice]"
-    set rescap [dict get $files rescap]
-    lappend lines ".include [file join $models rescap $rescap.spice]"
-    lappend lines ".include [file join $models rescap ${rescap}__lin.spice]"
-    lappend lines ".option seed=$seed" ".temp [dict get $point temp]" \
-        ".param vdd=[dict get $point vdd]"
-    return "[join $lines \n]\n"
+    global models
+    return [elk::study::header $models $title $point $seed $mismatch]
 }
 
 # candidates and their records
@@ -136,22 +90,6 @@ proc read_candidates {path} {
     return $body
 }
 
-# Current density is kept by scaling the finger count where it comes out
-# whole, and the finger width otherwise.
-proc scaled {sizes scale where} {
-    set fingers [expr {[dict get $sizes nf] * $scale}]
-    if {abs($fingers - round($fingers)) < 1e-9 && round($fingers) >= 1} {
-        dict set sizes nf [expr {int(round($fingers))}]
-        return $sizes
-    }
-    set width [elk::cell::snap [expr {[dict get $sizes w] * $scale}]]
-    if {abs($width / ([dict get $sizes w] * $scale) - 1) > 0.005} {
-        elk::study::fail $where "width $width um is off the scaled width by more than 0.5 %"
-    }
-    dict set sizes w $width
-    return $sizes
-}
-
 proc variant {base name candidate} {
     set scale [expr {[dict get $candidate current] / [dict get $base ibias]}]
     set record $base
@@ -159,29 +97,13 @@ proc variant {base name candidate} {
     dict set record ibias [dict get $candidate current]
     set groups [dict get $base groups]
     foreach group {input bias_n} {
-        dict set groups $group [scaled [dict get $groups $group] $scale "$name $group"]
+        dict set groups $group [elk::study::scaled [dict get $groups $group] $scale "$name $group"]
     }
     foreach group {mirror_p cascode_p mirror_n cascode_n} {
         dict set groups $group w [dict get $candidate mirror_w]
     }
     dict set record groups $groups
     return $record
-}
-
-proc record_text {record banner} {
-    set lines [list "# $banner"]
-    dict for {key value} $record {
-        if {$key ne "groups"} {
-            lappend lines "$key $value"
-        }
-    }
-    lappend lines "groups \{"
-    dict for {group sizes} [dict get $record groups] {
-        set fields [lmap {key value} $sizes {list $key $value}]
-        lappend lines [format "    %-10s {%s}" $group [join $fields]]
-    }
-    lappend lines "\}"
-    return "[join $lines \n]\n"
 }
 
 # decks
@@ -262,23 +184,8 @@ proc mismatch_deck {record netlist seed} {
     return "[join $lines \n]\n"
 }
 
-# The sky130 models need ngspice's HSPICE compatibility, which ngspice
-# reads from .spiceinit in the folder it is started in.
 proc run_folder {folder deck} {
-    file delete -force $folder
-    file mkdir $folder
-    write_file [file join $folder run.sp] $deck
-    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\n"
-    return $folder
-}
-
-# One ngspice process per folder, at most $jobs at once.
-proc run_all {folders jobs} {
-    global out
-    set list [file join $out folders.txt]
-    write_file $list "[join $folders \n]\n"
-    set script {cd "$1" && OMP_NUM_THREADS=1 ngspice -b run.sp > run.out 2> run.err; echo $? > rc}
-    exec xargs -P $jobs -n 1 -a $list sh -c $script sh >@ stdout 2>@ stderr
+    return [elk::study::run_folder $folder $deck]
 }
 
 proc quit {message} {
@@ -290,14 +197,14 @@ proc quit {message} {
 proc prepare {base name candidate} {
     global out points seeds folders
     set record [variant $base $name $candidate]
-    set text [record_text $record "ota_do study variant $name, written by tools/mirror_study.tcl from sized/ota_do.tcl"]
+    set text [elk::study::record_text $record "ota_do study variant $name, written by tools/mirror_study.tcl from sized/ota_do.tcl"]
     set record [elk::cell::parse $text "$name record"]
     set directory [file join $out $name]
     file delete -force $directory
-    write_file [file join $directory record.tcl] $text
+    elk::study::write_file [file join $directory record.tcl] $text
     set devices [elk::ota::devices $record]
     set netlist [file join $directory netlist.spice]
-    write_file $netlist [elk::spice::subckt [dict get $record cell] $elk::ota::ports $devices \
+    elk::study::write_file $netlist [elk::spice::subckt [dict get $record cell] $elk::ota::ports $devices \
         "[dict get $record cell], written by tools/mirror_study.tcl"]
 
     lappend folders [run_folder [file join $directory op] [operating_deck $record $netlist $devices]]
@@ -331,7 +238,9 @@ dict for {name candidate} $candidates {
 }
 
 set started [clock milliseconds]
-run_all $folders $jobs
+if {[catch {elk::study::run_all $folders $jobs [file join $out folders.txt]} message]} {
+    quit $message
+}
 set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # figures
@@ -424,7 +333,7 @@ lappend lines "| command | `tclsh tools/mirror_study.tcl[expr {[llength $argv] ?
 lappend lines "| date | [clock format [clock seconds] -format {%Y-%m-%d %H:%M %Z}] |"
 lappend lines "| commit | $commit[expr {$changed eq "" ? "" : " with local changes in lib, tools or sized"}] |"
 lappend lines "| ngspice | [llength $folders] processes, at most $jobs at once, one thread each, [format %.0f $elapsed] s |"
-lappend lines "| models | $models |"
+lappend lines "| models | [elk::study::models_name], ngbehavior=hsa, one thread |"
 lappend lines ""
 lappend lines "| candidate | current per side (uA) | mirror W/L (um) | mirror pole (MHz) | worst lag (deg) | at | sigma gm1/gm2 (%) | worst Qd error (%) | seed | supply (uA) | passes |"
 lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
@@ -476,6 +385,6 @@ dict for {name result} $results {
         [expr {$pole_op / $pole_phase}] $mean]
 }
 set table "[join $lines \n]\n"
-write_file [file join $out table.md] $table
-write_file [file join $out results.tcl] "$results\n"
+elk::study::write_file [file join $out table.md] $table
+elk::study::write_file [file join $out results.tcl] "$results\n"
 puts -nonewline $table

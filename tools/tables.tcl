@@ -35,12 +35,12 @@ proc write_file {path text} {
 if {[llength $argv] != 2 || [lindex $argv 0] ne "-out"} usage
 set out [file normalize [lindex $argv 1]]
 
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    quit "PDK_ROOT is not set; it must name the folder that holds the sky130A kit"
-}
 set pdk sky130A
 if {[info exists env(PDK)] && $env(PDK) ne ""} {
     set pdk $env(PDK)
+}
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    quit "PDK_ROOT is not set: point it at the folder that holds $pdk"
 }
 set library [file join $env(PDK_ROOT) $pdk libs.tech combined sky130.lib.spice]
 if {![file isfile $library]} {

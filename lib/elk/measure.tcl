@@ -21,19 +21,31 @@ proc elk::measure::is_number {text} {
     return $finite
 }
 
-# The title line stays first, the cell and the parameters follow it.
+# The cell goes right after the title line. ngspice keeps the last
+# definition of a parameter, so the run's parameters go after every line of
+# the deck, just ahead of .end (or at the very end of a deck without one).
 proc elk::measure::prepare {text cell vdd params} {
     set lines [split $text \n]
-    set body [join [lrange $lines 1 end] \n]
-    set result [lindex $lines 0]\n
+    set result [list [lindex $lines 0]]
     if {$cell ne ""} {
-        append result ".include \"$cell\"\n"
+        lappend result ".include \"$cell\""
     }
+    set body [lmap line [lrange $lines 1 end] {string map [list "{vdd}" $vdd] $line}]
+
+    set cards {}
     dict for {name value} $params {
-        append result ".param $name=$value\n"
+        lappend cards ".param $name=$value"
     }
-    append result [string map [list "{vdd}" $vdd] $body]
-    return $result
+    set end [lsearch -regexp $body {(?i)^\s*\.end\M}]
+    if {$end >= 0} {
+        lappend result {*}[lrange $body 0 $end-1] {*}$cards {*}[lrange $body $end end]
+    } else {
+        if {[lindex $body end] eq ""} {
+            set body [lrange $body 0 end-1]
+        }
+        lappend result {*}$body {*}$cards ""
+    }
+    return [join $result \n]
 }
 
 # Reads figures from the log of one run. A line is a figure when it starts

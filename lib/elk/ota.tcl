@@ -5,22 +5,76 @@ namespace eval elk::ota {
 
     # name group role drain gate source bulk
     # Roles: unit is the group's size, replica is trimmed by replica_ratio.
-    variable topology {
-        MINP1  input     unit    dp   INP  tail VSS
-        MINP2  input     unit    dp   INP  tail VSS
-        MINN1  input     unit    dn   INN  tail VSS
-        MINN2  input     unit    dn   INN  tail VSS
+    # The input stage and its tails come from the record's stage, the rest
+    # is shared by every stage.
+    #
+    # Each cascode bias is a stack of two devices on one gate. The lower one
+    # copies the cascode at its current density, and the upper one works in
+    # triode at a quarter of the mirror's W/L, so the mirror keeps about one
+    # overdrive across it at any bias current.
+    variable stages {
+        plain {
+            MINP1  input        unit dp   INP   tail VSS
+            MINP2  input        unit dp   INP   tail VSS
+            MINN1  input        unit dn   INN   tail VSS
+            MINN2  input        unit dn   INN   tail VSS
+            MTAIL1 tail         unit tail IBIAS VSS  VSS
+            MTAIL2 tail         unit tail IBIAS VSS  VSS
+        }
+        doublet {
+            MAP1   input        unit dp   INP   ta   VSS
+            MAP2   input        unit dp   INP   ta   VSS
+            MAN1   input_narrow unit dn   INN   ta   VSS
+            MAN2   input_narrow unit dn   INN   ta   VSS
+            MBP1   input_narrow unit dp   INP   tb   VSS
+            MBP2   input_narrow unit dp   INP   tb   VSS
+            MBN1   input        unit dn   INN   tb   VSS
+            MBN2   input        unit dn   INN   tb   VSS
+            MTAILA tail         unit ta   IBIAS VSS  VSS
+            MTAILB tail         unit tb   IBIAS VSS  VSS
+        }
+        triplet {
+            MAP1   input        unit dp   INP   ta   VSS
+            MAP2   input        unit dp   INP   ta   VSS
+            MAN1   input_narrow unit dn   INN   ta   VSS
+            MAN2   input_narrow unit dn   INN   ta   VSS
+            MBP1   input_narrow unit dp   INP   tb   VSS
+            MBP2   input_narrow unit dp   INP   tb   VSS
+            MBN1   input        unit dn   INN   tb   VSS
+            MBN2   input        unit dn   INN   tb   VSS
+            MCP1   input_centre unit dp   INP   tc   VSS
+            MCP2   input_centre unit dp   INP   tc   VSS
+            MCN1   input_centre unit dn   INN   tc   VSS
+            MCN2   input_centre unit dn   INN   tc   VSS
+            MTAILA tail         unit ta   IBIAS VSS  VSS
+            MTAILB tail         unit tb   IBIAS VSS  VSS
+            MTAILC tail_centre  unit tc   IBIAS VSS  VSS
+        }
+        triode {
+            MINP1  input        unit dp   INP   sa   VSS
+            MINP2  input        unit dp   INP   sa   VSS
+            MINN1  input        unit dn   INN   sb   VSS
+            MINN2  input        unit dn   INN   sb   VSS
+            MDGA   degen        unit sa   VG    mid  VSS
+            MDGB   degen        unit mid  VG    sb   VSS
+            MDGR   degen_diode  unit VG   VG    mid  VSS
+            MPDG   bias_p       unit VG   PB    VDD  VDD
+            MTAILA tail         unit sa   IBIAS VSS  VSS
+            MTAILB tail         unit sb   IBIAS VSS  VSS
+        }
+    }
 
+    variable common {
         MBD    bias_n    unit    IBIAS IBIAS VSS VSS
-        MTAIL1 bias_n    unit    tail IBIAS VSS VSS
-        MTAIL2 bias_n    unit    tail IBIAS VSS VSS
         MBCP   bias_c    unit    VCP  IBIAS VSS VSS
         MBPB   bias_c    unit    PB   IBIAS VSS VSS
 
         MPPB   bias_p    unit    PB   PB   VDD VDD
         MPCN   bias_p    unit    VCN  PB   VDD VDD
-        MPCP   vcp_diode unit    VCP  VCP  VDD VDD
-        MNCN   vcn_diode unit    VCN  VCN  VSS VSS
+        MPCT   vcp_top   unit    xcp  VCP  VDD VDD
+        MPCB   vcp_diode unit    VCP  VCP  xcp VDD
+        MNCT   vcn_top   unit    xcn  VCN  VSS VSS
+        MNCB   vcn_diode unit    VCN  VCN  xcn VSS
 
         MPDP   mirror_p  unit    sdp  dp   VDD VDD
         MPOP   mirror_p  unit    sop  dp   VDD VDD
@@ -43,8 +97,37 @@ namespace eval elk::ota {
     }
 }
 
+proc elk::ota::stage {record} {
+    variable stages
+    if {![dict exists $record stage]} {
+        elk::cell::fail [dict get $record cell] "missing key 'stage'"
+    }
+    set stage [dict get $record stage]
+    if {![dict exists $stages $stage]} {
+        elk::cell::fail [dict get $record cell] \
+            "unknown stage '$stage' (known: [join [dict keys $stages] {, }])"
+    }
+    return $stage
+}
+
+proc elk::ota::topology {record} {
+    variable stages
+    variable common
+    return [concat [dict get $stages [stage $record]] $common]
+}
+
+# Groups that a record of this stage must hold
+proc elk::ota::groups {record} {
+    set groups {}
+    foreach {name group role drain gate source bulk} [topology $record] {
+        if {$group ni $groups} {
+            lappend groups $group
+        }
+    }
+    return $groups
+}
+
 proc elk::ota::devices {record} {
-    variable topology
     set ratio 1.0
     if {[dict exists $record replica_ratio]} {
         set ratio [dict get $record replica_ratio]
@@ -54,10 +137,9 @@ proc elk::ota::devices {record} {
     if {[dict exists $record replica_trim]} {
         set ratio [expr {$ratio * [dict get $record replica_trim]}]
     }
-    set kit [dict get $record kit]
     set groups [dict get $record groups]
     set result {}
-    foreach {name group role drain gate source bulk} $topology {
+    foreach {name group role drain gate source bulk} [topology $record] {
         if {![dict exists $groups $group]} {
             elk::cell::fail [dict get $record cell] "missing key 'groups $group'"
         }

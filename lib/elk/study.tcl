@@ -1,9 +1,16 @@
-# Mirror study: ngspice figures, summaries over points and samples, the pick
+# Studies of ota_do: decks and run folders, ngspice figures, summaries, the picks
 
 namespace eval elk::study {
     variable lag_limit 1.0
     variable qd_limit 0.04
     variable samples 40
+
+    # SS runs with high R and C and FF with low, as in the sign-off corners
+    variable corners {
+        tt {fet tt res nom cap nom rescap res_typical__cap_typical}
+        ss {fet ss res high cap high rescap res_high__cap_high}
+        ff {fet ff res low cap low rescap res_low__cap_low}
+    }
 }
 
 proc elk::study::fail {source message} {
@@ -15,6 +22,149 @@ proc elk::study::slurp {path} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+proc elk::study::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A file that holds one Tcl dict, with # comment lines
+proc elk::study::read_dict {path} {
+    if {![file exists $path]} {
+        fail $path "no such file"
+    }
+    set body {}
+    foreach line [split [slurp $path] \n] {
+        if {![regexp {^\s*#} $line]} {
+            append body $line \n
+        }
+    }
+    if {[catch {dict size $body} count] || $count == 0} {
+        fail $path "not a dict"
+    }
+    return $body
+}
+
+# Models and decks
+
+# The kit is found through PDK_ROOT alone, and PDK names the kit (sky130A
+# when unset). Reports name the model set by models_name, never by its path
+# on the machine.
+proc elk::study::models {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || [string trim $env(PDK_ROOT)] eq ""} {
+        fail PDK_ROOT "not set: point it at the folder that holds [kit]"
+    }
+    set models [file join $env(PDK_ROOT) [kit] libs.tech combined]
+    if {![file isdirectory $models]} {
+        fail PDK_ROOT "no combined models of [kit] under PDK_ROOT ($env(PDK_ROOT))"
+    }
+    return $models
+}
+
+proc elk::study::kit {} {
+    global env
+    if {[info exists env(PDK)] && $env(PDK) ne ""} {
+        return $env(PDK)
+    }
+    return sky130A
+}
+
+proc elk::study::models_name {} {
+    return "\$PDK_ROOT/[kit]/libs.tech/combined"
+}
+
+proc elk::study::point_name {point} {
+    dict with point {
+        return ${corner}_${vdd}V_${temp}C
+    }
+}
+
+proc elk::study::header {models title point seed mismatch} {
+    variable corners
+    set corner [dict get $point corner]
+    set files [dict get $corners $corner]
+    set lines [list "* $title" \
+        ".param MC_MM_SWITCH=$mismatch MC_PR_SWITCH=0" \
+        ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    set continuous [list \
+        parameters_fet_[dict get $files fet].spice \
+        parameters_res_[dict get $files res].spice \
+        parameters_cap_[dict get $files cap].spice \
+        models_global.spice models_fet.spice models_bjt.spice models_diodes.spice \
+        models_resistors.spice models_capacitors.spice]
+    foreach file $continuous {
+        lappend lines ".include [file join $models continuous $file]"
+    }
+    lappend lines ".include [file join $models corners $corner.spice]"
+    lappend lines ".include [file join $models corners $corner specialized_cells.spice]"
+    set rescap [dict get $files rescap]
+    lappend lines ".include [file join $models rescap $rescap.spice]"
+    lappend lines ".include [file join $models rescap ${rescap}__lin.spice]"
+    lappend lines ".option seed=$seed" ".temp [dict get $point temp]" \
+        ".param vdd=[dict get $point vdd]"
+    return "[join $lines \n]\n"
+}
+
+# The sky130 models need ngspice's HSPICE compatibility, which ngspice
+# reads from .spiceinit in the folder it is started in.
+proc elk::study::run_folder {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    write_file [file join $folder run.sp] $deck
+    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\n"
+    return $folder
+}
+
+# One ngspice process per folder, at most $jobs at once. The folder list
+# goes to a file so that xargs never meets a command line too long. A run
+# that hangs is stopped after $limit seconds and leaves status 124.
+proc elk::study::run_all {folders jobs list {limit 1800}} {
+    foreach program {ngspice timeout xargs} {
+        if {[auto_execok $program] eq ""} {
+            fail $program "not found on PATH"
+        }
+    }
+    write_file $list "[join $folders \n]\n"
+    set script "cd \"\$1\" && OMP_NUM_THREADS=1 timeout $limit ngspice -b run.sp > run.out 2> run.err; echo \$? > rc"
+    exec xargs -P $jobs -n 1 -a $list sh -c $script sh >@ stdout 2>@ stderr
+}
+
+# Records
+
+proc elk::study::record_text {record banner} {
+    set lines [list "# $banner"]
+    dict for {key value} $record {
+        if {$key ne "groups"} {
+            lappend lines "$key $value"
+        }
+    }
+    lappend lines "groups \{"
+    dict for {group sizes} [dict get $record groups] {
+        set fields [lmap {key value} $sizes {list $key $value}]
+        lappend lines [format "    %-12s {%s}" $group [join $fields]]
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# Current density is kept by scaling the finger count where it comes out
+# whole, and the finger width otherwise.
+proc elk::study::scaled {sizes scale where} {
+    set fingers [expr {[dict get $sizes nf] * $scale}]
+    if {abs($fingers - round($fingers)) < 1e-9 && round($fingers) >= 1} {
+        dict set sizes nf [expr {int(round($fingers))}]
+        return $sizes
+    }
+    set width [elk::cell::snap [expr {[dict get $sizes w] * $scale}]]
+    if {abs($width / ([dict get $sizes w] * $scale) - 1) > 0.005} {
+        fail $where "width $width um is off the scaled width by more than 0.5 %"
+    }
+    dict set sizes w $width
+    return $sizes
 }
 
 # ngspice output
@@ -254,11 +404,21 @@ proc elk::study::qd_error {ratio} {
     return [expr {abs(sqrt($ratio) - 1.0)}]
 }
 
-# One mismatch sample is a pair {gm1 gm2}.
-proc elk::study::mismatch {pairs} {
+# One mismatch sample is a pair {gm1 gm2}. The spread is taken over every
+# sample, the worst Qd error over the first $head of them (all by default).
+proc elk::study::mismatch {pairs {expected ""} {head ""}} {
     variable samples
-    if {[llength $pairs] != $samples} {
-        fail mismatch "[llength $pairs] samples, expected exactly $samples"
+    if {$expected eq ""} {
+        set expected $samples
+    }
+    if {[llength $pairs] != $expected} {
+        fail mismatch "[llength $pairs] samples, expected exactly $expected"
+    }
+    if {$head eq ""} {
+        set head $expected
+    }
+    if {$head < 1 || $head > $expected} {
+        fail mismatch "worst of the first $head of $expected samples"
     }
     set ratios {}
     set errors {}
@@ -271,14 +431,14 @@ proc elk::study::mismatch {pairs} {
         lappend ratios $ratio
         lappend errors [qd_error $ratio]
     }
-    set worst [greatest $errors]
+    set worst [greatest [lrange $errors 0 $head-1]]
     set sum 0.0
     foreach ratio $ratios {
         set sum [expr {$sum + $ratio}]
     }
     return [dict create count [llength $ratios] mean [expr {$sum / [llength $ratios]}] \
         sigma [sigma $ratios] worst_error [lindex $errors $worst] worst_sample $worst \
-        ratios $ratios]
+        head $head ratios $ratios]
 }
 
 # Worst lag over the corner points, as {lag point}
@@ -341,4 +501,370 @@ proc elk::study::pick {candidates} {
     }
     set best [lindex $candidates [least $scores]]
     return [dict create chosen "" passing {} best [dict get $best name]]
+}
+
+# Input-stage study
+
+namespace eval elk::study::input {
+    # Itune ratios of the bias sweep (must hold 0.5, 1 and 2)
+    variable grid {0.5 0.55 0.6 0.64 0.7 0.8 0.9 1.0 1.1 1.25 1.4 1.6 1.8 2.0}
+    variable reach {0.5 2.0}
+
+    # Mismatch samples: pairs per deck, decks (one seed each), and the
+    # samples that the worst Qd error is taken over
+    variable pairs_per_deck 20
+    variable decks 10
+    variable head 40
+
+    # Section supply at Itune 2x. OTA2 has the g'm2 replicas, smaller than
+    # OTA1's by replica_ota2/replica_ota1, and OTA3 is the unit at a
+    # quarter with no replicas.
+    variable replica_ota1 1.0592
+    variable replica_ota2 0.34509
+    variable ota3_share 0.25
+    variable itune_high 10e-6
+
+    # Every limit of the pick, once. Kind least and most bound one side,
+    # within both. A figure is a dict of point to value, and a bar is met
+    # when every point meets it. Scale and unit are for the report.
+    variable bars {
+        peak_ratio     {label "peak ratio"                 kind least  limit 1.4         scale 1    format %.3f unit ""}
+        compression_db {label "compression"                kind most   limit 1.0         scale 1    format %.2f unit dB}
+        trim           {label "needed Itune"               kind within limit {0.55 1.8}  scale 1    format %.3f unit x}
+        lag            {label "lag at 1 MHz"               kind most   limit 1.0         scale 1    format %.3f unit deg}
+        gain           {label "gm/go at 0.5x and 1x"       kind least  limit 2000        scale 1    format %.0f unit ""}
+        gain_high      {label "gm/go at 2x"                kind least  limit 1000        scale 1    format %.0f unit ""}
+        sigma          {label "sigma of gm1/gm2"           kind most   limit 0.026       scale 100  format %.2f unit %}
+        qd             {label "worst Qd error of 40"       kind most   limit 0.04        scale 100  format %.2f unit %}
+        supply         {label "section supply estimate"    kind most   limit 340e-6      scale 1e6  format %.1f unit uA}
+    }
+}
+
+# Needed Itune ratio
+
+# ln gm is taken as linear in ln r between grid points. gm must rise along
+# the grid, which also shows that the bias really moved. A target outside
+# the grid gives the end of the grid, flagged low or high.
+proc elk::study::input::trim {grid gms target} {
+    if {[llength $grid] < 2 || [llength $grid] != [llength $gms]} {
+        elk::study::fail trim "[llength $grid] bias ratios against [llength $gms] gm values"
+    }
+    set target [elk::study::number trim target $target]
+    if {$target <= 0} {
+        elk::study::fail trim "target gm $target is not positive"
+    }
+    set previous_ratio 0
+    set previous_gm 0
+    foreach ratio $grid gm $gms {
+        set ratio [elk::study::number trim "bias ratio" $ratio]
+        set gm [elk::study::number trim "gm at $ratio" $gm]
+        if {$ratio <= $previous_ratio} {
+            elk::study::fail trim "bias ratios must rise, $ratio follows $previous_ratio"
+        }
+        if {$gm <= $previous_gm} {
+            elk::study::fail trim "gm does not rise with bias: $gm at $ratio after $previous_gm"
+        }
+        set previous_ratio $ratio
+        set previous_gm $gm
+    }
+    if {$target < [lindex $gms 0]} {
+        return [dict create ratio [lindex $grid 0] reach low]
+    }
+    if {$target > [lindex $gms end]} {
+        return [dict create ratio [lindex $grid end] reach high]
+    }
+    for {set index 1} {$index < [llength $grid]} {incr index} {
+        if {$target <= [lindex $gms $index]} {
+            break
+        }
+    }
+    set ratio_low [expr {log([lindex $grid $index-1])}]
+    set ratio_high [expr {log([lindex $grid $index])}]
+    set gm_low [expr {log([lindex $gms $index-1])}]
+    set gm_high [expr {log([lindex $gms $index])}]
+    set ratio [expr {exp($ratio_low + (log($target) - $gm_low)
+        * ($ratio_high - $ratio_low) / ($gm_high - $gm_low))}]
+    return [dict create ratio $ratio reach ok]
+}
+
+# gm at a bias ratio inside the grid, by the same interpolation
+proc elk::study::input::gm_at {grid gms ratio} {
+    if {$ratio < [lindex $grid 0] || $ratio > [lindex $grid end]} {
+        elk::study::fail trim "bias ratio $ratio is outside the grid"
+    }
+    for {set index 1} {$index < [llength $grid] - 1} {incr index} {
+        if {$ratio <= [lindex $grid $index]} {
+            break
+        }
+    }
+    set ratio_low [expr {log([lindex $grid $index-1])}]
+    set ratio_high [expr {log([lindex $grid $index])}]
+    set gm_low [expr {log([lindex $gms $index-1])}]
+    set gm_high [expr {log([lindex $gms $index])}]
+    return [expr {exp($gm_low + (log($ratio) - $ratio_low)
+        * ($gm_high - $gm_low) / ($ratio_high - $ratio_low))}]
+}
+
+# Exponent of gm against Itune over the whole range
+proc elk::study::input::alpha {grid gms} {
+    set low [lsearch -real $grid 0.5]
+    set high [lsearch -real $grid 2.0]
+    if {$low < 0 || $high < 0} {
+        elk::study::fail alpha "the bias grid must hold 0.5 and 2"
+    }
+    return [expr {log([lindex $gms $high] / [lindex $gms $low]) / log(4)}]
+}
+
+# Section supply
+
+# The OTA's own biasing (its IBIAS input and the PB, VCP and VCN branches)
+# is counted once for the section, because the bias cell makes it once for
+# all three OTAs at their common current densities, and ITUNE comes on top.
+proc elk::study::input::section_parts {ota replicas bias} {
+    variable replica_ota1
+    variable replica_ota2
+    variable ota3_share
+    variable itune_high
+    set ota [elk::study::number supply "OTA current" $ota]
+    set replicas [elk::study::number supply "replica current" $replicas]
+    set bias [elk::study::number supply "bias current" $bias]
+    if {$ota <= 0 || $replicas < 0 || $bias < 0 || $replicas + $bias >= $ota} {
+        elk::study::fail supply "OTA current $ota A with replica current $replicas A and bias current $bias A"
+    }
+    set core [expr {$ota - $bias}]
+    set ota2 [expr {$core - $replicas * (1 - $replica_ota2 / $replica_ota1)}]
+    set ota3 [expr {$ota3_share * ($core - $replicas)}]
+    set cell [expr {$bias + $itune_high}]
+    return [dict create ota1 $core ota2 $ota2 ota3 $ota3 bias $cell \
+        section [expr {$core + $ota2 + $ota3 + $cell}]]
+}
+
+proc elk::study::input::section_supply {ota replicas bias} {
+    return [dict get [section_parts $ota $replicas $bias] section]
+}
+
+# Mismatch samples
+
+# Samples are numbered seed by seed: seed 1 holds samples 1 to 20, seed 2
+# samples 21 to 40, and so on. Decks come in seed order.
+proc elk::study::input::sample_number {seed pair} {
+    variable pairs_per_deck
+    return [expr {($seed - 1) * $pairs_per_deck + $pair}]
+}
+
+proc elk::study::input::sample_place {number} {
+    variable pairs_per_deck
+    return [list [expr {($number - 1) / $pairs_per_deck + 1}] [expr {($number - 1) % $pairs_per_deck + 1}]]
+}
+
+proc elk::study::input::pair_name {pair side} {
+    return [format gm_%02d%s $pair $side]
+}
+
+# Pairs of one deck, read from its run folder. Two pairs of one deck that
+# come out equal show that the instances did not draw their own mismatch.
+proc elk::study::input::deck_pairs {folder} {
+    variable pairs_per_deck
+    set names {}
+    for {set pair 1} {$pair <= $pairs_per_deck} {incr pair} {
+        lappend names [pair_name $pair a] [pair_name $pair b]
+    }
+    set figures [elk::study::run_figures $folder $names]
+    set pairs {}
+    for {set pair 1} {$pair <= $pairs_per_deck} {incr pair} {
+        lappend pairs [list [dict get $figures [pair_name $pair a]] [dict get $figures [pair_name $pair b]]]
+    }
+    if {[lindex $pairs 0] eq [lindex $pairs 1]} {
+        elk::study::fail $folder "pairs 1 and 2 are equal, so the instances share their mismatch"
+    }
+    return $pairs
+}
+
+proc elk::study::input::samples {folders} {
+    variable decks
+    variable head
+    if {[llength $folders] != $decks} {
+        elk::study::fail mismatch "[llength $folders] decks, expected exactly $decks"
+    }
+    set pairs {}
+    foreach folder $folders {
+        lappend pairs {*}[deck_pairs $folder]
+    }
+    if {[lindex $pairs 0] eq [lindex $pairs [sample_number 2 1]-1]} {
+        elk::study::fail mismatch "seeds 1 and 2 give the same first pair"
+    }
+    return $pairs
+}
+
+proc elk::study::input::spread {pairs} {
+    variable pairs_per_deck
+    variable decks
+    variable head
+    return [elk::study::mismatch $pairs [expr {$pairs_per_deck * $decks}] $head]
+}
+
+# Bars and the pick
+
+# Shortfall of one value against a bar, as a fraction of the limit it
+# misses; zero or less when the bar is met.
+proc elk::study::input::shortfall {bar value} {
+    variable bars
+    set kind [dict get $bars $bar kind]
+    set limit [dict get $bars $bar limit]
+    switch -- $kind {
+        least {
+            return [expr {($limit - $value) / abs($limit)}]
+        }
+        most {
+            return [expr {($value - $limit) / abs($limit)}]
+        }
+        within {
+            lassign $limit low high
+            return [expr {max(($low - $value) / abs($low), ($value - $high) / abs($high))}]
+        }
+    }
+    elk::study::fail $bar "unknown kind of bar '$kind'"
+}
+
+# Each missed bar as {bar point value shortfall missed total}, at the
+# point that misses it worst. Every figure of every bar must be there and
+# be a number, or the candidate fails.
+proc elk::study::input::misses {candidate} {
+    variable bars
+    if {![dict exists $candidate name]} {
+        elk::study::fail pick "candidate without a name"
+    }
+    set name [dict get $candidate name]
+    set result {}
+    foreach bar [dict keys $bars] {
+        if {![dict exists $candidate figures $bar]} {
+            elk::study::fail pick "$name has no figure '$bar'"
+        }
+        set points [dict get $candidate figures $bar]
+        if {[catch {dict size $points} count] || $count == 0} {
+            elk::study::fail pick "$name figure '$bar' holds no points"
+        }
+        set worst ""
+        set missed 0
+        dict for {point value} $points {
+            set value [elk::study::number "$name $point" $bar $value]
+            set short [shortfall $bar $value]
+            if {$short > 0} {
+                incr missed
+                if {$worst eq "" || $short > [lindex $worst 3]} {
+                    set worst [list $bar $point $value $short]
+                }
+            }
+        }
+        if {$worst ne ""} {
+            lappend result [concat $worst $missed $count]
+        }
+    }
+    return $result
+}
+
+# Among the candidates that meet every bar the least supply estimate wins,
+# ties going to the smaller sigma of gm1/gm2 and then to the first listed.
+# With none passing the closest is named: fewest missed bars, then the
+# smallest worst shortfall.
+proc elk::study::input::pick {candidates} {
+    if {[llength $candidates] == 0} {
+        elk::study::fail pick "no candidates"
+    }
+    set passing {}
+    set misses {}
+    foreach candidate $candidates {
+        set missed [misses $candidate]
+        dict set misses [dict get $candidate name] $missed
+        if {[llength $missed] == 0} {
+            lappend passing $candidate
+        }
+    }
+    if {[llength $passing] > 0} {
+        set chosen [lindex $passing 0]
+        foreach candidate [lrange $passing 1 end] {
+            set held [worst_value $chosen supply]
+            set supply [worst_value $candidate supply]
+            if {$supply < $held || ($supply == $held
+                    && [worst_value $candidate sigma] < [worst_value $chosen sigma])} {
+                set chosen $candidate
+            }
+        }
+        set name [dict get $chosen name]
+        return [dict create chosen $name best $name \
+            passing [lmap candidate $passing {dict get $candidate name}] misses $misses]
+    }
+    set best ""
+    foreach candidate $candidates {
+        set missed [dict get $misses [dict get $candidate name]]
+        set score [list [llength $missed] [tcl::mathfunc::max {*}[lmap miss $missed {lindex $miss 3}]]]
+        if {$best eq "" || [lindex $score 0] < [lindex $held 0]
+                || ([lindex $score 0] == [lindex $held 0] && [lindex $score 1] < [lindex $held 1])} {
+            set best [dict get $candidate name]
+            set held $score
+        }
+    }
+    return [dict create chosen "" best $best passing {} misses $misses]
+}
+
+# The one value of a single-point figure, or the worst of several
+proc elk::study::input::worst_value {candidate bar} {
+    variable bars
+    set values [dict values [dict get $candidate figures $bar]]
+    if {[dict get $bars $bar kind] eq "least"} {
+        return [lindex $values [elk::study::least $values]]
+    }
+    return [lindex $values [elk::study::greatest $values]]
+}
+
+proc elk::study::input::show {bar value} {
+    variable bars
+    set entry [dict get $bars $bar]
+    set text [format [dict get $entry format] [expr {$value * [dict get $entry scale]}]]
+    if {[dict get $entry unit] ne ""} {
+        append text " " [dict get $entry unit]
+    }
+    return $text
+}
+
+proc elk::study::input::limit_text {bar} {
+    variable bars
+    set entry [dict get $bars $bar]
+    set limit [dict get $entry limit]
+    switch -- [dict get $entry kind] {
+        least {return "at least [show $bar $limit]"}
+        most {return "at most [show $bar $limit]"}
+        within {return "[show $bar [lindex $limit 0]] to [show $bar [lindex $limit 1]]"}
+    }
+}
+
+# Why a candidate lost. A trim figure out of reach is shown as the end of
+# the grid with the side it missed (notes: bar, then point to low or high).
+proc elk::study::input::reason {candidate chosen misses {notes {}}} {
+    if {[llength $misses] == 0} {
+        set more [expr {[worst_value $candidate supply] - [worst_value $chosen supply]}]
+        if {$more == 0} {
+            return "meets every bar, draws as much as [dict get $chosen name] and loses the tie"
+        }
+        return [format "meets every bar, draws %.1f uA more than %s" [expr {$more * 1e6}] \
+            [dict get $chosen name]]
+    }
+    set parts {}
+    foreach miss $misses {
+        lassign $miss bar point value short missed count
+        set text "[dict get $elk::study::input::bars $bar label] [show $bar $value]"
+        if {[dict exists $notes $bar $point]} {
+            set side [dict get $notes $bar $point]
+            set text [expr {$side eq "high" ? "needed Itune beyond [show $bar $value]" \
+                : "needed Itune below [show $bar $value]"}]
+            append text " (out of reach)"
+        }
+        append text " at $point"
+        if {$count > 1} {
+            append text " ($missed of $count points)"
+        }
+        append text ", bar [limit_text $bar]"
+        lappend parts $text
+    }
+    return [join $parts "; "]
 }

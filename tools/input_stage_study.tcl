@@ -1,0 +1,778 @@
+#!/usr/bin/env tclsh
+# Input-stage study of ota_do: input stage, current per side and mirror width
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require elk
+
+proc usage {} {
+    puts stderr "usage: tclsh tools/input_stage_study.tcl ?-candidates FILE? ?-jobs N? ?-out DIR? ?-only NAMES?"
+    exit 2
+}
+
+proc quit {message} {
+    puts stderr "input_stage_study: $message"
+    exit 1
+}
+
+# command line
+
+set options [dict create \
+    -candidates [file join $root tools input_stage_candidates.tcl] \
+    -jobs 6 \
+    -out [file join $root build input_stage] \
+    -only {}]
+if {[llength $argv] % 2} usage
+foreach {key value} $argv {
+    if {![dict exists $options $key]} usage
+    dict set options $key $value
+}
+set jobs [dict get $options -jobs]
+if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 8} {
+    puts stderr "input_stage_study: -jobs must be 1 to 8"
+    exit 2
+}
+set out [file normalize [dict get $options -out]]
+set only [split [string map {, " "} [dict get $options -only]]]
+set only [lsearch -all -inline -not -exact $only ""]
+
+if {[catch {elk::study::models} models]} {
+    quit $models
+}
+
+# operating conditions
+
+set nominal {corner tt vdd 3.3 temp 27}
+set points {}
+foreach corner {tt ss ff} {
+    foreach vdd {3.0 5.5} {
+        foreach temp {-40 125} {
+            lappend points [dict create corner $corner vdd $vdd temp $temp]
+        }
+    }
+}
+set sweep_points [concat $points [list $nominal]]
+
+# The linear range is run at the nominal point at 1x, and at the three
+# points whose trim pushes the input stage hardest.
+set lin_points [list $nominal \
+    {corner ff vdd 5.5 temp -40} \
+    {corner ss vdd 3.0 temp 125} \
+    {corner ff vdd 3.0 temp -40}]
+
+set grid $elk::study::input::grid
+foreach ratio {0.5 1.0 2.0} {
+    if {[lsearch -real $grid $ratio] < 0} {
+        quit "the bias grid must hold $ratio"
+    }
+}
+set mim {w 20 l 20}
+set probe 1e3
+set vcm 1.5
+
+# Within this the lin bench's gm at its bias must match the sweep's gm
+# interpolated at the same bias, which shows that its .param took.
+set bias_tolerance 0.01
+
+proc point_name {point} {
+    return [elk::study::point_name $point]
+}
+
+proc header {title point seed mismatch} {
+    global models
+    return [elk::study::header $models $title $point $seed $mismatch]
+}
+
+proc tag {value} {
+    return [string map {. u} [format %g $value]]
+}
+
+proc tidy {value} {
+    return [expr {double([format %.3f $value])}]
+}
+
+# candidates and their records
+
+proc read_candidates {path} {
+    set body [elk::study::read_dict $path]
+    foreach key {stages reference currents mirror_widths} {
+        if {![dict exists $body $key]} {
+            elk::study::fail $path "no '$key'"
+        }
+    }
+    dict for {name stage} [dict get $body stages] {
+        if {![regexp {^[a-z0-9_]+$} $name]} {
+            elk::study::fail $path "stage name '$name' must be lower case, digits and _"
+        }
+        foreach key {stage groups} {
+            if {![dict exists $stage $key]} {
+                elk::study::fail $path "stage $name has no '$key'"
+            }
+        }
+    }
+    foreach key {reference currents mirror_widths} {
+        foreach value [dict get $body $key] {
+            if {[elk::study::number $path $key $value] <= 0} {
+                elk::study::fail $path "$key: $value is not positive"
+            }
+        }
+    }
+
+    set candidates {}
+    dict for {stage_name stage} [dict get $body stages] {
+        foreach current [dict get $body currents] {
+            foreach width [dict get $body mirror_widths] {
+                set name ${stage_name}_i[format %.1f [expr {$current * 1e6}]]_w[tag $width]
+                set name [string map {. u} $name]
+                dict set candidates $name [dict create stage_name $stage_name \
+                    stage [dict get $stage stage] groups [dict get $stage groups] \
+                    reference [dict get $body reference] current $current mirror_w $width]
+            }
+        }
+    }
+    return $candidates
+}
+
+# Every group keeps its current density except the mirrors, which take the
+# candidate's width at L = 1 um, and the triode tops of the cascode biases,
+# which stay at W = 1 um with L set by the mirror width. The PMOS top runs at
+# a fifth of the mirror's W/L at a quarter of its current and the NMOS top at
+# an eighth. The NMOS side has headroom to spare at 3.0 V, so its mirror gets
+# more drain voltage, which holds gm/go at 5.5 V and low bias.
+proc variant {base name candidate} {
+    set specific {input input_narrow input_centre tail tail_centre degen degen_diode}
+    set scale [expr {[dict get $candidate current] / [dict get $base ibias]}]
+    set stage_scale [expr {[dict get $candidate current] / [dict get $candidate reference]}]
+    set width [dict get $candidate mirror_w]
+
+    set record $base
+    dict set record cell [dict get $base cell]_$name
+    dict set record stage [dict get $candidate stage]
+    dict set record ibias [dict get $candidate current]
+
+    set groups [dict get $candidate groups]
+    dict for {group sizes} [dict get $base groups] {
+        if {$group ni $specific} {
+            dict set groups $group $sizes
+        }
+    }
+    dict for {group sizes} $groups {
+        switch -- $group {
+            mirror_p - mirror_n {
+                dict set sizes w [tidy $width]
+                dict set sizes l 1.0
+                dict set sizes nf 1
+            }
+            vcp_top - vcn_top {
+                set share [expr {$group eq "vcp_top" ? 20.0 : 32.0}]
+                dict set sizes w 1.0
+                dict set sizes l [tidy [elk::cell::snap [expr {$share / $width}]]]
+                dict set sizes nf 1
+            }
+            default {
+                set factor [expr {$group in $specific ? $stage_scale : $scale}]
+                set sizes [elk::study::scaled $sizes $factor "$name $group"]
+                dict set sizes w [tidy [dict get $sizes w]]
+            }
+        }
+        dict set groups $group $sizes
+    }
+    dict set record groups $groups
+
+    set needed [elk::ota::groups $record]
+    foreach group $needed {
+        if {![dict exists $groups $group]} {
+            elk::study::fail $name "stage [dict get $record stage] needs group $group"
+        }
+    }
+    foreach group [dict keys $groups] {
+        if {$group ni $needed} {
+            elk::study::fail $name "group $group is not used by stage [dict get $record stage]"
+        }
+    }
+    return $record
+}
+
+# decks
+
+proc sweep_deck {record netlist point} {
+    global grid mim probe vcm
+    set cell [dict get $record cell]
+    set lines [list [header "$cell bias sweep and MIM capacitance at [point_name $point]" $point 1 0] \
+        ".include $netlist" [elk::bench::ac_sources $record $vcm] \
+        "Vcap CAP 0 DC 0 AC 1" \
+        "Xcap CAP 0 sky130_fd_pr__cap_mim_m3_1 w=[dict get $mim w] l=[dict get $mim l]" \
+        .control "set num_threads=1" "set numdgt=10" \
+        "ac lin 1 $probe $probe" \
+        "let cap_f = imag(-i(vcap)) / (2 * pi * $probe)" "print cap_f"]
+
+    # Each step measures as the OTA bench does. The reset rebuilds the
+    # circuit from the parsed deck with the new bias, which also clears the
+    # alters of the step before.
+    lappend lines "foreach bias_step $grid" \
+        "alterparam bias = \$bias_step" reset \
+        op \
+        "let supply_a = -i(vdd)" \
+        "let replica_a = i(vorp) + i(vorn)" \
+        "let bias_a = [bias_current $record]" \
+        "echo \"supply_b\$bias_step = \$&supply_a\"" \
+        "echo \"replica_b\$bias_step = \$&replica_a\"" \
+        "echo \"bias_b\$bias_step = \$&bias_a\"" \
+        "ac dec 10 1k 10Meg" \
+        "let iout_re = real(i(vout))" \
+        "let irep_re = real(i(vorp) - i(vorn))" \
+        "let iout_ph = cph(i(vout))" \
+        "meas ac gm_a find iout_re at=1e3" \
+        "meas ac gmr_a find irep_re at=1e3" \
+        "meas ac ph_lo find iout_ph at=1e3" \
+        "meas ac ph_hi find iout_ph at=1e6" \
+        "let replica_ratio = gmr_a / gm_a" \
+        "let lag_deg = (ph_lo - ph_hi) * 180 / pi" \
+        "set gm_held = \$&gm_a" \
+        "echo \"gm_b\$bias_step = \$&gm_a\"" \
+        "echo \"lag_b\$bias_step = \$&lag_deg\"" \
+        "echo \"ratio_b\$bias_step = \$&replica_ratio\"" \
+        "alter @vinp\[acmag\] = 0" \
+        "alter @vinn\[acmag\] = 0" \
+        "alter @vout\[acmag\] = 1" \
+        "ac dec 10 1k 10k" \
+        "let go_re = real(i(vout))" \
+        "meas ac go_a find go_re at=1e3" \
+        "let gain = \$gm_held / (-go_a)" \
+        "echo \"gain_b\$bias_step = \$&gain\"" \
+        end .endc .end
+    return "[join $lines \n]\n"
+}
+
+# Current of the cell's own biasing: its IBIAS input and the three branches
+# that make PB, VCP and VCN. The bias cell of the section will make these
+# once for every OTA.
+proc bias_current {record} {
+    set terms [list "[dict get $record ibias] * \$bias_step"]
+    foreach device [elk::ota::devices $record] {
+        if {[dict get $device name] ni {MBCP MBPB MPCN}} {
+            continue
+        }
+        set name [string tolower [dict get $device name]]
+        lappend terms "abs(@m.xdut.x$name.msky130_fd_pr__[dict get $device model]\[id\])"
+    }
+    return [join $terms " + "]
+}
+
+proc sweep_names {} {
+    global grid
+    set names cap_f
+    foreach ratio $grid {
+        foreach figure {supply replica bias gm lag ratio gain} {
+            lappend names ${figure}_b$ratio
+        }
+    }
+    return $names
+}
+
+proc mismatch_deck {record netlist seed} {
+    global nominal vcm
+    set cell [dict get $record cell]
+    set count $elk::study::input::pairs_per_deck
+    set lines [list [header "$cell mismatch, seed $seed, $count pairs of OTAs" $nominal $seed 1] \
+        ".include $netlist" ".param vcm=$vcm ibias=[format %g [dict get $record ibias]]" \
+        "Vdd VDD 0 {vdd}" "Vss VSS 0 0" \
+        "Vinp INP 0 DC {vcm} AC 0.5" "Vinn INN 0 DC {vcm} AC 0.5 180"]
+    for {set pair 1} {$pair <= $count} {incr pair} {
+        foreach side {a b} {
+            set id [format %02d%s $pair $side]
+            lappend lines "Ibias$id VDD IBIAS$id {ibias}" \
+                "Vout$id OUT$id 0 DC {vcm}" \
+                "Vorp$id OUTRP$id 0 DC {vcm}" \
+                "Vorn$id OUTRN$id 0 DC {vcm}" \
+                "x$id INP INN OUT$id OUTRP$id OUTRN$id IBIAS$id VDD VSS $cell"
+        }
+    }
+    lappend lines .control "set num_threads=1" "set numdgt=10" "ac lin 1 1e3 1e3"
+    for {set pair 1} {$pair <= $count} {incr pair} {
+        foreach side {a b} {
+            set id [format %02d%s $pair $side]
+            set name [elk::study::input::pair_name $pair $side]
+            lappend lines "let $name = real(i(vout$id))" "print $name"
+        }
+    }
+    lappend lines .endc .end
+    return "[join $lines \n]\n"
+}
+
+# ngspice keeps the later of two definitions of a parameter, so the run's
+# bias goes on a line of its own after the bench's .param line.
+proc lin_deck {record netlist point bias note} {
+    set cell [dict get $record cell]
+    set title "$cell linear range at [point_name $point], bias $bias"
+    set text [elk::bench::lin $record]
+    set count [regsub -line {^(\.param vcm=.*\mbias=1)$} $text "\\1\n.param bias=$bias" text]
+    if {$count != 1} {
+        elk::study::fail $cell "the lin bench has no single .param line with bias=1"
+    }
+    set comment ""
+    if {$note ne ""} {
+        set comment "* $note\n"
+    }
+    return "[header $title $point 1 0]$comment.include $netlist\n$text"
+}
+
+set lin_names {peak_ratio compression_db iout_limit_ua}
+foreach step $elk::bench::lin_steps {
+    lappend lin_names gm_us_cm$step peak_ratio_cm$step compression_db_cm$step
+}
+
+# Writes the variant's record, netlist and first run folders
+proc prepare {base name candidate} {
+    global out sweep_points folders
+    set record [variant $base $name $candidate]
+    set text [elk::study::record_text $record \
+        "ota_do study variant $name, written by tools/input_stage_study.tcl from sized/ota_do.tcl"]
+    set record [elk::cell::parse $text "$name record"]
+    set directory [file join $out $name]
+    file delete -force $directory
+    elk::study::write_file [file join $directory record.tcl] $text
+    set netlist [file join $directory netlist.spice]
+    elk::study::write_file $netlist [elk::spice::subckt [dict get $record cell] $elk::ota::ports \
+        [elk::ota::devices $record] "[dict get $record cell], written by tools/input_stage_study.tcl"]
+
+    foreach point $sweep_points {
+        lappend folders [elk::study::run_folder [file join $directory sweep_[point_name $point]] \
+            [sweep_deck $record $netlist $point]]
+    }
+    for {set seed 1} {$seed <= $elk::study::input::decks} {incr seed} {
+        lappend folders [elk::study::run_folder [file join $directory [format mc_%02d $seed]] \
+            [mismatch_deck $record $netlist $seed]]
+    }
+    return [dict create record $record directory $directory netlist $netlist]
+}
+
+# Reads the sweeps and the mismatch decks, and solves the trim
+proc first_figures {name entry} {
+    global sweep_points points nominal grid
+    dict with entry {}
+    set sweeps {}
+    foreach point $sweep_points {
+        set figures [elk::study::run_figures [file join $directory sweep_[point_name $point]] [sweep_names]]
+        set steps {}
+        foreach ratio $grid {
+            foreach figure {supply replica bias gm lag ratio gain} {
+                dict set steps $ratio $figure [dict get $figures ${figure}_b$ratio]
+            }
+        }
+        if {[dict get $figures cap_f] <= 0} {
+            elk::study::fail $directory "MIM capacitance [dict get $figures cap_f] F is not positive"
+        }
+        dict set sweeps [point_name $point] [dict create cap [dict get $figures cap_f] steps $steps]
+    }
+
+    set nominal_name [point_name $nominal]
+    set reference [dict get $sweeps $nominal_name]
+    set gm_reference [dict get $reference steps 1.0 gm]
+    set cap_reference [dict get $reference cap]
+    set trim {}
+    foreach point $points {
+        set sweep [dict get $sweeps [point_name $point]]
+        set gms [lmap ratio $grid {dict get $sweep steps $ratio gm}]
+        set target [expr {$gm_reference * [dict get $sweep cap] / $cap_reference}]
+        dict set trim [point_name $point] [elk::study::input::trim $grid $gms $target]
+    }
+
+    # the nominal sweep must rise with bias as well
+    set gms [lmap ratio $grid {dict get $reference steps $ratio gm}]
+    elk::study::input::trim $grid $gms $gm_reference
+    set alpha [elk::study::input::alpha $grid $gms]
+
+    set folders {}
+    for {set seed 1} {$seed <= $elk::study::input::decks} {incr seed} {
+        lappend folders [file join $directory [format mc_%02d $seed]]
+    }
+    set spread [elk::study::input::spread [elk::study::input::samples $folders]]
+
+    set high [dict get $reference steps 2.0]
+    set supply [elk::study::input::section_supply [dict get $high supply] [dict get $high replica] \
+        [dict get $high bias]]
+    return [dict create sweeps $sweeps trim $trim alpha $alpha spread $spread supply $supply]
+}
+
+# Lin run of one point at its trimmed bias, clamped to the grid
+proc lin_plan {name entry point} {
+    global nominal
+    dict with entry {}
+    set bias 1
+    set note ""
+    if {$point ne $nominal} {
+        set trim [dict get $first trim [point_name $point]]
+        set bias [format %.4f [dict get $trim ratio]]
+        switch -- [dict get $trim reach] {
+            low {set note "needed Itune ratio is below the grid, run at its end ($bias)"}
+            high {set note "needed Itune ratio is beyond the grid, run at its end ($bias)"}
+        }
+    }
+    set folder [elk::study::run_folder [file join $directory lin_[point_name $point]] \
+        [lin_deck $record $netlist $point $bias $note]]
+    return [dict create folder $folder bias $bias note $note]
+}
+
+proc lin_figures {entry point plan} {
+    global lin_names grid bias_tolerance
+    set figures [elk::study::run_figures [dict get $plan folder] $lin_names]
+    set bias [dict get $plan bias]
+    set steps [dict get $entry first sweeps [point_name $point] steps]
+    set gms [lmap ratio $grid {dict get $steps $ratio gm}]
+    set expected [elk::study::input::gm_at $grid $gms $bias]
+    set gm [expr {[dict get $figures gm_us_cm1.5] * 1e-6}]
+    if {abs($gm / $expected - 1) > $bias_tolerance} {
+        elk::study::fail [dict get $plan folder] [format \
+            "gm %.4g uS at 1.5 V does not match the sweep's %.4g uS at bias %s, so the bias did not take" \
+            [expr {$gm * 1e6}] [expr {$expected * 1e6}] $bias]
+    }
+    return [dict merge $figures [dict create bias $bias note [dict get $plan note] \
+        gm_sweep $expected]]
+}
+
+# study
+
+if {[catch {
+    set base [elk::cell::read [file join $root sized ota_do.tcl]]
+    set candidates [read_candidates [dict get $options -candidates]]
+} message]} {
+    quit $message
+}
+foreach name $only {
+    if {![dict exists $candidates $name]} {
+        quit "-only: no candidate $name (known: [join [dict keys $candidates] {, }])"
+    }
+}
+if {[llength $only]} {
+    set candidates [dict filter $candidates script {name candidate} {expr {$name in $only}}]
+}
+file mkdir $out
+
+set folders {}
+set plan {}
+dict for {name candidate} $candidates {
+    if {[catch {dict set plan $name [prepare $base $name $candidate]} message]} {
+        quit "$name: $message"
+    }
+}
+
+set started [clock milliseconds]
+set processes [llength $folders]
+if {[catch {elk::study::run_all $folders $jobs [file join $out folders.txt]} message]} {
+    quit $message
+}
+
+set failures {}
+dict for {name entry} $plan {
+    if {[catch {dict set plan $name first [first_figures $name $entry]} message]} {
+        lappend failures "$name: $message"
+        dict unset plan $name
+    }
+}
+
+set folders {}
+dict for {name entry} $plan {
+    if {[catch {
+        foreach point $lin_points {
+            dict set plan $name lin [point_name $point] [lin_plan $name $entry $point]
+        }
+    } message]} {
+        lappend failures "$name: $message"
+        dict unset plan $name
+        continue
+    }
+    foreach point $lin_points {
+        lappend folders [dict get $plan $name lin [point_name $point] folder]
+    }
+}
+incr processes [llength $folders]
+if {[llength $folders] && [catch {elk::study::run_all $folders $jobs [file join $out folders_lin.txt]} message]} {
+    quit $message
+}
+set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
+
+# figures
+
+set results {}
+dict for {name entry} $plan {
+    if {[catch {
+        set lin {}
+        foreach point $lin_points {
+            dict set lin [point_name $point] [lin_figures $entry $point [dict get $entry lin [point_name $point]]]
+        }
+        set first [dict get $entry first]
+        set sweeps [dict get $first sweeps]
+        set nominal_steps [dict get $sweeps [point_name $nominal] steps]
+        set record [dict get $entry record]
+
+        set figures {}
+        set notes {}
+        dict for {point run} $lin {
+            dict set figures peak_ratio $point [dict get $run peak_ratio]
+            dict set figures compression_db $point [dict get $run compression_db]
+        }
+        dict for {point trim} [dict get $first trim] {
+            dict set figures trim $point [dict get $trim ratio]
+            if {[dict get $trim reach] ne "ok"} {
+                dict set notes trim $point [dict get $trim reach]
+            }
+        }
+        foreach point $points {
+            set steps [dict get $sweeps [point_name $point] steps]
+            dict set figures lag [point_name $point] [dict get $steps 1.0 lag]
+            dict set figures gain "[point_name $point] at 0.5x" [dict get $steps 0.5 gain]
+            dict set figures gain "[point_name $point] at 1x" [dict get $steps 1.0 gain]
+            dict set figures gain_high "[point_name $point] at 2x" [dict get $steps 2.0 gain]
+        }
+        set spread [dict get $first spread]
+        set at [point_name $nominal]
+        dict set figures sigma $at [dict get $spread sigma]
+        dict set figures qd $at [dict get $spread worst_error]
+        dict set figures supply $at [dict get $first supply]
+
+        set ratios {}
+        foreach point $points {
+            lappend ratios [dict get $sweeps [point_name $point] steps 1.0 ratio]
+        }
+        set caps {}
+        foreach point $points {
+            dict set caps [point_name $point] [dict get $sweeps [point_name $point] cap]
+        }
+        dict set results $name [dict create \
+            stage [dict get $record stage] current [dict get $record ibias] \
+            mirror [dict get $record groups mirror_p] \
+            figures $figures notes $notes \
+            gm [dict get $nominal_steps 1.0 gm] alpha [dict get $first alpha] \
+            ota [dict get $nominal_steps 1.0 supply] ota_high [dict get $nominal_steps 2.0 supply] \
+            replicas_high [dict get $nominal_steps 2.0 replica] \
+            bias_high [dict get $nominal_steps 2.0 bias] \
+            replica_least [tcl::mathfunc::min {*}$ratios] replica_greatest [tcl::mathfunc::max {*}$ratios] \
+            mean [dict get $spread mean] \
+            qd_sample [expr {[dict get $spread worst_sample] + 1}] \
+            caps $caps cap_nominal [dict get $sweeps [point_name $nominal] cap] \
+            lin $lin sweeps $sweeps]
+    } message]} {
+        lappend failures "$name: $message"
+    }
+}
+if {[llength $failures]} {
+    foreach failure $failures {
+        puts stderr "input_stage_study: $failure"
+    }
+    exit 1
+}
+
+# pick
+
+set entries {}
+dict for {name result} $results {
+    lappend entries [dict create name $name figures [dict get $result figures]]
+}
+if {[catch {elk::study::input::pick $entries} pick]} {
+    quit $pick
+}
+
+# report
+
+proc worst_of {points direction} {
+    if {$direction eq "least"} {
+        set index [elk::study::least [dict values $points]]
+    } else {
+        set index [elk::study::greatest [dict values $points]]
+    }
+    return [list [lindex [dict values $points] $index] [lindex [dict keys $points] $index]]
+}
+
+proc trim_text {value reach} {
+    switch -- $reach {
+        low {return [format "<%.2f" $value]}
+        high {return [format ">%.2f" $value]}
+    }
+    return [format %.3f $value]
+}
+
+proc row {cells} {
+    return "| [join $cells { | }] |"
+}
+
+proc rule {count} {
+    return "|[string repeat ---| $count]"
+}
+
+set commit [string trim [exec git -C $root rev-parse HEAD]]
+set changed [string trim [exec git -C $root status --porcelain -- lib tools sized]]
+set version unknown
+catch {regexp {ngspice-(\S+)} [exec ngspice -v] -> version}
+set command "tclsh tools/input_stage_study.tcl[expr {[llength $argv] ? " [join $argv]" : ""}]"
+
+set lines {}
+lappend lines "Generated by tools/input_stage_study.tcl. Do not edit by hand; rerun the tool." ""
+lappend lines "| item | value |" "|---|---|"
+lappend lines "| command | `$command` |"
+lappend lines "| date | [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1] |"
+lappend lines "| commit | $commit[expr {$changed eq "" ? "" : " with local changes in lib, tools or sized"}] |"
+lappend lines "| ngspice | $version, $processes processes, at most $jobs at once, one thread each, [format %.0f $elapsed] s |"
+lappend lines "| models | [elk::study::models_name], ngbehavior=hsa, one thread |"
+lappend lines ""
+
+lappend lines "Bars of the pick" "" "| bar | limit | where |" "|---|---|---|"
+set where {
+    peak_ratio "lin bench, least over the input common modes, at the 4 lin points"
+    compression_db "lin bench, greatest over the input common modes, at the 4 lin points"
+    trim "Itune ratio that brings gm/C back to its value at tt, 3.3 V, 27 C, 12 points"
+    lag "phase of the output current at 1 MHz against 1 kHz, 12 points at 1x"
+    gain "12 points at 0.5x and 1x"
+    gain_high "12 points at 2x"
+    sigma "200 mismatch samples at tt, 3.3 V, 27 C"
+    qd "the first 40 of those samples, Qd = sqrt(gm1 C2/(gm2 C1))"
+    supply "from one OTA at tt, 3.3 V, 27 C at 2x"
+}
+dict for {bar entry} $elk::study::input::bars {
+    lappend lines [row [list [dict get $entry label] [elk::study::input::limit_text $bar] [dict get $where $bar]]]
+}
+lappend lines ""
+
+set header {candidate stage "current per side (uA)" "mirror W/L (um)" \
+    "gm at 1x (uS)" alpha "Itune least" at "Itune greatest" at "worst lag (deg)" at \
+    "least gm/go 0.5x, 1x" at "least gm/go 2x" at "least peak ratio" at "worst compression (dB)" at \
+    "sigma gm1/gm2 (%)" "worst Qd error (%)" sample "OTA at 1x (uA)" "OTA at 2x (uA)" \
+    "section at 2x (uA)" "bars missed" passes}
+lappend lines "Candidates" "" [row $header] [rule [llength $header]]
+dict for {name result} $results {
+    dict with result {}
+    set missed [dict get $pick misses $name]
+    set reach {}
+    dict for {point trim} [dict get $plan $name first trim] {
+        dict set reach $point [dict get $trim reach]
+    }
+    lassign [worst_of [dict get $figures trim] least] trim_low trim_low_at
+    lassign [worst_of [dict get $figures trim] greatest] trim_high trim_high_at
+    lassign [worst_of [dict get $figures lag] greatest] lag lag_at
+    lassign [worst_of [dict get $figures gain] least] gain gain_at
+    lassign [worst_of [dict get $figures gain_high] least] gain_high gain_high_at
+    lassign [worst_of [dict get $figures peak_ratio] least] peak peak_at
+    lassign [worst_of [dict get $figures compression_db] greatest] compression compression_at
+    lassign [elk::study::input::sample_place $qd_sample] seed pair
+    lappend lines [row [list $name $stage [format %.1f [expr {$current * 1e6}]] \
+        "[dict get $mirror w]/[dict get $mirror l]" [format %.2f [expr {$gm * 1e6}]] [format %.3f $alpha] \
+        [trim_text $trim_low [dict get $reach $trim_low_at]] $trim_low_at \
+        [trim_text $trim_high [dict get $reach $trim_high_at]] $trim_high_at \
+        [format %.3f $lag] $lag_at [format %.0f $gain] $gain_at \
+        [format %.0f $gain_high] $gain_high_at \
+        [format %.3f $peak] $peak_at [format %.2f $compression] $compression_at \
+        [format %.2f [expr {[dict values [dict get $figures sigma]] * 100}]] \
+        [format %.2f [expr {[dict values [dict get $figures qd]] * 100}]] \
+        "$qd_sample (seed $seed, pair $pair)" \
+        [format %.1f [expr {$ota * 1e6}]] [format %.1f [expr {$ota_high * 1e6}]] \
+        [format %.1f [expr {[dict values [dict get $figures supply]] * 1e6}]] \
+        [llength $missed] [expr {[llength $missed] ? "no" : "yes"}]]]
+}
+lappend lines ""
+
+if {[dict get $pick chosen] ne ""} {
+    set chosen [dict get $pick chosen]
+    lappend lines "Chosen: $chosen, the least section supply estimate of the candidates that meet every bar ([join [dict get $pick passing] {, }])."
+} else {
+    set chosen [dict get $pick best]
+    lappend lines "No candidate meets every bar. Closest: $chosen, with the fewest missed bars and then the smallest worst shortfall: [elk::study::input::reason [dict create name $chosen figures [dict get $results $chosen figures]] {} [dict get $pick misses $chosen] [dict get $results $chosen notes]]."
+}
+lappend lines "" "Why the others lost" "" "| candidate | reason |" "|---|---|"
+set held [dict create name $chosen figures [dict get $results $chosen figures]]
+dict for {name result} $results {
+    if {$name eq $chosen} continue
+    lappend lines [row [list $name [elk::study::input::reason \
+        [dict create name $name figures [dict get $result figures]] $held \
+        [dict get $pick misses $name] [dict get $result notes]]]]
+}
+lappend lines ""
+
+set names [lmap point $points {point_name $point}]
+lappend lines "Needed Itune ratio at each point (< and > mark a ratio out of the 0.5 to 2 reach)" "" \
+    [row [concat candidate $names]] [rule [expr {[llength $names] + 1}]]
+dict for {name result} $results {
+    set cells [list $name]
+    foreach point $names {
+        set trim [dict get $plan $name first trim $point]
+        lappend cells [trim_text [dict get $trim ratio] [dict get $trim reach]]
+    }
+    lappend lines [row $cells]
+}
+lappend lines ""
+
+lappend lines "Lag at 1 MHz against 1 kHz at 1x (deg)" "" \
+    [row [concat candidate $names]] [rule [expr {[llength $names] + 1}]]
+dict for {name result} $results {
+    lappend lines [row [concat $name [lmap point $names {format %.3f [dict get $result figures lag $point]}]]]
+}
+lappend lines ""
+
+lappend lines "gm/go at 0.5x, 1x and 2x, least over the 12 points" "" \
+    [row {candidate "0.5x" at "1x" at "2x" at "replica ratio at 1x, least" "greatest"}] [rule 9]
+dict for {name result} $results {
+    set cells [list $name]
+    foreach ratio {0.5 1.0 2.0} {
+        set values {}
+        foreach point $names {
+            dict set values $point [dict get $result sweeps $point steps $ratio gain]
+        }
+        lassign [worst_of $values least] value at
+        lappend cells [format %.0f $value] $at
+    }
+    lappend cells [format %.4f [dict get $result replica_least]] [format %.4f [dict get $result replica_greatest]]
+    lappend lines [row $cells]
+}
+lappend lines ""
+
+set lin_names_shown [lmap point $lin_points {point_name $point}]
+set header [list candidate]
+foreach point $lin_names_shown {
+    lappend header "$point bias" "peak ratio" "compression (dB)" "limit (uA)"
+}
+lappend lines "Linear range at the trimmed bias (lin bench, worst over the input common modes; * marks a bias held at the end of the reach)" "" \
+    [row $header] [rule [llength $header]]
+dict for {name result} $results {
+    set cells [list $name]
+    foreach point $lin_names_shown {
+        set run [dict get $result lin $point]
+        lappend cells "[format %.3f [dict get $run bias]][expr {[dict get $run note] ne "" ? " *" : ""}]" \
+            [format %.3f [dict get $run peak_ratio]] [format %.2f [dict get $run compression_db]] \
+            [format %.1f [dict get $run iout_limit_ua]]
+    }
+    lappend lines [row $cells]
+}
+lappend lines ""
+
+lappend lines "Section supply at Itune 2x (uA)" "" \
+    [row {candidate "I_ota" "I_rep" "own bias" "OTA1" "OTA2" "OTA3" "bias cell and ITUNE" "section"}] [rule 9]
+dict for {name result} $results {
+    dict with result {}
+    set parts [elk::study::input::section_parts $ota_high $replicas_high $bias_high]
+    lappend lines [row [concat $name [lmap value [list $ota_high $replicas_high $bias_high \
+        [dict get $parts ota1] [dict get $parts ota2] [dict get $parts ota3] [dict get $parts bias] \
+        [dict get $parts section]] {format %.1f [expr {$value * 1e6}]}]]]
+}
+lappend lines ""
+
+# the MIM unit does not depend on the candidate, but every candidate measures it
+set first_name [lindex [dict keys $results] 0]
+set caps [dict get $results $first_name caps]
+set spread 0.0
+dict for {name result} $results {
+    dict for {point cap} [dict get $result caps] {
+        set spread [expr {max($spread, abs($cap / [dict get $caps $point] - 1))}]
+    }
+}
+lappend lines "MIM capacitance of one cap_mim_m3_1, [dict get $mim w] um x [dict get $mim l] um (fF; largest difference between candidates [format %.1e $spread])" "" \
+    [row [concat [point_name $nominal] $names]] [rule [expr {[llength $names] + 1}]]
+lappend lines [row [concat [format %.2f [expr {[dict get $results $first_name cap_nominal] * 1e15}]] \
+    [lmap point $names {format %.2f [expr {[dict get $caps $point] * 1e15}]}]]]
+
+set table "[join $lines \n]\n"
+elk::study::write_file [file join $out table.md] $table
+set kept {}
+dict for {name result} $results {
+    dict set kept $name [dict merge $result [dict create trim [dict get $plan $name first trim]]]
+}
+elk::study::write_file [file join $out results.tcl] "[list pick $pick chosen $chosen results $kept]\n"
+puts -nonewline $table

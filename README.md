@@ -4,7 +4,9 @@ elkbiquadsizer sizes, draws and signs off gm-C filter sections on the SKY130 5 V
 
 The sizer reads a rational target H(s) from targets/, factors it with its own root finder, splits it into Fig. 2 sections and a lossy integrator, and writes the ideal component values of each section into a sizing record under sized/. The first target is the fifth-order inverse Gaussian of the paper's Section 4, and the first-release section is its higher-Q pole pair placed at f0d = 1.00 MHz. How the sizer works is in doc/sizer.md.
 
-The first cell is the double-output transconductor `ota_do`. Its sizes live in sized/ota_do.tcl, which the netlist writer, the bench writer and the Magic layout generator all read. How it was sized is in doc/ota_do.md.
+The first cell is the double-output transconductor `ota_do`, with a multi-tanh triplet as its input stage. Its sizes live in sized/ota_do.tcl, which the netlist writer, the bench writers and the Magic layout generator all read. How it was sized is described in the design note ota_do, the double-output transconductor. The input stage, the current per side and the mirror width were chosen by the input-stage study, which runs every candidate at the corners and over mismatch (1458 ngspice runs, which took 690 s with seven at once in the run that its report gives):
+
+    tclsh tools/input_stage_study.tcl -jobs 7     # writes build/input_stage/table.md
 
 ## Commands
 
@@ -31,6 +33,6 @@ With `-o FILE` it also writes the sizing record, once the product check has pass
 
 ## Tools
 
-The project needs ngspice, Magic, netgen and the SKY130 PDK under $PDK_ROOT (default /opt/pdk), and tclsh 8.6 with tcllib. It also needs `signoff`, the sign-off command of this machine, which `make test` runs as `signoff run signoff/biquad_hq.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Until the whole section is built the run ends SIGNOFF OPEN, and every item that is not met yet is listed in signoff/pending.
+The project needs ngspice, Magic, netgen, tclsh 8.6 with tcllib and the SKY130 PDK. The PDK is found through $PDK_ROOT alone, which must name the folder that holds sky130A, and there is no default. When PDK_ROOT is unset, every recipe that simulates or draws (the gm/ID tables, the layouts and `make test`) stops with a message, so plain `make` stops as well on a fresh clone. `make records`, `make netlists` and `make benches` need no PDK. Every simulation of the kit's devices uses its combined models (sky130A/libs.tech/combined under $PDK_ROOT). The project also needs `signoff`, the sign-off command of this machine, which `make test` runs as `signoff run signoff/biquad_hq.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Until the whole section is built the run ends SIGNOFF OPEN, and every item that is not met yet is listed in signoff/pending.
 
 .ci/run installs the Debian packages, builds everything and runs `make test` on a clean clone.

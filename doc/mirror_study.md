@@ -2,9 +2,11 @@
 
 The PMOS mirrors of ota_do set two things that pull against each other. Their diode node dp carries the OTA's first nondominant pole, and the plan allows each OTA at most 1 degree of lag at 1 MHz (review item R1). Their mismatch sets gm1/gm2 of the two OTAs that make Qd, and the worst of 40 mismatch samples must keep Qd within 4 % (review item R8). The mirror width and the current trade these two against each other and against the supply current. This study runs a few candidates on the schematic and picks one.
 
+The study was made for the plain-pair ota_do and is kept as the record of that choice. The input-stage study (Input-stage study of ota_do) has since replaced it, and ota_do now has a triplet input stage. tools/mirror_study.tcl scales only the groups of the plain pair and reads the phase of dp as a single pole, so it no longer runs on the current sized/ota_do.tcl (the triplet's dp shows a small phase lead at 1 MHz and the tool stops). It still runs at the commit that the Results section names.
+
 ## Candidates
 
-Each candidate is a current per side and one width for the four groups mirror_p, cascode_p, mirror_n and cascode_n, all at L = 1 um. The candidates are listed in tools/mirror_candidates.tcl. The tool starts from sized/ota_do.tcl and scales ibias, the input pair and bias_n with the current, so every current density stays where it is. It scales the finger count where that comes out whole and the finger width otherwise (the 2.3 uA candidate has one 5 um input finger and bias_n at 2 um by 2 fingers, for example). The cascode bias branches are mirrored from the bias_n diode, so their current does not change between candidates. Each variant's record and netlist are written to build/study/NAME/, and sized/ is not touched. The i9u2_w4 variant is the committed record. Its netlist matches build/netlist/ota_do.spice device for device, and its 12 lag figures matched those of a signoff schematic run (`signoff sim signoff/biquad_hq.toml ota --schematic`) to every printed digit.
+Each candidate is a current per side and one width for the four groups mirror_p, cascode_p, mirror_n and cascode_n, all at L = 1 um. The candidates are listed in tools/mirror_candidates.tcl. The tool starts from sized/ota_do.tcl and scales ibias, the input pair and bias_n with the current, so every current density stays where it is. It scales the finger count where that comes out whole and the finger width otherwise (the 2.3 uA candidate has one 5 um input finger and bias_n at 2 um by 2 fingers, for example). The cascode bias branches are mirrored from the bias_n diode, so their current does not change between candidates. Each variant's record and netlist are written to build/study/NAME/, and sized/ is not touched. The i9u2_w4 variant is the committed record. Its netlist matches build/netlist/ota_do.spice device for device, and its 12 lag figures matched those of a signoff schematic run (`signoff sim signoff/biquad_hq.toml ota --schematic`) to every printed digit. The header that signoff writes into each of its runs includes the same files of the combined models with the same switches.
 
 | candidate | current per side | mirror and cascode width |
 |---|---|---|
@@ -15,7 +17,18 @@ Each candidate is a current per side and one width for the four groups mirror_p,
 
 ## What is measured
 
-Every figure comes from its own ngspice process with one thread, at most four at once, each in its own folder under build/study/NAME/. The models are the kit's combined models under $PDK_ROOT, with the corner, supply, temperature, mismatch switch and seed set in a header that the tool writes.
+Every figure comes from its own ngspice process, at most four at once, each in its own folder under build/study/NAME/. Every deck starts with a header that the tool writes. It includes the kit's combined models file by file and sets the corner, supply, temperature, mismatch switch and seed. The settings below are behind every figure of this note.
+
+| setting | value |
+|---|---|
+| models | combined models of sky130A under $PDK_ROOT (sky130A/libs.tech/combined): the continuous parameter and model files, corners/CORNER.spice with its specialized_cells.spice, and the rescap pair of the corner |
+| corners | tt with typical R and C, ss with high R and C, ff with low R and C |
+| statistics | MC_PR_SWITCH=0, and MC_MM_SWITCH=0 except in the mismatch samples (1), with `.option seed` set to the sample |
+| simulator | ngspice 45 in HSPICE compatibility mode (`set ngbehavior=hsa` in a .spiceinit in each run folder) |
+| threads | one, from `set num_threads=1` in every deck and OMP_NUM_THREADS=1 |
+| output digits | `option numdgt=7` in the lag runs (the OTA bench), `set numdgt=10` in the mirror pole and mismatch runs |
+
+Each figure is read as follows.
 
 | figure | condition | how |
 |---|---|---|
@@ -31,11 +44,11 @@ As a cross-check of the mirror pole the tool also reads two other figures at the
 
 ## Results
 
-The tables below are the tool's output, copied from build/study/table.md. They were made with
+The tables below are the tool's output, copied from build/study/table.md, except that the models row names the model set where the tool prints its full path on the machine. They were made with
 
     tclsh tools/mirror_study.tcl
 
-in the repository root, on 2026-12-23, at commit 50f98102647af751082ed84d5c0d4cb86fc555f8 with no local changes in lib, tools or sized. The 212 ngspice runs took 21 s on four cores.
+in the repository root, on 2026-12-23, at commit 50f98102647af751082ed84d5c0d4cb86fc555f8 with no local changes in lib, tools or sized. The 212 ngspice runs took 21 s on four cores. A rerun of the same commit on ngspice 45 gives the same tables to every printed digit.
 
 | item | value |
 |---|---|
@@ -43,7 +56,7 @@ in the repository root, on 2026-12-23, at commit 50f98102647af751082ed84d5c0d4cb
 | date | 2026-12-23 22:22 UTC |
 | commit | 50f98102647af751082ed84d5c0d4cb86fc555f8 |
 | ngspice | 212 processes, at most 4 at once, one thread each, 21 s |
-| models | /opt/pdk/sky130A/libs.tech/combined |
+| models | combined models of sky130A under $PDK_ROOT (sky130A/libs.tech/combined), ngspice 45, ngbehavior=hsa, one thread |
 
 | candidate | current per side (uA) | mirror W/L (um) | mirror pole (MHz) | worst lag (deg) | at | sigma gm1/gm2 (%) | worst Qd error (%) | seed | supply (uA) | passes |
 |---|---|---|---|---|---|---|---|---|---|---|

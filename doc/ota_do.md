@@ -1,106 +1,123 @@
 # ota_do, the double-output transconductor
 
-ota_do is the symmetrical current-mirror OTA of the section, with a second pair of outputs. An NMOS input pair at L = 2 um works into two PMOS diodes. Each diode is copied 1:1 to an output branch, and side B is folded back by an NMOS mirror, so the main output delivers gm (INP - INN). A third PMOS on each diode, at the ratio 1/k1, gives the replica outputs OUTRP and OUTRN. Every branch that ends on an output, the replicas included, has a low-voltage cascode. The tail is mirrored from the IBIAS input, and the cell makes its own cascode biases.
+ota_do is the symmetrical current-mirror OTA of the section, with a second pair of outputs. A linearised NMOS input stage works into two PMOS diodes. Each diode is copied 1:1 to an output branch, and side B is folded back by an NMOS mirror, so the main output delivers gm (INP - INN). A third PMOS on each diode, at the ratio 1/k1, gives the replica outputs OUTRP and OUTRN. Every branch that ends on an output, the replicas included, has a low-voltage cascode at L = 4 um. The tails are mirrored from the IBIAS input, and for now the cell makes its own cascode biases. The bias cell of the section will take them over.
 
 | port | direction | description |
 |---|---|---|
-| INP, INN | input | differential input, common mode 1.5 V |
+| INP, INN | input | differential input, common mode 1.25 V to 1.75 V |
 | OUT | output | main output, gm (INP - INN) |
 | OUTRP, OUTRN | output | replica outputs, 1/k1 times the currents of sides A and B |
-| IBIAS | input | bias current into an NMOS diode, 9.2 uA nominal |
+| IBIAS | input | bias current into an NMOS diode, 12 uA nominal |
 | VDD, VSS | supply | 3.0 V to 5.5 V, ground |
+
+## Input stage
+
+The input stage is a multi-tanh triplet. Two offset pairs each put a wide device (L = 2 um) on one input and a narrow one (L = 8 um) on the other, the other way round in the second pair, so their tanh curves sit on either side of zero. A third, balanced pair of small W/L at the centre fills the dip between them. The outer tails each carry 0.8 of the current per side and the centre tail 0.4, so the diodes see 12 uA each at balance and the stage can steer up to 24 uA.
+
+A plain pair at this current would give about 190 uS and hold its gm only to about 40 mV. The triplet gives 45 uS at TT, 3.3 V, 27 C and delivers 1.44 times gm x 0.304 V at the trimmed bias of the cold fast corner, which is what OTA3 needs in the section. Its gm follows the bias as Itune^0.72, so the trim still reaches 1.00 MHz at every corner. The fundamental at 0.304 V peak is 0.6 to 2.3 dB larger than gm x 0.304 V, because gm rises a little off centre. This expansion is not bounded by any row. How the stage was chosen is described in the input-stage study (Input-stage study of ota_do).
 
 ## Sizes
 
-The sizes are in sized/ota_do.tcl. The netlist writer, the bench writer and the layout generator all read that dict, so a later sizer only has to rewrite it. In the dict w is the finger width, so the SPICE width is w times nf.
+The sizes are in sized/ota_do.tcl, which is the record of the study's candidate triplet_i12u0_w5 with the replica trim set on the OTA bench. The netlist writer, the bench writers and the layout generator all read that dict. In the dict w is the finger width, so the SPICE width is w times nf. The input devices are split in halves (suffixes 1 and 2), so that each sub-pair can be drawn in common centroid.
 
 | group | devices | device | L (um) | finger W (um) x nf | current |
 |---|---|---|---|---|---|
-| input | MINP1, MINP2, MINN1, MINN2 | nfet_g5v0d10v5 | 2 | 5 x 4 | 4.6 uA each |
-| bias_n | MBD (diode), MTAIL1, MTAIL2 | nfet_g5v0d10v5 | 4 | 8 x 2 | 9.2 uA each |
-| bias_c | MBCP, MBPB | nfet_g5v0d10v5 | 4 | 4 x 1 | 2.3 uA each |
-| bias_p | MPPB (diode), MPCN | pfet_g5v0d10v5 | 4 | 4 x 1 | 2.3 uA each |
-| vcp_diode | MPCP | pfet_g5v0d10v5 | 8 | 1 x 1 | 2.3 uA |
-| vcn_diode | MNCN | nfet_g5v0d10v5 | 10 | 1 x 1 | 2.3 uA |
-| mirror_p | MPDP, MPOP, MPDN, MPON, replicas MPRP, MPRN | pfet_g5v0d10v5 | 1 | 4 x 1 (replicas 4.24 x 1) | 9.2 uA |
-| cascode_p | MCDP, MCOP, MCDN, MCON, replicas MCRP, MCRN | pfet_g5v0d10v5 | 1 | 4 x 1 (replicas 4.24 x 1) | 9.2 uA |
-| mirror_n | MNMD, MNMO | nfet_g5v0d10v5 | 1 | 4 x 1 | 9.2 uA |
-| cascode_n | MCNMD, MCNMO | nfet_g5v0d10v5 | 1 | 4 x 1 | 9.2 uA |
+| input | MAP1, MAP2, MBN1, MBN2 (wide) | nfet_g5v0d10v5 | 2 | 5.87 x 5, per half | 9.6 uA per pair at balance |
+| input_narrow | MAN1, MAN2, MBP1, MBP2 | nfet_g5v0d10v5 | 8 | 3.26 x 2, per half | |
+| input_centre | MCP1, MCP2, MCN1, MCN2 | nfet_g5v0d10v5 | 8 | 2.61 x 1, per half | 2.4 uA per side |
+| tail | MTAILA, MTAILB | nfet_g5v0d10v5 | 4 | 8.35 x 2 | 9.6 uA each |
+| tail_centre | MTAILC | nfet_g5v0d10v5 | 4 | 4.175 x 2 | 4.8 uA |
+| bias_n | MBD (diode) | nfet_g5v0d10v5 | 4 | 10.435 x 2 | 12 uA |
+| bias_c | MBCP, MBPB | nfet_g5v0d10v5 | 4 | 5.215 x 1 | 3 uA each |
+| bias_p | MPPB (diode), MPCN | pfet_g5v0d10v5 | 4 | 5.215 x 1 | 3 uA each |
+| vcp_top, vcp_diode | MPCT, MPCB | pfet_g5v0d10v5 | 4, 4 | 1 x 1, 7.825 x 1 | 3 uA |
+| vcn_top, vcn_diode | MNCT, MNCB | nfet_g5v0d10v5 | 6.4, 4 | 1 x 1, 5.215 x 1 | 3 uA |
+| mirror_p | MPDP, MPOP, MPDN, MPON, replicas MPRP, MPRN | pfet_g5v0d10v5 | 1 | 5 x 1 (replicas 5.295) | 12 uA |
+| cascode_p | MCDP, MCOP, MCDN, MCON, replicas MCRP, MCRN | pfet_g5v0d10v5 | 4 | 7.825 x 4 (replicas 8.285) | 12 uA |
+| mirror_n | MNMD, MNMO | nfet_g5v0d10v5 | 1 | 5 x 1 | 12 uA |
+| cascode_n | MCNMD, MCNMO | nfet_g5v0d10v5 | 4 | 5.215 x 4 | 12 uA |
 
 The diode paths of both mirrors are wide-swing cascodes: the cascode sits inside the diode loop, so the mirror devices of the diode and the output see nearly the same VDS.
 
-## How it was sized
+## Cascode bias
 
-We started from the worked example of the plan. Each input side carries about 2.3 uA, and with gm/ID near 15 at L = 2 um that gives the 34.57 uS that C1 = 6 pF needs for f0d = 1.00 MHz. The first simulation of that point (schematic, TT, 3.3 V, 27 C) gave gm = 36.4 uS and gm/go = 7100, but two figures fell short.
+Each cascode bias is a stack of two devices on one gate, fed with a quarter of IBIAS. The lower device (MPCB, MNCB) copies the cascode at its own current density, so it sits at the cascode's VGS with the same body effect. The upper device (MPCT, MNCT) works in triode at a fifth (PMOS) or an eighth (NMOS) of the mirror's W/L for its current, and its drop is what the mirror gets across it. Both scale with the overdrive, so the bias follows the current. The old single diodes (a W/L = 1/8 PMOS) needed 2.7 V at twice the bias, 3.0 V and 125 C (design review R13).
 
-The first was matching. Two OTAs side by side over 40 mismatch samples spread gm1/gm2 by about 8 % (one sigma), so the worst Qd sample came near 9 % against the 4 % that the plan allows. The kit models Vth mismatch only, at 12 mV um for pfet_g5v0d10v5 and 8.2 mV um for nfet_g5v0d10v5. At 2.3 uA the L = 1 um mirrors sit in moderate inversion, where a wider device hardly helps because gm/ID rises with W. Only current helps, about as 1/sqrt(I) once the mirrors are in strong inversion. The mirror study (doc/mirror_study.md) compares the candidates, and we took 9.2 uA per side, four times the worked example, with every current density kept. gm rises fourfold with it, so C1 and C2 of the section must rise too (C1 near 24 pF for f0d = 1.00 MHz). This is left to the sizer.
+The stack still trades one end of the bias range against the other. A larger PMOS ratio gives the mirror more drain voltage at half the bias and cold, but the output cascode then runs out of headroom at twice the bias, 3.0 V and 125 C. The NMOS side has headroom to spare at 3.0 V, so it gets the larger ratio. The bias cell of the section will replace these branches.
 
-The second was the replica ratio. pfet_g5v0d10v5 at L = 1 um has a strong narrow-width effect in moderate inversion. At 2.3 uA a finger 5.92 % wider gave only 3.9 % more current, and the replica ratio came out at 1.047 instead of 1.0592. At 9.2 uA the mirrors are in strong inversion and the untrimmed ratio came out about 0.2 % low. The replica keeps the L and finger count of its parent and gets a trimmed finger width. The dict holds the ideal ratio (replica_ratio 1.0592) apart from a correction factor (replica_trim 1.0008), and the drawn finger is their product with the parent width, snapped to the 5 nm grid (4.24 um). The factor was set from the OTA bench on the schematic so that the 12 row points sit inside the 0.5 % window. Note that one grid step on a 4 um finger is 0.12 %, coarser than the 0.1 % that the plan quotes for the trim. Wider fingers would be needed for that.
-
-The NMOS mirror was first drawn at W = 2 um. At 9.2 uA it went into triode at SS, 3.0 V, 125 C and the gain fell to about 550, so it went to W = 4 um with its cascode, and the VCN diode was narrowed to 1 um to lift VCN. The cascode bias branches run at a quarter of IBIAS to save current.
-
-The plan's layout section asks for the replica to have the same finger width as its parent, while its transconductor section asks for a trimmed finger width. We follow the trimmed width, because the ratio 1.0592 cannot be made with equal fingers at the same finger count.
-
-## Headroom
-
-At the worst corner for headroom (SS, 3.0 V, -40 C) every device is in saturation on the schematic. The PMOS mirrors have 0.48 V across them against a saturation voltage of 0.25 V, the output PMOS cascode 1.01 V with OUT at 1.5 V, the NMOS mirror 0.34 V against 0.13 V, and the tail 0.40 V against 0.15 V.
+Note that the output cascodes are at L = 4 um, not 2 um. In the kit's pfet_g5v0d10v5 the L = 2 um bin gives a much higher gds at 125 C, and the L = 3 um W = 4.5 um fingers fall between bins and give a bulk current of nearly 200 nS. At L = 4 um and 5.5 V the kit's model gives the cascode a drain-to-bulk current that grows with VDS at about 1.1 nS per uA of drain current. That is most of go at 5.5 V and cold, and it is why gm/go is lowest at 5.5 V.
 
 ## Figures
 
-The rows of signoff/biquad_hq.toml hold gm, gm/go, lag at 1 MHz and the replica ratio at tt, ss and ff, each at 3.0 and 5.5 V and at -40 and 125 C. On the schematic (`signoff sim signoff/biquad_hq.toml ota --schematic`, run on commit 080c00e) the 12 points gave:
+The rows of signoff/biquad_hq.toml hold the OTA at tt, ss and ff, each at 3.0 and 5.5 V and at -40 and 125 C. Every run below uses the kit's combined models (sky130A/libs.tech/combined under $PDK_ROOT, with the corner's R and C files), ngspice 45 in HSPICE compatibility mode with one thread, through signoff.
 
-| figure | row | least | greatest |
-|---|---|---|---|
-| gm (uS) | 96 to 200 | 112.3 (ss, 3.0 V, 125 C) | 185.6 (ff, 5.5 V, -40 C) |
-| gm/go | at least 2000 | 3017 (ff, 3.0 V, 125 C) | 12809 (ff, 5.5 V, -40 C) |
-| lag at 1 MHz (degree) | at most 1.0 | 0.445 (ff, 5.5 V, -40 C) | 0.636 (ff, 3.0 V, 125 C) |
-| replica ratio | 1.0539 to 1.0645 | 1.0568 (ff, 3.0 V, -40 C) | 1.0606 (ss, 5.5 V, 125 C) |
-
-After extraction (`signoff run signoff/biquad_hq.toml`, run on commit 00cd883, parasitics "c") every row is met at the 12 points:
+On the schematic (`signoff sim signoff/biquad_hq.toml ota --schematic`, on the tree committed with this record):
 
 | point | gm (uS) | gm/go | lag at 1 MHz (degree) | replica ratio |
 |---|---|---|---|---|
-| tt, 3.0 V, -40 C | 182.0 | 6210 | 0.608 | 1.0577 |
-| tt, 5.5 V, -40 C | 184.2 | 12404 | 0.584 | 1.0582 |
-| tt, 3.0 V, 125 C | 113.1 | 3028 | 0.827 | 1.0587 |
-| tt, 5.5 V, 125 C | 114.4 | 9465 | 0.797 | 1.0597 |
-| ss, 3.0 V, -40 C | 180.6 | 6295 | 0.618 | 1.0586 |
-| ss, 5.5 V, -40 C | 182.7 | 11961 | 0.592 | 1.0590 |
-| ss, 3.0 V, 125 C | 112.3 | 3031 | 0.837 | 1.0596 |
-| ss, 5.5 V, 125 C | 113.5 | 9435 | 0.806 | 1.0606 |
-| ff, 3.0 V, -40 C | 183.3 | 6118 | 0.599 | 1.0568 |
-| ff, 5.5 V, -40 C | 185.7 | 12745 | 0.576 | 1.0574 |
-| ff, 3.0 V, 125 C | 113.9 | 3016 | 0.818 | 1.0577 |
-| ff, 5.5 V, 125 C | 115.3 | 9461 | 0.791 | 1.0588 |
+| tt, 3.0 V, -40 C | 52.06 | 5637 | 0.475 | 1.0584 |
+| tt, 5.5 V, -40 C | 52.43 | 2728 | 0.417 | 1.0581 |
+| tt, 3.0 V, 125 C | 37.39 | 3685 | 0.833 | 1.0593 |
+| tt, 5.5 V, 125 C | 37.57 | 3456 | 0.785 | 1.0593 |
+| ss, 3.0 V, -40 C | 54.52 | 6277 | 0.485 | 1.0589 |
+| ss, 5.5 V, -40 C | 54.89 | 3001 | 0.427 | 1.0587 |
+| ss, 3.0 V, 125 C | 38.19 | 3931 | 0.825 | 1.0599 |
+| ss, 5.5 V, 125 C | 38.37 | 3767 | 0.772 | 1.0599 |
+| ff, 3.0 V, -40 C | 49.67 | 5062 | 0.465 | 1.0578 |
+| ff, 5.5 V, -40 C | 50.03 | 2482 | 0.406 | 1.0575 |
+| ff, 3.0 V, 125 C | 36.58 | 3451 | 0.848 | 1.0587 |
+| ff, 5.5 V, 125 C | 36.75 | 3177 | 0.802 | 1.0586 |
 
-Only the lag moves with the layout. About 0.06 degree of the rise over the schematic comes from source and drain junctions, which the schematic leaves out, and the rest from wiring on dp, dn and nd (11.1, 10.4 and 5.9 fF).
+After extraction (`signoff run signoff/biquad_hq.toml`, parasitics "c", on the same tree) every OTA row is met at the 12 points. The lag rises by about 0.1 degree over the schematic and is the row with the least margin.
 
-The gm window follows from the trim range. f0d goes as gm/C, the MIM capacitance spreads by 11.5 % either way, and Itune of 0.5x to 2x moves gm by about 0.57x to 1.74x, so a nominal gm between about 89 and 213 uS can still be trimmed to f0d = 1.00 MHz. The row is tighter than that. One OTA draws 71 uA from VDD at TT, 3.3 V and 27 C, with IBIAS and both replica branches included (doc/mirror_study.md). Scaled to the section (OTA2 with its smaller g'm2 replica, OTA3 at a quarter, and Itune at 2x) that comes to roughly 300 uA against the 400 uA budget, so there is little room left to raise currents further.
+| point | gm (uS) | gm/go | lag at 1 MHz (degree) | replica ratio |
+|---|---|---|---|---|
+| tt, 3.0 V, -40 C | 52.06 | 5641 | 0.557 | 1.0593 |
+| tt, 5.5 V, -40 C | 52.42 | 2729 | 0.488 | 1.0590 |
+| tt, 3.0 V, 125 C | 37.39 | 3687 | 0.939 | 1.0603 |
+| tt, 5.5 V, 125 C | 37.56 | 3458 | 0.876 | 1.0602 |
+| ss, 3.0 V, -40 C | 54.49 | 6326 | 0.580 | 1.0599 |
+| ss, 5.5 V, -40 C | 54.87 | 3021 | 0.510 | 1.0596 |
+| ss, 3.0 V, 125 C | 38.18 | 3947 | 0.941 | 1.0609 |
+| ss, 5.5 V, 125 C | 38.36 | 3788 | 0.872 | 1.0609 |
+| ff, 3.0 V, -40 C | 49.69 | 5029 | 0.535 | 1.0588 |
+| ff, 5.5 V, -40 C | 50.04 | 2469 | 0.467 | 1.0584 |
+| ff, 3.0 V, 125 C | 36.59 | 3439 | 0.945 | 1.0596 |
+| ff, 5.5 V, 125 C | 36.76 | 3163 | 0.886 | 1.0596 |
+
+The replica finger is drawn 5.30 um wide, because the kit's generator draws each device from its centre and rounds a width that ends in 5 nm up by 5 nm. The schematic's 5.295 um and the drawn 5.30 um are well inside LVS's 1 %, and the extracted ratio sits 0.0045 under the top of the row.
+
+## The gm window
+
+Row ota_gm holds gm at nominal bias inside a window from which the trim can still reach f0d = 1.00 MHz. The section's C1 and C2 are sized for the typical gm, 45.0 uS at TT, 3.3 V, 27 C, which gives C1 = 7.81 pF and C2 = 6.57 pF for pole pair A. f0d goes as gm/C, so a gm that the trim range can bring back satisfies
+
+    gm_typical (C_high/C_nominal) / s(2)  <=  gm  <=  gm_typical (C_low/C_nominal) / s(0.5)
+
+where s(r) is gm at r times the nominal bias over gm at nominal bias. The input-stage study measured s(2) = 1.608 and s(0.5) = 0.596 at TT, 3.3 V, 27 C, and a 20 um x 20 um cap_mim_m3_1 unit of 812.0 fF at tt, 914.0 fF with high capacitance and 715.9 fF with low capacitance (ratios 1.1256 and 0.8816). The window is then 31.5 to 66.6 uS, centred on 49.0 uS with a half width of 0.358 of its centre. The row that it replaces (96 to 200 uS, derived the same way for the plain pair) had a half width of 0.351 of its centre, so the new row is narrowed to 32 to 66 uS (0.347 of its centre of 49 uS). The schematic gives 36.6 to 54.9 uS over the 12 points.
 
 ## Over the tuning range
 
-The rows hold at nominal bias. We also ran the OTA bench on the schematic at half and twice the bias, at the same 12 points. At half the bias (4.6 uA per side) gm/go stays above 4900 and the lag reaches 0.94 degree at 3.0 V and 125 C. At twice the bias the lag falls to 0.52 degree at most, but at 3.0 V and 125 C gm/go drops to about 450. There the VCP diode (L = 8 um) needs 2.7 V, VCP falls to 0.29 V, and the output cascodes leave saturation. The replica ratio moves with the bias, from 1.0532 to 1.0571 at half the bias (just under the 1.0539 of the row at its lowest, because the narrow-width effect grows as the mirrors leave strong inversion) and from 1.0579 to 1.0624 at twice the bias. The section needs high Itune only when slow and hot, and the bias cell that replaces the cell's own cascode bias must track Itune better.
+The bias sweep of the input-stage study (schematic, same model set, Itune from 0.5x to 2x) gives the cell's behaviour over the trim range. gm/go is at least 1177 at twice the bias (ss, 3.0 V, 125 C) and at least 1876 at half the bias (ff, 5.5 V, -40 C, the only one of the 24 points under 2000). The needed Itune runs from 0.733x (ff, 5.5 V, -40 C) to 1.525x (ss, 3.0 V, 125 C). The lag at 1 MHz is at most 0.85 degree at nominal bias on the schematic.
 
-## Layout
-
-layout/draw.tcl draws ota_do in Magic from the same dict, with the kit's own device generators, and writes build/layout/ota_do.mag, its GDS and lef/ota_do.lef. The cell is 59.32 um by 34.59 um (2063 um2) and holds three rows:
-
-| row | devices, left to right |
-|---|---|
-| PMOS, in one n-well | MPPB MPCN MPCP, then MCOP MCRP MPRP MPOP MPDP MCDP MCDN MPDN MPON MPRN MCRN MCON |
-| input | dummy, MINP1 MINN1 MINN2 MINP2 (ABBA), dummy, and beside it the NMOS mirror MCNMD MNMD MNMO MCNMO in its own ring |
-| bias | dummy, MBCP MTAIL1 MBD MTAIL2 MBPB MNCN, dummy |
-
-Neighbours of equal finger width share a source or drain column, so the 16 input fingers form one strip. The replicas sit beside their parents at the least diffusion spacing and do not share diffusion with them, because their fingers are 0.24 um wider. Every row is closed in a tap ring contacted on all four sides, p+ to VSS for NMOS and n+ to VDD for PMOS. The ports are labelled in the top cell: INP, INN, OUTRP and OUTRN on metal 2, OUT and IBIAS on metal 3, VDD and VSS on the metal 1 of their rings.
+At an input common mode of 1.25 V the centre tail MTAILC sits 35 to 45 mV under its saturation voltage at ss, 3.0 V, at both temperature ends, and 120 to 180 mV under it at twice the bias. It still carries most of its current, so gm and the linear range move little, but it is not a saturated branch. The centre pair's small W/L (0.65 per side at 4.8 uA) sets its VGS, and a larger W/L gives the centre pair more of the gm and costs peak ratio (about 1.23 instead of 1.44 at 4/4 um). The NMOS cascode MCNMD is 26 mV short of saturation at ff, 3.0 V, 125 C and twice the bias. These runs were made with the scratch operating-point deck of the study's bias sweep (vds - vdsat of every device from the op) and are not repeated by a tool of the project.
 
 ## Linear range
 
-The input pair has no degeneration. The linear-range bench (benches/ota_do_lin.sp) sweeps the differential input of ota_do alone with the output held at 1.5 V. It reports the input at which the incremental gm has fallen to 90 % of its peak, on the narrower side, and the output current at the end of the sweep in the weaker direction. On the schematic (`signoff sim signoff/biquad_hq.toml ota_lin --schematic`) it gave:
+The linear-range bench (benches/ota_do_lin.sp) steps the input common mode over 1.25, 1.5 and 1.75 V with the outputs held there. At each step it takes gm at zero from a 1 mV sweep, the output current at 0.8 V differential drive in the weaker direction, and the fundamental of the output current for a 0.304 V peak sine from a DC sweep of the sine's phase (128 points). It prints the least peak ratio (that current over gm x 0.304 V) and the greatest compression (20 log10 of gm x 0.304 V over the fundamental, positive when the fundamental falls). The bench's own tests check both against hand values of a tanh stand-in, the worst common mode from either end, and that a bias parameter reaches the cell.
 
-| corner | gm peak (uS) | 10 % compression (mV, differential) | output current limit (uA) |
-|---|---|---|---|
-| tt, 3.3 V, 27 C | 145.8 | 46.5 | 18.27 |
-| ss, 3.0 V, 125 C | 112.3 | 60.1 | 18.16 |
-| ff, 5.5 V, -40 C | 185.6 | 37.2 | 18.48 |
+Rows ota_lin_peak_ratio (at least 1.4) and ota_lin_compression (at most 1 dB) hold them at the 12 points at nominal bias and at 0.6x bias. On the schematic (`signoff sim signoff/biquad_hq.toml ota_lin --schematic`) the compression is at most -1.05 dB, so the fundamental never falls. The peak ratio is at least 1.41 at nominal bias (ss, 3.0 V, -40 C), but at 0.6x bias and -40 C it is only 1.23 to 1.37 at every corner. After extraction the figures move by under 0.01 (least 1.402 at nominal bias, 1.230 at 0.6x, and the compression at most -1.05 dB), so row ota_lin_peak_ratio is pending. The trim never asks for 0.6x in the cold: the least Itune that any corner needs is 0.733x, where the study's lin run gives 1.44 (ff, 5.5 V, -40 C).
 
-The output current saturates at the tail current, as expected. In the section OTA3 must deliver gm3 (VOUT - V2), and at 1 MHz VOUT - V2 is about 5 VIN, so OTA3 runs out of current near 27 mV peak at the input. This does not depend on the scale of the OTA, because the replica currents scale with it. The rule for the section is that every input pair is degenerated alike, with a degeneration that tracks Itune so that the gm ratios still track, and that the tails carry 0.25 V peak at VOUT at f0d. A 1 MHz transient of the section must show it before layout. With degeneration the current can stay where matching needs it while gm falls, so C1 could come back towards 6 pF. The row vout_compression holds the case and is pending until the section exists.
+## Layout
+
+layout/draw.tcl draws ota_do in Magic from the same dict, with the kit's own device generators, and writes build/layout/ota_do.mag, its GDS and lef/ota_do.lef. The floorplan follows the record's stage. The generator lays out a few candidate floorplans without drawing them and draws the smallest. Before drawing, it stops if any gate does not come out at the record's W and L, or if two devices overlap or come closer than the diffusion spacing. The triplet cell is 89.03 um by 74.01 um (6606 um2) and holds six levels, bottom first:
+
+| level | devices, left to right |
+|---|---|
+| tails | dummy, MTAILA MBD MTAILB MTAILC, dummy, then the NMOS mirror MCNMD MNMD MNMO MCNMO |
+| narrow input | dummy, MAN1 MBP1 MBP2 MAN2, dummy |
+| centre input | dummy, MCP1 MCN1 MCN2 MCP2, dummy, then MBCP MBPB and MNCT MNCB |
+| wide input | dummy, MAP1 MBN1 MBN2 MAP2, dummy |
+| PMOS, lower | MCDP MPDP MPOP MPRP MPRN MPON MPDN MCDN, then MPPB MPCN MPCT MPCB |
+| PMOS, upper | MCOP MCRP MCRN MCON |
+
+Each sub-pair of the triplet is one common-centroid strip with a dummy at each end, and each replica sits beside its parent in the same row, at the least diffusion spacing, since their fingers differ in width. Every level is closed in a tap ring contacted on all four sides, p+ to VSS for NMOS and n+ to VDD for PMOS. The ports are labelled in the top cell. The extracted wiring is 27.7 fF on dp, 26.5 fF on dn, 15.1 fF on nd and 26.7 fF on OUT. nd runs from the tail level up through the three input levels. A floorplan with the NMOS mirror on the top input level is 2.7 % larger, cuts nd to 11.7 fF and lowers the worst lag by only about 0.02 degree, so the smaller one was kept.

@@ -1,6 +1,6 @@
 # Sizer core
 
-The sizer turns a rational target H(s) into the ideal component values of Fig. 2 sections and a lossy integrator. It reads the target, finds the roots of both polynomials with its own root finder, groups them into quadratic factors, pairs each zero pair with a pole pair, and solves equations (7) and (8) of "Improved Biquad Structures Using Double-Output Transconductance Blocks for Tunable Continuous-Time Filters" (Section 2) for gm1, gm2, gm3, k1, k2, C1 and C2. Every figure below comes from `bin/elkbiquadsizer split targets/inverse_gaussian5` and `make sized` on the commit that added this note, with no simulation.
+The sizer turns a rational target H(s) into the ideal component values of Fig. 2 sections and a lossy integrator. It reads the target, finds the roots of both polynomials with its own root finder, groups them into quadratic factors, pairs each zero pair with a pole pair, and solves equations (7) and (8) of "Improved Biquad Structures Using Double-Output Transconductance Blocks for Tunable Continuous-Time Filters" (Section 2) for gm1, gm2, gm3, k1, k2, C1 and C2. The figures of the sizer come from `bin/elkbiquadsizer split targets/inverse_gaussian5` and `make sized` on the commit that added this note, with no simulation. The gm/ID tables at the end come from ngspice, and their section names the models and options of those runs.
 
 ## Targets
 
@@ -87,11 +87,11 @@ The sections are rebuilt from the values in the record, their polynomials are ca
 
 ## gm/ID tables
 
-`make tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 in one ngspice process for each of tt, ss and ff, with the kit's combined models (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER`), and writes tests/cases/tables/sky130A_CORNER.tbl. Inside each process the length is stepped by alterparam and reset, which do not load the model file again, and the temperature by `option temp`. Each table covers VGS and VDS from 0 to 5.5 V in 0.1 V and 0.25 V steps, L of 0.5, 1, 2, 4 and 8 um and temperatures of -40, 27 and 125 C, at one finger of W = 5 um with the source tied to the body. The pfet is stored as VSG, VSD and the magnitude of ID. The header of each table gives its grid, units, the model line and the command that wrote it. `make` writes the same tables into build/tables, and sign-off holds them byte for byte to the committed copies.
+`make tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 in one ngspice process for each of tt, ss and ff, with the kit's combined models (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER`), and writes tests/cases/tables/sky130A_CORNER.tbl. Inside each process the length is stepped by alterparam and reset, which do not load the model file again, and the temperature by `option temp`. Each table covers VGS and VDS from 0 to 5.5 V in 0.1 V and 0.25 V steps, L of 0.5, 1, 2, 4 and 8 um and temperatures of -40, 27 and 125 C, at one finger of W = 5 um with the source tied to the body. The pfet is stored as VSG, VSD and the magnitude of ID. The header of each table gives its grid, units, the model line, the ngspice version and the command that wrote it. The committed tables were made by ngspice 45 in HSPICE compatibility mode, from a .spiceinit holding `set ngbehavior=hsa` in each run folder, with one thread (`set num_threads=1` in the deck and OMP_NUM_THREADS=1). `make` writes the same tables into build/tables, and sign-off holds them byte for byte to the committed copies.
 
 elk::tables::lookup returns ID, gm, gds and the intrinsic capacitances (cgg, cgs, cgd, cdd) at a swept length. It blends neighbouring grid points in the logarithm where both have one sign, because a linear blend misses the exponential weak-inversion current by tens of percent, and places temperature by 1/T. L is not interpolated, since a blend in ln(L) between 0.5 and 1 um missed gds by 60 %. Any point outside the grid is refused, and so is a missing, truncated or garbled table.
 
-tests/tables.test holds looked-up points against direct ngspice operating-point runs of the same devices. On the grid they agree within 0.03 %. Between grid points in VGS, VDS and temperature at once (nfet at L = 2 um, VGS 1.45 V, VDS 2.6 V, 75 C) ID is 0.6 % and gm 1.3 % low. Off the grid the lookup is worst near threshold and in triode, where gds can be off by more than half, so the tables serve first sizing and not sign-off. The width is scaled linearly from 5 um, which holds for the pfet within 1 % at 4 um. It does not hold for gds of the nfet, whose model gives 1.6 to 1.9 times the gds per um at 4 um for L of 1 um and up. Test tables-4.5 shows this and is listed in tests/misses until the tables get a second width.
+tests/tables.test holds looked-up points against direct ngspice operating-point runs of the same devices. Those runs use the model line of the table, the same .spiceinit and one thread, and print with `set numdgt=10`. On the grid they agree within 0.03 %. Between grid points in VGS, VDS and temperature at once (nfet at L = 2 um, VGS 1.45 V, VDS 2.6 V, 75 C) ID is 0.6 % and gm 1.3 % low. Off the grid the lookup is worst near threshold and in triode, where gds can be off by more than half, so the tables serve first sizing and not sign-off. The width is scaled linearly from 5 um, which holds for the pfet within 1 % at 4 um. It does not hold for gds of the nfet, whose model gives 1.6 to 1.9 times the gds per um at 4 um for L of 1 um and up. Test tables-4.5 shows this and is listed in tests/misses until the tables get a second width.
 
 ## Timing
 
