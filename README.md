@@ -4,7 +4,7 @@ elkbiquadsizer sizes, draws and signs off gm-C filter sections on the SKY130 5 V
 
 The sizer reads a rational target H(s) from targets/, factors it with its own root finder, splits it into Fig. 2 sections and a lossy integrator, and writes the ideal component values of each section into a sizing record under sized/. The first target is the fifth-order inverse Gaussian of the paper's Section 4, and the first-release section is its higher-Q pole pair placed at f0d = 1.00 MHz. How the sizer works is in doc/sizer.md.
 
-The first cell is the double-output transconductor `ota_do`, with a multi-tanh triplet as its input stage. Its sizes live in sized/ota_do.tcl, which the netlist writer, the bench writers and the Magic layout generator all read. How it was sized is described in the design note ota_do, the double-output transconductor. The input stage, the current per side and the mirror width were chosen by the input-stage study, which runs every candidate at the corners and over mismatch (1458 ngspice runs, which took 690 s with seven at once in the run that its report gives):
+The first cell is the double-output transconductor `ota_do`, with a multi-tanh triplet as its input stage. Its sizes live in sized/ota_do.tcl, which the netlist writer, the bench writers and the Magic layout generator all read. How it was sized is described in the design note ota_do, the double-output transconductor. The input stage, the current per side and the mirror width were chosen by the input-stage study, which runs every candidate at the corners and over mismatch (1458 ngspice runs, which took 729 s with seven at once in the run that its report gives):
 
     tclsh tools/input_stage_study.tcl -jobs 7     # writes build/input_stage/table.md
 
