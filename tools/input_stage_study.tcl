@@ -42,15 +42,8 @@ if {[catch {elk::study::models} models]} {
 
 # operating conditions
 
-set nominal {corner tt vdd 3.3 temp 27}
-set points {}
-foreach corner {tt ss ff} {
-    foreach vdd {3.0 5.5} {
-        foreach temp {-40 125} {
-            lappend points [dict create corner $corner vdd $vdd temp $temp]
-        }
-    }
-}
+set nominal [elk::study::nominal_point]
+set points [elk::study::row_points]
 set sweep_points [concat $points [list $nominal]]
 
 # The linear range is run at the nominal point at 1x, and at the three
@@ -74,9 +67,7 @@ set vcm 1.5
 # interpolated at the same bias, which shows that its .param took.
 set bias_tolerance 0.01
 
-proc point_name {point} {
-    return [elk::study::point_name $point]
-}
+interp alias {} point_name {} elk::study::point_name
 
 proc header {title point seed mismatch} {
     global models

@@ -35,15 +35,8 @@ if {[catch {elk::study::models} models]} {
 
 # operating conditions
 
-set nominal {corner tt vdd 3.3 temp 27}
-set points {}
-foreach corner {tt ss ff} {
-    foreach vdd {3.0 5.5} {
-        foreach temp {-40 125} {
-            lappend points [dict create corner $corner vdd $vdd temp $temp]
-        }
-    }
-}
+set nominal [elk::study::nominal_point]
+set points [elk::study::row_points]
 set seeds {}
 for {set seed 1} {$seed <= $elk::study::samples} {incr seed} {
     lappend seeds $seed
@@ -52,9 +45,7 @@ set probe_low 1e3
 set probe_high 1e6
 set vcm 1.5
 
-proc point_name {point} {
-    return [elk::study::point_name $point]
-}
+interp alias {} point_name {} elk::study::point_name
 
 proc header {title point seed mismatch} {
     global models

@@ -10,9 +10,26 @@ namespace eval elk::ota {
     #
     # Each cascode bias is a stack of two devices on one gate. The lower one
     # copies the cascode at its current density, and the upper one works in
-    # triode at a quarter of the mirror's W/L, so the mirror keeps about one
-    # overdrive across it at any bias current.
-    variable stages {
+    # triode at a fraction of the mirror's W/L for its current, so the mirror
+    # keeps about one overdrive across it at any bias current.
+
+    # the two offset pairs of the doublet and the triplet
+    variable offset_pairs {
+        MAP1   input        unit dp   INP   ta   VSS
+        MAP2   input        unit dp   INP   ta   VSS
+        MAN1   input_narrow unit dn   INN   ta   VSS
+        MAN2   input_narrow unit dn   INN   ta   VSS
+        MBP1   input_narrow unit dp   INP   tb   VSS
+        MBP2   input_narrow unit dp   INP   tb   VSS
+        MBN1   input        unit dn   INN   tb   VSS
+        MBN2   input        unit dn   INN   tb   VSS
+    }
+    variable offset_tails {
+        MTAILA tail         unit ta   IBIAS VSS  VSS
+        MTAILB tail         unit tb   IBIAS VSS  VSS
+    }
+
+    variable stages [dict create \
         plain {
             MINP1  input        unit dp   INP   tail VSS
             MINP2  input        unit dp   INP   tail VSS
@@ -20,36 +37,16 @@ namespace eval elk::ota {
             MINN2  input        unit dn   INN   tail VSS
             MTAIL1 tail         unit tail IBIAS VSS  VSS
             MTAIL2 tail         unit tail IBIAS VSS  VSS
-        }
-        doublet {
-            MAP1   input        unit dp   INP   ta   VSS
-            MAP2   input        unit dp   INP   ta   VSS
-            MAN1   input_narrow unit dn   INN   ta   VSS
-            MAN2   input_narrow unit dn   INN   ta   VSS
-            MBP1   input_narrow unit dp   INP   tb   VSS
-            MBP2   input_narrow unit dp   INP   tb   VSS
-            MBN1   input        unit dn   INN   tb   VSS
-            MBN2   input        unit dn   INN   tb   VSS
-            MTAILA tail         unit ta   IBIAS VSS  VSS
-            MTAILB tail         unit tb   IBIAS VSS  VSS
-        }
-        triplet {
-            MAP1   input        unit dp   INP   ta   VSS
-            MAP2   input        unit dp   INP   ta   VSS
-            MAN1   input_narrow unit dn   INN   ta   VSS
-            MAN2   input_narrow unit dn   INN   ta   VSS
-            MBP1   input_narrow unit dp   INP   tb   VSS
-            MBP2   input_narrow unit dp   INP   tb   VSS
-            MBN1   input        unit dn   INN   tb   VSS
-            MBN2   input        unit dn   INN   tb   VSS
+        } \
+        doublet [concat $offset_pairs $offset_tails] \
+        triplet [concat $offset_pairs {
             MCP1   input_centre unit dp   INP   tc   VSS
             MCP2   input_centre unit dp   INP   tc   VSS
             MCN1   input_centre unit dn   INN   tc   VSS
             MCN2   input_centre unit dn   INN   tc   VSS
-            MTAILA tail         unit ta   IBIAS VSS  VSS
-            MTAILB tail         unit tb   IBIAS VSS  VSS
+        } $offset_tails {
             MTAILC tail_centre  unit tc   IBIAS VSS  VSS
-        }
+        }] \
         triode {
             MINP1  input        unit dp   INP   sa   VSS
             MINP2  input        unit dp   INP   sa   VSS
@@ -61,8 +58,7 @@ namespace eval elk::ota {
             MPDG   bias_p       unit VG   PB    VDD  VDD
             MTAILA tail         unit sa   IBIAS VSS  VSS
             MTAILB tail         unit sb   IBIAS VSS  VSS
-        }
-    }
+        }]
 
     variable common {
         MBD    bias_n    unit    IBIAS IBIAS VSS VSS

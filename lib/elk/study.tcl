@@ -77,6 +77,24 @@ proc elk::study::models_name {} {
     return "\$PDK_ROOT/[kit]/libs.tech/combined"
 }
 
+# The 12 row points of the OTA: tt, ss and ff at 3.0 and 5.5 V and at -40
+# and 125 C
+proc elk::study::row_points {} {
+    set points {}
+    foreach corner {tt ss ff} {
+        foreach vdd {3.0 5.5} {
+            foreach temp {-40 125} {
+                lappend points [dict create corner $corner vdd $vdd temp $temp]
+            }
+        }
+    }
+    return $points
+}
+
+proc elk::study::nominal_point {} {
+    return {corner tt vdd 3.3 temp 27}
+}
+
 proc elk::study::point_name {point} {
     dict with point {
         return ${corner}_${vdd}V_${temp}C
