@@ -97,7 +97,7 @@ where s(r) is gm at r times the nominal bias over gm at nominal bias. The input-
 
 ## Over the tuning range
 
-The bias sweep of the input-stage study (schematic, same model set, Itune from 0.5x to 2x) gives the cell's behaviour over the trim range. gm/go is at least 1177 at twice the bias (ss, 3.0 V, 125 C) and at least 1876 at half the bias (ff, 5.5 V, -40 C, the only one of the 24 points under 2000). The needed Itune runs from 0.733x (ff, 5.5 V, -40 C) to 1.525x (ss, 3.0 V, 125 C). The lag at 1 MHz is at most 0.85 degree at nominal bias on the schematic.
+The bias sweep of the input-stage study (schematic, same model set, Itune from 0.5x to 2x) gives the cell's behaviour over the trim range. gm/go is at least 1177 at twice the bias (ss, 3.0 V, 125 C) and at least 1876 at half the bias (ff, 5.5 V, -40 C, the only one of the 24 points under 2000). Rows ota_gain_low_bias (at least 2000 at 0.5x) and ota_gain_high_bias (at least 1000 at 2x) hold these after extraction. A `signoff run signoff/biquad_hq.toml` on the tree of the commit that added them gave 1865 at 0.5x (ff, 5.5 V, -40 C, 1 of 12 points under 2000, so the row is pending) and at least 1172 at 2x (ss, 3.0 V, 125 C). The needed Itune runs from 0.733x (ff, 5.5 V, -40 C) to 1.525x (ss, 3.0 V, 125 C). The lag at 1 MHz is at most 0.85 degree at nominal bias on the schematic.
 
 At an input common mode of 1.25 V the centre tail MTAILC sits 35 to 45 mV under its saturation voltage at ss, 3.0 V, at both temperature ends, and 120 to 180 mV under it at twice the bias. It still carries most of its current, so gm and the linear range move little, but it is not a saturated branch. The centre pair's small W/L (0.65 per side at 4.8 uA) sets its VGS, and a larger W/L gives the centre pair more of the gm and costs peak ratio (about 1.23 instead of 1.44 at 4/4 um). The NMOS cascode MCNMD is 26 mV short of saturation at ff, 3.0 V, 125 C and twice the bias. These runs were made with the scratch operating-point deck of the study's bias sweep (vds - vdsat of every device from the op) and are not repeated by a tool of the project.
 
