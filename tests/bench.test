@@ -83,7 +83,9 @@ proc rows {} {
     set open 0
     foreach line $lines {
         if {[regexp {^\s*\[} $line]} {
-            if {[dict exists $block figure] && [string match ota.* [dict get $block figure]]} {
+            # the row at nominal bias; rows at other biases carry bias in their points
+            if {[dict exists $block figure] && [string match ota.* [dict get $block figure]]
+                    && ![dict exists $block bias]} {
                 dict set result [string range [dict get $block figure] 4 end] \
                     [dict remove $block figure]
             }
@@ -93,6 +95,9 @@ proc rows {} {
         }
         if {$open && [regexp {^\s*(figure|min|max)\s*=\s*"?([^"\s]+)"?} $line -> key value]} {
             dict set block $key $value
+        }
+        if {$open && [regexp {^\s*at\s*=.*\mbias\s*=} $line]} {
+            dict set block bias 1
         }
     }
     return $result
@@ -214,6 +219,10 @@ foreach {name figure expected verdict change} $bars {
 test bench-4.12 {gain cases are gm/go of their parameters} -body {
     list [format %.1f [expr {138e-6 / 69.346734e-9}]] [format %.1f [expr {138e-6 / 68.656716e-9}]]
 } -result {1990.0 2010.0}
+
+test bench-4.14 {the bars are those of the nominal-bias rows, not of the rows at 0.5x or 2x} -body {
+    dict get [rows] gain
+} -result {min 2000.0}
 
 test bench-4.13 {pole_for inverts lag_of} -body {
     format %.6f [lag_of [pole_for 1.01]]
