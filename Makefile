@@ -12,7 +12,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl) $(wildcard lib/elk/*.tcl)
 pdk_missing = $(if $(strip $(PDK_ROOT)),$(if $(wildcard $(PDK_ROOT)/$(PDK)),,no $(PDK) under PDK_ROOT ($(PDK_ROOT))),PDK_ROOT is not set: point it at the folder that holds $(PDK))
 need_pdk = $(if $(pdk_missing),$(error $(pdk_missing)))
 
-CELLS = ota_do
+CELLS = ota_do bias_tune
 RECORDS = biquad_hq inverse_gaussian5
 TABLE_CORNERS = tt ss ff
 TABLE_SOURCES = tools/tables.tcl tools/gmid_sweep.sp lib/elk/tables.tcl
@@ -46,17 +46,23 @@ $(BUILD_TABLES) &: $(TABLE_SOURCES)
 	PDK=$(PDK) tclsh tools/tables.tcl -out build/tables
 
 netlists: $(CELLS:%=build/netlist/%.spice)
-benches: $(CELLS:%=build/benches/%_ac.sp) $(CELLS:%=build/benches/%_lin.sp)
+benches: build/benches/ota_do_ac.sp build/benches/ota_do_lin.sp \
+	build/benches/bias_tune_dc.sp build/benches/bias_tune_start.sp
 layouts: $(CELLS:%=build/layout/%.mag)
 
 build/netlist/%.spice: sized/%.tcl $(SOURCES)
 	$(TOOL) netlist $* -o $@
 
-build/benches/%_ac.sp: sized/%.tcl $(SOURCES)
+# the OTA benches hold the bias cell, and read Itune from its record
+build/benches/%_ac.sp: sized/%.tcl sized/bias_tune.tcl $(SOURCES)
 	$(TOOL) bench $* ac -o $@
 
-build/benches/%_lin.sp: sized/%.tcl $(SOURCES)
+build/benches/%_lin.sp: sized/%.tcl sized/bias_tune.tcl $(SOURCES)
 	$(TOOL) bench $* lin -o $@
+
+# the bias cell's benches load it with one ota_do
+build/benches/bias_tune_%.sp: sized/bias_tune.tcl sized/ota_do.tcl $(SOURCES)
+	$(TOOL) bench bias_tune $* -o $@
 
 # Magic writes the .mag, the .gds and the LEF in one run
 build/layout/%.mag: sized/%.tcl $(LAYOUT_SOURCES)

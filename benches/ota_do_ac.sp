@@ -1,13 +1,14 @@
 * ota_do transconductance, output conductance, lag and replica ratio
-* written by bin/elkbiquadsizer bench from sized/ota_do.tcl
-.param vcm=1.5 ibias=1.2e-05 bias=1
+* written by bin/elkbiquadsizer bench from sized/ota_do.tcl and sized/bias_tune.tcl
+.param vcm=1.5 itune=5e-06 bias=1
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Ibias VDD IBIAS {ibias*bias}
+Itune 0 ITUNE {itune*bias}
 Vout OUT 0 DC {vcm} AC 0
 Vorp OUTRP 0 DC {vcm}
 Vorn OUTRN 0 DC {vcm}
-xdut INP INN OUT OUTRP OUTRN IBIAS VDD VSS ota_do
+xbias ITUNE VCP VCN VDD VSS bias_tune
+xdut INP INN OUT OUTRP OUTRN ITUNE VCP VCN VDD VSS ota_do
 Vinp INP 0 DC {vcm} AC 0.5
 Vinn INN 0 DC {vcm} AC 0.5 180
 

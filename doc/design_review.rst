@@ -131,8 +131,43 @@ section.
      - A bias cell makes every cascode bias from a branch that follows
        Itune, with every branch of the section in saturation from 0.5x to 2x
        at every corner
-     - not built yet: the bias cell driven by ITUNE, its start-up transient,
-       and the gm/go rows at 0.5x and 2x bias
+     - rows ota_gain_low_bias and ota_gain_high_bias, bias_cell_ratio,
+       bias_side_ratio and bias_startup after extraction; the saturation
+       survey of both cells (Saturation survey of ota_do and bias_tune),
+       which still finds the tails and MCNMD short, see B3
+   * - B1
+     - At half the bias, 5.5 V and -40 C (ff) gm/go of ota_do was 1876 on
+       the schematic. About 10.8 nS of its 15.8 nS go was the drain-to-bulk
+       current of the PMOS cascode MCOP (3.4 nA at 3.7 V), which leaves
+       through the well and bypasses the cascode, so no cascode bias can
+       shield it
+     - high
+     - Every PMOS cascode, and its copy in the bias cell, sits in its own
+       well with its bulk on its source, so the current returns through
+       the cascode. The triode top of the VCP stack moved to 3.5 times less
+       W/L than the PMOS mirror
+     - row ota_gain_low_bias after extraction (least 2714 at ff, 3.0 V,
+       125 C in the sign-off run of this change)
+   * - B2
+     - The lag at 1 MHz grows as the bias falls, because the mirror and
+       cascode poles follow gm. At half the bias and 125 C it is 1.12 to
+       1.23 degree after extraction, over the 1 degree that holds at
+       nominal bias
+     - medium
+     - None in this cell. The trim needs no less than 0.733x, and the
+       sizer's pre-distortion of C2/C1 and 1/k1 is made at the trimmed bias
+     - stretch rows ota_lag_low_bias and ota_lag_high_bias beside row
+       ota_lag
+   * - B3
+     - At an input common mode of 1.25 V the centre tail MTAILC is short of
+       saturation at every corner at twice the bias (187 mV at ss, 3.0 V,
+       125 C), and MTAILA, MTAILB (7 mV) and the NMOS cascode MCNMD (76 mV
+       at ff, 5.5 V, 125 C) are short at twice the bias
+     - medium
+     - None yet. The centre pair's small W/L (0.33 per half) sets the tail's
+       drain voltage, and a larger W/L costs peak ratio. The tails carry
+       most of their current, so gm and the linear range move little
+     - the saturation survey (tests survey-6.1, a listed miss)
    * - S1
      - No row holds Qn, so a g'm2 replica of wrong sign or size passes every
        row while the gain at 1 MHz is 3.2 dB high

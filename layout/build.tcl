@@ -10,6 +10,11 @@
 # Gates leave towards the gate channel, and so do the drains of diodes and
 # the nets a floorplan names in toward_gates. The other sources and drains
 # leave towards the source/drain channel.
+#
+# Each segment of a level sits in a strip between two tap bars. Strips whose
+# devices have their bulk on the level's supply share bars with their
+# neighbours. A PMOS segment whose bulk is another net gets a strip of its
+# own, an island with its own ring and n-well, tied to that net.
 
 namespace eval elk::layout {
     # device diffusion to the inner edge of a tap bar, along the row
@@ -21,6 +26,8 @@ namespace eval elk::layout {
     variable empty_channel 1.05
     # between the tap bars of an NMOS level and a PMOS level
     variable well_gap 1.20
+    # between two 5 V n-wells on different nets (nwell.8)
+    variable hv_well_space 2.00
 
     variable supplies {n VSS p VDD}
 }
@@ -33,6 +40,30 @@ proc elk::layout::device_map {devices} {
     return $map
 }
 
+# Bar centre to bar centre between two strips whose wells are on different nets
+proc elk::layout::well_pitch {} {
+    variable tap_width
+    variable well_margin
+    variable hv_well_space
+    return [expr {[iu $tap_width] + 2 * [iu $well_margin] + [iu $hv_well_space]}]
+}
+
+# The net that a segment's wells and taps are tied to: the bulk of its devices
+proc elk::layout::segment_body {slots devices} {
+    set body ""
+    foreach slot $slots {
+        if {[string match dummy* $slot] || ![dict exists $devices $slot]} {
+            continue
+        }
+        set bulk [dict get $devices $slot b]
+        if {$body ne "" && $bulk ne $body} {
+            error "segment {$slots} holds devices with bulk $body and with bulk $bulk"
+        }
+        set body $bulk
+    }
+    return $body
+}
+
 proc elk::layout::place_level {level devices number} {
     variable supplies
     variable ring_clear
@@ -41,28 +72,96 @@ proc elk::layout::place_level {level devices number} {
     set gates [dict get $level gates]
     set supply [dict get $supplies $polarity]
     set clear [expr {[iu $tap_width] / 2 + [iu $ring_clear]}]
+    set apart [well_pitch]
 
     set quiet {}
     if {[dict exists $level quiet]} {
         set quiet [dict get $level quiet]
     }
 
-    set bars [list 0]
+    set strips {}
     set placed {}
     set segment 0
     foreach slots [dict get $level segments] {
-        incr segment
-        set list [choose_flips [segment_devices $slots $devices $supply L${number}S$segment] $quiet]
-        lassign [place_segment $list [expr {[lindex $bars end] + $clear}] $gates] list edge
-        foreach device $list {
-            lappend placed [dict replace $device segment [expr {$segment - 1}]]
+        set body [segment_body $slots $devices]
+        if {$body eq ""} {
+            set body $supply
         }
-        lappend bars [expr {$edge + $clear}]
+        set island [expr {$body ne $supply}]
+        if {$island && $polarity ne "p"} {
+            error "level [dict get $level name]: NMOS segment {$slots} has its bulk on $body, and there is no isolated p-well"
+        }
+
+        set left 0
+        if {[llength $strips] > 0} {
+            set previous [lindex $strips end]
+            set left [dict get $previous right]
+            if {$island || [dict get $previous island]} {
+                set left [expr {$left + $apart}]
+            }
+        }
+
+        # In its own well the drain junction sits between drain and source,
+        # so there the drain gets the fewest columns.
+        set list [segment_devices $slots $devices $body L${number}S[expr {$segment + 1}]]
+        set own $quiet
+        if {$island} {
+            foreach device $list {
+                foreach net [list [dict get $device d] [dict get $device s]] {
+                    if {$net ne $body} {
+                        lappend own $net
+                    }
+                }
+            }
+        }
+        set list [choose_flips $list $own]
+
+        lassign [place_segment $list [expr {$left + $clear}] $gates] list edge
+        foreach device $list {
+            lappend placed [dict replace $device segment $segment]
+        }
+        lappend strips [dict create left $left right [expr {$edge + $clear}] \
+            net $body island $island]
+        incr segment
     }
     dict set level supply $supply
     dict set level devices $placed
-    dict set level bars $bars
+    dict set level strips $strips
     return $level
+}
+
+proc elk::layout::level_width {level} {
+    return [dict get [lindex [dict get $level strips] end] right]
+}
+
+proc elk::layout::has_islands {level} {
+    foreach strip [dict get $level strips] {
+        if {[dict get $strip island]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Contiguous strips on the level's supply make one ring with a bar at every
+# boundary, and each island is a ring of its own. Returns left, right and
+# the x of every vertical bar of each ring.
+proc elk::layout::ring_runs {level} {
+    set runs {}
+    set previous ""
+    foreach strip [dict get $level strips] {
+        set left [dict get $strip left]
+        set right [dict get $strip right]
+        if {$previous ne "" && ![dict get $strip island] && ![dict get $previous island]
+                && [dict get $previous right] == $left} {
+            lset runs end 1 $right
+            lset runs end 2 end+1 $right
+        } else {
+            lappend runs [list $left $right [list $left $right]]
+        }
+        set previous $strip
+    }
+    return $runs
 }
 
 # Levels placed along x, and the width of the widest
@@ -73,7 +172,7 @@ proc elk::layout::place_levels {floorplan devices} {
     foreach level $floorplan {
         incr number
         set level [place_level $level $devices $number]
-        set width [expr {max($width, [lindex [dict get $level bars] end])}]
+        set width [expr {max($width, [level_width $level])}]
         lappend levels $level
     }
     return [list $levels $width]
@@ -82,10 +181,12 @@ proc elk::layout::place_levels {floorplan devices} {
 # A level narrower than the cell is filled from the left, unless it names
 # devices to centre. The segments from the first of those on then move right
 # until the named devices sit about the middle of the cell, as far as the
-# room left over allows.
+# room left over allows. A strip on the supply stretches to close the gap
+# and the last one to reach the cell's edge, but an island keeps its size,
+# since its well loads the net it is tied to.
 proc elk::layout::fit_level {level width} {
-    set bars [dict get $level bars]
-    set room [expr {$width - [lindex $bars end]}]
+    set strips [dict get $level strips]
+    set room [expr {$width - [level_width $level]}]
     if {[dict exists $level centre] && $room > 0} {
         set names [dict get $level centre]
         set first ""
@@ -113,13 +214,33 @@ proc elk::layout::fit_level {level width} {
             }
             lappend devices $device
         }
-        for {set i [expr {max($first, 1)}]} {$i < [llength $bars]} {incr i} {
-            lset bars $i [expr {[lindex $bars $i] + $shift}]
-        }
         dict set level devices $devices
+
+        set moved [lindex $strips $first]
+        set stretch 0
+        if {$first == 0} {
+            set stretch [expr {![dict get $moved island]}]
+        } else {
+            set before [lindex $strips $first-1]
+            if {![dict get $moved island] && ![dict get $before island]} {
+                dict set before right [expr {[dict get $before right] + $shift}]
+                lset strips $first-1 $before
+            }
+        }
+        for {set i $first} {$i < [llength $strips]} {incr i} {
+            set strip [lindex $strips $i]
+            dict set strip right [expr {[dict get $strip right] + $shift}]
+            if {$i > $first || !$stretch} {
+                dict set strip left [expr {[dict get $strip left] + $shift}]
+            }
+            lset strips $i $strip
+        }
     }
-    lset bars end $width
-    return [dict replace $level bars $bars]
+    set last [lindex $strips end]
+    if {![dict get $last island]} {
+        lset strips end [dict replace $last right $width]
+    }
+    return [dict replace $level strips $strips]
 }
 
 # Small segments, given as polarity and slots, each go at the end of the
@@ -135,12 +256,12 @@ proc elk::layout::add_fillers {floorplan fillers devices} {
             if {[dict get $level polarity] eq $polarity} {
                 set trial [lindex $floorplan $index]
                 dict lappend trial segments $slots
-                set wide [lindex [dict get [place_level $trial $devices 0] bars] end]
+                set wide [level_width [place_level $trial $devices 0]]
                 if {$wide <= $width} {
                     set chosen $index
                     break
                 }
-                set own [lindex [dict get $level bars] end]
+                set own [level_width $level]
                 if {$narrowest eq "" || $own < $least} {
                     set narrowest $index
                     set least $own
@@ -181,8 +302,8 @@ proc elk::layout::number_channels {level first} {
     return $level
 }
 
-# Terminals of a level: every contact column once, and one gate per device,
-# taken at its middle finger
+# Terminals of a level: every contact column once, one gate per device,
+# taken at its middle finger, and the tie of every island
 proc elk::layout::level_terminals {level} {
     set supply [dict get $level supply]
     set gate_order [dict get $level gate_order]
@@ -195,6 +316,7 @@ proc elk::layout::level_terminals {level} {
         lappend toward [dict get $device g]
     }
 
+    set strips [dict get $level strips]
     set terminals {}
     set seen {}
     set index 0
@@ -207,6 +329,9 @@ proc elk::layout::level_terminals {level} {
             set cx [expr {$x + ($x0 + $x1) / 2}]
             set net [column_net $device $k]
             set order [expr {$net ne $supply && $net in $toward ? $gate_order : $sd_order}]
+            if {$net eq $supply && [dict get [lindex $strips [dict get $device segment]] island]} {
+                error "level [dict get $level name]: [dict get $device name] has $net on a column inside an island"
+            }
             if {$cx ni $seen} {
                 lappend seen $cx
                 lappend terminals [dict create net $net x $cx order $order \
@@ -222,7 +347,50 @@ proc elk::layout::level_terminals {level} {
             device $index finger $finger]
         incr index
     }
+    lappend terminals {*}[island_ties $level $terminals]
     return $terminals
+}
+
+# An island's ring reaches its net through a tie, a first-metal stub from
+# the ring's bar to the net's track in the channel that its columns go to.
+# It runs halfway between the outer contact column and the island's side
+# bar, on the side whose outer column is already on that net, so the track
+# grows the least.
+proc elk::layout::island_ties {level terminals} {
+    set ties {}
+    set number 0
+    foreach strip [dict get $level strips] {
+        if {![dict get $strip island]} {
+            incr number
+            continue
+        }
+        set net [dict get $strip net]
+        set order [dict get $level sd_order]
+        set columns {}
+        foreach terminal $terminals {
+            if {[dict get $terminal kind] ne "column"} {
+                continue
+            }
+            set device [lindex [dict get $level devices] [dict get $terminal device]]
+            if {[dict get $device segment] == $number} {
+                lappend columns [list [dict get $terminal x] [dict get $terminal net]]
+                if {[dict get $terminal net] eq $net} {
+                    set order [dict get $terminal order]
+                }
+            }
+        }
+        set columns [lsort -integer -index 0 $columns]
+        lassign [lindex $columns 0] left_x left_net
+        lassign [lindex $columns end] right_x right_net
+        if {$left_net ne $net && $right_net eq $net} {
+            set x [expr {($right_x + [dict get $strip right]) / 2}]
+        } else {
+            set x [expr {($left_x + [dict get $strip left]) / 2}]
+        }
+        lappend ties [dict create net $net x $x order $order supply 0 kind tie]
+        incr number
+    }
+    return $ties
 }
 
 proc elk::layout::channel_span {tracks} {
@@ -334,7 +502,8 @@ proc elk::layout::plan {floorplan devices ports} {
         }
     }
 
-    # placement along y; levels of one polarity share a bar
+    # placement along y; levels of one polarity share a bar, unless one of
+    # them has islands
     set list {}
     set bottom 0
     set previous ""
@@ -343,6 +512,8 @@ proc elk::layout::plan {floorplan devices ports} {
             set bottom [dict get $previous top]
             if {[dict get $previous polarity] ne [dict get $level polarity]} {
                 set bottom [expr {$bottom + [iu $tap_width] + [iu $well_gap]}]
+            } elseif {[has_islands $previous] || [has_islands $level]} {
+                set bottom [expr {$bottom + [well_pitch]}]
             }
         }
         set counts [dict create \
@@ -423,16 +594,35 @@ proc elk::layout::check_placement {plan} {
     set previous ""
     foreach level [dict get $plan levels] {
         set name [dict get $level name]
-        set bars [dict get $level bars]
+        set strips [dict get $level strips]
         set bottom [expr {[dict get $level bottom] + $half_tap}]
         set top [expr {[dict get $level top] - $half_tap}]
         if {$previous ne "" && [dict get $level bottom] < [dict get $previous top]} {
             error "placement: level $name starts below the top of level [dict get $previous name]"
         }
-        foreach left [lrange $bars 0 end-1] right [lrange $bars 1 end] {
+        if {$previous ne "" && [dict get $previous polarity] eq "p" && [dict get $level polarity] eq "p"
+                && ([has_islands $previous] || [has_islands $level])
+                && [dict get $level bottom] - [dict get $previous top] < [well_pitch]} {
+            error "placement: the wells of level $name come closer than [um [well_pitch]] um bar to bar to those of level [dict get $previous name]"
+        }
+        set before ""
+        foreach strip $strips {
+            set left [dict get $strip left]
+            set right [dict get $strip right]
             if {$right - $left < 2 * $clear} {
                 error "placement: level $name has a strip from [um $left] to [um $right] um with no room inside its ring"
             }
+            if {$before ne ""} {
+                set apart [expr {$left - [dict get $before right]}]
+                if {[dict get $strip island] || [dict get $before island]} {
+                    if {$apart < [well_pitch]} {
+                        error "placement: level $name has wells on [dict get $before net] and [dict get $strip net] [um $apart] um apart bar to bar, less than [um [well_pitch]] um"
+                    }
+                } elseif {$apart != 0} {
+                    error "placement: level $name has strips on its supply at [um $left] um that do not share their bar"
+                }
+            }
+            set before $strip
         }
 
         set devices [dict get $level devices]
@@ -444,8 +634,8 @@ proc elk::layout::check_placement {plan} {
             lassign $diffusion x0 - x1 -
             lassign [placed_rect $device [dict get $device cell bbox]] - y0 - y1
             set segment [dict get $device segment]
-            set low [expr {[lindex $bars $segment] + $clear}]
-            set high [expr {[lindex $bars $segment+1] - $clear}]
+            set low [expr {[dict get [lindex $strips $segment] left] + $clear}]
+            set high [expr {[dict get [lindex $strips $segment] right] - $clear}]
             if {$x0 < $low || $x1 > $high} {
                 error "placement: $label at [rect_um $diffusion] leaves its strip, [um $low] to [um $high] um"
             }
@@ -517,7 +707,11 @@ proc elk::layout::draw_levels {levels channels spines} {
                 continue
             }
             set side [dict get $level sides $order]
-            set from [draw_exit [lindex $devices [dict get $terminal device]] $terminal $side]
+            if {[dict get $terminal kind] eq "tie"} {
+                set from [expr {$side eq "below" ? [dict get $level bottom] : [dict get $level top]}]
+            } else {
+                set from [draw_exit [lindex $devices [dict get $terminal device]] $terminal $side]
+            }
             set x [dict get $terminal x]
             if {$supply} {
                 set bar [expr {$side eq "below" ? [dict get $level bottom] : [dict get $level top]}]
@@ -605,8 +799,9 @@ proc elk::layout::draw_exit {device terminal side} {
     return [expr {$side eq "below" ? $b + $over : $a - $over}]
 }
 
-# Supplies are labelled on the first metal of their ring, other ports on
-# their spine where they have one, else on their track.
+# Supplies are labelled on the first metal of their ring, in the first
+# level that has a strip on them, other ports on their spine where they
+# have one, else on their track.
 proc elk::layout::label_ports {levels channels spines ports} {
     set size [iu 0.20]
     set index 0
@@ -618,9 +813,16 @@ proc elk::layout::label_ports {levels channels spines ports} {
                 break
             }
             if {[dict get $level supply] eq $port} {
-                set x [expr {[lindex [dict get $level bars] 0] + [iu 1.0]}]
-                set place [list $x [dict get $level bottom] metal1]
-                break
+                foreach strip [dict get $level strips] {
+                    if {![dict get $strip island]} {
+                        set x [expr {[dict get $strip left] + [iu 1.0]}]
+                        set place [list $x [dict get $level bottom] metal1]
+                        break
+                    }
+                }
+                if {$place ne ""} {
+                    break
+                }
             }
             foreach order [list [dict get $level gate_order] [dict get $level sd_order]] {
                 set tracks [dict get $channels $order]

@@ -18,10 +18,10 @@ proc elk::layout::main {root cell} {
 
     uplevel #0 [list source [file join $root layout $cell.tcl]]
     set record [elk::cell::read [file join $root sized $cell.tcl]]
-    set devices [device_map [elk::ota::devices $record]]
+    set devices [device_map [elk::cell::devices $record]]
     snap internal
     set floorplan [floorplan_$cell $record $devices]
-    build $cell $devices $floorplan $elk::ota::ports
+    build $cell $devices $floorplan [elk::cell::ports $record]
 
     select top cell
     set here [pwd]

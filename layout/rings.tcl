@@ -1,9 +1,9 @@
-# Guard rings drawn as ladders of tap bars, and the n-well of the PMOS levels
+# Guard rings drawn as ladders of tap bars, and the n-wells of the PMOS levels
 
 namespace eval elk::layout {
     variable tap_width 0.50
     variable band_width 0.30
-    variable well_margin 0.40
+    variable well_margin 0.33
 
     variable taps {
         n {diffusion mvpsd contact mvpsc}
@@ -46,29 +46,33 @@ proc elk::layout::draw_bar {polarity x0 y0 x1 y1 inset} {
     }
 }
 
-# A level's ring: bars along its bottom and top and one at every segment
-# boundary. Levels of one polarity stacked on each other share a bar.
+# A level's rings: bars along the bottom and top of each ring and one at
+# every strip boundary. Levels of one polarity stacked on each other share a
+# bar where neither has islands.
 proc elk::layout::draw_ring {level} {
     set polarity [dict get $level polarity]
-    set bars [dict get $level bars]
-    set left [lindex $bars 0]
-    set right [lindex $bars end]
     set bottom [dict get $level bottom]
     set top [dict get $level top]
     set end_inset [iu 0.12]
     set cross_inset [iu 0.30]
-    draw_bar $polarity $left $bottom $right $bottom $end_inset
-    draw_bar $polarity $left $top $right $top $end_inset
-    foreach x $bars {
-        draw_bar $polarity $x $bottom $x $top $cross_inset
+    foreach run [ring_runs $level] {
+        lassign $run left right xs
+        draw_bar $polarity $left $bottom $right $bottom $end_inset
+        draw_bar $polarity $left $top $right $top $end_inset
+        foreach x $xs {
+            draw_bar $polarity $x $bottom $x $top $cross_inset
+        }
     }
 }
 
+# One well for each ring, no larger than the kit's enclosure of its taps
 proc elk::layout::draw_well {level} {
     variable tap_width
     variable well_margin
     set grow [expr {[iu $tap_width] / 2 + [iu $well_margin]}]
-    set bars [dict get $level bars]
-    paint_rect nwell [expr {[lindex $bars 0] - $grow}] [expr {[dict get $level bottom] - $grow}] \
-        [expr {[lindex $bars end] + $grow}] [expr {[dict get $level top] + $grow}]
+    foreach run [ring_runs $level] {
+        lassign $run left right
+        paint_rect nwell [expr {$left - $grow}] [expr {[dict get $level bottom] - $grow}] \
+            [expr {$right + $grow}] [expr {[dict get $level top] + $grow}]
+    }
 }

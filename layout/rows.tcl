@@ -30,9 +30,9 @@ proc elk::layout::shares {left right} {
 }
 
 # A dummy takes the size of its neighbour, so that it can share its
-# diffusion, or that of the device named as in dummy=MBPB. Every terminal of
-# a dummy is on the level's supply.
-proc elk::layout::segment_devices {slots devices supply prefix} {
+# diffusion, or that of the device named as in dummy=MPCN. Every terminal of
+# a dummy is on the net that the segment's bulk is tied to.
+proc elk::layout::segment_devices {slots devices body prefix} {
     set found {}
     set sizes {}
     foreach slot $slots {
@@ -67,7 +67,7 @@ proc elk::layout::segment_devices {slots devices supply prefix} {
             set device [dict create name ${prefix}_DUMMY$number \
                 group dummy role dummy model [dict get $neighbour model] \
                 w [dict get $neighbour w] l [dict get $neighbour l] nf 1 \
-                d $supply g $supply s $supply b $supply]
+                d $body g $body s $body b $body]
         }
         lappend result $device
     }

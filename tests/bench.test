@@ -143,12 +143,38 @@ proc echo_deck {name lines} {
 
 # bench text
 
-test bench-1.0 {committed bench is the one written from the size record} -body {
+test bench-1.0 {committed bench is the one written from the size records} -body {
     set handle [open [file join $root benches ota_do_ac.sp]]
     set committed [read $handle]
     close $handle
     expr {$committed eq [elk::bench::ac [elk::cell::read [file join $root sized ota_do.tcl]]]}
 } -result 1
+
+test bench-1.1 {committed linear-range bench is the one written from the size records} -body {
+    set handle [open [file join $root benches ota_do_lin.sp]]
+    set committed [read $handle]
+    close $handle
+    expr {$committed eq [elk::bench::lin [elk::cell::read [file join $root sized ota_do.tcl]]]}
+} -result 1
+
+test bench-1.2 {ota_do takes its tail gate from bias_tune, fed by Itune from ground} -body {
+    set handle [open $deck]
+    set lines [split [read $handle] \n]
+    close $handle
+    lmap pattern {{.param *} {Itune *} {xbias *} {xdut *}} {
+        lsearch -inline $lines $pattern
+    }
+} -result {{.param vcm=1.5 itune=5e-06 bias=1} {Itune 0 ITUNE {itune*bias}} {xbias ITUNE VCP VCN VDD VSS bias_tune} {xdut INP INN OUT OUTRP OUTRN ITUNE VCP VCN VDD VSS ota_do}}
+
+test bench-1.3 {itune is the nominal Itune of the bias cell's record} -body {
+    dict get [elk::cell::read [file join $root sized bias_tune.tcl]] ibias
+} -result 5e-6
+
+test bench-1.4 {the AC sources for other tools hold the bench's own parameters and both cells} -body {
+    set text [elk::bench::ac_sources [elk::cell::read [file join $root sized ota_do.tcl]] 1.25]
+    set lines [split $text \n]
+    list [lindex $lines 0] [llength [lsearch -all $lines {x*}]] [lsearch -inline $lines {Vinn *}]
+} -result {{.param vcm=1.25 itune=5e-06 bias=1} 2 {Vinn INN 0 DC {vcm} AC 0.5 180}}
 
 # one pole at 90 MHz
 

@@ -99,7 +99,7 @@ test cell-1.16 {errors carry their own code} -body {
 # the committed record with another stage's own groups in place of its own
 proc with_stage {stage groups} {
     set shared [dict get $::good groups]
-    foreach group {input input_narrow input_centre tail tail_centre degen degen_diode} {
+    foreach group {input input_narrow input_centre tail tail_centre} {
         dict unset shared $group
     }
     dict set shared tail {model nfet_g5v0d10v5 l 4.0 w 8.0 nf 2}
@@ -117,16 +117,13 @@ set stage_groups {
              input_narrow {model nfet_g5v0d10v5 l 8.0 w 2.5 nf 2}
              input_centre {model nfet_g5v0d10v5 l 8.0 w 2.0 nf 1}
              tail_centre {model nfet_g5v0d10v5 l 4.0 w 3.2 nf 2}}
-    triode  {input {model nfet_g5v0d10v5 l 2.0 w 5.0 nf 2}
-             degen {model nfet_g5v0d10v5 l 4.0 w 4.0 nf 1}
-             degen_diode {model nfet_g5v0d10v5 l 8.0 w 1.0 nf 1}}
 }
 
-test ota-1.0 {device count of each stage: 25 shared devices and the stage's own} -body {
-    lmap stage {plain doublet triplet triode} {
+test ota-1.0 {device count of each stage: 16 shared devices and the stage's own} -body {
+    lmap stage {plain doublet triplet} {
         llength [elk::ota::devices [with_stage $stage [dict get $stage_groups $stage]]]
     }
-} -result {31 35 40 35}
+} -result {22 26 31}
 
 test ota-1.1 {replica finger width is the trimmed ratio on the grid} -body {
     set widths {}
@@ -140,6 +137,7 @@ test ota-1.1 {replica finger width is the trimmed ratio on the grid} -body {
 } -result {1 1 1}
 
 test ota-1.2 {replica keeps the finger count and length of its parent} -body {
+    set found {}
     foreach device [elk::ota::devices $good] {
         dict set found [dict get $device name] [list [dict get $device l] [dict get $device nf]]
     }
@@ -162,7 +160,7 @@ test ota-1.4 {a stage's own group is required} -body {
 test ota-1.5 {unknown stage is refused} -body {
     catch {elk::ota::devices [dict replace $good stage quadruplet]} message
     set message
-} -result {ota_do: unknown stage 'quadruplet' (known: plain, doublet, triplet, triode)}
+} -result {ota_do: unknown stage 'quadruplet' (known: plain, doublet, triplet)}
 
 test ota-1.6 {a record without a stage is refused} -body {
     catch {elk::ota::devices [dict remove $good stage]} message
@@ -173,7 +171,7 @@ test ota-1.6 {a record without a stage is refused} -body {
 # input device sit on the same input, drain and source.
 test ota-1.7 {input devices of each stage drain into dp or dn from one source node per side} -body {
     set result {}
-    foreach stage {plain doublet triplet triode} {
+    foreach stage {plain doublet triplet} {
         set record [with_stage $stage [dict get $stage_groups $stage]]
         set drains {}
         foreach device [elk::ota::devices $record] {
@@ -183,7 +181,7 @@ test ota-1.7 {input devices of each stage drain into dp or dn from one source no
         lappend result $stage [lsort -unique [dict get $drains dp]] [lsort -unique [dict get $drains dn]]
     }
     set result
-} -result {plain INP INN doublet INP INN triplet INP INN triode INP INN}
+} -result {plain INP INN doublet INP INN triplet INP INN}
 
 test ota-1.8 {the doublet pairs a wide and a narrow device on each tail} -body {
     set record [with_stage doublet [dict get $stage_groups doublet]]
@@ -207,6 +205,141 @@ test spice-1.1 {ports in the order of the symbol} -body {
     set text [elk::spice::subckt ota_do $elk::ota::ports [elk::ota::devices $good]]
     regexp -line {^\.subckt .*$} $text line
     set line
-} -result {.subckt ota_do INP INN OUT OUTRP OUTRN IBIAS VDD VSS}
+} -result {.subckt ota_do INP INN OUT OUTRP OUTRN NB VCP VCN VDD VSS}
+
+test ota-1.9 {the triode stage is gone} -body {
+    catch {elk::ota::devices [with_stage triode [dict get $stage_groups plain]]} message
+    set message
+} -result {ota_do: unknown stage 'triode' (known: plain, doublet, triplet)}
+
+test ota-1.10 {every tail of every stage takes its gate from NB} -body {
+    set gates {}
+    foreach stage {plain doublet triplet} {
+        foreach device [elk::ota::devices [with_stage $stage [dict get $stage_groups $stage]]] {
+            if {[string match tail* [dict get $device group]]} {
+                lappend gates [dict get $device g]
+            }
+        }
+    }
+    lsort -unique $gates
+} -result NB
+
+test ota-1.11 {the cell drives none of its bias lines and has no bias branch of its own} -body {
+    set driven {}
+    set names {}
+    foreach device [elk::ota::devices $good] {
+        if {[dict get $device d] in {NB VCP VCN} || [dict get $device s] in {NB VCP VCN}} {
+            lappend driven [dict get $device name]
+        }
+        if {[dict get $device name] in {MBD MBCP MBPB MPPB MPCN MPCT MPCB MNCT MNCB}} {
+            lappend names [dict get $device name]
+        }
+    }
+    list $driven $names
+} -result {{} {}}
+
+test ota-1.12 {the committed record holds exactly the groups of its stage} -body {
+    expr {[lsort [dict keys [dict get $good groups]]] eq [lsort [elk::ota::groups $good]]}
+} -result 1
+
+test ota-1.13 {each PMOS cascode has its bulk on its source} -body {
+    set result {}
+    foreach device [elk::ota::devices $good] {
+        if {[dict get $device group] eq "cascode_p"} {
+            lappend result [expr {[dict get $device b] eq [dict get $device s]}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+# the bias cell
+
+set bias_path [file join $root sized bias_tune.tcl]
+set bias_good [elk::cell::read $bias_path]
+
+proc bias_text {args} {
+    return [string map $args [elk::study::slurp $::bias_path]]
+}
+
+test bias-1.0 {the committed bias record reads and dispatches to its own topology} -body {
+    list [elk::cell::topology $bias_good] [elk::cell::ports $bias_good] [llength [elk::cell::devices $bias_good]] \
+        [elk::cell::topology $good] [elk::cell::ports $good]
+} -result {elk::bias {ITUNE VCP VCN VDD VSS} 10 elk::ota {INP INN OUT OUTRP OUTRN NB VCP VCN VDD VSS}}
+
+test bias-1.1 {a missing group is reported} -body {
+    set broken [dict remove [dict get $bias_good groups] vcn_top]
+    catch {elk::cell::devices [dict replace $bias_good groups $broken]} message
+    set message
+} -result {bias_tune: missing key 'groups vcn_top'}
+
+test bias-1.2 {an unknown device is refused} -body {
+    reason [bias_text {nfet_g5v0d10v5 l 4.0 w 4.35} {nfet_nokit l 4.0 w 4.35}]
+} -result {case.tcl: group 'mirror_in': unknown device 'nfet_nokit' in kit 'sky130A'}
+
+test bias-1.3 {a garbled size is refused} -body {
+    reason [bias_text {l 3.36} {l 3.3x6}]
+} -result {case.tcl: groups vcp_top l: '3.3x6' is not a number}
+
+test bias-1.4 {dispatch of an unknown cell fails} -body {
+    set other [dict replace $bias_good cell bias_other]
+    list [catch {elk::cell::devices $other} message] $message \
+        [catch {elk::cell::ports $other} message] $message
+} -result {1 {bias_other: no topology for cell 'bias_other' (known: ota_do, bias_tune)} 1 {bias_other: no topology for cell 'bias_other' (known: ota_do, bias_tune)}}
+
+test bias-1.5 {a record without a cell fails the dispatch} -body {
+    catch {elk::cell::devices [dict remove $bias_good cell]} message
+} -result 1
+
+test bias-1.6 {the PMOS cascode copy sits in its own well like the cascodes} -body {
+    set found {}
+    foreach device [elk::cell::devices $bias_good] {
+        dict set found [dict get $device name] [list [dict get $device s] [dict get $device b]]
+    }
+    list [dict get $found MPCB] [dict get $found MNCB]
+} -result {{xcp xcp} {xcn VSS}}
+
+test spice-1.2 {the bias cell's ports in the order of its symbol} -body {
+    set text [elk::spice::subckt bias_tune [elk::cell::ports $bias_good] [elk::cell::devices $bias_good]]
+    list [lindex [regexp -inline -line {^\.subckt .*$} $text] 0] [lindex [regexp -inline -line {^XMNI1 .*$} $text] 0]
+} -result {{.subckt bias_tune ITUNE VCP VCN VDD VSS} {XMNI1 ITUNE ITUNE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=13.05 nf=3}}
+
+# The tails mirror the Itune diode, so their current per side is Itune times
+# the tails' width over the diode's, halved. By hand: two tails of 8.35 x 6
+# and one of 4.175 x 6 against two diode devices of three 4.35 um fingers.
+test bias-2.0 {the tails run at ota_do's current per side from bias_tune's Itune} -body {
+    set groups [dict get $good groups]
+    set tails [expr {2 * [dict get $groups tail w] * [dict get $groups tail nf]
+        + [dict get $groups tail_centre w] * [dict get $groups tail_centre nf]}]
+    set diode [expr {2 * [dict get $bias_good groups mirror_in w] * [dict get $bias_good groups mirror_in nf]}]
+    set side [expr {[dict get $bias_good ibias] * $tails / $diode / 2}]
+    list [format %.4f [expr {$side * 1e6}]] \
+        [format %.4f [expr {[elk::study::input::side_current $good $bias_good] * 1e6}]] \
+        [expr {abs($side / [dict get $good ibias] - 1) <= 0.005}] \
+        [format %.5f [elk::study::input::check_side $good $bias_good]]
+} -result {11.9971 11.9971 1 0.99976}
+
+proc side_case {ratio} {
+    set side [elk::study::input::side_current $::good $::bias_good]
+    set ota [dict replace $::good ibias [expr {$side / $ratio}]]
+    if {[catch {elk::study::input::check_side $ota $::bias_good} message]} {
+        return $message
+    }
+    return [format %.4f $message]
+}
+
+test bias-2.1 {a current per side just past 0.5 % over ibias fails, just inside passes} -body {
+    list [side_case 1.0051] [side_case 1.0049]
+} -result {{bias_tune: the tails run at 11.9971 uA per side, +0.51 % off the OTA's ibias of 11.9363 uA} 1.0049}
+
+test bias-2.2 {a current per side just past 0.5 % under ibias fails, just inside passes} -body {
+    list [side_case 0.9949] [side_case 0.9951]
+} -result {{bias_tune: the tails run at 11.9971 uA per side, -0.51 % off the OTA's ibias of 12.0586 uA} 0.9951}
+
+test bias-2.3 {an Itune diode at another L than the tails fails the check} -body {
+    set longer $bias_good
+    dict set longer groups mirror_in l 4.5
+    catch {elk::study::input::check_side $good $longer} message
+    set message
+} -result {bias_tune: diode MNI1 (nfet_g5v0d10v5, L = 4.5 um) does not match the tails (nfet_g5v0d10v5, L = 4 um)}
 
 cleanupTests

@@ -148,10 +148,11 @@ test lin-2.1 {limit rising with the common mode: worst at 1.75 V} -body {
 
 # bias reaches the cell
 
+# The stand-in runs 2.4 Itune per side, as ota_do does.
 test lin-3.0 {bias of 0.6 scales the current limit} -body {
     set nominal [run_case bias_1 ota_tanh_bias.spice {gm 40u}]
     set low [run_case bias_0.6 ota_tanh_bias.spice {gm 40u bias 0.6}]
-    set ibias [dict get [elk::cell::read [file join $root sized ota_do.tcl]] ibias]
+    set ibias [expr {2.4 * [dict get [elk::cell::read [file join $root sized bias_tune.tcl]] ibias]}]
     list [near [dict get $nominal iout_limit_ua] [expr {2e6 * $ibias * tanh(40e-6 * $sweep / (2 * $ibias))}] 1e-3] \
         [near [dict get $low iout_limit_ua] [expr {1.2e6 * $ibias * tanh(40e-6 * $sweep / (1.2 * $ibias))}] 1e-3]
 } -result {ok ok}

@@ -391,23 +391,34 @@ test study-6.9 {gm between grid points follows the same law} -body {
 
 # input stage: section supply and samples
 
-# By hand: core 141.8 - 32.2 = 109.6, OTA2 109.6 - 38.1 (1 - 0.34509/1.0592)
-# = 83.9131, OTA3 (109.6 - 38.1)/4 = 17.875, bias cell 32.2 + 10 = 42.2.
+# By hand: OTA1 131.2, OTA2 131.2 - 38.1 (1 - 0.34509/1.0592) = 105.5131,
+# OTA3 (131.2 - 38.1)/4 = 23.275, bias cell 15 and Itune 10.
 test study-7.0 {section supply estimate by hand} -body {
-    format %.4f [expr {[elk::study::input::section_supply 141.8e-6 38.1e-6 32.2e-6] * 1e6}]
-} -result 253.5881
+    set parts [elk::study::input::section_parts 131.2e-6 38.1e-6 15e-6 10e-6]
+    list [lmap key {ota1 ota2 ota3 bias section} {format %.4f [expr {[dict get $parts $key] * 1e6}]}] \
+        [format %.4f [expr {[elk::study::input::section_supply 131.2e-6 38.1e-6 15e-6 10e-6] * 1e6}]]
+} -result {{131.2000 105.5131 23.2750 25.0000 284.9881} 284.9881}
 
 test study-7.1 {a replica current above the OTA current fails} -body {
-    reason {elk::study::input::section_supply 40e-6 41e-6 1e-6}
+    reason {elk::study::input::section_supply 40e-6 41e-6 5e-6 4e-6}
 } -match glob -result {*OTA current*replica current*}
 
-test study-7.1.1 {replica and bias currents together above the OTA current fail} -body {
-    reason {elk::study::input::section_supply 40e-6 20e-6 20e-6}
-} -match glob -result {*OTA current*bias current*}
+test study-7.1.1 {a replica current equal to the OTA current fails} -body {
+    reason {elk::study::input::section_supply 40e-6 40e-6 5e-6 4e-6}
+} -match glob -result {*OTA current*replica current*}
 
-test study-7.1.2 {a garbled bias current fails} -body {
-    reason {elk::study::input::section_supply 40e-6 10e-6 1e-6x}
-} -match glob -result {*bias current*}
+test study-7.1.2 {a garbled bias cell current fails} -body {
+    reason {elk::study::input::section_supply 40e-6 10e-6 5e-6x 4e-6}
+} -match glob -result {*bias cell current*not a number*}
+
+test study-7.1.3 {a garbled Itune fails} -body {
+    reason {elk::study::input::section_supply 40e-6 10e-6 5e-6 4e-6x}
+} -match glob -result {*Itune*not a number*}
+
+test study-7.1.4 {no bias cell current or no Itune fails} -body {
+    list [reason {elk::study::input::section_supply 40e-6 10e-6 0 4e-6}] \
+        [reason {elk::study::input::section_supply 40e-6 10e-6 5e-6 -4e-6}]
+} -match glob -result {*must be positive*must be positive*}
 
 test study-7.2 {samples are numbered seed by seed} -body {
     list [elk::study::input::sample_number 1 1] [elk::study::input::sample_number 1 20] \
@@ -568,5 +579,150 @@ test study-8.14 {why a candidate lost} -body {
 } -result [list {meets every bar, draws 22.5 uA more than chosen} \
     [join {{peak ratio 1.200 at ss_3.0V_125C (1 of 4 points), bar at least 1.400}
            {needed Itune beyond 2.000 x (out of reach) at ss_3.0V_125C (1 of 4 points), bar 0.550 x to 1.800 x}} {; }]]
+
+# input stage: the bias cell of a candidate
+
+set bias_cases [file join $cases bias]
+set ota_committed [elk::cell::read [file join $root sized ota_do.tcl]]
+set bias_committed [elk::cell::read [file join $root sized bias_tune.tcl]]
+set ota_case [elk::cell::read [file join $bias_cases triplet_i9u2_w3.tcl]]
+set bias_case [elk::cell::read [file join $bias_cases triplet_i9u2_w3_bias.tcl]]
+
+# Differences between two records, numbers compared as numbers
+proc differences {record expected} {
+    set result {}
+    if {[dict get $record ibias] != [dict get $expected ibias]} {
+        lappend result "ibias [dict get $record ibias] against [dict get $expected ibias]"
+    }
+    set groups [dict get $record groups]
+    dict for {group sizes} [dict get $expected groups] {
+        if {![dict exists $groups $group]} {
+            lappend result "no $group"
+            continue
+        }
+        foreach key {model l w nf} {
+            set value [dict get $groups $group $key]
+            set wanted [dict get $sizes $key]
+            if {$key eq "model" ? $value ne $wanted : $value != $wanted} {
+                lappend result "$group $key $value against $wanted"
+            }
+        }
+    }
+    foreach group [dict keys $groups] {
+        if {![dict exists $expected groups $group]} {
+            lappend result "extra $group"
+        }
+    }
+    return $result
+}
+
+proc plain_tails {width} {
+    set ota $::ota_committed
+    dict set ota stage plain
+    dict set ota groups tail [list model nfet_g5v0d10v5 l 4.0 w $width nf 1]
+    return $ota
+}
+
+test study-9.0 {the committed ota_do gives back the committed bias_tune} -body {
+    differences [elk::study::input::bias_variant $ota_committed $bias_committed] $bias_committed
+} -result {}
+
+test study-9.1 {the 9.2 uA candidate with 3 um mirrors gives the bias cell worked by hand} -body {
+    differences [elk::study::input::bias_variant $ota_case $bias_committed] $bias_case
+} -result {}
+
+test study-9.2 {cascode copies at their cascodes' density, tops at 3.5 and 6 times under the mirror's W/L} -body {
+    set groups [dict get [elk::study::input::bias_variant $ota_case $bias_committed] groups]
+    set own [dict get $ota_case groups]
+    set current [dict get $ota_case ibias]
+    set branch [expr {$current / 2.4 / 2}]
+    set result {}
+    foreach {copy cascode} {vcp_diode cascode_p vcn_diode cascode_n} {
+        set copied [expr {$branch / ([dict get $groups $copy w] * [dict get $groups $copy nf])}]
+        set served [expr {$current / ([dict get $own $cascode w] * [dict get $own $cascode nf])}]
+        lappend result [format %.2f [expr {$copied / $served}]]
+    }
+    foreach {top mirror} {vcp_top mirror_p vcn_top mirror_n} {
+        set ratio [expr {[dict get $groups $top w] / [dict get $groups $top l] / $branch}]
+        set served [expr {[dict get $own $mirror w] / [dict get $own $mirror l] / $current}]
+        lappend result [format %.3f [expr {$served / $ratio}]]
+    }
+    set result
+} -result {1.00 1.00 3.500 6.000}
+
+test study-9.3 {the candidate's tails run at its current per side from its bias cell} -body {
+    format %.4f [elk::study::input::check_side $ota_case [elk::study::input::bias_variant $ota_case $bias_committed]]
+} -result 1.0010
+
+# The diode's width is the width of both tails over 9.6, shared by the
+# committed cell's three fingers, so two tails of 6.225 um (12.45 um
+# together) ask for 0.43229 um a finger, which the grid puts at 0.43
+# (-0.53 %), and two of 6.15 um ask for 0.42708 um, put at 0.425 (-0.49 %).
+test study-9.4 {an Itune diode just past 0.5 % off the grid fails, just inside passes} -body {
+    list [reason {elk::study::input::bias_variant [plain_tails 6.225] $bias_committed}] \
+        [dict get [elk::study::input::bias_variant [plain_tails 6.15] $bias_committed] groups mirror_in w]
+} -result {{bias mirror_in w: 0.43 um is off the exact 0.4323 um by more than 0.5 %} 0.425}
+
+test study-9.5 {tails at two lengths fail} -body {
+    set ota $ota_committed
+    dict set ota groups tail_centre l 5.0
+    reason {elk::study::input::bias_variant $ota $bias_committed}
+} -match glob -result {ota_do: tails differ in L or model*}
+
+test study-9.6 {a bias group with no sizing rule fails} -body {
+    set base $bias_committed
+    dict set base groups bias_extra {model nfet_g5v0d10v5 l 4.0 w 1.0 nf 1}
+    reason {elk::study::input::bias_variant $ota_case $base}
+} -result {bias_tune: no rule to size group bias_extra for a candidate}
+
+test study-9.7 {a bias record without one of its groups fails} -body {
+    set base $bias_committed
+    dict unset base groups vcp_top
+    reason {elk::study::input::bias_variant $ota_case $base}
+} -result {bias_tune: missing key 'groups vcp_top'}
+
+test study-9.8 {an OTA record without a group the bias cell copies fails} -body {
+    set ota $ota_case
+    dict unset ota groups cascode_n
+    reason {elk::study::input::bias_variant $ota $bias_committed}
+} -result {ota_do: missing key 'groups cascode_n'}
+
+test study-9.9 {a garbled current per side fails} -body {
+    reason {elk::study::input::bias_variant [dict replace $ota_case ibias 9.2u] $bias_committed}
+} -match glob -result {*current per side*'9.2u', not a number*}
+
+# input stage: what the tool writes
+
+set tool [file join $root tools input_stage_study.tcl]
+set written [file join $root build tests input_stage]
+
+test study-10.0 {the tool writes 45 candidates, none with the triode stage, each with its own bias cell} -setup {
+    file delete -force $written
+} -body {
+    set output [exec tclsh $tool -run no -out $written]
+    set names [glob -tails -directory $written -type d *]
+    set candidate [file join $written triplet_i9u2_w3]
+    set deck [elk::study::slurp [file join $candidate sweep_tt_3.3V_27C run.sp]]
+    set netlist [elk::study::slurp [file join $candidate netlist.spice]]
+    list [string match "*of 45 candidates*nothing was run" $output] [llength $names] \
+        [llength [lsearch -all $names triode*]] \
+        [differences [elk::cell::read [file join $candidate record.tcl]] $ota_case] \
+        [differences [elk::cell::read [file join $candidate bias.tcl]] $bias_case] \
+        [regexp -all -line {^\.subckt (ota_do|bias_tune) } $netlist] \
+        [regexp -all -line {^\.param itune=3\.83333e-06$} $deck] \
+        [regexp -all -line {^xbias ITUNE VCP VCN VDD VSS bias_tune$} $deck]
+} -result {1 45 0 {} {} 2 1 1}
+
+test study-10.1 {the OTAs of a mismatch pair share one bias cell and its Itune} -body {
+    set deck [elk::study::slurp [file join $written triplet_i9u2_w3 mc_01 run.sp]]
+    list [regexp -all -line {^Itune\d\d 0 ITUNE\d\d \{itune\}$} $deck] \
+        [regexp -all -line {^xbias\d\d ITUNE\d\d VCP\d\d VCN\d\d VDD VSS bias_tune$} $deck] \
+        [regexp -inline -all -line {^x07[ab] .*$} $deck]
+} -result {20 20 {{x07a INP INN OUT07a OUTRP07a OUTRN07a ITUNE07 VCP07 VCN07 VDD VSS ota_do} {x07b INP INN OUT07b OUTRP07b OUTRN07b ITUNE07 VCP07 VCN07 VDD VSS ota_do}}}
+
+test study-10.2 {a triode candidate is no longer known} -body {
+    catch {exec tclsh $tool -run no -only triode_i12u0_w5 -out $written} message
+    string match "*-only: no candidate triode_i12u0_w5*" $message
+} -result 1
 
 cleanupTests

@@ -1,5 +1,6 @@
 # Input stages of the input-stage study at the reference current per side (W and L in um)
-# Each stage lists its own groups; the shared groups come from sized/ota_do.tcl.
+# Each stage lists its own groups; the shared groups come from sized/ota_do.tcl,
+# and each candidate's bias cell from sized/bias_tune.tcl.
 
 stages {
     plain {
@@ -43,15 +44,6 @@ stages {
             input_centre {model nfet_g5v0d10v5 l 8.0 w 2.0 nf 1}
             tail         {model nfet_g5v0d10v5 l 4.0 w 6.8 nf 2}
             tail_centre  {model nfet_g5v0d10v5 l 4.0 w 2.4 nf 2}
-        }
-    }
-    triode {
-        stage triode
-        groups {
-            input       {model nfet_g5v0d10v5 l 2.0 w 5.0 nf 2}
-            degen       {model nfet_g5v0d10v5 l 4.0 w 4.0 nf 1}
-            degen_diode {model nfet_g5v0d10v5 l 8.0 w 1.0 nf 1}
-            tail        {model nfet_g5v0d10v5 l 4.0 w 9.0 nf 2}
         }
     }
 }

@@ -6,7 +6,7 @@ lappend auto_path [file join $root lib]
 package require elk
 
 proc usage {} {
-    puts stderr "usage: tclsh tools/input_stage_study.tcl ?-candidates FILE? ?-jobs N? ?-out DIR? ?-only NAMES?"
+    puts stderr "usage: tclsh tools/input_stage_study.tcl ?-candidates FILE? ?-jobs N? ?-out DIR? ?-only NAMES? ?-run yes|no?"
     exit 2
 }
 
@@ -21,7 +21,8 @@ set options [dict create \
     -candidates [file join $root tools input_stage_candidates.tcl] \
     -jobs 6 \
     -out [file join $root build input_stage] \
-    -only {}]
+    -only {} \
+    -run yes]
 if {[llength $argv] % 2} usage
 foreach {key value} $argv {
     if {![dict exists $options $key]} usage
@@ -33,6 +34,8 @@ if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 8} {
     exit 2
 }
 set out [file normalize [dict get $options -out]]
+set run [dict get $options -run]
+if {$run ni {yes no}} usage
 set only [split [string map {, " "} [dict get $options -only]]]
 set only [lsearch -all -inline -not -exact $only ""]
 
@@ -125,19 +128,15 @@ proc read_candidates {path} {
 }
 
 # Every group keeps its current density except the mirrors, which take the
-# candidate's width at L = 1 um, and the triode tops of the cascode biases,
-# which stay at W = 1 um with L set by the mirror width. The PMOS top runs at
-# a fifth of the mirror's W/L at a quarter of its current and the NMOS top at
-# an eighth. The NMOS side has headroom to spare at 3.0 V, so its mirror gets
-# more drain voltage, which holds gm/go at 5.5 V and low bias.
+# candidate's width at L = 1 um. The cell keeps its name, so that each
+# candidate's netlist holds an ota_do and a bias_tune of its own.
 proc variant {base name candidate} {
-    set specific {input input_narrow input_centre tail tail_centre degen degen_diode}
+    set specific {input input_narrow input_centre tail tail_centre}
     set scale [expr {[dict get $candidate current] / [dict get $base ibias]}]
     set stage_scale [expr {[dict get $candidate current] / [dict get $candidate reference]}]
     set width [dict get $candidate mirror_w]
 
     set record $base
-    dict set record cell [dict get $base cell]_$name
     dict set record stage [dict get $candidate stage]
     dict set record ibias [dict get $candidate current]
 
@@ -152,12 +151,6 @@ proc variant {base name candidate} {
             mirror_p - mirror_n {
                 dict set sizes w [tidy $width]
                 dict set sizes l 1.0
-                dict set sizes nf 1
-            }
-            vcp_top - vcn_top {
-                set share [expr {$group eq "vcp_top" ? 20.0 : 32.0}]
-                dict set sizes w 1.0
-                dict set sizes l [tidy [elk::cell::snap [expr {$share / $width}]]]
                 dict set sizes nf 1
             }
             default {
@@ -186,11 +179,29 @@ proc variant {base name candidate} {
 
 # decks
 
-proc sweep_deck {record netlist point} {
+# The bench's own .param line is followed by the candidate's Itune and, for
+# a lin run at a trimmed bias, its ratio, since ngspice keeps the later of
+# two definitions of a parameter. The sweeps check that Itune took.
+proc fixture {text bias {ratio ""}} {
+    set extra ".param itune=[format %g [dict get $bias ibias]]"
+    if {$ratio ne ""} {
+        append extra "\n.param bias=$ratio"
+    }
+    set count [regsub -line {^(\.param vcm=.*\mitune=\S+.*\mbias=1)$} $text "\\1\n$extra" text]
+    if {$count != 1} {
+        elk::study::fail bench "no single .param line with itune and bias=1"
+    }
+    set lines [regexp -all -inline -line {^xbias ITUNE VCP VCN VDD VSS \S+$} $text]
+    if {[llength $lines] != 1 || [lindex $lines 0 end] ne [dict get $bias cell]} {
+        elk::study::fail bench "no single xbias line for cell [dict get $bias cell]"
+    }
+    return $text
+}
+
+proc sweep_deck {name record bias netlist point} {
     global grid mim probe vcm
-    set cell [dict get $record cell]
-    set lines [list [header "$cell bias sweep and MIM capacitance at [point_name $point]" $point 1 0] \
-        ".include $netlist" [elk::bench::ac_sources $record $vcm] \
+    set lines [list [header "$name bias sweep and MIM capacitance at [point_name $point]" $point 1 0] \
+        ".include $netlist" [fixture [elk::bench::ac_sources $record $vcm] $bias] \
         "Vcap CAP 0 DC 0 AC 1" \
         "Xcap CAP 0 sky130_fd_pr__cap_mim_m3_1 w=[dict get $mim w] l=[dict get $mim l]" \
         .control "set num_threads=1" "set numdgt=10" \
@@ -205,10 +216,13 @@ proc sweep_deck {record netlist point} {
         op \
         "let supply_a = -i(vdd)" \
         "let replica_a = i(vorp) + i(vorn)" \
-        "let bias_a = [bias_current $record]" \
-        "echo \"supply_b\$bias_step = \$&supply_a\"" \
-        "echo \"replica_b\$bias_step = \$&replica_a\"" \
-        "echo \"bias_b\$bias_step = \$&bias_a\"" \
+        "let ota_a = [drain_sum xdut [elk::ota::devices $record] {s VDD}]" \
+        "let cell_a = [drain_sum xbias [elk::bias::devices $bias] {s VDD}]" \
+        "let itune_a = [drain_sum xbias [elk::bias::devices $bias] {d ITUNE g ITUNE}]"
+    foreach figure {supply replica ota cell itune} {
+        lappend lines "echo \"${figure}_b\$bias_step = \$&${figure}_a\""
+    }
+    lappend lines \
         "ac dec 10 1k 10Meg" \
         "let iout_re = real(i(vout))" \
         "let irep_re = real(i(vorp) - i(vorn))" \
@@ -235,72 +249,84 @@ proc sweep_deck {record netlist point} {
     return "[join $lines \n]\n"
 }
 
-# Current of the cell's own biasing: its IBIAS input and the three branches
-# that make PB, VCP and VCN. The bias cell of the section will make these
-# once for every OTA.
-proc bias_current {record} {
-    set terms [list "[dict get $record ibias] * \$bias_step"]
-    foreach device [elk::ota::devices $record] {
-        if {[dict get $device name] ni {MBCP MBPB MPCN}} {
-            continue
+# Sum of the drain currents of the instance's devices whose terminals
+# match, as an ngspice expression
+proc drain_sum {instance devices terminals} {
+    set terms {}
+    foreach device $devices {
+        set match 1
+        dict for {terminal net} $terminals {
+            if {[dict get $device $terminal] ne $net} {
+                set match 0
+            }
         }
+        if {!$match} continue
         set name [string tolower [dict get $device name]]
-        lappend terms "abs(@m.xdut.x$name.msky130_fd_pr__[dict get $device model]\[id\])"
+        lappend terms "abs(@m.$instance.x$name.msky130_fd_pr__[dict get $device model]\[id\])"
+    }
+    if {[llength $terms] == 0} {
+        elk::study::fail $instance "no device with $terminals"
     }
     return [join $terms " + "]
 }
 
+set step_figures {supply replica ota cell itune gm lag ratio gain}
+
 proc sweep_names {} {
-    global grid
+    global grid step_figures
     set names cap_f
     foreach ratio $grid {
-        foreach figure {supply replica bias gm lag ratio gain} {
+        foreach figure $step_figures {
             lappend names ${figure}_b$ratio
         }
     }
     return $names
 }
 
-proc mismatch_deck {record netlist seed} {
+proc instance {name cell ports nets} {
+    return "$name [lmap port $ports {dict get $nets $port}] $cell"
+}
+
+# The two OTAs of a pair share one bias cell, as OTA1 and OTA2 of the
+# section do, so the cell's own mismatch moves both and drops out of
+# gm1/gm2.
+proc mismatch_deck {name record bias netlist seed} {
     global nominal vcm
-    set cell [dict get $record cell]
     set count $elk::study::input::pairs_per_deck
-    set lines [list [header "$cell mismatch, seed $seed, $count pairs of OTAs" $nominal $seed 1] \
-        ".include $netlist" ".param vcm=$vcm ibias=[format %g [dict get $record ibias]]" \
+    set lines [list [header "$name mismatch, seed $seed, $count pairs of OTAs" $nominal $seed 1] \
+        ".include $netlist" ".param vcm=$vcm itune=[format %g [dict get $bias ibias]]" \
         "Vdd VDD 0 {vdd}" "Vss VSS 0 0" \
         "Vinp INP 0 DC {vcm} AC 0.5" "Vinn INN 0 DC {vcm} AC 0.5 180"]
     for {set pair 1} {$pair <= $count} {incr pair} {
+        set shared [format %02d $pair]
+        set bias_nets [dict create ITUNE ITUNE$shared VCP VCP$shared VCN VCN$shared VDD VDD VSS VSS]
+        lappend lines "Itune$shared 0 ITUNE$shared {itune}" \
+            [instance xbias$shared [dict get $bias cell] $elk::bias::ports $bias_nets]
         foreach side {a b} {
-            set id [format %02d%s $pair $side]
-            lappend lines "Ibias$id VDD IBIAS$id {ibias}" \
-                "Vout$id OUT$id 0 DC {vcm}" \
+            set id $shared$side
+            set nets [dict merge $bias_nets [dict create INP INP INN INN OUT OUT$id \
+                OUTRP OUTRP$id OUTRN OUTRN$id NB ITUNE$shared]]
+            lappend lines "Vout$id OUT$id 0 DC {vcm}" \
                 "Vorp$id OUTRP$id 0 DC {vcm}" \
                 "Vorn$id OUTRN$id 0 DC {vcm}" \
-                "x$id INP INN OUT$id OUTRP$id OUTRN$id IBIAS$id VDD VSS $cell"
+                [instance x$id [dict get $record cell] $elk::ota::ports $nets]
         }
     }
     lappend lines .control "set num_threads=1" "set numdgt=10" "ac lin 1 1e3 1e3"
     for {set pair 1} {$pair <= $count} {incr pair} {
         foreach side {a b} {
             set id [format %02d%s $pair $side]
-            set name [elk::study::input::pair_name $pair $side]
-            lappend lines "let $name = real(i(vout$id))" "print $name"
+            set sample [elk::study::input::pair_name $pair $side]
+            lappend lines "let $sample = real(i(vout$id))" "print $sample"
         }
     }
     lappend lines .endc .end
     return "[join $lines \n]\n"
 }
 
-# ngspice keeps the later of two definitions of a parameter, so the run's
-# bias goes on a line of its own after the bench's .param line.
-proc lin_deck {record netlist point bias note} {
-    set cell [dict get $record cell]
-    set title "$cell linear range at [point_name $point], bias $bias"
-    set text [elk::bench::lin $record]
-    set count [regsub -line {^(\.param vcm=.*\mbias=1)$} $text "\\1\n.param bias=$bias" text]
-    if {$count != 1} {
-        elk::study::fail $cell "the lin bench has no single .param line with bias=1"
-    }
+proc lin_deck {name record bias netlist point ratio note} {
+    set title "$name linear range at [point_name $point], bias $ratio"
+    set text [fixture [elk::bench::lin $record] $bias $ratio]
     set comment ""
     if {$note ne ""} {
         set comment "* $note\n"
@@ -313,42 +339,72 @@ foreach step $elk::bench::lin_steps {
     lappend lin_names gm_us_cm$step peak_ratio_cm$step compression_db_cm$step
 }
 
-# Writes the variant's record, netlist and first run folders
-proc prepare {base name candidate} {
+# Writes the variant's records, netlist and first run folders
+proc prepare {base base_bias name candidate} {
     global out sweep_points folders
     set record [variant $base $name $candidate]
     set text [elk::study::record_text $record \
         "ota_do study variant $name, written by tools/input_stage_study.tcl from sized/ota_do.tcl"]
     set record [elk::cell::parse $text "$name record"]
+    set bias_text [elk::study::record_text [elk::study::input::bias_variant $record $base_bias] \
+        "bias_tune for study variant $name, written by tools/input_stage_study.tcl from sized/bias_tune.tcl"]
+    set bias_cell [elk::cell::parse $bias_text "$name bias record"]
+    elk::study::input::check_side $record $bias_cell
+
     set directory [file join $out $name]
     file delete -force $directory
     elk::study::write_file [file join $directory record.tcl] $text
+    elk::study::write_file [file join $directory bias.tcl] $bias_text
     set netlist [file join $directory netlist.spice]
-    elk::study::write_file $netlist [elk::spice::subckt [dict get $record cell] $elk::ota::ports \
-        [elk::ota::devices $record] "[dict get $record cell], written by tools/input_stage_study.tcl"]
+    set cells {}
+    foreach cell [list $record $bias_cell] {
+        append cells [elk::spice::subckt [dict get $cell cell] [elk::cell::ports $cell] \
+            [elk::cell::devices $cell] "[dict get $cell cell] of $name, written by tools/input_stage_study.tcl"]
+    }
+    elk::study::write_file $netlist $cells
 
     foreach point $sweep_points {
         lappend folders [elk::study::run_folder [file join $directory sweep_[point_name $point]] \
-            [sweep_deck $record $netlist $point]]
+            [sweep_deck $name $record $bias_cell $netlist $point]]
     }
     for {set seed 1} {$seed <= $elk::study::input::decks} {incr seed} {
         lappend folders [elk::study::run_folder [file join $directory [format mc_%02d $seed]] \
-            [mismatch_deck $record $netlist $seed]]
+            [mismatch_deck $name $record $bias_cell $netlist $seed]]
     }
-    return [dict create record $record directory $directory netlist $netlist]
+    return [dict create record $record bias_cell $bias_cell directory $directory netlist $netlist]
 }
+
+# Within this the Itune diode carries the candidate's Itune times the step,
+# which shows that the deck's Itune and bias took, and the supply current is
+# the OTA's and the bias cell's.
+set current_tolerance 0.01
 
 # Reads the sweeps and the mismatch decks, and solves the trim
 proc first_figures {name entry} {
-    global sweep_points points nominal grid
+    global sweep_points points nominal grid step_figures current_tolerance
     dict with entry {}
+    set itune [dict get $bias_cell ibias]
     set sweeps {}
     foreach point $sweep_points {
-        set figures [elk::study::run_figures [file join $directory sweep_[point_name $point]] [sweep_names]]
+        set folder [file join $directory sweep_[point_name $point]]
+        set figures [elk::study::run_figures $folder [sweep_names]]
         set steps {}
         foreach ratio $grid {
-            foreach figure {supply replica bias gm lag ratio gain} {
+            foreach figure $step_figures {
                 dict set steps $ratio $figure [dict get $figures ${figure}_b$ratio]
+            }
+            set step [dict get $steps $ratio]
+            set expected [expr {$itune * $ratio}]
+            if {abs([dict get $step itune] / $expected - 1) > $current_tolerance} {
+                elk::study::fail $folder [format "Itune diode carries %.4g uA at %sx, not %.4g uA" \
+                    [expr {[dict get $step itune] * 1e6}] $ratio [expr {$expected * 1e6}]]
+            }
+            set own [expr {[dict get $step ota] + [dict get $step cell]}]
+            if {abs($own / [dict get $step supply] - 1) > $current_tolerance} {
+                elk::study::fail $folder [format \
+                    "supply %.4g uA at %sx is not the OTA's %.4g uA and the bias cell's %.4g uA" \
+                    [expr {[dict get $step supply] * 1e6}] $ratio [expr {[dict get $step ota] * 1e6}] \
+                    [expr {[dict get $step cell] * 1e6}]]
             }
         }
         if {[dict get $figures cap_f] <= 0} {
@@ -381,8 +437,8 @@ proc first_figures {name entry} {
     set spread [elk::study::input::spread [elk::study::input::samples $folders]]
 
     set high [dict get $reference steps 2.0]
-    set supply [elk::study::input::section_supply [dict get $high supply] [dict get $high replica] \
-        [dict get $high bias]]
+    set supply [elk::study::input::section_supply [dict get $high ota] [dict get $high replica] \
+        [dict get $high cell] [dict get $high itune]]
     return [dict create sweeps $sweeps trim $trim alpha $alpha spread $spread supply $supply]
 }
 
@@ -390,19 +446,19 @@ proc first_figures {name entry} {
 proc lin_plan {name entry point} {
     global nominal
     dict with entry {}
-    set bias 1
+    set ratio 1
     set note ""
     if {$point ne $nominal} {
         set trim [dict get $first trim [point_name $point]]
-        set bias [format %.4f [dict get $trim ratio]]
+        set ratio [format %.4f [dict get $trim ratio]]
         switch -- [dict get $trim reach] {
-            low {set note "needed Itune ratio is below the grid, run at its end ($bias)"}
-            high {set note "needed Itune ratio is beyond the grid, run at its end ($bias)"}
+            low {set note "needed Itune ratio is below the grid, run at its end ($ratio)"}
+            high {set note "needed Itune ratio is beyond the grid, run at its end ($ratio)"}
         }
     }
     set folder [elk::study::run_folder [file join $directory lin_[point_name $point]] \
-        [lin_deck $record $netlist $point $bias $note]]
-    return [dict create folder $folder bias $bias note $note]
+        [lin_deck $name $record $bias_cell $netlist $point $ratio $note]]
+    return [dict create folder $folder bias $ratio note $note]
 }
 
 proc lin_figures {entry point plan} {
@@ -426,6 +482,7 @@ proc lin_figures {entry point plan} {
 
 if {[catch {
     set base [elk::cell::read [file join $root sized ota_do.tcl]]
+    set base_bias [elk::cell::read [file join $root sized bias_tune.tcl]]
     set candidates [read_candidates [dict get $options -candidates]]
 } message]} {
     quit $message
@@ -443,9 +500,13 @@ file mkdir $out
 set folders {}
 set plan {}
 dict for {name candidate} $candidates {
-    if {[catch {dict set plan $name [prepare $base $name $candidate]} message]} {
+    if {[catch {dict set plan $name [prepare $base $base_bias $name $candidate]} message]} {
         quit "$name: $message"
     }
+}
+if {$run eq "no"} {
+    puts "records, netlists and first decks of [dict size $plan] candidates are in $out, nothing was run"
+    exit 0
 }
 
 set started [clock milliseconds]
@@ -496,6 +557,7 @@ dict for {name entry} $plan {
         set sweeps [dict get $first sweeps]
         set nominal_steps [dict get $sweeps [point_name $nominal] steps]
         set record [dict get $entry record]
+        set high [dict get $nominal_steps 2.0]
 
         set figures {}
         set notes {}
@@ -532,12 +594,13 @@ dict for {name entry} $plan {
         }
         dict set results $name [dict create \
             stage [dict get $record stage] current [dict get $record ibias] \
+            itune [dict get $entry bias_cell ibias] bias_cell [dict get $entry bias_cell] \
             mirror [dict get $record groups mirror_p] \
             figures $figures notes $notes \
             gm [dict get $nominal_steps 1.0 gm] alpha [dict get $first alpha] \
-            ota [dict get $nominal_steps 1.0 supply] ota_high [dict get $nominal_steps 2.0 supply] \
-            replicas_high [dict get $nominal_steps 2.0 replica] \
-            bias_high [dict get $nominal_steps 2.0 bias] \
+            ota [dict get $nominal_steps 1.0 ota] ota_high [dict get $high ota] \
+            replicas_high [dict get $high replica] \
+            cell_high [dict get $high cell] itune_high [dict get $high itune] \
             replica_least [tcl::mathfunc::min {*}$ratios] replica_greatest [tcl::mathfunc::max {*}$ratios] \
             mean [dict get $spread mean] \
             qd_sample [expr {[dict get $spread worst_sample] + 1}] \
@@ -617,14 +680,14 @@ set where {
     gain_high "12 points at 2x"
     sigma "200 mismatch samples at tt, 3.3 V, 27 C"
     qd "the first 40 of those samples, Qd = sqrt(gm1 C2/(gm2 C1))"
-    supply "from one OTA at tt, 3.3 V, 27 C at 2x"
+    supply "from one OTA and its bias cell at tt, 3.3 V, 27 C at 2x"
 }
 dict for {bar entry} $elk::study::input::bars {
     lappend lines [row [list [dict get $entry label] [elk::study::input::limit_text $bar] [dict get $where $bar]]]
 }
 lappend lines ""
 
-set header {candidate stage "current per side (uA)" "mirror W/L (um)" \
+set header {candidate stage "current per side (uA)" "Itune (uA)" "mirror W/L (um)" \
     "gm at 1x (uS)" alpha "Itune least" at "Itune greatest" at "worst lag (deg)" at \
     "least gm/go 0.5x, 1x" at "least gm/go 2x" at "least peak ratio" at "worst compression (dB)" at \
     "sigma gm1/gm2 (%)" "worst Qd error (%)" sample "OTA at 1x (uA)" "OTA at 2x (uA)" \
@@ -646,6 +709,7 @@ dict for {name result} $results {
     lassign [worst_of [dict get $figures compression_db] greatest] compression compression_at
     lassign [elk::study::input::sample_place $qd_sample] seed pair
     lappend lines [row [list $name $stage [format %.1f [expr {$current * 1e6}]] \
+        [format %.3f [expr {$itune * 1e6}]] \
         "[dict get $mirror w]/[dict get $mirror l]" [format %.2f [expr {$gm * 1e6}]] [format %.3f $alpha] \
         [trim_text $trim_low [dict get $reach $trim_low_at]] $trim_low_at \
         [trim_text $trim_high [dict get $reach $trim_high_at]] $trim_high_at \
@@ -735,11 +799,11 @@ dict for {name result} $results {
 lappend lines ""
 
 lappend lines "Section supply at Itune 2x (uA)" "" \
-    [row {candidate "I_ota" "I_rep" "own bias" "OTA1" "OTA2" "OTA3" "bias cell and ITUNE" "section"}] [rule 9]
+    [row {candidate "I_ota" "I_rep" "bias cell" "Itune" "OTA1" "OTA2" "OTA3" "bias cell and ITUNE" "section"}] [rule 10]
 dict for {name result} $results {
     dict with result {}
-    set parts [elk::study::input::section_parts $ota_high $replicas_high $bias_high]
-    lappend lines [row [concat $name [lmap value [list $ota_high $replicas_high $bias_high \
+    set parts [elk::study::input::section_parts $ota_high $replicas_high $cell_high $itune_high]
+    lappend lines [row [concat $name [lmap value [list $ota_high $replicas_high $cell_high $itune_high \
         [dict get $parts ota1] [dict get $parts ota2] [dict get $parts ota3] [dict get $parts bias] \
         [dict get $parts section]] {format %.1f [expr {$value * 1e6}]}]]]
 }

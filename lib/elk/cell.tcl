@@ -117,6 +117,24 @@ proc elk::cell::check {record source} {
     return $record
 }
 
+# The namespace that draws a cell's devices and ports, by the record's cell
+proc elk::cell::topology {record} {
+    set cell [dict get $record cell]
+    switch -- $cell {
+        ota_do {return elk::ota}
+        bias_tune {return elk::bias}
+    }
+    fail $cell "no topology for cell '$cell' (known: ota_do, bias_tune)"
+}
+
+proc elk::cell::ports {record} {
+    return [set [topology $record]::ports]
+}
+
+proc elk::cell::devices {record} {
+    return [[topology $record]::devices $record]
+}
+
 # Finger width snapped to the drawing grid
 proc elk::cell::snap {width} {
     variable grid

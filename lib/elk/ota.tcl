@@ -1,17 +1,19 @@
 # Double-output symmetrical OTA: device list from a size record
 
 namespace eval elk::ota {
-    variable ports {INP INN OUT OUTRP OUTRN IBIAS VDD VSS}
+    variable ports {INP INN OUT OUTRP OUTRN NB VCP VCN VDD VSS}
 
     # name group role drain gate source bulk
     # Roles: unit is the group's size, replica is trimmed by replica_ratio.
     # The input stage and its tails come from the record's stage, the rest
     # is shared by every stage.
     #
-    # Each cascode bias is a stack of two devices on one gate. The lower one
-    # copies the cascode at its current density, and the upper one works in
-    # triode at a fraction of the mirror's W/L for its current, so the mirror
-    # keeps about one overdrive across it at any bias current.
+    # The cell has no bias of its own: the tail gate NB and the cascode
+    # gates VCP and VCN come from the bias cell bias_tune. Each PMOS cascode
+    # sits in its own well with its bulk on its source, so that the
+    # substrate current of impact ionisation, which at 5.5 V and -40 C is
+    # most of the output conductance, returns through the cascode instead
+    # of bypassing it.
 
     # the two offset pairs of the doublet and the triplet
     variable offset_pairs {
@@ -25,8 +27,8 @@ namespace eval elk::ota {
         MBN2   input        unit dn   INN   tb   VSS
     }
     variable offset_tails {
-        MTAILA tail         unit ta   IBIAS VSS  VSS
-        MTAILB tail         unit tb   IBIAS VSS  VSS
+        MTAILA tail         unit ta   NB    VSS  VSS
+        MTAILB tail         unit tb   NB    VSS  VSS
     }
 
     variable stages [dict create \
@@ -35,8 +37,8 @@ namespace eval elk::ota {
             MINP2  input        unit dp   INP   tail VSS
             MINN1  input        unit dn   INN   tail VSS
             MINN2  input        unit dn   INN   tail VSS
-            MTAIL1 tail         unit tail IBIAS VSS  VSS
-            MTAIL2 tail         unit tail IBIAS VSS  VSS
+            MTAIL1 tail         unit tail NB    VSS  VSS
+            MTAIL2 tail         unit tail NB    VSS  VSS
         } \
         doublet [concat $offset_pairs $offset_tails] \
         triplet [concat $offset_pairs {
@@ -45,33 +47,10 @@ namespace eval elk::ota {
             MCN1   input_centre unit dn   INN   tc   VSS
             MCN2   input_centre unit dn   INN   tc   VSS
         } $offset_tails {
-            MTAILC tail_centre  unit tc   IBIAS VSS  VSS
-        }] \
-        triode {
-            MINP1  input        unit dp   INP   sa   VSS
-            MINP2  input        unit dp   INP   sa   VSS
-            MINN1  input        unit dn   INN   sb   VSS
-            MINN2  input        unit dn   INN   sb   VSS
-            MDGA   degen        unit sa   VG    mid  VSS
-            MDGB   degen        unit mid  VG    sb   VSS
-            MDGR   degen_diode  unit VG   VG    mid  VSS
-            MPDG   bias_p       unit VG   PB    VDD  VDD
-            MTAILA tail         unit sa   IBIAS VSS  VSS
-            MTAILB tail         unit sb   IBIAS VSS  VSS
-        }]
+            MTAILC tail_centre  unit tc   NB    VSS  VSS
+        }]]
 
     variable common {
-        MBD    bias_n    unit    IBIAS IBIAS VSS VSS
-        MBCP   bias_c    unit    VCP  IBIAS VSS VSS
-        MBPB   bias_c    unit    PB   IBIAS VSS VSS
-
-        MPPB   bias_p    unit    PB   PB   VDD VDD
-        MPCN   bias_p    unit    VCN  PB   VDD VDD
-        MPCT   vcp_top   unit    xcp  VCP  VDD VDD
-        MPCB   vcp_diode unit    VCP  VCP  xcp VDD
-        MNCT   vcn_top   unit    xcn  VCN  VSS VSS
-        MNCB   vcn_diode unit    VCN  VCN  xcn VSS
-
         MPDP   mirror_p  unit    sdp  dp   VDD VDD
         MPOP   mirror_p  unit    sop  dp   VDD VDD
         MPRP   mirror_p  replica srp  dp   VDD VDD
@@ -79,12 +58,12 @@ namespace eval elk::ota {
         MPON   mirror_p  unit    son  dn   VDD VDD
         MPRN   mirror_p  replica srn  dn   VDD VDD
 
-        MCDP   cascode_p unit    dp    VCP sdp VDD
-        MCOP   cascode_p unit    OUT   VCP sop VDD
-        MCRP   cascode_p replica OUTRP VCP srp VDD
-        MCDN   cascode_p unit    dn    VCP sdn VDD
-        MCON   cascode_p unit    nd    VCP son VDD
-        MCRN   cascode_p replica OUTRN VCP srn VDD
+        MCDP   cascode_p unit    dp    VCP sdp sdp
+        MCOP   cascode_p unit    OUT   VCP sop sop
+        MCRP   cascode_p replica OUTRP VCP srp srp
+        MCDN   cascode_p unit    dn    VCP sdn sdn
+        MCON   cascode_p unit    nd    VCP son son
+        MCRN   cascode_p replica OUTRN VCP srn srn
 
         MNMD   mirror_n  unit    snd  nd   VSS VSS
         MNMO   mirror_n  unit    sno  nd   VSS VSS

@@ -540,7 +540,16 @@ namespace eval elk::study::input {
     variable replica_ota1 1.0592
     variable replica_ota2 0.34509
     variable ota3_share 0.25
-    variable itune_high 10e-6
+
+    # Bias cell of a candidate. Itune is the current per side over 2.4, and
+    # every branch of the cell carries Itune/2. A cascode copy runs at the
+    # density of the cascodes it copies, and a triode top at a W/L this many
+    # times under that of the mirror its cascode serves, per unit current.
+    variable side_over_itune 2.4
+    variable copies {vcp_diode cascode_p vcn_diode cascode_n}
+    variable tops {vcp_top {mirror_p 3.5} vcn_top {mirror_n 6.0}}
+    variable scaled_groups {bias_p}
+    variable side_tolerance 0.005
 
     # Every limit of the pick, once. Kind least and most bound one side,
     # within both. A figure is a dict of point to value, and a bar is met
@@ -635,30 +644,156 @@ proc elk::study::input::alpha {grid gms} {
 
 # Section supply
 
-# The OTA's own biasing (its IBIAS input and the PB, VCP and VCN branches)
-# is counted once for the section, because the bias cell makes it once for
-# all three OTAs at their common current densities, and ITUNE comes on top.
-proc elk::study::input::section_parts {ota replicas bias} {
+# One bias cell serves the three OTAs of the section, so its supply current
+# is counted once, and ITUNE comes on top. ota is one OTA's own supply
+# current and cell that of the bias cell, Itune left out.
+proc elk::study::input::section_parts {ota replicas cell itune} {
     variable replica_ota1
     variable replica_ota2
     variable ota3_share
-    variable itune_high
     set ota [elk::study::number supply "OTA current" $ota]
     set replicas [elk::study::number supply "replica current" $replicas]
-    set bias [elk::study::number supply "bias current" $bias]
-    if {$ota <= 0 || $replicas < 0 || $bias < 0 || $replicas + $bias >= $ota} {
-        elk::study::fail supply "OTA current $ota A with replica current $replicas A and bias current $bias A"
+    set cell [elk::study::number supply "bias cell current" $cell]
+    set itune [elk::study::number supply "Itune" $itune]
+    if {$ota <= 0 || $replicas < 0 || $replicas >= $ota} {
+        elk::study::fail supply "OTA current $ota A with replica current $replicas A"
     }
-    set core [expr {$ota - $bias}]
-    set ota2 [expr {$core - $replicas * (1 - $replica_ota2 / $replica_ota1)}]
-    set ota3 [expr {$ota3_share * ($core - $replicas)}]
-    set cell [expr {$bias + $itune_high}]
-    return [dict create ota1 $core ota2 $ota2 ota3 $ota3 bias $cell \
-        section [expr {$core + $ota2 + $ota3 + $cell}]]
+    if {$cell <= 0 || $itune <= 0} {
+        elk::study::fail supply "bias cell current $cell A and Itune $itune A must be positive"
+    }
+    set ota2 [expr {$ota - $replicas * (1 - $replica_ota2 / $replica_ota1)}]
+    set ota3 [expr {$ota3_share * ($ota - $replicas)}]
+    set bias [expr {$cell + $itune}]
+    return [dict create ota1 $ota ota2 $ota2 ota3 $ota3 bias $bias \
+        section [expr {$ota + $ota2 + $ota3 + $bias}]]
 }
 
-proc elk::study::input::section_supply {ota replicas bias} {
-    return [dict get [section_parts $ota $replicas $bias] section]
+proc elk::study::input::section_supply {ota replicas cell itune} {
+    return [dict get [section_parts $ota $replicas $cell $itune] section]
+}
+
+# Bias cell of a candidate
+
+# Total drawn width of the OTA's tails, with their L and model. The bias
+# cell's diode copies every tail, so the tails must share one L and model.
+proc elk::study::input::tails {ota} {
+    set width 0.0
+    set kinds {}
+    foreach device [elk::ota::devices $ota] {
+        if {[dict get $device group] ni {tail tail_centre}} {
+            continue
+        }
+        set width [expr {$width + [dict get $device w] * [dict get $device nf]}]
+        lappend kinds [list [dict get $device l] [dict get $device model]]
+    }
+    set kinds [lsort -unique $kinds]
+    if {[llength $kinds] != 1} {
+        elk::study::fail [dict get $ota cell] "tails differ in L or model ([join $kinds {, }])"
+    }
+    return [concat $width [lindex $kinds 0]]
+}
+
+# A width or length snapped to the grid, within 0.5 % of the exact one
+proc elk::study::input::fitted {value where} {
+    set snapped [elk::cell::snap $value]
+    if {abs($snapped / $value - 1) > 0.005} {
+        elk::study::fail $where [format "%g um is off the exact %.4f um by more than 0.5 %%" \
+            $snapped $value]
+    }
+    return [expr {double([format %.3f $snapped])}]
+}
+
+# Sizes of the bias cell for an OTA record, from the committed bias record
+proc elk::study::input::bias_variant {ota base} {
+    variable side_over_itune
+    variable copies
+    variable tops
+    variable scaled_groups
+
+    set current [elk::study::number bias "current per side" [dict get $ota ibias]]
+    if {$current <= 0} {
+        elk::study::fail bias "current per side $current is not positive"
+    }
+    set itune [expr {$current / $side_over_itune}]
+    set branch [expr {$itune / 2}]
+    set scale [expr {$itune / [dict get $base ibias]}]
+
+    # both records hold every group they use
+    elk::ota::devices $ota
+    foreach group [elk::bias::groups $base] {
+        if {![dict exists $base groups $group]} {
+            elk::study::fail [dict get $base cell] "missing key 'groups $group'"
+        }
+    }
+    set own [dict get $ota groups]
+
+    set groups {}
+    dict for {group sizes} [dict get $base groups] {
+        if {$group eq "mirror_in"} {
+            lassign [tails $ota] width length model
+            set fingers [dict get $sizes nf]
+            set exact [expr {$branch * $width / (2 * $current) / $fingers}]
+            set sizes [list model $model l $length w [fitted $exact "bias mirror_in w"] nf $fingers]
+        } elseif {[dict exists $copies $group]} {
+            set served [dict get $own [dict get $copies $group]]
+            set width [expr {[dict get $served w] * [dict get $served nf]}]
+            set exact [expr {$branch * $width / $current}]
+            set sizes [list model [dict get $served model] l [dict get $served l] \
+                w [fitted $exact "bias $group w"] nf 1]
+        } elseif {[dict exists $tops $group]} {
+            lassign [dict get $tops $group] mirror factor
+            set served [dict get $own $mirror]
+            set ratio [expr {[dict get $served w] * [dict get $served nf] / [dict get $served l]}]
+            set top [expr {$branch / $current * $ratio / $factor}]
+            set width [dict get $sizes w]
+            set sizes [list model [dict get $served model] \
+                l [fitted [expr {$width / $top}] "bias $group l"] w $width nf 1]
+        } elseif {$group in $scaled_groups} {
+            set sizes [elk::study::scaled $sizes $scale "bias $group"]
+        } else {
+            elk::study::fail [dict get $base cell] "no rule to size group $group for a candidate"
+        }
+        dict set groups $group $sizes
+    }
+
+    set record $base
+    dict set record ibias [format %.6g $itune]
+    dict set record groups $groups
+    return $record
+}
+
+# Current per side that the bias cell sets in the OTA's tails: the density
+# of its Itune diode times the tails' width
+proc elk::study::input::side_current {ota bias} {
+    lassign [tails $ota] width length model
+    set diode 0.0
+    foreach device [elk::bias::devices $bias] {
+        if {[dict get $device d] ne "ITUNE" || [dict get $device g] ne "ITUNE"} {
+            continue
+        }
+        if {[dict get $device l] != $length || [dict get $device model] ne $model} {
+            elk::study::fail [dict get $bias cell] [format \
+                "diode %s (%s, L = %g um) does not match the tails (%s, L = %g um)" \
+                [dict get $device name] [dict get $device model] [dict get $device l] $model $length]
+        }
+        set diode [expr {$diode + [dict get $device w] * [dict get $device nf]}]
+    }
+    if {$diode == 0} {
+        elk::study::fail [dict get $bias cell] "no diode on ITUNE"
+    }
+    return [expr {[dict get $bias ibias] * $width / $diode / 2}]
+}
+
+proc elk::study::input::check_side {ota bias} {
+    variable side_tolerance
+    set side [side_current $ota $bias]
+    set ratio [expr {$side / [dict get $ota ibias]}]
+    if {abs($ratio - 1) > $side_tolerance} {
+        elk::study::fail [dict get $bias cell] [format \
+            "the tails run at %.4f uA per side, %+.2f %% off the OTA's ibias of %.4f uA" \
+            [expr {$side * 1e6}] [expr {($ratio - 1) * 100}] [expr {[dict get $ota ibias] * 1e6}]]
+    }
+    return $ratio
 }
 
 # Mismatch samples

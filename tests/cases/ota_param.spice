@@ -1,8 +1,13 @@
 * ota_do stand-in set by .param gm, go, fpole and ratio from the test
-.subckt ota_do INP INN OUT OUTRP OUTRN IBIAS VDD VSS
-* bias input
-Rbias IBIAS VSS 100k
 
+* bias cell: Itune into 100 kOhm, cascode gates tied down
+.subckt bias_tune ITUNE VCP VCN VDD VSS
+Rtune ITUNE VSS 100k
+Rcp VCP VSS 1Meg
+Rcn VCN VSS 1Meg
+.ends bias_tune
+
+.subckt ota_do INP INN OUT OUTRP OUTRN NB VCP VCN VDD VSS
 * differential input
 Ediff vd 0 INP INN 1
 

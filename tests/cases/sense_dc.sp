@@ -1,13 +1,14 @@
 * ota_do output sense at DC, read as voltages across 1 kOhm loads
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Ibias VDD IBIAS 9.2u
+Itune 0 ITUNE 5u
 Vinp INP 0 1.5005
 Vinn INN 0 1.4995
 Rload OUT 0 1k
 Rloadp OUTRP 0 1k
 Rloadn OUTRN 0 1k
-xdut INP INN OUT OUTRP OUTRN IBIAS VDD VSS ota_do
+xbias ITUNE VCP VCN VDD VSS bias_tune
+xdut INP INN OUT OUTRP OUTRN ITUNE VCP VCN VDD VSS ota_do
 
 .control
 set num_threads=1

@@ -4,9 +4,13 @@ elkbiquadsizer sizes, draws and signs off gm-C filter sections on the SKY130 5 V
 
 The sizer reads a rational target H(s) from targets/, factors it with its own root finder, splits it into Fig. 2 sections and a lossy integrator, and writes the ideal component values of each section into a sizing record under sized/. The first target is the fifth-order inverse Gaussian of the paper's Section 4, and the first-release section is its higher-Q pole pair placed at f0d = 1.00 MHz. How the sizer works is in doc/sizer.md.
 
-The first cell is the double-output transconductor `ota_do`, with a multi-tanh triplet as its input stage. Its sizes live in sized/ota_do.tcl, which the netlist writer, the bench writers and the Magic layout generator all read. How it was sized is described in the design note ota_do, the double-output transconductor. The input stage, the current per side and the mirror width were chosen by the input-stage study, which runs every candidate at the corners and over mismatch (1458 ngspice runs, which took 729 s with seven at once in the run that its report gives):
+The first cells are the double-output transconductor `ota_do`, with a multi-tanh triplet as its input stage, and the bias cell `bias_tune`, which takes the tuning current Itune and makes the tail and cascode biases of every OTA from it. Their sizes live in sized/ota_do.tcl and sized/bias_tune.tcl, which the netlist writer, the bench writers and the Magic layout generator all read. How they were sized is described in the design notes ota_do, the double-output transconductor, and bias_tune, the bias cell of the section. The input stage, the current per side and the mirror width were chosen by the input-stage study, which runs every candidate with its own bias cell at the corners and over mismatch (1215 ngspice runs for its 45 candidates; its report comes from an earlier run of 1458, with the triode stage and the cell's own bias, which took 729 s with seven at once):
 
     tclsh tools/input_stage_study.tcl -jobs 7     # writes build/input_stage/table.md
+
+The saturation survey runs both cells from their schematics at the 12 row points, at 0.5x, 1x and 2x Itune and at input common modes of 1.25, 1.5 and 1.75 V, and lists every device short of saturation (doc/bias_survey.md, about 5 s):
+
+    tclsh tools/bias_survey.tcl -jobs 4
 
 ## Commands
 
@@ -27,9 +31,12 @@ The second command sizes the first-release section and prints its pairing candid
 
 With `-o FILE` it also writes the sizing record, once the product check has passed. The views of a cell come from its size record:
 
-    bin/elkbiquadsizer netlist ota_do      # the schematic as SPICE
-    bin/elkbiquadsizer bench ota_do ac     # the AC testbench of the OTA
-    bin/elkbiquadsizer bench ota_do lin    # its linear-range testbench
+    bin/elkbiquadsizer netlist ota_do          # the schematic as SPICE
+    bin/elkbiquadsizer bench ota_do ac         # the AC testbench of the OTA, with the bias cell
+    bin/elkbiquadsizer bench ota_do lin        # its linear-range testbench
+    bin/elkbiquadsizer netlist bias_tune       # the bias cell
+    bin/elkbiquadsizer bench bias_tune dc      # its supply current and the OTA's current per side against Itune
+    bin/elkbiquadsizer bench bias_tune start   # start-up from a supply ramp with Itune applied
 
 ## Tools
 

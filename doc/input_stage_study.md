@@ -2,6 +2,8 @@
 
 The input stage of ota_do decides how much gm the tail current buys, how far the input can swing before the output current compresses, and how gm follows Itune. In the section these pull against each other. A degenerated stage has a wider linear range but less gm per current, so gm/go falls, and its gm may follow Itune more weakly, so the trim range must be wider. The current per side and the width of the PMOS and NMOS mirrors then trade matching and gain at twice the bias against the supply current. This study runs every combination of five input stages, three currents per side and two mirror widths on the schematic, and picks one.
 
+The report below comes from the run at commit f4ed5fa and was not re-run. Since then ota_do has handed its bias branches to the bias cell bias_tune and lost its triode stage. The tool at this commit builds every candidate as ota_do with a bias_tune scaled to it, at an Itune of the current per side over 2.4, and counts one bias cell and ITUNE in the section supply in place of each OTA's own bias. It no longer runs the triode stage, which leaves 45 candidates, so its figures would differ from those below. Only one candidate's decks at tt, 3.3 V, 27 C were run to check it.
+
 ## Candidates
 
 The stages are listed in tools/input_stage_candidates.tcl with their groups at a reference current of 9.2 uA per side. Their netlists come from the stage topologies of the OTA netlist writer, and every stage shares the mirrors, cascodes and cascode biases of ota_do.

@@ -1,13 +1,14 @@
 # ota_do, the double-output transconductor
 
-ota_do is the symmetrical current-mirror OTA of the section, with a second pair of outputs. A linearised NMOS input stage works into two PMOS diodes. Each diode is copied 1:1 to an output branch, and side B is folded back by an NMOS mirror, so the main output delivers gm (INP - INN). A third PMOS on each diode, at the ratio 1/k1, gives the replica outputs OUTRP and OUTRN. Every branch that ends on an output, the replicas included, has a low-voltage cascode at L = 4 um. The tails are mirrored from the IBIAS input, and for now the cell makes its own cascode biases. The bias cell of the section will take them over.
+ota_do is the symmetrical current-mirror OTA of the section, with a second pair of outputs. A linearised NMOS input stage works into two PMOS diodes. Each diode is copied 1:1 to an output branch, and side B is folded back by an NMOS mirror, so the main output delivers gm (INP - INN). A third PMOS on each diode, at the ratio 1/k1, gives the replica outputs OUTRP and OUTRN. Every branch that ends on an output, the replicas included, has a low-voltage cascode at L = 4 um. The cell has no bias of its own. Its tail gate NB and its cascode gates VCP and VCN come from the bias cell bias_tune, which makes them from Itune (see bias_tune, the bias cell of the section).
 
 | port | direction | description |
 |---|---|---|
 | INP, INN | input | differential input, common mode 1.25 V to 1.75 V |
 | OUT | output | main output, gm (INP - INN) |
 | OUTRP, OUTRN | output | replica outputs, 1/k1 times the currents of sides A and B |
-| IBIAS | input | bias current into an NMOS diode, 12 uA nominal |
+| NB | input | tail gate, the ITUNE line of the bias cell; 12 uA per side at Itune = 5 uA |
+| VCP, VCN | input | PMOS and NMOS cascode gates from the bias cell |
 | VDD, VSS | supply | 3.0 V to 5.5 V, ground |
 
 ## Input stage
@@ -18,22 +19,17 @@ A plain pair at this current would give about 190 uS and hold its gm only to abo
 
 ## Sizes
 
-The sizes are in sized/ota_do.tcl, which is the record of the study's candidate triplet_i12u0_w5 with the replica trim set on the OTA bench. The netlist writer, the bench writers and the layout generator all read that dict. In the dict w is the finger width, so the SPICE width is w times nf. The input devices are split in halves (suffixes 1 and 2), so that each sub-pair can be drawn in common centroid.
+The sizes are in sized/ota_do.tcl, which is the record of the study's candidate triplet_i12u0_w5 with the replica trim set on the OTA bench and three times its tail fingers at the same current. The netlist writer, the bench writers and the layout generator all read that dict. In the dict w is the finger width, so the SPICE width is w times nf. The input devices are split in halves (suffixes 1 and 2), so that each sub-pair can be drawn in common centroid.
 
 | group | devices | device | L (um) | finger W (um) x nf | current |
 |---|---|---|---|---|---|
 | input | MAP1, MAP2, MBN1, MBN2 (wide) | nfet_g5v0d10v5 | 2 | 5.87 x 5, per half | 9.6 uA per pair at balance |
 | input_narrow | MAN1, MAN2, MBP1, MBP2 | nfet_g5v0d10v5 | 8 | 3.26 x 2, per half | |
 | input_centre | MCP1, MCP2, MCN1, MCN2 | nfet_g5v0d10v5 | 8 | 2.61 x 1, per half | 2.4 uA per side |
-| tail | MTAILA, MTAILB | nfet_g5v0d10v5 | 4 | 8.35 x 2 | 9.6 uA each |
-| tail_centre | MTAILC | nfet_g5v0d10v5 | 4 | 4.175 x 2 | 4.8 uA |
-| bias_n | MBD (diode) | nfet_g5v0d10v5 | 4 | 10.435 x 2 | 12 uA |
-| bias_c | MBCP, MBPB | nfet_g5v0d10v5 | 4 | 5.215 x 1 | 3 uA each |
-| bias_p | MPPB (diode), MPCN | pfet_g5v0d10v5 | 4 | 5.215 x 1 | 3 uA each |
-| vcp_top, vcp_diode | MPCT, MPCB | pfet_g5v0d10v5 | 4, 4 | 1 x 1, 7.825 x 1 | 3 uA |
-| vcn_top, vcn_diode | MNCT, MNCB | nfet_g5v0d10v5 | 6.4, 4 | 1 x 1, 5.215 x 1 | 3 uA |
+| tail | MTAILA, MTAILB | nfet_g5v0d10v5 | 4 | 8.35 x 6 | 9.6 uA each |
+| tail_centre | MTAILC | nfet_g5v0d10v5 | 4 | 4.175 x 6 | 4.8 uA |
 | mirror_p | MPDP, MPOP, MPDN, MPON, replicas MPRP, MPRN | pfet_g5v0d10v5 | 1 | 5 x 1 (replicas 5.295) | 12 uA |
-| cascode_p | MCDP, MCOP, MCDN, MCON, replicas MCRP, MCRN | pfet_g5v0d10v5 | 4 | 7.825 x 4 (replicas 8.285) | 12 uA |
+| cascode_p | MCDP, MCOP, MCDN, MCON, replicas MCRP, MCRN, each with its bulk on its source | pfet_g5v0d10v5 | 4 | 7.825 x 4 (replicas 8.285) | 12 uA |
 | mirror_n | MNMD, MNMO | nfet_g5v0d10v5 | 1 | 5 x 1 | 12 uA |
 | cascode_n | MCNMD, MCNMO | nfet_g5v0d10v5 | 4 | 5.215 x 4 | 12 uA |
 
@@ -41,51 +37,32 @@ The diode paths of both mirrors are wide-swing cascodes: the cascode sits inside
 
 ## Cascode bias
 
-Each cascode bias is a stack of two devices on one gate, fed with a quarter of IBIAS. The lower device (MPCB, MNCB) copies the cascode at its own current density, so it sits at the cascode's VGS with the same body effect. The upper device (MPCT, MNCT) works in triode at a fifth (PMOS) or an eighth (NMOS) of the mirror's W/L for its current, and its drop is what the mirror gets across it. Both scale with the overdrive, so the bias follows the current. The old single diodes (a W/L = 1/8 PMOS) needed 2.7 V at twice the bias, 3.0 V and 125 C (design review R13).
+The cascode gates come from the bias cell, where each is a stack of a copy of the cascode at its current density and a triode device whose drop is what the mirror gets across it. How that stack was sized is in the note of the bias cell.
 
-The stack still trades one end of the bias range against the other. A larger PMOS ratio gives the mirror more drain voltage at half the bias and cold, but the output cascode then runs out of headroom at twice the bias, 3.0 V and 125 C. The NMOS side has headroom to spare at 3.0 V, so it gets the larger ratio. The bias cell of the section will replace these branches.
-
-Note that the output cascodes are at L = 4 um, not 2 um. In the kit's pfet_g5v0d10v5 the L = 2 um bin gives a much higher gds at 125 C, and the L = 3 um W = 4.5 um fingers fall between bins and give a bulk current of nearly 200 nS. At L = 4 um and 5.5 V the kit's model gives the cascode a drain-to-bulk current that grows with VDS at about 1.1 nS per uA of drain current. That is most of go at 5.5 V and cold, and it is why gm/go is lowest at 5.5 V.
+Each PMOS cascode sits in a well of its own with its bulk on its source. Note that the output cascodes are at L = 4 um, not 2 um. In the kit's pfet_g5v0d10v5 the L = 2 um bin gives a much higher gds at 125 C, and the L = 3 um W = 4.5 um fingers fall between bins and give a bulk current of nearly 200 nS. At L = 4 um and 5.5 V the kit's model gives the cascode a drain-to-bulk current that grows with VDS. With the bulk on VDD that current bypassed the cascode and was most of go at 5.5 V and cold (3.4 nA, or 10.8 of 15.8 nS, at half the bias, ff, -40 C, from an operating point of the schematic). With the bulk on the source it returns through the cascode, which the mirror device feeds at a fixed current.
 
 ## Figures
 
-The rows of signoff/biquad_hq.toml hold the OTA at tt, ss and ff, each at 3.0 and 5.5 V and at -40 and 125 C. Every run below uses the kit's combined models (sky130A/libs.tech/combined under $PDK_ROOT, with the corner's R and C files), ngspice 45 in HSPICE compatibility mode with one thread, through signoff.
+The rows of signoff/biquad_hq.toml hold the OTA at tt, ss and ff, each at 3.0 and 5.5 V and at -40 and 125 C, with the bias cell in the bench and Itune at 0.5x, 1x and 2x of 5 uA. The table comes from `signoff run signoff/biquad_hq.toml` on the tree committed with the bias cell, after extraction (parasitics "c"), with the kit's combined models (sky130A/libs.tech/combined under $PDK_ROOT, with the corner's R and C files) and ngspice 45 in HSPICE compatibility mode with one thread. The lag is in degrees at 1 MHz.
 
-On the schematic (`signoff sim signoff/biquad_hq.toml ota --schematic`, on the tree committed with this record):
+| point | gm (uS) | gm/go at 0.5x | gm/go | gm/go at 2x | lag at 0.5x | lag | lag at 2x | replica ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt, 3.0 V, -40 C | 53.96 | 3571 | 3821 | 3133 | 0.747 | 0.549 | 0.412 | 1.0598 |
+| tt, 5.5 V, -40 C | 54.41 | 4143 | 4825 | 4985 | 0.645 | 0.480 | 0.363 | 1.0597 |
+| tt, 3.0 V, 125 C | 38.42 | 2969 | 2644 | 1243 | 1.229 | 0.926 | 0.857 | 1.0604 |
+| tt, 5.5 V, 125 C | 38.64 | 3946 | 4362 | 3645 | 1.120 | 0.867 | 0.822 | 1.0606 |
+| ss, 3.0 V, -40 C | 57.10 | 4027 | 4269 | 3426 | 0.782 | 0.563 | 0.414 | 1.0603 |
+| ss, 5.5 V, -40 C | 57.56 | 4689 | 5453 | 5598 | 0.681 | 0.494 | 0.365 | 1.0603 |
+| ss, 3.0 V, 125 C | 39.57 | 3254 | 2825 | 1223 | 1.235 | 0.919 | 0.844 | 1.0611 |
+| ss, 5.5 V, 125 C | 39.80 | 4363 | 4780 | 3898 | 1.124 | 0.855 | 0.805 | 1.0612 |
+| ff, 3.0 V, -40 C | 50.92 | 3180 | 3421 | 2861 | 0.713 | 0.534 | 0.410 | 1.0593 |
+| ff, 5.5 V, -40 C | 51.36 | 3677 | 4275 | 4443 | 0.611 | 0.466 | 0.363 | 1.0592 |
+| ff, 3.0 V, 125 C | 37.26 | 2714 | 2471 | 1243 | 1.232 | 0.939 | 0.876 | 1.0598 |
+| ff, 5.5 V, 125 C | 37.48 | 3580 | 3984 | 3396 | 1.124 | 0.884 | 0.843 | 1.0600 |
 
-| point | gm (uS) | gm/go | lag at 1 MHz (degree) | replica ratio |
-|---|---|---|---|---|
-| tt, 3.0 V, -40 C | 52.06 | 5637 | 0.475 | 1.0584 |
-| tt, 5.5 V, -40 C | 52.43 | 2728 | 0.417 | 1.0581 |
-| tt, 3.0 V, 125 C | 37.39 | 3685 | 0.833 | 1.0593 |
-| tt, 5.5 V, 125 C | 37.57 | 3456 | 0.785 | 1.0593 |
-| ss, 3.0 V, -40 C | 54.52 | 6277 | 0.485 | 1.0589 |
-| ss, 5.5 V, -40 C | 54.89 | 3001 | 0.427 | 1.0587 |
-| ss, 3.0 V, 125 C | 38.19 | 3931 | 0.825 | 1.0599 |
-| ss, 5.5 V, 125 C | 38.37 | 3767 | 0.772 | 1.0599 |
-| ff, 3.0 V, -40 C | 49.67 | 5062 | 0.465 | 1.0578 |
-| ff, 5.5 V, -40 C | 50.03 | 2482 | 0.406 | 1.0575 |
-| ff, 3.0 V, 125 C | 36.58 | 3451 | 0.848 | 1.0587 |
-| ff, 5.5 V, 125 C | 36.75 | 3177 | 0.802 | 1.0586 |
+Every binding OTA row is met at the 12 points. gm/go is least at 125 C and 3.0 V at every bias (2714 at half the bias, 2471 at nominal bias and 1223 at twice the bias). The lag at nominal bias is at most 0.939 degree and is the row with the least margin. At half the bias it passes 1 degree at 125 C (stretch row ota_lag_low_bias, up to 1.235 degree), since the nondominant poles follow gm down.
 
-After extraction (`signoff run signoff/biquad_hq.toml`, parasitics "c", on the same tree) every OTA row is met at the 12 points. The lag rises by about 0.1 degree over the schematic and is the row with the least margin.
-
-| point | gm (uS) | gm/go | lag at 1 MHz (degree) | replica ratio |
-|---|---|---|---|---|
-| tt, 3.0 V, -40 C | 52.06 | 5641 | 0.557 | 1.0593 |
-| tt, 5.5 V, -40 C | 52.42 | 2729 | 0.488 | 1.0590 |
-| tt, 3.0 V, 125 C | 37.39 | 3687 | 0.939 | 1.0603 |
-| tt, 5.5 V, 125 C | 37.56 | 3458 | 0.876 | 1.0602 |
-| ss, 3.0 V, -40 C | 54.49 | 6326 | 0.580 | 1.0599 |
-| ss, 5.5 V, -40 C | 54.87 | 3021 | 0.510 | 1.0596 |
-| ss, 3.0 V, 125 C | 38.18 | 3947 | 0.941 | 1.0609 |
-| ss, 5.5 V, 125 C | 38.36 | 3788 | 0.872 | 1.0609 |
-| ff, 3.0 V, -40 C | 49.69 | 5029 | 0.535 | 1.0588 |
-| ff, 5.5 V, -40 C | 50.04 | 2469 | 0.467 | 1.0584 |
-| ff, 3.0 V, 125 C | 36.59 | 3439 | 0.945 | 1.0596 |
-| ff, 5.5 V, 125 C | 36.76 | 3163 | 0.886 | 1.0596 |
-
-The replica finger is drawn 5.30 um wide, because the kit's generator draws each device from its centre and rounds a width that ends in 5 nm up by 5 nm. The schematic's 5.295 um and the drawn 5.30 um are well inside LVS's 1 %, and the extracted ratio sits 0.0045 under the top of the row.
+The replica finger is drawn 5.30 um wide, because the kit's generator draws each device from its centre and rounds a width that ends in 5 nm up by 5 nm. The schematic's 5.295 um and the drawn 5.30 um are well inside LVS's 1 %.
 
 ## The gm window
 
@@ -97,9 +74,9 @@ where s(r) is gm at r times the nominal bias over gm at nominal bias. The input-
 
 ## Over the tuning range
 
-The bias sweep of the input-stage study (schematic, same model set, Itune from 0.5x to 2x) gives the cell's behaviour over the trim range. gm/go is at least 1177 at twice the bias (ss, 3.0 V, 125 C) and at least 1876 at half the bias (ff, 5.5 V, -40 C, the only one of the 24 points under 2000). Rows ota_gain_low_bias (at least 2000 at 0.5x) and ota_gain_high_bias (at least 1000 at 2x) hold these after extraction. A `signoff run signoff/biquad_hq.toml` on the tree of the commit that added them gave 1865 at 0.5x (ff, 5.5 V, -40 C, 1 of 12 points under 2000, so the row is pending) and at least 1172 at 2x (ss, 3.0 V, 125 C). The needed Itune runs from 0.733x (ff, 5.5 V, -40 C) to 1.525x (ss, 3.0 V, 125 C). The lag at 1 MHz is at most 0.85 degree at nominal bias on the schematic.
+Before the bias cell, the input-stage study's bias sweep (schematic, same model set) gave gm/go of 1876 at half the bias (ff, 5.5 V, -40 C), under the 2000 of row ota_gain_low_bias, and the sign-off run of that tree gave 1865 after extraction. With the cascode bulks on their sources and the bias cell's stacks the row is met, as the table above shows. The needed Itune runs from 0.733x (ff, 5.5 V, -40 C) to 1.525x (ss, 3.0 V, 125 C) in the study.
 
-At an input common mode of 1.25 V the centre tail MTAILC sits 35 to 45 mV under its saturation voltage at ss, 3.0 V, at both temperature ends, and 120 to 180 mV under it at twice the bias. It still carries most of its current, so gm and the linear range move little, but it is not a saturated branch. The centre pair's small W/L (0.65 per side at 4.8 uA) sets its VGS, and a larger W/L gives the centre pair more of the gm and costs peak ratio (about 1.23 instead of 1.44 at 4/4 um). The NMOS cascode MCNMD is 26 mV short of saturation at ff, 3.0 V, 125 C and twice the bias. These runs were made with the scratch operating-point deck of the study's bias sweep (vds - vdsat of every device from the op) and are not repeated by a tool of the project.
+The saturation survey (Saturation survey of ota_do and bias_tune) checks every device of both cells on the schematic at the 12 points, at 0.5x, 1x and 2x and at input common modes of 1.25, 1.5 and 1.75 V. At 1.25 V the centre tail MTAILC is short of saturation at every corner at twice the bias (187 mV at ss, 3.0 V, 125 C) and at most corners at nominal bias (43 mV at ss, 3.0 V, -40 C). MTAILA and MTAILB are 7 mV short at ss, 3.0 V, -40 C at twice the bias, and the NMOS cascode MCNMD is short at 125 C and twice the bias (76 mV at ff, 5.5 V). The tails still carry most of their current, so gm and the linear range move little, but they are not saturated branches. The centre pair's small W/L (0.65 per side at 4.8 uA) sets the tail's drain voltage, and a larger W/L gives the centre pair more of the gm and costs peak ratio (about 1.23 instead of 1.44 at 4/4 um). The PMOS output cascodes keep only 7 mV at 2x, ss, 3.0 V, 125 C with the outputs at 1.75 V.
 
 ## Linear range
 
@@ -109,15 +86,17 @@ Rows ota_lin_peak_ratio (at least 1.4) and ota_lin_compression (at most 1 dB) ho
 
 ## Layout
 
-layout/draw.tcl draws ota_do in Magic from the same dict, with the kit's own device generators, and writes build/layout/ota_do.mag, its GDS and lef/ota_do.lef. The floorplan follows the record's stage. The generator lays out a few candidate floorplans without drawing them and draws the smallest. Before drawing, it stops if any gate does not come out at the record's W and L, or if two devices overlap or come closer than the diffusion spacing. The triplet cell is 89.03 um by 74.01 um (6606 um2) and holds six levels, bottom first:
+layout/draw.tcl draws ota_do in Magic from the same dict, with the kit's own device generators, and writes build/layout/ota_do.mag, its GDS and lef/ota_do.lef. The floorplan follows the record's stage. The generator lays out a few candidate floorplans without drawing them and draws the smallest. Before drawing, it stops if any gate does not come out at the record's W and L, if two devices overlap or come closer than the diffusion spacing, or if two wells on different nets come closer than 2.0 um. The triplet cell is 88.23 um by 70.90 um in its LEF (6298 um2 in sign-off's figure) and holds six levels, bottom first:
 
 | level | devices, left to right |
 |---|---|
-| tails | dummy, MTAILA MBD MTAILB MTAILC, dummy, then the NMOS mirror MCNMD MNMD MNMO MCNMO |
+| tails | dummy, MTAILA MTAILC MTAILB, dummy, then the NMOS mirror MCNMD MNMD MNMO MCNMO |
 | narrow input | dummy, MAN1 MBP1 MBP2 MAN2, dummy |
-| centre input | dummy, MCP1 MCN1 MCN2 MCP2, dummy, then MBCP MBPB and MNCT MNCB |
+| centre input | dummy, MCP1 MCN1 MCN2 MCP2, dummy |
 | wide input | dummy, MAP1 MBN1 MBN2 MAP2, dummy |
-| PMOS, lower | MCDP MPDP MPOP MPRP MPRN MPON MPDN MCDN, then MPPB MPCN MPCT MPCB |
-| PMOS, upper | MCOP MCRP MCRN MCON |
+| PMOS, lower | MCDP in its own well, MPDP MPOP MPRP MPRN MPON MPDN in the VDD well, MCDN in its own well |
+| PMOS, upper | MCOP, MCRP, MCRN, MCON, each in its own well |
 
-Each sub-pair of the triplet is one common-centroid strip with a dummy at each end, and each replica sits beside its parent in the same row, at the least diffusion spacing, since their fingers differ in width. Every level is closed in a tap ring contacted on all four sides, p+ to VSS for NMOS and n+ to VDD for PMOS. The ports are labelled in the top cell. The extracted wiring is 27.7 fF on dp, 26.5 fF on dn, 15.1 fF on nd and 26.7 fF on OUT. nd runs from the tail level up through the three input levels. A floorplan with the NMOS mirror on the top input level is 2.7 % larger, cuts nd to 11.7 fF and lowers the worst lag by only about 0.02 degree, so the smaller one was kept.
+Each sub-pair of the triplet is one common-centroid strip with a dummy at each end, and each replica sits beside its parent in the same row. The PMOS mirror replicas are at the least diffusion spacing from their parents, and the cascode replicas 4.86 um away, which is the well spacing. Every level is closed in a tap ring contacted on all four sides, p+ to VSS for NMOS and n+ to VDD for the mirror's well. Each cascode's well has its own n+ ring, tied to the cascode's source by a short first-metal stub. The generator finds these islands from the netlist, where a PMOS bulk is not the level's supply. The ports are labelled in the top cell.
+
+The extracted wiring is 27.4 fF on dp, 24.9 fF on dn, 14.4 fF on nd and 25.6 fF on OUT. The cascode source nodes carry 46 to 54 fF each, of which 33 to 39 fF is their well's capacitance to the substrate. Each well encloses both routing channels of its level, because the channel heights are shared across a level, so the wells are larger than the devices need (272 and 302 um2). A rerun of the sign-off decks in ngspice with that well capacitance set to zero lowered the lag by only 0.03 degree at nominal bias and 0.04 degree at half the bias. There are no substrate taps in the 2 um gaps between the PMOS wells, and latch-up rules were not checked.
