@@ -511,7 +511,8 @@ proc survey::report {verdict run} {
     if {[llength $short] == 0} {
         lappend lines "All $judged judged devices stay in saturation at every point ($count device points)." ""
     } else {
-        lappend lines "Of the $judged judged devices, [dict size $points] are short of saturation, at [llength $short] of the $count device points. The tool exits with status 1 on this run." "" \
+        set verb [expr {[dict size $points] == 1 ? "is" : "are"}]
+        lappend lines "Of the $judged judged devices, [dict size $points] $verb short of saturation, at [llength $short] of the $count device points. The tool exits with status 1 on this run." "" \
             [row {cell device "points short" "least margin (mV)" at}] [rule 5]
         dict for {key list} $points {
             lassign $key cell name
