@@ -146,27 +146,32 @@ section.
        well with its bulk on its source, so the current returns through
        the cascode. The triode top of the VCP stack moved to 3.5 times less
        W/L than the PMOS mirror
-     - row ota_gain_low_bias after extraction (least 2714 at ff, 3.0 V,
-       125 C in the sign-off run of this change)
+     - row ota_gain_low_bias after extraction (least 2561 at ff, 3.0 V,
+       125 C in the sign-off run of the bias cell's commit)
    * - B2
      - The lag at 1 MHz grows as the bias falls, because the mirror and
-       cascode poles follow gm. At half the bias and 125 C it is 1.12 to
-       1.23 degree after extraction, over the 1 degree that holds at
-       nominal bias
+       cascode poles follow gm. At half the bias, 3.0 V and 125 C it is up
+       to 1.019 degree after extraction (ss and tt), over the 1 degree that
+       holds at nominal bias
      - medium
-     - None in this cell. The trim needs no less than 0.733x, and the
-       sizer's pre-distortion of C2/C1 and 1/k1 is made at the trimmed bias
+     - The wider tails and the new NMOS cascode bias together took about
+       0.2 degree off at every bias after extraction. No more in
+       this cell: the trim needs no less than 0.733x, and the sizer's
+       pre-distortion of C2/C1 and 1/k1 is made at the trimmed bias
      - stretch rows ota_lag_low_bias and ota_lag_high_bias beside row
        ota_lag
    * - B3
-     - At an input common mode of 1.25 V the centre tail MTAILC is short of
+     - At an input common mode of 1.25 V the centre tail MTAILC was short of
        saturation at every corner at twice the bias (187 mV at ss, 3.0 V,
-       125 C), and MTAILA, MTAILB (7 mV) and the NMOS cascode MCNMD (76 mV
-       at ff, 5.5 V, 125 C) are short at twice the bias
+       125 C) and at nominal bias (53 mV), and MTAILA, MTAILB (7 mV) and
+       the NMOS cascode MCNMD (76 mV at ff, 5.5 V, 125 C) were short at
+       twice the bias
      - medium
-     - None yet. The centre pair's small W/L (0.33 per half) sets the tail's
-       drain voltage, and a larger W/L costs peak ratio. The tails carry
-       most of their current, so gm and the linear range move little
+     - The NMOS triode bottom went from an eighth to a sixth of the
+       mirror's W/L, and the tails and the Itune diode to three times their
+       fingers. MTAILC is still short at twice the bias and 1.25 V (87 mV),
+       because the centre pair's small W/L (0.33 per half) sets its drain
+       voltage and a larger W/L costs peak ratio
      - the saturation survey (tests survey-6.1, a listed miss)
    * - S1
      - No row holds Qn, so a g'm2 replica of wrong sign or size passes every

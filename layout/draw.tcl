@@ -21,6 +21,11 @@ proc elk::layout::main {root cell} {
     set devices [device_map [elk::cell::devices $record]]
     snap internal
     set floorplan [floorplan_$cell $record $devices]
+
+    # the chosen floorplan, bottom level first, into the log
+    foreach level $floorplan {
+        puts "floorplan [dict get $level name]: [join [dict get $level segments] { | }]"
+    }
     build $cell $devices $floorplan [elk::cell::ports $record]
 
     select top cell

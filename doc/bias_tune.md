@@ -39,7 +39,7 @@ With ota_do's old cascode bias, gm/go at half the bias was 1876 at ff, 5.5 V, -4
 
 With the bulk of each PMOS cascode on its own source, the same current returns into the source node, which the mirror device feeds at a fixed current, so it no longer reaches the output. Each cascode then needs a well of its own. The copy MPCB in the bias cell has its bulk on its source as well, so that it keeps the cascodes' VGS.
 
-A sweep of a fixed VDD - VCP on the schematic showed the other limit. At 3.0 V, 125 C and twice the bias the output cascode needs the mirror's drop to stay under about 0.9 V, while at 5.5 V every extra volt on the mirror helps. The triode top at 3.5 times less W/L than the PMOS mirror was the one of 1/3, 1/3.5, 1/4 and 1/5 (bulks on sources) that gave the most even margin at 0.5x, 1x and 2x. These scratch runs are not repeated by a tool of the project, and their figures are in the design review.
+A sweep of a fixed VDD - VCP on the schematic showed the other limit. At 3.0 V, 125 C and twice the bias the output cascode needs the mirror's drop to stay under about 0.9 V, while at 5.5 V every extra volt on the mirror helps. The triode top at 3.5 times less W/L than the PMOS mirror was the one of 1/3, 1/3.5, 1/4 and 1/5 (bulks on sources) that gave the most even margin at 0.5x, 1x and 2x. These were scratch runs of the schematic at the 12 row points, and no tool of the project repeats them.
 
 The NMOS side started at the eighth of the mirror's W/L that ota_do used before. The saturation survey then found the diode-side cascode MCNMD up to 76 mV short at 125 C and twice the bias, because the triode drop grows as the mobility falls. At a sixth the survey finds every NMOS mirror and cascode device saturated, with at least 58 mV on MCNMD and 87 mV on the mirror devices.
 
@@ -47,8 +47,36 @@ The same survey found the tails short of saturation at an input common mode of 1
 
 ## Start-up
 
-The start-up bench (benches/bias_tune_start.sp) ramps VDD from 0 over 10 us with Itune applied from the start, and compares the supply currents of both cells and the two replica outputs of ota_do at 40 us with their DC values. Row bias_startup holds the worst difference within 2 %.
+The start-up bench (benches/bias_tune_start.sp) ramps both supplies from 0 over 10 us with Itune applied from the start. It compares the supply currents of both cells and the two replica outputs of ota_do, 1 us after the end of the ramp, with their DC values from an operating point at the same supply. Row bias_startup holds the worst difference within 2 % at 0.5x, 1x and 2x Itune. A transient of the schematic read at the very end of the ramp, made while the cell was sized (with the narrower tails), showed the currents up to 1.8 % off at ff, 5.5 V, -40 C. That is the charging current of the ramp itself (0.55 V/us at 5.5 V) and not a start-up fault, so the bench waits 1 us.
 
 ## Figures
 
-To be filled from the sign-off run.
+Rows bias_cell_current, bias_cell_ratio, bias_side_ratio and bias_startup hold the cell at tt, ss and ff, at 3.0 and 5.5 V and at -40 and 125 C. The table comes from `signoff run signoff/biquad_hq.toml` on the tree committed with the cell, after extraction (parasitics "c"), with the kit's combined models and ngspice 45 in HSPICE compatibility mode with one thread. The cell ratio is the cell's supply current over Itune (1.5 by design), and the side ratio is ota_do's current per side over Itune (2.4 by design), read at its replica outputs.
+
+| point | cell current (uA) | cell ratio at 0.5x, 1x, 2x | side ratio at 0.5x, 1x, 2x | start-up error (%) at 0.5x, 1x, 2x |
+|---|---|---|---|---|
+| tt, 3.0 V, -40 C | 7.55 | 1.516, 1.510, 1.503 | 2.483, 2.472, 2.445 | 0.0002, 0.0005, 0.0006 |
+| tt, 5.5 V, -40 C | 7.91 | 1.604, 1.581, 1.561 | 2.513, 2.496, 2.464 | 0.0003, 0.0008, 0.0004 |
+| tt, 3.0 V, 125 C | 7.58 | 1.523, 1.515, 1.505 | 2.470, 2.463, 2.435 | 0.0001, 0.0002, 0.0002 |
+| tt, 5.5 V, 125 C | 7.92 | 1.609, 1.584, 1.560 | 2.501, 2.487, 2.453 | 0.0003, 0.0004, 0.0003 |
+| ss, 3.0 V, -40 C | 7.54 | 1.514, 1.508, 1.501 | 2.521, 2.504, 2.467 | 0.0000, 0.0006, 0.0002 |
+| ss, 5.5 V, -40 C | 7.89 | 1.599, 1.577, 1.558 | 2.550, 2.527, 2.485 | 0.0005, 0.0007, 0.0005 |
+| ss, 3.0 V, 125 C | 7.57 | 1.521, 1.513, 1.503 | 2.498, 2.487, 2.451 | 0.0001, 0.0001, 0.0003 |
+| ss, 5.5 V, 125 C | 7.90 | 1.604, 1.580, 1.557 | 2.528, 2.510, 2.468 | 0.0004, 0.0003, 0.0002 |
+| ff, 3.0 V, -40 C | 7.56 | 1.518, 1.511, 1.504 | 2.445, 2.440, 2.422 | 0.0001, 0.0002, 0.0002 |
+| ff, 5.5 V, -40 C | 7.93 | 1.609, 1.585, 1.564 | 2.477, 2.466, 2.441 | 0.0001, 0.0004, 0.0004 |
+| ff, 3.0 V, 125 C | 7.58 | 1.525, 1.517, 1.507 | 2.442, 2.438, 2.418 | 0.0001, 0.0004, 0.0002 |
+| ff, 5.5 V, 125 C | 7.94 | 1.615, 1.589, 1.564 | 2.475, 2.465, 2.438 | 0.0001, 0.0002, 0.0002 |
+
+Every row is met. The cell draws 7.5 to 7.9 uA at nominal Itune against the 20 uA budget. Both ratios sit above their design values at 5.5 V, by up to 7.7 % for the cell at half the bias, because the sinks see more drain voltage than the Itune diode. The limits of 1.35 to 1.65 and 2.16 to 2.64 catch a branch that drops out of saturation, as a planted fault in the tests shows (MPCT made 14 times weaker, so that the VCP sink sees 40 mV and the cell ratio falls to 1.21 at tt, 3.0 V, 125 C).
+
+## Layout
+
+layout/bias_tune.tcl gives the floorplan to the same generator as ota_do. The cell is 77.34 um by 20.98 um in its LEF (1641 um2 in sign-off's figure), on two levels, bottom first:
+
+| level | devices, left to right |
+|---|---|
+| NMOS | dummy, MNI1 MNP MNB MNI2, dummy, then MNCB MNCT |
+| PMOS | dummy, MPPB MPCN, dummy, then MPCT, then MPCB in its own well |
+
+The two sinks sit between the two halves of the Itune diode, so that all of them share one centroid. Each level is closed in a tap ring, and MPCB's well has its own n+ ring tied to its source xcp. The extracted capacitance is 23.1 fF on ITUNE, 10.0 fF on VCP and 14.3 fF on VCN, small against the gates of the OTAs that these lines drive.

@@ -47,20 +47,20 @@ The rows of signoff/biquad_hq.toml hold the OTA at tt, ss and ff, each at 3.0 an
 
 | point | gm (uS) | gm/go at 0.5x | gm/go | gm/go at 2x | lag at 0.5x | lag | lag at 2x | replica ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt, 3.0 V, -40 C | 53.96 | 3571 | 3821 | 3133 | 0.747 | 0.549 | 0.412 | 1.0598 |
-| tt, 5.5 V, -40 C | 54.41 | 4143 | 4825 | 4985 | 0.645 | 0.480 | 0.363 | 1.0597 |
-| tt, 3.0 V, 125 C | 38.42 | 2969 | 2644 | 1243 | 1.229 | 0.926 | 0.857 | 1.0604 |
-| tt, 5.5 V, 125 C | 38.64 | 3946 | 4362 | 3645 | 1.120 | 0.867 | 0.822 | 1.0606 |
-| ss, 3.0 V, -40 C | 57.10 | 4027 | 4269 | 3426 | 0.782 | 0.563 | 0.414 | 1.0603 |
-| ss, 5.5 V, -40 C | 57.56 | 4689 | 5453 | 5598 | 0.681 | 0.494 | 0.365 | 1.0603 |
-| ss, 3.0 V, 125 C | 39.57 | 3254 | 2825 | 1223 | 1.235 | 0.919 | 0.844 | 1.0611 |
-| ss, 5.5 V, 125 C | 39.80 | 4363 | 4780 | 3898 | 1.124 | 0.855 | 0.805 | 1.0612 |
-| ff, 3.0 V, -40 C | 50.92 | 3180 | 3421 | 2861 | 0.713 | 0.534 | 0.410 | 1.0593 |
-| ff, 5.5 V, -40 C | 51.36 | 3677 | 4275 | 4443 | 0.611 | 0.466 | 0.363 | 1.0592 |
-| ff, 3.0 V, 125 C | 37.26 | 2714 | 2471 | 1243 | 1.232 | 0.939 | 0.876 | 1.0598 |
-| ff, 5.5 V, 125 C | 37.48 | 3580 | 3984 | 3396 | 1.124 | 0.884 | 0.843 | 1.0600 |
+| tt, 3.0 V, -40 C | 54.41 | 3312 | 3542 | 2891 | 0.570 | 0.436 | 0.330 | 1.0598 |
+| tt, 5.5 V, -40 C | 54.87 | 3899 | 4498 | 4573 | 0.467 | 0.367 | 0.281 | 1.0597 |
+| tt, 3.0 V, 125 C | 38.65 | 2797 | 2497 | 1172 | 1.004 | 0.741 | 0.656 | 1.0604 |
+| tt, 5.5 V, 125 C | 38.87 | 3743 | 4099 | 3496 | 0.886 | 0.667 | 0.610 | 1.0606 |
+| ss, 3.0 V, -40 C | 57.70 | 3718 | 3939 | 3136 | 0.612 | 0.451 | 0.325 | 1.0603 |
+| ss, 5.5 V, -40 C | 58.18 | 4392 | 5058 | 5094 | 0.510 | 0.381 | 0.276 | 1.0603 |
+| ss, 3.0 V, 125 C | 39.86 | 3060 | 2662 | 1146 | 1.019 | 0.744 | 0.641 | 1.0611 |
+| ss, 5.5 V, 125 C | 40.09 | 4127 | 4481 | 3758 | 0.901 | 0.667 | 0.591 | 1.0612 |
+| ff, 3.0 V, -40 C | 51.23 | 2963 | 3185 | 2659 | 0.528 | 0.419 | 0.333 | 1.0592 |
+| ff, 5.5 V, -40 C | 51.67 | 3477 | 4005 | 4106 | 0.424 | 0.350 | 0.284 | 1.0592 |
+| ff, 3.0 V, 125 C | 37.43 | 2561 | 2339 | 1178 | 0.995 | 0.742 | 0.674 | 1.0598 |
+| ff, 5.5 V, 125 C | 37.65 | 3404 | 3753 | 3249 | 0.876 | 0.672 | 0.633 | 1.0599 |
 
-Every binding OTA row is met at the 12 points. gm/go is least at 125 C and 3.0 V at every bias (2714 at half the bias, 2471 at nominal bias and 1223 at twice the bias). The lag at nominal bias is at most 0.939 degree and is the row with the least margin. At half the bias it passes 1 degree at 125 C (stretch row ota_lag_low_bias, up to 1.235 degree), since the nondominant poles follow gm down.
+Every binding OTA row is met at the 12 points. gm/go is least at 125 C and 3.0 V at every bias (2561 at half the bias, 2339 at nominal bias and 1146 at twice the bias). The lag at nominal bias is at most 0.744 degree. At half the bias it passes 1 degree at ss and tt, 3.0 V, 125 C (stretch row ota_lag_low_bias, up to 1.019 degree), since the nondominant poles follow gm down.
 
 The replica finger is drawn 5.30 um wide, because the kit's generator draws each device from its centre and rounds a width that ends in 5 nm up by 5 nm. The schematic's 5.295 um and the drawn 5.30 um are well inside LVS's 1 %.
 
@@ -70,13 +70,13 @@ Row ota_gm holds gm at nominal bias inside a window from which the trim can stil
 
     gm_typical (C_high/C_nominal) / s(2)  <=  gm  <=  gm_typical (C_low/C_nominal) / s(0.5)
 
-where s(r) is gm at r times the nominal bias over gm at nominal bias. The input-stage study measured s(2) = 1.608 and s(0.5) = 0.596 at TT, 3.3 V, 27 C, and a 20 um x 20 um cap_mim_m3_1 unit of 812.0 fF at tt, 914.0 fF with high capacitance and 715.9 fF with low capacitance (ratios 1.1256 and 0.8816). The window is then 31.5 to 66.6 uS, centred on 49.0 uS with a half width of 0.358 of its centre. The row that it replaces (96 to 200 uS, derived the same way for the plain pair) had a half width of 0.351 of its centre, so the new row is narrowed to 32 to 66 uS (0.347 of its centre of 49 uS). The schematic gives 36.6 to 54.9 uS over the 12 points.
+where s(r) is gm at r times the nominal bias over gm at nominal bias. The input-stage study measured s(2) = 1.608 and s(0.5) = 0.596 at TT, 3.3 V, 27 C, and a 20 um x 20 um cap_mim_m3_1 unit of 812.0 fF at tt, 914.0 fF with high capacitance and 715.9 fF with low capacitance (ratios 1.1256 and 0.8816). The window is then 31.5 to 66.6 uS, centred on 49.0 uS with a half width of 0.358 of its centre. The row that it replaces (96 to 200 uS, derived the same way for the plain pair) had a half width of 0.351 of its centre, so the new row is narrowed to 32 to 66 uS (0.347 of its centre of 49 uS). After extraction gm runs from 37.4 to 58.2 uS over the 12 points.
 
 ## Over the tuning range
 
 Before the bias cell, the input-stage study's bias sweep (schematic, same model set) gave gm/go of 1876 at half the bias (ff, 5.5 V, -40 C), under the 2000 of row ota_gain_low_bias, and the sign-off run of that tree gave 1865 after extraction. With the cascode bulks on their sources and the bias cell's stacks the row is met, as the table above shows. The needed Itune runs from 0.733x (ff, 5.5 V, -40 C) to 1.525x (ss, 3.0 V, 125 C) in the study.
 
-The saturation survey (Saturation survey of ota_do and bias_tune) checks every device of both cells on the schematic at the 12 points, at 0.5x, 1x and 2x and at input common modes of 1.25, 1.5 and 1.75 V. At 1.25 V the centre tail MTAILC is short of saturation at every corner at twice the bias (187 mV at ss, 3.0 V, 125 C) and at most corners at nominal bias (43 mV at ss, 3.0 V, -40 C). MTAILA and MTAILB are 7 mV short at ss, 3.0 V, -40 C at twice the bias, and the NMOS cascode MCNMD is short at 125 C and twice the bias (76 mV at ff, 5.5 V). The tails still carry most of their current, so gm and the linear range move little, but they are not saturated branches. The centre pair's small W/L (0.65 per side at 4.8 uA) sets the tail's drain voltage, and a larger W/L gives the centre pair more of the gm and costs peak ratio (about 1.23 instead of 1.44 at 4/4 um). The PMOS output cascodes keep only 7 mV at 2x, ss, 3.0 V, 125 C with the outputs at 1.75 V.
+The saturation survey (Saturation survey of ota_do and bias_tune) checks every device of both cells on the schematic at the 12 points, at 0.5x, 1x and 2x and at input common modes of 1.25, 1.5 and 1.75 V. Only the centre tail MTAILC is short of saturation, at twice the bias and an input common mode of 1.25 V, at all 12 points (by 87 mV at ss, 3.0 V, 125 C). It still carries most of its current, so gm and the linear range move little, but it is not a saturated branch. The centre pair's small W/L (0.65 per side at 4.8 uA) sets the tail's drain voltage, and a larger W/L gives the centre pair more of the gm and costs peak ratio (about 1.23 instead of 1.44 at 4/4 um). Three times the tail fingers, at the same currents, brought the outer tails back into saturation and the centre tail at nominal and half the bias. The PMOS output cascodes keep only 6 mV at twice the bias, ss, 3.0 V, 125 C with the outputs at 1.75 V.
 
 ## Linear range
 
@@ -86,17 +86,17 @@ Rows ota_lin_peak_ratio (at least 1.4) and ota_lin_compression (at most 1 dB) ho
 
 ## Layout
 
-layout/draw.tcl draws ota_do in Magic from the same dict, with the kit's own device generators, and writes build/layout/ota_do.mag, its GDS and lef/ota_do.lef. The floorplan follows the record's stage. The generator lays out a few candidate floorplans without drawing them and draws the smallest. Before drawing, it stops if any gate does not come out at the record's W and L, if two devices overlap or come closer than the diffusion spacing, or if two wells on different nets come closer than 2.0 um. The triplet cell is 88.23 um by 70.90 um in its LEF (6298 um2 in sign-off's figure) and holds six levels, bottom first:
+layout/draw.tcl draws ota_do in Magic from the same dict, with the kit's own device generators, and writes build/layout/ota_do.mag, its GDS and lef/ota_do.lef. The floorplan follows the record's stage. The generator lays out a few candidate floorplans without drawing them and draws the smallest. Before drawing, it stops if any gate does not come out at the record's W and L, if two devices overlap or come closer than the diffusion spacing, or if two wells on different nets come closer than 2.0 um. The triplet cell is 96.02 um by 71.40 um in its LEF (6900 um2 in sign-off's figure) and holds six levels, bottom first. The log of each layout run (build/layout/ota_do.log) lists the levels that were chosen.
 
 | level | devices, left to right |
 |---|---|
-| tails | dummy, MTAILA MTAILC MTAILB, dummy, then the NMOS mirror MCNMD MNMD MNMO MCNMO |
+| tails | dummy, MTAILA MTAILC MTAILB, dummy |
 | narrow input | dummy, MAN1 MBP1 MBP2 MAN2, dummy |
 | centre input | dummy, MCP1 MCN1 MCN2 MCP2, dummy |
-| wide input | dummy, MAP1 MBN1 MBN2 MAP2, dummy |
+| wide input | dummy, MAP1 MBN1 MBN2 MAP2, dummy, then the NMOS mirror MCNMD MNMD MNMO MCNMO |
 | PMOS, lower | MCDP in its own well, MPDP MPOP MPRP MPRN MPON MPDN in the VDD well, MCDN in its own well |
 | PMOS, upper | MCOP, MCRP, MCRN, MCON, each in its own well |
 
 Each sub-pair of the triplet is one common-centroid strip with a dummy at each end, and each replica sits beside its parent in the same row. The PMOS mirror replicas are at the least diffusion spacing from their parents, and the cascode replicas 4.86 um away, which is the well spacing. Every level is closed in a tap ring contacted on all four sides, p+ to VSS for NMOS and n+ to VDD for the mirror's well. Each cascode's well has its own n+ ring, tied to the cascode's source by a short first-metal stub. The generator finds these islands from the netlist, where a PMOS bulk is not the level's supply. The ports are labelled in the top cell.
 
-The extracted wiring is 27.4 fF on dp, 24.9 fF on dn, 14.4 fF on nd and 25.6 fF on OUT. The cascode source nodes carry 46 to 54 fF each, of which 33 to 39 fF is their well's capacitance to the substrate. Each well encloses both routing channels of its level, because the channel heights are shared across a level, so the wells are larger than the devices need (272 and 302 um2). A rerun of the sign-off decks in ngspice with that well capacitance set to zero lowered the lag by only 0.03 degree at nominal bias and 0.04 degree at half the bias. There are no substrate taps in the 2 um gaps between the PMOS wells, and latch-up rules were not checked.
+The extracted capacitance is 27.4 fF on dp, 27.0 fF on dn, 11.5 fF on nd and 20.7 fF on OUT. The cascode source nodes carry 49 to 54 fF each, of which about 33 to 39 fF is their well's capacitance to the substrate. With the wider tails the tail level is the widest, so the NMOS mirror now fits at the end of the wide input level, next to the PMOS levels, which keeps nd short. Each well encloses both routing channels of its level, because the channel heights are shared across a level, so the wells are larger than the devices need (272 and 302 um2). On the cell before the tails were widened, a rerun of the sign-off decks in ngspice with that well capacitance set to zero lowered the lag by only 0.03 degree at nominal bias and 0.04 degree at half the bias. There are no substrate taps in the 2 um gaps between the PMOS wells, and latch-up rules were not checked.
