@@ -390,17 +390,7 @@ proc survey::step_key {wanted fields where} {
 
 # run.sp, run.out, run.err and rc
 proc survey::status {folder} {
-    set status [file join $folder rc]
-    if {![file exists $status]} {
-        fail $folder "no exit status, ngspice did not run"
-    }
-    set code [string trim [slurp $status]]
-    if {![string is integer -strict $code]} {
-        fail $folder "exit status '$code' is unreadable"
-    }
-    if {$code != 0} {
-        fail $folder "ngspice exited with status $code"
-    }
+    elk::study::run_status $folder
     foreach file {run.out run.err} {
         if {![file exists [file join $folder $file]]} {
             fail $folder "no $file"

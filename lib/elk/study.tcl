@@ -234,7 +234,7 @@ proc elk::study::figures {text names source} {
 # A run folder holds run.sp, run.out (stdout), run.err (stderr) and rc
 # (exit status). The two streams are kept apart because ngspice's buffered
 # stdout and its stderr notes interleave mid-line in one file.
-proc elk::study::run_figures {folder names} {
+proc elk::study::run_status {folder} {
     set status [file join $folder rc]
     if {![file exists $status]} {
         fail $folder "no exit status, ngspice did not run"
@@ -246,6 +246,10 @@ proc elk::study::run_figures {folder names} {
     if {$code != 0} {
         fail $folder "ngspice exited with status $code"
     }
+}
+
+proc elk::study::run_figures {folder names} {
+    run_status $folder
     set errors [file join $folder run.err]
     if {[file exists $errors]} {
         foreach line [split [slurp $errors] \n] {
