@@ -709,7 +709,7 @@ test study-10.0 {the tool writes 45 candidates, none with the triode stage, each
         [differences [elk::cell::read [file join $candidate record.tcl]] $ota_case] \
         [differences [elk::cell::read [file join $candidate bias.tcl]] $bias_case] \
         [regexp -all -line {^\.subckt (ota_do|bias_tune) } $netlist] \
-        [regexp -all -line {^\.param itune=3\.83333e-06$} $deck] \
+        [regexp -all -line {^\.param vcm=1\.5 itune=3\.83333e-06 bias=1$} $deck] \
         [regexp -all -line {^xbias ITUNE VCP VCN VDD VSS bias_tune$} $deck]
 } -result {1 45 0 {} {} 2 1 1}
 

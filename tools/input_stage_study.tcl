@@ -179,17 +179,19 @@ proc variant {base name candidate} {
 
 # decks
 
-# The bench's own .param line is followed by the candidate's Itune and, for
-# a lin run at a trimmed bias, its ratio, since ngspice keeps the later of
-# two definitions of a parameter. The sweeps check that Itune took.
+# A lin run at a trimmed bias puts its ratio on a .param line after the
+# bench's own, since ngspice keeps the later of two definitions. The bench
+# must hold the candidate's own bias cell and Itune.
 proc fixture {text bias {ratio ""}} {
-    set extra ".param itune=[format %g [dict get $bias ibias]]"
-    if {$ratio ne ""} {
-        append extra "\n.param bias=$ratio"
+    set itune [format %g [dict get $bias ibias]]
+    if {![regexp -line "^\\.param vcm=\\S+ itune=[string map {. \\.} $itune] bias=1\$" $text]} {
+        elk::study::fail bench "no .param line with the candidate's itune $itune"
     }
-    set count [regsub -line {^(\.param vcm=.*\mitune=\S+.*\mbias=1)$} $text "\\1\n$extra" text]
-    if {$count != 1} {
-        elk::study::fail bench "no single .param line with itune and bias=1"
+    if {$ratio ne ""} {
+        set count [regsub -line {^(\.param vcm=.*\mbias=1)$} $text "\\1\n.param bias=$ratio" text]
+        if {$count != 1} {
+            elk::study::fail bench "no single .param line with bias=1"
+        }
     }
     set lines [regexp -all -inline -line {^xbias ITUNE VCP VCN VDD VSS \S+$} $text]
     if {[llength $lines] != 1 || [lindex $lines 0 end] ne [dict get $bias cell]} {
@@ -201,7 +203,7 @@ proc fixture {text bias {ratio ""}} {
 proc sweep_deck {name record bias netlist point} {
     global grid mim probe vcm
     set lines [list [header "$name bias sweep and MIM capacitance at [point_name $point]" $point 1 0] \
-        ".include $netlist" [fixture [elk::bench::ac_sources $record $vcm] $bias] \
+        ".include $netlist" [fixture [elk::bench::ac_sources $record $vcm $bias] $bias] \
         "Vcap CAP 0 DC 0 AC 1" \
         "Xcap CAP 0 sky130_fd_pr__cap_mim_m3_1 w=[dict get $mim w] l=[dict get $mim l]" \
         .control "set num_threads=1" "set numdgt=10" \
@@ -326,7 +328,7 @@ proc mismatch_deck {name record bias netlist seed} {
 
 proc lin_deck {name record bias netlist point ratio note} {
     set title "$name linear range at [point_name $point], bias $ratio"
-    set text [fixture [elk::bench::lin $record] $bias $ratio]
+    set text [fixture [elk::bench::lin $record 1.5 $bias] $bias $ratio]
     set comment ""
     if {$note ne ""} {
         set comment "* $note\n"

@@ -280,17 +280,25 @@ proc elk::bench::fill {template ota bias own vcm} {
     return [string map $values $text]
 }
 
-proc elk::bench::ac {record {vcm 1.5}} {
-    variable ac_template
-    return [fill $ac_template $record [sized bias_tune] ota $vcm]
+# The OTA benches take the committed bias cell unless they are given one.
+proc elk::bench::bias_of {bias} {
+    if {$bias eq ""} {
+        return [sized bias_tune]
+    }
+    return $bias
 }
 
-proc elk::bench::lin {record {vcm 1.5}} {
+proc elk::bench::ac {record {vcm 1.5} {bias ""}} {
+    variable ac_template
+    return [fill $ac_template $record [bias_of $bias] ota $vcm]
+}
+
+proc elk::bench::lin {record {vcm 1.5} {bias ""}} {
     variable lin_template
     variable lin_steps
     variable lin_sweep
     variable lin_peak
-    set text [fill $lin_template $record [sized bias_tune] ota $vcm]
+    set text [fill $lin_template $record [bias_of $bias] ota $vcm]
     return [string map [list @STEPS@ $lin_steps @SWEEP@ $lin_sweep @PEAK@ $lin_peak] $text]
 }
 
@@ -333,7 +341,7 @@ proc elk::bench::write {record kind} {
 # The parameters, fixture and AC drive of the AC bench, for decks of other
 # tools. These instantiate bias_tune and ota_do, so such a deck needs both
 # netlists.
-proc elk::bench::ac_sources {record {vcm 1.5}} {
+proc elk::bench::ac_sources {record {vcm 1.5} {bias ""}} {
     variable ac_sources
-    return [fill "@PARAMS@\n$ac_sources" $record [sized bias_tune] ota $vcm]
+    return [fill "@PARAMS@\n$ac_sources" $record [bias_of $bias] ota $vcm]
 }
