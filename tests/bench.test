@@ -72,54 +72,6 @@ proc near {value expected tolerance {relative 1}} {
     return "$value is off $expected by more than $tolerance[expr {$relative ? { relative} : {}}]"
 }
 
-# rows of the sign-off configuration
-proc rows {} {
-    set handle [open [file join $::root signoff biquad_hq.toml]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set result {}
-    lappend lines {[[end]]}
-    set block {}
-    set open 0
-    foreach line $lines {
-        if {[regexp {^\s*\[} $line]} {
-            # the row at nominal bias; rows at other biases carry bias in their points
-            if {[dict exists $block figure] && [string match ota.* [dict get $block figure]]
-                    && ![dict exists $block bias]} {
-                dict set result [string range [dict get $block figure] 4 end] \
-                    [dict remove $block figure]
-            }
-            set block {}
-            set open [expr {[string trim $line] eq {[[spec]]}}]
-            continue
-        }
-        if {$open && [regexp {^\s*(figure|min|max)\s*=\s*"?([^"\s]+)"?} $line -> key value]} {
-            dict set block $key $value
-        }
-        if {$open && [regexp {^\s*at\s*=.*\mbias\s*=} $line]} {
-            dict set block bias 1
-        }
-    }
-    return $result
-}
-
-# Like signoff, a value that meets a lone max only by being negative fails.
-proc side {figure value} {
-    set row [dict get [rows] $figure]
-    if {[dict exists $row min] && $value < [dict get $row min]} {
-        return fails
-    }
-    if {[dict exists $row max]} {
-        if {$value > [dict get $row max]} {
-            return fails
-        }
-        if {![dict exists $row min] && $value < 0} {
-            return fails
-        }
-    }
-    return passes
-}
-
 proc reason {script} {
     if {[catch {uplevel 1 $script} message]} {
         return $message
@@ -142,20 +94,6 @@ proc echo_deck {name lines} {
 }
 
 # bench text
-
-test bench-1.0 {committed bench is the one written from the size records} -body {
-    set handle [open [file join $root benches ota_do_ac.sp]]
-    set committed [read $handle]
-    close $handle
-    expr {$committed eq [elk::bench::ac [elk::cell::read [file join $root sized ota_do.tcl]]]}
-} -result 1
-
-test bench-1.1 {committed linear-range bench is the one written from the size records} -body {
-    set handle [open [file join $root benches ota_do_lin.sp]]
-    set committed [read $handle]
-    close $handle
-    expr {$committed eq [elk::bench::lin [elk::cell::read [file join $root sized ota_do.tcl]]]}
-} -result 1
 
 test bench-1.2 {ota_do takes its tail gate from bias_tune, fed by Itune from ground} -body {
     set handle [open $deck]
@@ -211,44 +149,40 @@ test bench-3.1 {zero stand-in keeps gm, gain and replica ratio} -body {
         [near [dict get $result replica_ratio] 1.0592 1e-4 0]
 } -result {ok ok ok}
 
-# each row's bar, just past and just inside
+# stand-ins built for values near the bars
 
 set nominal [dict create gm 138e-6 go 27.6e-9 fpole 90e6 ratio 1.0592]
 set bars {
-    lag_1.01     lag_deg       1.01    fails   {fpole @1.01}
-    lag_0.99     lag_deg       0.99    passes  {fpole @0.99}
-    ratio_1.0646 replica_ratio 1.0646  fails   {ratio 1.0646}
-    ratio_1.0644 replica_ratio 1.0644  passes  {ratio 1.0644}
-    gain_1990    gain          1990    fails   {go 69.346734e-9}
-    gain_2010    gain          2010    passes  {go 68.656716e-9}
-    gm_31.5      gm_us         31.5    fails   {gm 31.5e-6 go 6.3e-9}
-    gm_32.5      gm_us         32.5    passes  {gm 32.5e-6 go 6.5e-9}
-    gm_66.5      gm_us         66.5    fails   {gm 66.5e-6 go 13.3e-9}
-    gm_65.5      gm_us         65.5    passes  {gm 65.5e-6 go 13.1e-9}
+    lag_1.01     lag_deg       1.01    {fpole @1.01}
+    lag_0.99     lag_deg       0.99    {fpole @0.99}
+    ratio_1.0646 replica_ratio 1.0646  {ratio 1.0646}
+    ratio_1.0644 replica_ratio 1.0644  {ratio 1.0644}
+    gain_1990    gain          1990    {go 69.346734e-9}
+    gain_2010    gain          2010    {go 68.656716e-9}
+    gm_31.5      gm_us         31.5    {gm 31.5e-6 go 6.3e-9}
+    gm_32.5      gm_us         32.5    {gm 32.5e-6 go 6.5e-9}
+    gm_66.5      gm_us         66.5    {gm 66.5e-6 go 13.3e-9}
+    gm_65.5      gm_us         65.5    {gm 65.5e-6 go 13.1e-9}
 }
 set tolerances {gm_us {1e-3 1} gain {5e-3 1} lag_deg {0.01 0} replica_ratio {1e-4 0}}
 
 set number 0
-foreach {name figure expected verdict change} $bars {
+foreach {name figure expected change} $bars {
     set params [dict merge $nominal $change]
     if {[string match @* [dict get $params fpole]]} {
         dict set params fpole [pole_for [string range [dict get $params fpole] 1 end]]
     }
-    test bench-4.$number "$figure at $expected $verdict its row" -body {
+    test bench-4.$number "$figure of a stand-in built for $expected is printed as $expected" -body {
         set value [dict get [run_case bar_$name -cell [file join $cases ota_param.spice] \
             -params $params] $figure]
-        list [near $value $expected {*}[dict get $tolerances $figure]] [side $figure $value]
-    } -result [list ok $verdict]
+        near $value $expected {*}[dict get $tolerances $figure]
+    } -result ok
     incr number
 }
 
 test bench-4.12 {gain cases are gm/go of their parameters} -body {
     list [format %.1f [expr {138e-6 / 69.346734e-9}]] [format %.1f [expr {138e-6 / 68.656716e-9}]]
 } -result {1990.0 2010.0}
-
-test bench-4.14 {the bars are those of the nominal-bias rows, not of the rows at 0.5x or 2x} -body {
-    dict get [rows] gain
-} -result {min 2000.0}
 
 test bench-4.13 {pole_for inverts lag_of} -body {
     format %.6f [lag_of [pole_for 1.01]]

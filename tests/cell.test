@@ -261,36 +261,36 @@ proc bias_text {args} {
     return [string map $args [elk::study::slurp $::bias_path]]
 }
 
-test bias-1.0 {the committed bias record reads and dispatches to its own topology} -body {
+test bias_tune-1.0 {the committed bias record reads and dispatches to its own topology} -body {
     list [elk::cell::topology $bias_good] [elk::cell::ports $bias_good] [llength [elk::cell::devices $bias_good]] \
         [elk::cell::topology $good] [elk::cell::ports $good]
 } -result {elk::bias {ITUNE VCP VCN VDD VSS} 10 elk::ota {INP INN OUT OUTRP OUTRN NB VCP VCN VDD VSS}}
 
-test bias-1.1 {a missing group is reported} -body {
+test bias_tune-1.1 {a missing group is reported} -body {
     set broken [dict remove [dict get $bias_good groups] vcn_top]
     catch {elk::cell::devices [dict replace $bias_good groups $broken]} message
     set message
 } -result {bias_tune: missing key 'groups vcn_top'}
 
-test bias-1.2 {an unknown device is refused} -body {
+test bias_tune-1.2 {an unknown device is refused} -body {
     reason [bias_text {nfet_g5v0d10v5 l 4.0 w 4.35} {nfet_nokit l 4.0 w 4.35}]
 } -result {case.tcl: group 'mirror_in': unknown device 'nfet_nokit' in kit 'sky130A'}
 
-test bias-1.3 {a garbled size is refused} -body {
+test bias_tune-1.3 {a garbled size is refused} -body {
     reason [bias_text {l 3.36} {l 3.3x6}]
 } -result {case.tcl: groups vcp_top l: '3.3x6' is not a number}
 
-test bias-1.4 {dispatch of an unknown cell fails} -body {
+test bias_tune-1.4 {dispatch of an unknown cell fails} -body {
     set other [dict replace $bias_good cell bias_other]
     list [catch {elk::cell::devices $other} message] $message \
         [catch {elk::cell::ports $other} message] $message
 } -result {1 {bias_other: no topology for cell 'bias_other' (known: ota_do, bias_tune)} 1 {bias_other: no topology for cell 'bias_other' (known: ota_do, bias_tune)}}
 
-test bias-1.5 {a record without a cell fails the dispatch} -body {
+test bias_tune-1.5 {a record without a cell fails the dispatch} -body {
     catch {elk::cell::devices [dict remove $bias_good cell]} message
 } -result 1
 
-test bias-1.6 {the PMOS cascode copy sits in its own well like the cascodes} -body {
+test bias_tune-1.6 {the PMOS cascode copy sits in its own well like the cascodes} -body {
     set found {}
     foreach device [elk::cell::devices $bias_good] {
         dict set found [dict get $device name] [list [dict get $device s] [dict get $device b]]
@@ -306,7 +306,7 @@ test spice-1.2 {the bias cell's ports in the order of its symbol} -body {
 # The tails mirror the Itune diode, so their current per side is Itune times
 # the tails' width over the diode's, halved. By hand: two tails of 8.35 x 6
 # and one of 4.175 x 6 against two diode devices of three 4.35 um fingers.
-test bias-2.0 {the tails run at ota_do's current per side from bias_tune's Itune} -body {
+test bias_tune-2.0 {the tails run at ota_do's current per side from bias_tune's Itune} -body {
     set groups [dict get $good groups]
     set tails [expr {2 * [dict get $groups tail w] * [dict get $groups tail nf]
         + [dict get $groups tail_centre w] * [dict get $groups tail_centre nf]}]
@@ -327,15 +327,15 @@ proc side_case {ratio} {
     return [format %.4f $message]
 }
 
-test bias-2.1 {a current per side just past 0.5 % over ibias fails, just inside passes} -body {
+test bias_tune-2.1 {a current per side just past 0.5 % over ibias fails, just inside passes} -body {
     list [side_case 1.0051] [side_case 1.0049]
 } -result {{bias_tune: the tails run at 11.9971 uA per side, +0.51 % off the OTA's ibias of 11.9363 uA} 1.0049}
 
-test bias-2.2 {a current per side just past 0.5 % under ibias fails, just inside passes} -body {
+test bias_tune-2.2 {a current per side just past 0.5 % under ibias fails, just inside passes} -body {
     list [side_case 0.9949] [side_case 0.9951]
 } -result {{bias_tune: the tails run at 11.9971 uA per side, -0.51 % off the OTA's ibias of 12.0586 uA} 0.9951}
 
-test bias-2.3 {an Itune diode at another L than the tails fails the check} -body {
+test bias_tune-2.3 {an Itune diode at another L than the tails fails the check} -body {
     set longer $bias_good
     dict set longer groups mirror_in l 4.5
     catch {elk::study::input::check_side $good $longer} message

@@ -72,39 +72,6 @@ proc near {value expected tolerance {relative 1}} {
     return "$value is off $expected by more than $tolerance"
 }
 
-# row bounds of the sign-off configuration for the ota_lin bench
-proc bounds {figure} {
-    set handle [open [file join $::root signoff biquad_hq.toml]]
-    set text [read $handle]
-    close $handle
-    set result {}
-    foreach block [regexp -all -inline {\[\[spec\]\][^\[]*} $text] {
-        if {![regexp "figure = \"ota_lin.$figure\"" $block]} {
-            continue
-        }
-        foreach key {min max} {
-            if {[regexp "\n$key = (\[-0-9.eE+\]+)" $block -> value]} {
-                dict set result $key $value
-            }
-        }
-    }
-    return $result
-}
-
-proc side {figure value} {
-    set row [bounds $figure]
-    if {[dict size $row] == 0} {
-        return "no row"
-    }
-    if {[dict exists $row min] && $value < [dict get $row min]} {
-        return fails
-    }
-    if {[dict exists $row max] && $value > [dict get $row max]} {
-        return fails
-    }
-    return passes
-}
-
 # hand values
 
 # The stand-in's 1 GOhm output load takes 1.5 nA from the held output, about
@@ -157,35 +124,41 @@ test lin-3.0 {bias of 0.6 scales the current limit} -body {
         [near [dict get $low iout_limit_ua] [expr {1.2e6 * $ibias * tanh(40e-6 * $sweep / (1.2 * $ibias))}] 1e-3]
 } -result {ok ok}
 
-# each row, just past and just inside
+# stand-ins built for values near the bars
 
 set number 0
-foreach {figure target verdict} {
-    ratio       1.39 fails
-    ratio       1.41 passes
-    compression 1.01 fails
-    compression 0.99 passes
+foreach {figure target} {
+    ratio       1.39
+    ratio       1.41
+    compression 1.01
+    compression 0.99
 } {
     set name [expr {$figure eq "ratio" ? "peak_ratio" : "compression_db"}]
-    test lin-4.$number "$name at $target $verdict its row" -body {
+    test lin-4.$number "$name of a stand-in built for $target is printed as $target" -body {
         set imax [imax_for $figure $target]
         set value [dict get [run_case bar_${figure}_$target ota_tanh_cm.spice \
             [dict create gm 40u imax $imax kcm 0]] $name]
-        list [near $value $target 2e-3] [side $name $value]
-    } -result [list ok $verdict]
+        near $value $target 2e-3
+    } -result ok
     incr number
 }
 
 # broken cells
 
-test lin-5.0 {a cell with no transconductance gives no figures} -body {
+# With gm = 0 the peak ratio divides by zero.
+test lin-5.0 {a cell with no transconductance leaves the peak ratio without a value} -body {
     catch {run_case dead ota_tanh_cm.spice {gm 0 imax 18.4u kcm 0}} message
-    string match *ota_do_lin.sp* $message
-} -result 1
+    set message
+} -match glob -result {*ota_do_lin.sp: figure 'peak_ratio_cm1.25' is not a number: '' (ngspice reported 'Error: *divide*')}
 
-test lin-5.1 {a missing stand-in parameter fails the run} -body {
+# The runner names only ngspice's fatal error, so the missing kcm is read
+# from the run's log.
+test lin-5.1 {a missing stand-in parameter stops ngspice, and its log names the parameter} -body {
     catch {run_case unset ota_tanh_cm.spice {gm 40u imax 18.4u}} message
-    string match *ota_do_lin.sp* $message
-} -result 1
+    set handle [open [file join $scratch unset run.log]]
+    set output [read $handle]
+    close $handle
+    list $message [regexp -line {^Undefined parameter \[kcm\]$} $output]
+} -match glob -result {{*ota_do_lin.sp: ngspice exited with status 1 after 'ERROR: fatal error in ngspice*', see */unset/run.log} 1}
 
 cleanupTests

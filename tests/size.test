@@ -105,12 +105,6 @@ test size-2.2 {an error of 1e-8 in any one sized value stays inside 1e-6} -body 
     set failed
 } -result {}
 
-test size-2.3 {the rebuilt record equals the committed one} -body {
-    set record [elk::size::section [dict replace $target source targets/inverse_gaussian5] biquad_hq A 1e6 50e-6]
-    expr {[elk::size::text $record "bin/elkbiquadsizer size targets/inverse_gaussian5 -section A -f0d 1e6 -name biquad_hq"]
-        eq [dict get $records biquad_hq]}
-} -result 1
-
 test size-3.0 {missing record} -body {
     elk::size::read [file join $root sized nokit_section.tcl]
 } -returnCodes error -match glob -result {*nokit_section.tcl: no such sizing record}

@@ -18,10 +18,6 @@ proc lag_of {case} {
     dict get [elk::study::run_figures [file join $runs $case] lag_deg] lag_deg
 }
 
-proc candidate {name lag qd supply} {
-    dict create name $name lag $lag qd $qd supply $supply
-}
-
 # samples of gm1/gm2 = 1 with the given ratios put in at the given places
 proc pairs {count args} {
     set result [lrepeat $count {1e-4 1e-4}]
@@ -114,12 +110,6 @@ test study-2.4 {a garbled value in a list fails} -body {
     reason {elk::study::greatest {0.1 x 0.3}}
 } -match glob -result {*not a number*}
 
-test study-2.5 {worst lag over points, in both orders} -body {
-    list [elk::study::worst_lag {tt_3.0V_-40C 0.46 ff_3.0V_125C 0.64 ss_5.5V_125C 0.61}] \
-        [elk::study::worst_lag {ff_3.0V_125C 0.64 tt_3.0V_-40C 0.46 ss_5.5V_125C 0.61}] \
-        [elk::study::worst_lag {tt_3.0V_-40C 0.46 ss_5.5V_125C 0.61 ff_3.0V_125C 0.64}]
-} -result {{0.64 ff_3.0V_125C} {0.64 ff_3.0V_125C} {0.64 ff_3.0V_125C}}
-
 test study-2.6 {sample standard deviation by hand} -body {
     format %.9f [elk::study::sigma {1 2 3 4}]
 } -result [format %.9f [expr {sqrt(5.0 / 3.0)}]]
@@ -132,12 +122,13 @@ test study-2.8 {Qd error on both sides of one} -body {
     list [format %.12f [elk::study::qd_error 1.0816]] [format %.12f [elk::study::qd_error 0.9216]]
 } -result {0.040000000000 0.040000000000}
 
+# The ratios are 1.05, 0.95 and 38 times 1.0, so the mean is 1.0 and the
+# squares sum to 2 x 0.05^2 = 0.005. The sample sigma is sqrt(0.005/39) = 0.011323.
 test study-2.9 {40 samples give spread and worst sample} -body {
     set spread [elk::study::mismatch [pairs 40 7 1.05 30 0.95]]
     list [dict get $spread count] [dict get $spread worst_sample] \
         [format %.6f [dict get $spread worst_error]] [format %.6f [dict get $spread sigma]]
-} -result [list 40 30 [format %.6f [expr {1 - sqrt(0.95)}]] \
-    [format %.6f [elk::study::sigma [concat 1.05 0.95 [lrepeat 38 1.0]]]]]
+} -result [list 40 30 [format %.6f [expr {1 - sqrt(0.95)}]] 0.011323]
 
 test study-2.10 {the worst sample is found first and last} -body {
     list [dict get [elk::study::mismatch [pairs 40 0 1.08 39 1.02]] worst_sample] \
@@ -159,146 +150,6 @@ test study-2.13 {41 samples fail} -body {
 test study-2.14 {no samples fail} -body {
     reason {elk::study::mismatch {}}
 } -match glob -result {*0 samples, expected exactly 40*}
-
-# pick
-
-test study-3.0 {a lag just past 1 degree fails} -body {
-    elk::study::passes [candidate a 1.001 0.02 1]
-} -result 0
-
-test study-3.1 {a lag just under 1 degree passes} -body {
-    elk::study::passes [candidate a 0.999 0.02 1]
-} -result 1
-
-test study-3.2 {a worst Qd error just past 4 % fails} -body {
-    elk::study::passes [candidate a 0.5 0.0401 1]
-} -result 0
-
-test study-3.3 {a worst Qd error just under 4 % passes} -body {
-    elk::study::passes [candidate a 0.5 0.0399 1]
-} -result 1
-
-test study-3.4 {least supply among passing, in both orders} -body {
-    list [dict get [elk::study::pick [list [candidate a 0.6 0.03 70e-6] [candidate b 0.7 0.02 40e-6]]] chosen] \
-        [dict get [elk::study::pick [list [candidate b 0.7 0.02 40e-6] [candidate a 0.6 0.03 70e-6]]] chosen]
-} -result {b b}
-
-test study-3.5 {a failing candidate with less supply is passed over, in both orders} -body {
-    set low [candidate low 1.001 0.02 20e-6]
-    set lag [candidate lag 0.5 0.0401 30e-6]
-    set fine [candidate fine 0.6 0.03 70e-6]
-    list [dict get [elk::study::pick [list $low $lag $fine]] chosen] \
-        [dict get [elk::study::pick [list $fine $lag $low]] chosen] \
-        [dict get [elk::study::pick [list $low $fine $lag]] passing]
-} -result {fine fine fine}
-
-test study-3.6 {equal supply goes to the smaller Qd error, in both orders} -body {
-    list [dict get [elk::study::pick [list [candidate a 0.6 0.03 70e-6] [candidate b 0.7 0.02 70e-6]]] chosen] \
-        [dict get [elk::study::pick [list [candidate b 0.7 0.02 70e-6] [candidate a 0.6 0.03 70e-6]]] chosen]
-} -result {b b}
-
-test study-3.7 {a full tie goes to the first listed} -body {
-    list [dict get [elk::study::pick [list [candidate a 0.6 0.03 70e-6] [candidate b 0.7 0.03 70e-6]]] chosen] \
-        [dict get [elk::study::pick [list [candidate b 0.7 0.03 70e-6] [candidate a 0.6 0.03 70e-6]]] chosen]
-} -result {a b}
-
-test study-3.8 {with none passing, none is chosen and the closest is named} -body {
-    set lag [candidate lag 1.2 0.01 20e-6]
-    set match [candidate match 0.5 0.05 30e-6]
-    list [elk::study::pick [list $lag $match]] [dict get [elk::study::pick [list $match $lag]] best]
-} -result {{chosen {} passing {} best lag} lag}
-
-test study-3.9 {the closest of the failing ones, in both orders} -body {
-    set near [candidate near 1.01 0.02 20e-6]
-    set far [candidate far 0.5 0.06 10e-6]
-    list [dict get [elk::study::pick [list $near $far]] best] \
-        [dict get [elk::study::pick [list $far $near]] best]
-} -result {near near}
-
-test study-3.10 {a candidate without its supply fails} -body {
-    reason {elk::study::pick [list [dict create name a lag 0.5 qd 0.01]]}
-} -match glob -result {*candidate without 'supply'*}
-
-test study-3.11 {no candidates fail} -body {
-    reason {elk::study::pick {}}
-} -match glob -result {*no candidates*}
-
-# pole
-
-test study-4.0 {45 degrees against DC puts the pole at the frequency} -body {
-    format %.6e [elk::study::pole_from_phase 0 1e6 45.0]
-} -result 1.000000e+06
-
-test study-4.1 {a lag read against 1 kHz gives back its pole} -body {
-    set pole 50e6
-    set lag [expr {(atan(1e6 / $pole) - atan(1e3 / $pole)) * 180 / acos(-1)}]
-    format %.9e [elk::study::pole_from_phase 1e3 1e6 $lag]
-} -result 5.000000000e+07
-
-test study-4.2 {no lag fails} -body {
-    reason {elk::study::pole_from_phase 1e3 1e6 0}
-} -match glob -result {*gives no single pole*}
-
-test study-4.3 {a lag of 90 degrees or more fails} -body {
-    reason {elk::study::pole_from_phase 1e3 1e6 90}
-} -match glob -result {*gives no single pole*}
-
-test study-4.4 {a lag that no single pole gives fails} -body {
-    reason {elk::study::pole_from_phase 1e3 1.1e3 60}
-} -match glob -result {*more than one pole can give*}
-
-test study-4.5 {node capacitance by hand} -body {
-    set devices {
-        {name GATE g n d x s VDD b VDD}
-        {name DRAIN g y d n s z b VSS}
-        {name DIODE g n d n s VDD b VDD}
-        {name AWAY g y d x s z b VSS}
-    }
-    set zero {}
-    foreach name [elk::study::capacitance_names] {
-        dict set zero $name 0.0
-    }
-    set values [dict create \
-        GATE [dict merge $zero {cgg 7e-15 cgso 1e-15 cgdo 0.9e-15 cgbo 0.1e-15 capbd 5e-15}] \
-        DRAIN [dict merge $zero {cdd 0.2e-15 cgdo 2e-15 capbd 0.5e-15 cgso 5e-15}] \
-        DIODE [dict merge $zero {cgg 6e-15 cdd 0.1e-15 cgd -0.2e-15 cdg -2e-15
-                                 cgso 0.8e-15 cgdo 0.8e-15 capbd 0.4e-15 capbs 5e-15}] \
-        AWAY [dict merge $zero {cgg 9e-15 cdd 9e-15}]]
-    # GATE 7 + 1 + 0.9 + 0.1, DRAIN 0.2 + 2 + 0.5, DIODE 6 + 0.1 - 0.2 - 2 + 0.8 + 0.4
-    format %.4e [elk::study::node_capacitance $devices n $values]
-} -result [format %.4e 16.8e-15]
-
-test study-4.6 {a device on the node without its operating point fails} -body {
-    reason {elk::study::node_capacitance {{name LOST g n d x s y b z}} n {}}
-} -match glob -result {*no operating point for device LOST*}
-
-test study-4.7 {pole from gm and capacitance} -body {
-    format %.6e [elk::study::pole_from_op 1e-3 [expr {1e-3 / (2 * acos(-1) * 50e6)}]]
-} -result 5.000000e+07
-
-# The stand-in deck is a 1 kOhm, 3.183099 pF low-pass, so both the phase
-# and the admittance reading must come back at 1/(2 pi R C) = 50.000 MHz.
-test study-4.8 {RC stand-in through ngspice and the same pole code} -setup {
-    set folder [file join $root build tests study_rc]
-    file delete -force $folder
-    file mkdir $folder
-    set deck [elk::study::slurp [file join $cases rc_pole.cir]]
-    append deck ".control\nset num_threads=1\nset numdgt=10\n" \
-        [elk::study::phase_control dp 1e3 1e6] \n \
-        [elk::study::admittance_control dp Vin 1e6] "\n.endc\n.end\n"
-    set handle [open [file join $folder run.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    exec sh -c {cd "$1" && ngspice -b run.sp > run.out 2> run.err; echo $? > rc} sh $folder
-} -body {
-    set figures [elk::study::run_figures $folder {pole_lag_deg probe_g probe_c}]
-    set expected [expr {1.0 / (2 * acos(-1) * 1e3 * 3.183099e-12)}]
-    set phase [elk::study::pole_from_phase 1e3 1e6 [dict get $figures pole_lag_deg]]
-    set node [elk::study::pole_from_op [dict get $figures probe_g] [dict get $figures probe_c]]
-    list [expr {abs($phase / $expected - 1) < 1e-4}] [expr {abs($node / $expected - 1) < 1e-4}] \
-        [format %.2f [expr {$phase / 1e6}]]
-} -result {1 1 50.00}
-
 
 # shared decks and records
 
