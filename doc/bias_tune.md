@@ -35,7 +35,7 @@ The sizes are in sized/bias_tune.tcl, read by the netlist writer and the layout 
 
 ## Why the PMOS cascodes have their bulk on their source
 
-With ota_do's old cascode bias, gm/go at half the bias was 1876 at ff, 5.5 V, -40 C on the schematic, under the 2000 of row ota_gain_low_bias. An operating point of the schematic at that point splits go into its parts. The cascoded PMOS output gives about 4.2 nS and the NMOS output about 0.8 nS, but the measured go was 15.8 nS. The rest, 10.8 nS, is the drain-to-bulk current of the PMOS cascode MCOP (impact ionisation in the kit's model, 3.4 nA at 3.7 V across it), which falls by 3.2 % for each 10 mV less across the cascode. That current leaves through the n-well to VDD and bypasses the cascode, so no cascode bias can shield it. It hardly changes with the bias current (3.4 nA at 0.5x, 3.5 nA at 1x), so it weighs most where gm is least.
+With ota_do's old cascode bias, gm/go at half the bias was 1876 at ff, 5.5 V, -40 C on the schematic, under the 2000 of row ota_gain_low_bias. An operating point of the schematic at that point splits go into its parts. The cascoded PMOS output gives about 4.2 nS and the NMOS output about 0.8 nS, but the measured go was 15.8 nS. The rest, 10.8 nS, is the drain-to-bulk current of the PMOS cascode MCOP (impact ionisation in the kit's model, 3.4 nA at 3.7 V across it), which falls by 3.2 % for each 10 mV less across the cascode. That current leaves through the n-well to VDD and bypasses the cascode, so no cascode bias can shield it. It hardly changes with the bias current (3.4 nA at 0.5x, 3.5 nA at 1x), so it weighs most where gm is least. The 4.2 and 0.8 nS are the cascode estimate gds1 gds2/(gm + gmbs) at the operating point, and the 10.8 nS is what is left of the measured go. The slope of isub over a 10 mV sweep of the output gives 11.0 nS directly. These figures come from a scratch operating point and DC sweep of the schematic before the bias cell (commit 39ed2e5), in signoff's deck of the OTA bench with its header of the kit's combined models, in ngspice 45 with one thread. No tool of the project repeats them.
 
 With the bulk of each PMOS cascode on its own source, the same current returns into the source node, which the mirror device feeds at a fixed current, so it no longer reaches the output. Each cascode then needs a well of its own. The copy MPCB in the bias cell has its bulk on its source as well, so that it keeps the cascodes' VGS.
 
@@ -68,7 +68,7 @@ Rows bias_cell_current, bias_cell_ratio, bias_side_ratio and bias_startup hold t
 | ff, 3.0 V, 125 C | 7.58 | 1.525, 1.517, 1.507 | 2.442, 2.438, 2.418 | 0.0001, 0.0004, 0.0002 |
 | ff, 5.5 V, 125 C | 7.94 | 1.615, 1.589, 1.564 | 2.475, 2.465, 2.438 | 0.0001, 0.0002, 0.0002 |
 
-Every row is met. The cell draws 7.5 to 7.9 uA at nominal Itune against the 20 uA budget. Both ratios sit above their design values at 5.5 V, by up to 7.7 % for the cell at half the bias, because the sinks see more drain voltage than the Itune diode. The limits of 1.35 to 1.65 and 2.16 to 2.64 catch a branch that drops out of saturation, as a planted fault in the tests shows (MPCT made 14 times weaker, so that the VCP sink sees 40 mV and the cell ratio falls to 1.21 at tt, 3.0 V, 125 C).
+Every row is met. The cell draws 7.5 to 7.9 uA at nominal Itune against the 20 uA budget. Both ratios sit above their design values at 5.5 V, by up to 7.7 % for the cell at half the bias, because the sinks see more drain voltage than the Itune diode. A branch of the cell that drops out of saturation loses its current, which row bias_cell_ratio sees. The sign-off run plants one such fault, the [[fault]] entry bias_mpct_weak, which makes MPCT 14 times weaker in the size record, so that the VCP sink sees about 40 mV at 3.0 V. In the fault's run the cell ratio fell to 1.209 at tt, 3.0 V, 125 C and to 1.092 at ss, 3.0 V, 125 C with twice the bias, and it left its row at all 12 points at 3.0 V with 1x or 2x Itune. At 5.5 V and at half the bias it stayed inside. The side ratio of the same runs stayed between 2.42 and 2.56 (2.51 at tt, 3.0 V, 125 C), so row bias_side_ratio does not catch this fault. These figures come from `signoff run signoff/biquad_hq.toml --only faults`, after extraction, on the tree that added the fault entry.
 
 ## Layout
 
