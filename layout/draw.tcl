@@ -36,6 +36,16 @@ proc elk::layout::main {root cell} {
     cd $lef
     lef write $cell
     cd $here
+
+    # generator line ahead of Magic's own text
+    set path [file join $lef $cell.lef]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts $handle "# LEF of $cell, written by layout/draw.tcl from sized/$cell.tcl (make layouts)"
+    puts -nonewline $handle $text
+    close $handle
 }
 
 if {[catch {elk::layout::main $root $env(CELL)} message]} {
