@@ -1,8 +1,6 @@
 # Studies of ota_do: decks and run folders, ngspice figures, summaries, the picks
 
 namespace eval elk::study {
-    variable lag_limit 1.0
-    variable qd_limit 0.04
     variable samples 40
 
     # SS runs with high R and C and FF with low, as in the sign-off corners
@@ -265,112 +263,6 @@ proc elk::study::run_figures {folder names} {
     return [figures [slurp $output] $names $output]
 }
 
-# Control lines that print the phase lag of one node between two frequencies
-proc elk::study::phase_control {node low high} {
-    return [join [list \
-        "ac dec 10 $low [expr {10.0 * $high}]" \
-        "let pole_ph = cph(v($node))" \
-        "meas ac pole_ph_lo find pole_ph at=$low" \
-        "meas ac pole_ph_hi find pole_ph at=$high" \
-        "let pole_lag_deg = (pole_ph_lo - pole_ph_hi) * 180 / pi" \
-        "print pole_lag_deg"] \n]
-}
-
-# Control lines that drive the node with the AC current of source Iprobe
-# (placed in the deck with AC 0) after silencing the named sources, and
-# print the node's conductance and capacitance at one frequency
-proc elk::study::admittance_control {node silenced frequency} {
-    set lines {}
-    foreach source $silenced {
-        lappend lines "alter @[string tolower $source]\[acmag\] = 0"
-    }
-    lappend lines "alter @iprobe\[acmag\] = 1" \
-        "ac lin 1 $frequency $frequency" \
-        "let probe_y = 1 / v($node)" \
-        "let probe_g = real(probe_y)" \
-        "let probe_c = imag(probe_y) / (2 * pi * $frequency)" \
-        "print probe_g" "print probe_c"
-    return [join $lines \n]
-}
-
-# Pole and node capacitance
-
-# The lag is read against the low frequency, not against DC, so we solve
-# atan(high/fp) - atan(low/fp) = lag for fp. With low = 0 this is the
-# plain fp = high/tan(lag).
-proc elk::study::pole_from_phase {low high lag_deg} {
-    if {![string is double -strict $lag_deg] || $lag_deg <= 0 || $lag_deg >= 90} {
-        fail pole "lag $lag_deg deg gives no single pole"
-    }
-    set pi [expr {acos(-1)}]
-    set slope [expr {tan($lag_deg * $pi / 180)}]
-    if {$low == 0} {
-        return [expr {$high / $slope}]
-    }
-    set span [expr {$high - $low}]
-    set discriminant [expr {$span * $span - 4 * $slope * $slope * $high * $low}]
-    if {$discriminant < 0} {
-        fail pole "lag $lag_deg deg between $low and $high Hz is more than one pole can give"
-    }
-    set inverse [expr {($span - sqrt($discriminant)) / (2 * $slope * $high * $low)}]
-    return [expr {1.0 / $inverse}]
-}
-
-proc elk::study::pole_from_op {gm capacitance} {
-    if {$gm <= 0 || $capacitance <= 0} {
-        fail pole "gm $gm S and capacitance $capacitance F give no pole"
-    }
-    return [expr {$gm / (2 * acos(-1) * $capacitance)}]
-}
-
-# BSIM4 operating-point names read per device for the node capacitance
-proc elk::study::capacitance_names {} {
-    set names {}
-    foreach from {g d s b} {
-        foreach to {g d s b} {
-            lappend names c$from$to
-        }
-    }
-    return [concat $names {cgso cgdo cgbo capbd capbs}]
-}
-
-# Capacitance from a node to everything else. The intrinsic part sums the
-# BSIM4 entries c<t><u> over the terminals t and u that sit on the node,
-# because the reported cgg and friends leave out the overlaps. Overlap and
-# junction capacitors count when exactly one of their ends is on the node.
-proc elk::study::node_capacitance {devices node values} {
-    set total 0.0
-    set extrinsic {cgso {g s} cgdo {g d} cgbo {g b} capbd {b d} capbs {b s}}
-    foreach device $devices {
-        set on {}
-        foreach terminal {g d s b} {
-            if {[dict get $device $terminal] eq $node} {
-                lappend on $terminal
-            }
-        }
-        if {[llength $on] == 0} {
-            continue
-        }
-        set name [dict get $device name]
-        if {![dict exists $values $name]} {
-            fail $node "no operating point for device $name"
-        }
-        set figures [dict get $values $name]
-        foreach from $on {
-            foreach to $on {
-                set total [expr {$total + [dict get $figures c$from$to]}]
-            }
-        }
-        dict for {key ends} $extrinsic {
-            lassign $ends first second
-            if {($first in $on) != ($second in $on)} {
-                set total [expr {$total + [dict get $figures $key]}]
-            }
-        }
-    }
-    return $total
-}
-
 # Summaries
 
 # Index of the greatest or least value; ties go to the first one listed.
@@ -461,68 +353,6 @@ proc elk::study::mismatch {pairs {expected ""} {head ""}} {
     return [dict create count [llength $ratios] mean [expr {$sum / [llength $ratios]}] \
         sigma [sigma $ratios] worst_error [lindex $errors $worst] worst_sample $worst \
         head $head ratios $ratios]
-}
-
-# Worst lag over the corner points, as {lag point}
-proc elk::study::worst_lag {points} {
-    if {[dict size $points] == 0} {
-        fail lag "no corner points"
-    }
-    set index [greatest [dict values $points]]
-    return [list [lindex [dict values $points] $index] [lindex [dict keys $points] $index]]
-}
-
-proc elk::study::passes {candidate} {
-    variable lag_limit
-    variable qd_limit
-    return [expr {[dict get $candidate lag] <= $lag_limit
-        && [dict get $candidate qd] <= $qd_limit}]
-}
-
-# Each candidate is a dict with name, lag, qd and supply. The chosen one
-# draws the least supply current among those that pass; ties go to the
-# smaller Qd error, then to the one listed first. With none passing we
-# name the one closest to passing, by its larger fraction of the two limits.
-proc elk::study::pick {candidates} {
-    variable lag_limit
-    variable qd_limit
-    if {[llength $candidates] == 0} {
-        fail pick "no candidates"
-    }
-    set passing {}
-    foreach candidate $candidates {
-        foreach key {name lag qd supply} {
-            if {![dict exists $candidate $key]} {
-                fail pick "candidate without '$key'"
-            }
-        }
-        if {[passes $candidate]} {
-            lappend passing $candidate
-        }
-    }
-    if {[llength $passing] > 0} {
-        set chosen [lindex $passing 0]
-        foreach candidate [lrange $passing 1 end] {
-            set supply [dict get $candidate supply]
-            set held [dict get $chosen supply]
-            if {$supply < $held
-                    || ($supply == $held && [dict get $candidate qd] < [dict get $chosen qd])} {
-                set chosen $candidate
-            }
-        }
-        set names {}
-        foreach candidate $passing {
-            lappend names [dict get $candidate name]
-        }
-        return [dict create chosen [dict get $chosen name] passing $names best [dict get $chosen name]]
-    }
-    set scores {}
-    foreach candidate $candidates {
-        lappend scores [expr {max([dict get $candidate lag] / $lag_limit,
-                                  [dict get $candidate qd] / $qd_limit)}]
-    }
-    set best [lindex $candidates [least $scores]]
-    return [dict create chosen "" passing {} best [dict get $best name]]
 }
 
 # Input-stage study

@@ -2,11 +2,11 @@
 
 The PMOS mirrors of ota_do set two things that pull against each other. Their diode node dp carries the OTA's first nondominant pole, and the plan allows each OTA at most 1 degree of lag at 1 MHz (review item R1). Their mismatch sets gm1/gm2 of the two OTAs that make Qd, and the worst of 40 mismatch samples must keep Qd within 4 % (review item R8). The mirror width and the current trade these two against each other and against the supply current. This study runs a few candidates on the schematic and picks one.
 
-The study was made for the plain-pair ota_do and is kept as the record of that choice. The input-stage study (Input-stage study of ota_do) has since replaced it, and ota_do now has a triplet input stage. tools/mirror_study.tcl scales only the groups of the plain pair and reads the phase of dp as a single pole, so it no longer runs on the current sized/ota_do.tcl (the triplet's dp shows a small phase lead at 1 MHz and the tool stops). It still runs at the commit that the Results section names.
+The study was made for the plain-pair ota_do and is kept as the record of that choice. The input-stage study (Input-stage study of ota_do) has since replaced it, and ota_do now has a triplet input stage. The study's tool, tools/mirror_study.tcl, scaled only the groups of the plain pair and read the phase of dp as a single pole, so it could not run on the triplet record (the triplet's dp shows a small phase lead at 1 MHz and the tool stopped). The tool, its candidate list and the library procedures that only it used have therefore been removed from the project. Every table below was made at commit 50f98102647af751082ed84d5c0d4cb86fc555f8, and this note describes the tool as it stood there. A checkout of that commit still runs it.
 
 ## Candidates
 
-Each candidate is a current per side and one width for the four groups mirror_p, cascode_p, mirror_n and cascode_n, all at L = 1 um. The candidates are listed in tools/mirror_candidates.tcl. The tool starts from sized/ota_do.tcl and scales ibias, the input pair and bias_n with the current, so every current density stays where it is. It scales the finger count where that comes out whole and the finger width otherwise (the 2.3 uA candidate has one 5 um input finger and bias_n at 2 um by 2 fingers, for example). The cascode bias branches are mirrored from the bias_n diode, so their current does not change between candidates. Each variant's record and netlist are written to build/study/NAME/, and sized/ is not touched. The i9u2_w4 variant is the committed record. Its netlist matches build/netlist/ota_do.spice device for device, and its 12 lag figures matched those of a signoff schematic run (`signoff sim signoff/biquad_hq.toml ota --schematic`) to every printed digit. The header that signoff writes into each of its runs includes the same files of the combined models with the same switches.
+Each candidate is a current per side and one width for the four groups mirror_p, cascode_p, mirror_n and cascode_n, all at L = 1 um. The candidates were listed in tools/mirror_candidates.tcl. The tool starts from sized/ota_do.tcl and scales ibias, the input pair and bias_n with the current, so every current density stays where it is. It scales the finger count where that comes out whole and the finger width otherwise (the 2.3 uA candidate has one 5 um input finger and bias_n at 2 um by 2 fingers, for example). The cascode bias branches are mirrored from the bias_n diode, so their current does not change between candidates. Each variant's record and netlist are written to build/study/NAME/, and sized/ is not touched. The i9u2_w4 variant was the committed record at that commit. Its netlist matched build/netlist/ota_do.spice device for device, and its 12 lag figures matched those of a signoff schematic run (`signoff sim signoff/biquad_hq.toml ota --schematic`) to every printed digit. The header that signoff writes into each of its runs includes the same files of the combined models with the same switches.
 
 | candidate | current per side | mirror and cascode width |
 |---|---|---|
@@ -38,7 +38,7 @@ Each figure is read as follows.
 | worst Qd error | same samples | the greatest \|sqrt(gm1/gm2) - 1\|, since Qd = sqrt(gm1 C2/(gm2 C1)) |
 | supply current | TT, 3.3 V, 27 C | current from VDD of one OTA in the bench, IBIAS and both replica branches included |
 
-The chosen point is the candidate with the least supply current of those whose worst lag is at most 1 degree and whose worst Qd error is at most 4 %. The limits and the pick are in lib/elk/study.tcl, and tests/study.test covers them.
+The chosen point is the candidate with the least supply current of those whose worst lag is at most 1 degree and whose worst Qd error is at most 4 %. The limits and the pick were in lib/elk/study.tcl at that commit, with their tests in tests/study.test.
 
 As a cross-check of the mirror pole the tool also reads two other figures at the same point. One is gm of the diode device MPDP over the capacitance on dp summed from the operating point that ngspice reports for every device on dp (intrinsic BSIM4 capacitances plus overlap and junction capacitors). The other drives dp with an AC current while the inputs are held and reads the node's conductance and capacitance.
 
@@ -104,7 +104,7 @@ Mirror node dp at TT, 3.3 V, 27 C
 
 ## Chosen point
 
-The chosen point is i9u2_w4, 9.2 uA per side with 4/1 um mirrors, which is the committed record. It lags at most 0.636 degree at 1 MHz (ff, 3.0 V, 125 C), its worst Qd sample is 3.36 % off, and one OTA draws 71.3 uA.
+The chosen point is i9u2_w4, 9.2 uA per side with 4/1 um mirrors, which was the committed record at that commit. It lags at most 0.636 degree at 1 MHz (ff, 3.0 V, 125 C), its worst Qd sample is 3.36 % off, and one OTA draws 71.3 uA.
 
 The two lower currents miss the matching limit, and 2.3 uA per side also misses the lag limit at 125 C. Only the two 9.2 uA candidates pass, and their supply currents differ by 0.1 uA, so the rule of least supply current decides between them by very little. The 2 um mirrors give more matching margin (2.34 % against 3.36 %) and less lag margin (0.702 against 0.636 degree). They are not a real alternative, though, because the 2 um NMOS mirror leaves gm/go at 891 at ss, 3.0 V, 125 C, far under the 2000 of row ota_gain. A candidate with 2 um PMOS mirrors and 4 um NMOS mirrors was not run.
 
@@ -114,7 +114,7 @@ Note that the supply current here includes both replica branches with their outp
 
 The three pole figures do not agree well. The operating-point figure is 1.17 to 1.43 times the phase figure, and the admittance figure is higher than both. We read them as follows. The operating-point sum treats every other node as an AC ground. In the circuit the cascode sources and the shared cascode bias VCP move with dp, and the diode's own drain current has a capacitive part that returns to dp through its cascode, so the capacitance that dp shows is less than the sum. The phase of v(dp) also carries the excess phase of the input pair's drain current (its gate-to-drain transcapacitance and overlap), which neither of the other two figures contains, so the phase figure is the lowest. This reading comes from a few scratch runs outside the tool and is not proven by the study itself.
 
-The phase figure is the one that the signal sees, so it is the one in the main table. Note that narrowing the mirrors at 9.2 uA lowers the pole (120.7 against 143.2 MHz), because the input pair's drains stay on dp while the diode's gm falls with the width. The phase-to-pole code itself is checked in tests/study.test against an RC stand-in with a 50.00 MHz pole.
+The phase figure is the one that the signal sees, so it is the one in the main table. Note that narrowing the mirrors at 9.2 uA lowers the pole (120.7 against 143.2 MHz), because the input pair's drains stay on dp while the diode's gm falls with the width. At that commit the phase-to-pole code was checked in tests/study.test against an RC stand-in with a 50.00 MHz pole.
 
 ## What the study does not cover
 
