@@ -9,7 +9,10 @@ the plan's transconductor was revised (current per side, linearised input
 stage, bias cell), and the revision was checked against the requirements and
 the plan with schematic runs of the candidate input stages, a section with
 ideal OTA1 and OTA2 around a transistor OTA3, and the mismatch header of the
-mirror study. Nothing was simulated after extraction in that check. T1 and
+mirror study. These were scratch runs outside the project's tools. The
+mismatch runs used the mirror study's deck header (the kit's combined models),
+and the model set of the other runs was not recorded. No tool of the project
+repeats them. Nothing was simulated after extraction in that check. T1 and
 T2 come from the comparison of candidate stages that came before it, and M1
 and M2 concern the bench runner and the model set. No requirement or limit
 was eased.
@@ -129,12 +132,14 @@ section.
        125 C the lag reaches 0.94 degree on the schematic
      - medium
      - A bias cell makes every cascode bias from a branch that follows
-       Itune, with every branch of the section in saturation from 0.5x to 2x
-       at every corner
+       Itune. Every branch of the section must stay in saturation from 0.5x
+       to 2x at every corner. Not met yet: the centre tail MTAILC of ota_do
+       is short at twice the bias with the inputs at 1.25 V (see B3)
      - rows ota_gain_low_bias and ota_gain_high_bias, bias_cell_ratio,
        bias_side_ratio and bias_startup after extraction; the saturation
        survey of both cells (Saturation survey of ota_do and bias_tune),
-       which still finds the tails and MCNMD short, see B3
+       which finds MTAILC alone short (listed miss survey-6.1, pending row
+       elk:size:section:saturation)
    * - B1
      - At half the bias, 5.5 V and -40 C (ff) gm/go of ota_do was 1876 on
        the schematic. About 10.8 nS of its 15.8 nS go was the drain-to-bulk
@@ -172,7 +177,8 @@ section.
        fingers. MTAILC is still short at twice the bias and 1.25 V (87 mV),
        because the centre pair's small W/L (0.33 per half) sets its drain
        voltage and a larger W/L costs peak ratio
-     - the saturation survey (tests survey-6.1, a listed miss)
+     - the saturation survey (test survey-6.1, a listed miss); pending row
+       elk:size:section:saturation
    * - S1
      - No row holds Qn, so a g'm2 replica of wrong sign or size passes every
        row while the gain at 1 MHz is 3.2 dB high
@@ -222,7 +228,9 @@ section.
      - At FF and -40 C, with Itune trimmed to about 0.64x, OTA3's peak demand
        is 1.19 times its tail with the doublet, although the voltage-driven
        compression bar passes at -0.77 dB. A section with a transistor OTA3
-       there gives +2.7 dB and 17.5 % HD3 at VOUT
+       there gives +2.7 dB and 17.5 % HD3 at VOUT (a scratch schematic run
+       outside the project's tools, with ideal OTA1 and OTA2, whose model set
+       was not recorded; no tool of the project repeats it)
      - high
      - The peak output current of the stage must be at least 1.4 times
        gm x 0.304 V at the trimmed bias of the typical, fast and slow
@@ -246,8 +254,9 @@ section.
        2000 at TT with no margin, so the study's gm/go bar could not be met
        at the corners
      - medium
-     - Output cascodes at L = 2 um. OTA3's gm/go of about 300 in the
-       section is allowed for in the Table 1 prediction
+     - Output cascodes at L = 4 um, each PMOS cascode with its bulk on its
+       source (see B1). OTA3's gm/go of about 300 in the section is allowed
+       for in the Table 1 prediction
      - row ota_gain after extraction; the Table 1 DC gain invariant, not
        built yet
    * - F4

@@ -39,7 +39,7 @@ The diode paths of both mirrors are wide-swing cascodes: the cascode sits inside
 
 The cascode gates come from the bias cell, where each is a stack of a copy of the cascode at its current density and a triode device whose drop is what the mirror gets across it. How that stack was sized is in the note of the bias cell.
 
-Each PMOS cascode sits in a well of its own with its bulk on its source. Note that the output cascodes are at L = 4 um, not 2 um. In the kit's pfet_g5v0d10v5 the L = 2 um bin gives a much higher gds at 125 C, and the L = 3 um W = 4.5 um fingers fall between bins and give a bulk current of nearly 200 nS. At L = 4 um and 5.5 V the kit's model gives the cascode a drain-to-bulk current that grows with VDS. With the bulk on VDD that current bypassed the cascode and was most of go at 5.5 V and cold (3.4 nA, or 10.8 of 15.8 nS, at half the bias, ff, -40 C, from an operating point of the schematic). With the bulk on the source it returns through the cascode, which the mirror device feeds at a fixed current.
+Each PMOS cascode sits in a well of its own with its bulk on its source. Note that the output cascodes are at L = 4 um, not 2 um. In the kit's pfet_g5v0d10v5 the L = 2 um bin gives a much higher gds at 125 C, and the L = 3 um W = 4.5 um fingers fall between bins and give a bulk current of nearly 200 nS. These two were scratch runs whose model set was not recorded, and no tool of the project repeats them. At L = 4 um and 5.5 V the kit's model gives the cascode a drain-to-bulk current (the impact-ionisation current isub) that grows with VDS. With the bulk on VDD that current bypassed the cascode and was most of go at 5.5 V and cold (3.4 nA, or 10.8 of 15.8 nS, at half the bias, ff, -40 C). That split comes from a scratch operating point of the schematic before the bias cell (commit 39ed2e5), in signoff's deck of the OTA bench with its header of the kit's combined models, ngspice 45 and one thread. No tool of the project repeats it. With the bulk on the source the current returns through the cascode, which the mirror device feeds at a fixed current.
 
 ## Figures
 
@@ -66,7 +66,7 @@ The replica finger is drawn 5.30 um wide, because the kit's generator draws each
 
 ## The gm window
 
-Row ota_gm holds gm at nominal bias inside a window from which the trim can still reach f0d = 1.00 MHz. The section's C1 and C2 are sized for the typical gm, 45.0 uS at TT, 3.3 V, 27 C, which gives C1 = 7.81 pF and C2 = 6.57 pF for pole pair A. f0d goes as gm/C, so a gm that the trim range can bring back satisfies
+Row ota_gm holds gm at nominal bias inside a window from which the trim can still reach f0d = 1.00 MHz. The window is derived from the typical gm that the input-stage study gives the chosen cell, 45.0 uS at TT, 3.3 V, 27 C, on the assumption that C1 and C2 will be sized for it (7.81 pF and 6.57 pF for pole pair A). They are not sized yet. sized/biquad_hq.tcl still holds the worked example's values for 50 uS (8.68 pF and 7.30 pF), and the section's sizing to the simulated gm is an open item. f0d goes as gm/C, so a gm that the trim range can bring back satisfies
 
     gm_typical (C_high/C_nominal) / s(2)  <=  gm  <=  gm_typical (C_low/C_nominal) / s(0.5)
 
@@ -82,7 +82,15 @@ The saturation survey (Saturation survey of ota_do and bias_tune) checks every d
 
 The linear-range bench (benches/ota_do_lin.sp) steps the input common mode over 1.25, 1.5 and 1.75 V with the outputs held there. At each step it takes gm at zero from a 1 mV sweep, the output current at 0.8 V differential drive in the weaker direction, and the fundamental of the output current for a 0.304 V peak sine from a DC sweep of the sine's phase (128 points). It prints the least peak ratio (that current over gm x 0.304 V) and the greatest compression (20 log10 of gm x 0.304 V over the fundamental, positive when the fundamental falls). The bench's own tests check both against hand values of a tanh stand-in, the worst common mode from either end, and that a bias parameter reaches the cell.
 
-Rows ota_lin_peak_ratio (at least 1.4) and ota_lin_compression (at most 1 dB) hold them at the 12 points at nominal bias and at 0.6x bias. On the schematic (`signoff sim signoff/biquad_hq.toml ota_lin --schematic`) the compression is at most -1.05 dB, so the fundamental never falls. The peak ratio is at least 1.41 at nominal bias (ss, 3.0 V, -40 C), but at 0.6x bias and -40 C it is only 1.23 to 1.37 at every corner. After extraction the figures move by under 0.01 (least 1.402 at nominal bias, 1.230 at 0.6x, and the compression at most -1.05 dB), so row ota_lin_peak_ratio is pending. The trim never asks for 0.6x in the cold: the least Itune that any corner needs is 0.733x, where the study's lin run gives 1.44 (ff, 5.5 V, -40 C).
+Rows ota_lin_peak_ratio (at least 1.4) and ota_lin_compression (at most 1 dB) hold them at the 12 points at nominal bias and at 0.6x bias. The figures below come from two runs on commit 3153218 with the kit's combined models. The first is `signoff sim signoff/biquad_hq.toml ota_lin --schematic`, and the second is the sign-off run of the CI job on a clean clone (`signoff run signoff/biquad_hq.toml`, after extraction).
+
+| figure | schematic | after extraction |
+|---|---|---|
+| least peak ratio at nominal bias | 1.439 (ss, 3.0 V, -40 C) | 1.439 (ss, 3.0 V, -40 C) |
+| peak ratio at 0.6x bias and -40 C | 1.255 to 1.393 | 1.255 to 1.392 |
+| greatest compression | -1.022 dB (ss, 3.0 V, 125 C) | -1.016 dB (ss, 3.0 V, 125 C) |
+
+The compression is negative at every point, so the fundamental never falls. The peak ratio misses 1.4 at 0.6x bias and -40 C at every corner, so row ota_lin_peak_ratio is pending. The trim never asks for 0.6x in the cold: the least Itune that any corner needs is 0.733x, where the study's lin run gives 1.44 (ff, 5.5 V, -40 C).
 
 ## Layout
 
@@ -99,4 +107,4 @@ layout/draw.tcl draws ota_do in Magic from the same dict, with the kit's own dev
 
 Each sub-pair of the triplet is one common-centroid strip with a dummy at each end, and each replica sits beside its parent in the same row. The PMOS mirror replicas are at the least diffusion spacing from their parents, and the cascode replicas 4.86 um away, which is the well spacing. Every level is closed in a tap ring contacted on all four sides, p+ to VSS for NMOS and n+ to VDD for the mirror's well. Each cascode's well has its own n+ ring, tied to the cascode's source by a short first-metal stub. The generator finds these islands from the netlist, where a PMOS bulk is not the level's supply. The ports are labelled in the top cell.
 
-The extracted capacitance is 27.4 fF on dp, 27.0 fF on dn, 11.5 fF on nd and 20.7 fF on OUT. The cascode source nodes carry 49 to 54 fF each, of which about 33 to 39 fF is their well's capacitance to the substrate. With the wider tails the tail level is the widest, so the NMOS mirror now fits at the end of the wide input level, next to the PMOS levels, which keeps nd short. Each well encloses both routing channels of its level, because the channel heights are shared across a level, so the wells are larger than the devices need (272 and 302 um2). On the cell before the tails were widened, a rerun of the sign-off decks in ngspice with that well capacitance set to zero lowered the lag by only 0.03 degree at nominal bias and 0.04 degree at half the bias. There are no substrate taps in the 2 um gaps between the PMOS wells, and latch-up rules were not checked.
+The extracted capacitance is 27.4 fF on dp, 27.0 fF on dn, 11.5 fF on nd and 20.7 fF on OUT. The cascode source nodes carry 49 to 54 fF each, of which about 33 to 39 fF is their well's capacitance to the substrate. With the wider tails the tail level is the widest, so the NMOS mirror now fits at the end of the wide input level, next to the PMOS levels, which keeps nd short. Each well encloses both routing channels of its level, because the channel heights are shared across a level, so the wells are larger than the devices need (272 and 302 um2). On the cell before the tails were widened, a scratch rerun of the sign-off decks with that well capacitance set to zero lowered the lag by only 0.03 degree at nominal bias and 0.04 degree at half the bias. It ran the decks as signoff wrote them, with the kit's combined models, in ngspice 45 with one thread, and no tool of the project repeats it. There are no substrate taps in the 2 um gaps between the PMOS wells, and latch-up rules were not checked.
