@@ -25,7 +25,7 @@ proc small_inventory {{bias bias_tune_small.spice} {ota ota_do_small.spice}} {
     set inventory {}
     foreach {cell file} [list bias_tune $bias ota_do $ota] {
         set path [file join $cases $file]
-        dict set inventory $cell [survey::netlist_devices [survey::slurp $path] $cell $path]
+        dict set inventory $cell [survey::netlist_devices [elk::study::slurp $path] $cell $path]
     }
     return $inventory
 }
@@ -251,7 +251,7 @@ test survey-5.0 {a drain sweep of MTAILC holds the survey's vdsat and margin at 
     set setup [survey::setup $out]
     set steps {vdd 3.0 ratio 2 vcm 1.25}
     set folder [survey::survey_folder $setup ss 125 $steps]
-    survey::run_all [list $folder] 1 [file join $out folders.txt]
+    elk::study::run_all [list $folder] 1 [file join $out folders.txt]
     set values [survey::read_run $folder ss 125 [dict get $setup inventory] $steps [dict get $setup itune]]
     set point {corner ss vdd 3.0 temp 125 ratio 2 vcm 1.25}
     set entry [dict get $values [survey::label $point] ota_do MTAILC]
@@ -284,12 +284,12 @@ test survey-6.0 {a report's least margins read back as written} -body {
 
 test survey-6.1 {the committed survey report has no judged device short of saturation} -body {
     set path [file join $root doc bias_survey.md]
-    survey::short_of [survey::report_margins [survey::slurp $path] $path]
+    survey::short_of [survey::report_margins [elk::study::slurp $path] $path]
 } -result {}
 
 test survey-6.2 {the committed survey report was made from the netlists of the current sizes} -body {
     set setup [survey::setup [file join $scratch current]]
-    set text [survey::slurp [file join $root doc bias_survey.md]]
+    set text [elk::study::slurp [file join $root doc bias_survey.md]]
     set found [regexp {\| netlists \| bias_tune\.spice sha256 ([0-9a-f]+)\.\.\., ota_do\.spice sha256 ([0-9a-f]+)\.\.\.} \
         $text -> bias ota]
     list $found [expr {$found && $bias eq [survey::checksum [dict get $setup paths bias_tune]]}] \

@@ -648,14 +648,6 @@ proc trim_text {value reach} {
     return [format %.3f $value]
 }
 
-proc row {cells} {
-    return "| [join $cells { | }] |"
-}
-
-proc rule {count} {
-    return "|[string repeat ---| $count]"
-}
-
 set commit [string trim [exec git -C $root rev-parse HEAD]]
 set changed [string trim [exec git -C $root status --porcelain -- lib tools sized]]
 set version unknown
@@ -685,7 +677,7 @@ set where {
     supply "from one OTA and its bias cell at tt, 3.3 V, 27 C at 2x"
 }
 dict for {bar entry} $elk::study::input::bars {
-    lappend lines [row [list [dict get $entry label] [elk::study::input::limit_text $bar] [dict get $where $bar]]]
+    lappend lines [elk::study::row [list [dict get $entry label] [elk::study::input::limit_text $bar] [dict get $where $bar]]]
 }
 lappend lines ""
 
@@ -694,7 +686,7 @@ set header {candidate stage "current per side (uA)" "Itune (uA)" "mirror W/L (um
     "least gm/go 0.5x, 1x" at "least gm/go 2x" at "least peak ratio" at "worst compression (dB)" at \
     "sigma gm1/gm2 (%)" "worst Qd error (%)" sample "OTA at 1x (uA)" "OTA at 2x (uA)" \
     "section at 2x (uA)" "bars missed" passes}
-lappend lines "Candidates" "" [row $header] [rule [llength $header]]
+lappend lines "Candidates" "" [elk::study::row $header] [elk::study::rule [llength $header]]
 dict for {name result} $results {
     dict with result {}
     set missed [dict get $pick misses $name]
@@ -710,7 +702,7 @@ dict for {name result} $results {
     lassign [worst_of [dict get $figures peak_ratio] least] peak peak_at
     lassign [worst_of [dict get $figures compression_db] greatest] compression compression_at
     lassign [elk::study::input::sample_place $qd_sample] seed pair
-    lappend lines [row [list $name $stage [format %.1f [expr {$current * 1e6}]] \
+    lappend lines [elk::study::row [list $name $stage [format %.1f [expr {$current * 1e6}]] \
         [format %.3f [expr {$itune * 1e6}]] \
         "[dict get $mirror w]/[dict get $mirror l]" [format %.2f [expr {$gm * 1e6}]] [format %.3f $alpha] \
         [trim_text $trim_low [dict get $reach $trim_low_at]] $trim_low_at \
@@ -738,7 +730,7 @@ lappend lines "" "Why the others lost" "" "| candidate | reason |" "|---|---|"
 set held [dict create name $chosen figures [dict get $results $chosen figures]]
 dict for {name result} $results {
     if {$name eq $chosen} continue
-    lappend lines [row [list $name [elk::study::input::reason \
+    lappend lines [elk::study::row [list $name [elk::study::input::reason \
         [dict create name $name figures [dict get $result figures]] $held \
         [dict get $pick misses $name] [dict get $result notes]]]]
 }
@@ -746,26 +738,26 @@ lappend lines ""
 
 set names [lmap point $points {point_name $point}]
 lappend lines "Needed Itune ratio at each point (< and > mark a ratio out of the 0.5 to 2 reach)" "" \
-    [row [concat candidate $names]] [rule [expr {[llength $names] + 1}]]
+    [elk::study::row [concat candidate $names]] [elk::study::rule [expr {[llength $names] + 1}]]
 dict for {name result} $results {
     set cells [list $name]
     foreach point $names {
         set trim [dict get $plan $name first trim $point]
         lappend cells [trim_text [dict get $trim ratio] [dict get $trim reach]]
     }
-    lappend lines [row $cells]
+    lappend lines [elk::study::row $cells]
 }
 lappend lines ""
 
 lappend lines "Lag at 1 MHz against 1 kHz at 1x (deg)" "" \
-    [row [concat candidate $names]] [rule [expr {[llength $names] + 1}]]
+    [elk::study::row [concat candidate $names]] [elk::study::rule [expr {[llength $names] + 1}]]
 dict for {name result} $results {
-    lappend lines [row [concat $name [lmap point $names {format %.3f [dict get $result figures lag $point]}]]]
+    lappend lines [elk::study::row [concat $name [lmap point $names {format %.3f [dict get $result figures lag $point]}]]]
 }
 lappend lines ""
 
 lappend lines "gm/go at 0.5x, 1x and 2x, least over the 12 points" "" \
-    [row {candidate "0.5x" at "1x" at "2x" at "replica ratio at 1x, least" "greatest"}] [rule 9]
+    [elk::study::row {candidate "0.5x" at "1x" at "2x" at "replica ratio at 1x, least" "greatest"}] [elk::study::rule 9]
 dict for {name result} $results {
     set cells [list $name]
     foreach ratio {0.5 1.0 2.0} {
@@ -777,7 +769,7 @@ dict for {name result} $results {
         lappend cells [format %.0f $value] $at
     }
     lappend cells [format %.4f [dict get $result replica_least]] [format %.4f [dict get $result replica_greatest]]
-    lappend lines [row $cells]
+    lappend lines [elk::study::row $cells]
 }
 lappend lines ""
 
@@ -787,7 +779,7 @@ foreach point $lin_names_shown {
     lappend header "$point bias" "peak ratio" "compression (dB)" "limit (uA)"
 }
 lappend lines "Linear range at the trimmed bias (lin bench, worst over the input common modes; * marks a bias held at the end of the reach)" "" \
-    [row $header] [rule [llength $header]]
+    [elk::study::row $header] [elk::study::rule [llength $header]]
 dict for {name result} $results {
     set cells [list $name]
     foreach point $lin_names_shown {
@@ -796,16 +788,16 @@ dict for {name result} $results {
             [format %.3f [dict get $run peak_ratio]] [format %.2f [dict get $run compression_db]] \
             [format %.1f [dict get $run iout_limit_ua]]
     }
-    lappend lines [row $cells]
+    lappend lines [elk::study::row $cells]
 }
 lappend lines ""
 
 lappend lines "Section supply at Itune 2x (uA)" "" \
-    [row {candidate "I_ota" "I_rep" "bias cell" "Itune" "OTA1" "OTA2" "OTA3" "bias cell and ITUNE" "section"}] [rule 10]
+    [elk::study::row {candidate "I_ota" "I_rep" "bias cell" "Itune" "OTA1" "OTA2" "OTA3" "bias cell and ITUNE" "section"}] [elk::study::rule 10]
 dict for {name result} $results {
     dict with result {}
     set parts [elk::study::input::section_parts $ota_high $replicas_high $cell_high $itune_high]
-    lappend lines [row [concat $name [lmap value [list $ota_high $replicas_high $cell_high $itune_high \
+    lappend lines [elk::study::row [concat $name [lmap value [list $ota_high $replicas_high $cell_high $itune_high \
         [dict get $parts ota1] [dict get $parts ota2] [dict get $parts ota3] [dict get $parts bias] \
         [dict get $parts section]] {format %.1f [expr {$value * 1e6}]}]]]
 }
@@ -821,8 +813,8 @@ dict for {name result} $results {
     }
 }
 lappend lines "MIM capacitance of one cap_mim_m3_1, [dict get $mim w] um x [dict get $mim l] um (fF; largest difference between candidates [format %.1e $spread])" "" \
-    [row [concat [point_name $nominal] $names]] [rule [expr {[llength $names] + 1}]]
-lappend lines [row [concat [format %.2f [expr {[dict get $results $first_name cap_nominal] * 1e15}]] \
+    [elk::study::row [concat [point_name $nominal] $names]] [elk::study::rule [expr {[llength $names] + 1}]]
+lappend lines [elk::study::row [concat [format %.2f [expr {[dict get $results $first_name cap_nominal] * 1e15}]] \
     [lmap point $names {format %.2f [expr {[dict get $caps $point] * 1e15}]}]]]
 
 set table "[join $lines \n]\n"

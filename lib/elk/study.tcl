@@ -16,6 +16,9 @@ proc elk::study::fail {source message} {
 }
 
 proc elk::study::slurp {path} {
+    if {![file exists $path]} {
+        fail $path "no such file"
+    }
     set handle [open $path r]
     set text [read $handle]
     close $handle
@@ -136,17 +139,27 @@ proc elk::study::run_folder {folder deck} {
 }
 
 # One ngspice process per folder, at most $jobs at once. The folder list
-# goes to a file so that xargs never meets a command line too long. A run
-# that hangs is stopped after $limit seconds and leaves status 124.
-proc elk::study::run_all {folders jobs list {limit 1800}} {
-    foreach program {ngspice timeout xargs} {
+# goes to a file so that xargs never meets a command line too long. No
+# wall-clock limit is set: a run ends under ngspice's own iteration counts,
+# and a machine loaded by other jobs must not fail a good run.
+proc elk::study::run_all {folders jobs list} {
+    foreach program {ngspice xargs sh} {
         if {[auto_execok $program] eq ""} {
             fail $program "not found on PATH"
         }
     }
     write_file $list "[join $folders \n]\n"
-    set script "cd \"\$1\" && OMP_NUM_THREADS=1 timeout $limit ngspice -b run.sp > run.out 2> run.err; echo \$? > rc"
+    set script "cd \"\$1\" && OMP_NUM_THREADS=1 ngspice -b run.sp > run.out 2> run.err; echo \$? > rc"
     exec xargs -P $jobs -n 1 -a $list sh -c $script sh >@ stdout 2>@ stderr
+}
+
+# Markdown table lines of the study reports
+proc elk::study::row {cells} {
+    return "| [join $cells { | }] |"
+}
+
+proc elk::study::rule {count} {
+    return "|[string repeat ---| $count]"
 }
 
 # Records
@@ -434,18 +447,7 @@ proc elk::study::input::trim {grid gms target} {
     if {$target > [lindex $gms end]} {
         return [dict create ratio [lindex $grid end] reach high]
     }
-    for {set index 1} {$index < [llength $grid]} {incr index} {
-        if {$target <= [lindex $gms $index]} {
-            break
-        }
-    }
-    set ratio_low [expr {log([lindex $grid $index-1])}]
-    set ratio_high [expr {log([lindex $grid $index])}]
-    set gm_low [expr {log([lindex $gms $index-1])}]
-    set gm_high [expr {log([lindex $gms $index])}]
-    set ratio [expr {exp($ratio_low + (log($target) - $gm_low)
-        * ($ratio_high - $ratio_low) / ($gm_high - $gm_low))}]
-    return [dict create ratio $ratio reach ok]
+    return [dict create ratio [loglog $gms $grid $target] reach ok]
 }
 
 # gm at a bias ratio inside the grid, by the same interpolation
@@ -453,17 +455,22 @@ proc elk::study::input::gm_at {grid gms ratio} {
     if {$ratio < [lindex $grid 0] || $ratio > [lindex $grid end]} {
         elk::study::fail trim "bias ratio $ratio is outside the grid"
     }
-    for {set index 1} {$index < [llength $grid] - 1} {incr index} {
-        if {$ratio <= [lindex $grid $index]} {
+    return [loglog $grid $gms $ratio]
+}
+
+# y at x, with ln y linear in ln x between the two points of xs (rising)
+# around x; the caller keeps x inside xs
+proc elk::study::input::loglog {xs ys x} {
+    for {set index 1} {$index < [llength $xs] - 1} {incr index} {
+        if {$x <= [lindex $xs $index]} {
             break
         }
     }
-    set ratio_low [expr {log([lindex $grid $index-1])}]
-    set ratio_high [expr {log([lindex $grid $index])}]
-    set gm_low [expr {log([lindex $gms $index-1])}]
-    set gm_high [expr {log([lindex $gms $index])}]
-    return [expr {exp($gm_low + (log($ratio) - $ratio_low)
-        * ($gm_high - $gm_low) / ($ratio_high - $ratio_low))}]
+    set x_low [expr {log([lindex $xs $index-1])}]
+    set x_high [expr {log([lindex $xs $index])}]
+    set y_low [expr {log([lindex $ys $index-1])}]
+    set y_high [expr {log([lindex $ys $index])}]
+    return [expr {exp($y_low + (log($x) - $x_low) * ($y_high - $y_low) / ($x_high - $x_low))}]
 }
 
 # Exponent of gm against Itune over the whole range

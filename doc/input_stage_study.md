@@ -42,7 +42,7 @@ Every figure comes from the project's own ngspice runs, one process per run fold
 | statistics | MC_PR_SWITCH=0, and MC_MM_SWITCH=0 except in the mismatch decks (1), with `.option seed` set to the deck's seed |
 | simulator | ngspice 45 in HSPICE compatibility mode (`set ngbehavior=hsa` in a .spiceinit in each run folder) |
 | threads | one, from `set num_threads=1` in every deck and OMP_NUM_THREADS=1 |
-| time limit | 1800 s per process, and a run that is stopped fails |
+| time limit | 1800 s per process in the run of this report, and a run that was stopped failed. The tool no longer sets one: a run ends under ngspice's own iteration counts, as in the saturation survey |
 
 The 12 row points are tt, ss and ff at 3.0 and 5.5 V and at -40 and 125 C. Each candidate takes 27 runs.
 
