@@ -252,6 +252,47 @@ test ota-1.13 {each PMOS cascode has its bulk on its source} -body {
     set result
 } -result {1 1 1 1 1 1}
 
+# the summing OTA
+
+set summer [dict replace $good cell ota_sum]
+
+test ota_sum-1.0 {a summer record dispatches to its own topology and ports} -body {
+    set text [elk::spice::subckt ota_sum [elk::cell::ports $summer] [elk::cell::devices $summer]]
+    list [elk::cell::topology $summer] [lindex [regexp -inline -line {^\.subckt .*$} $text] 0]
+} -result {elk::ota::sum {.subckt ota_sum INP INN OUT INJ NB VCP VCN VDD VSS}}
+
+test ota_sum-1.1 {the summer has every device of ota_do but the four replicas} -body {
+    set own [lmap device [elk::cell::devices $summer] {dict get $device name}]
+    set full [lmap device [elk::ota::devices $good] {dict get $device name}]
+    list [lmap name $full {expr {$name in $own ? [continue] : $name}}] \
+        [expr {[llength $own] + 4 == [llength $full]}] \
+        [lsearch -all -inline [lmap device [elk::cell::devices $summer] {dict get $device role}] replica]
+} -result {{MPRP MPRN MCRP MCRN} 1 {}}
+
+test ota_sum-1.2 {INJ is the NMOS mirror's diode node, and nd is gone} -body {
+    set found {}
+    foreach device [elk::cell::devices $summer] {
+        foreach terminal {d g s b} {
+            set net [dict get $device $terminal]
+            if {$net in {INJ nd}} {
+                lappend found "[dict get $device name].$terminal=$net"
+            }
+        }
+    }
+    set found
+} -result {MCON.d=INJ MNMD.g=INJ MNMO.g=INJ MCNMD.d=INJ}
+
+test ota_sum-1.3 {the summer keeps the sizes of its groups} -body {
+    set devices [elk::cell::devices $summer]
+    set widths {}
+    foreach device $devices {
+        if {[dict get $device name] in {MNMD MPOP MTAILA}} {
+            lappend widths [dict get $device name] [dict get $device w] [dict get $device l]
+        }
+    }
+    set widths
+} -result {MTAILA 8.35 4.0 MPOP 5.0 1.0 MNMD 5.0 1.0}
+
 # the bias cell
 
 set bias_path [file join $root sized bias_tune.tcl]
@@ -284,7 +325,7 @@ test bias_tune-1.4 {dispatch of an unknown cell fails} -body {
     set other [dict replace $bias_good cell bias_other]
     list [catch {elk::cell::devices $other} message] $message \
         [catch {elk::cell::ports $other} message] $message
-} -result {1 {bias_other: no topology for cell 'bias_other' (known: ota_do, bias_tune)} 1 {bias_other: no topology for cell 'bias_other' (known: ota_do, bias_tune)}}
+} -result {1 {bias_other: no topology for cell 'bias_other' (known: ota_do, ota_sum, bias_tune)} 1 {bias_other: no topology for cell 'bias_other' (known: ota_do, ota_sum, bias_tune)}}
 
 test bias_tune-1.5 {a record without a cell fails the dispatch} -body {
     catch {elk::cell::devices [dict remove $bias_good cell]} message

@@ -3,54 +3,55 @@
 # and each candidate's bias cell from sized/bias_tune.tcl.
 
 stages {
-    plain {
-        stage plain
-        groups {
-            input {model nfet_g5v0d10v5 l 2.0 w 5.0 nf 4}
-            tail  {model nfet_g5v0d10v5 l 4.0 w 8.0 nf 2}
-        }
-    }
-    doublet_n20 {
+    d150 {
         stage doublet
         groups {
-            input        {model nfet_g5v0d10v5 l 2.0 w 4.5 nf 5}
-            input_narrow {model nfet_g5v0d10v5 l 8.0 w 5.0 nf 2}
-            tail         {model nfet_g5v0d10v5 l 4.0 w 8.0 nf 2}
+            input        {model nfet_g5v0d10v5 l 2.0 w 1.6 nf 5}
+            input_narrow {model nfet_g5v0d10v5 l 8.0 w 1.5 nf 2}
+            tail         {model nfet_g5v0d10v5 l 4.0 w 10.44 nf 6}
         }
     }
-    doublet_n12 {
+    d160 {
         stage doublet
         groups {
-            input        {model nfet_g5v0d10v5 l 2.0 w 4.5 nf 5}
-            input_narrow {model nfet_g5v0d10v5 l 8.0 w 3.0 nf 2}
-            tail         {model nfet_g5v0d10v5 l 4.0 w 8.0 nf 2}
+            input        {model nfet_g5v0d10v5 l 2.0 w 1.6 nf 5}
+            input_narrow {model nfet_g5v0d10v5 l 8.0 w 1.6 nf 2}
+            tail         {model nfet_g5v0d10v5 l 4.0 w 10.44 nf 6}
         }
     }
-    triplet {
-        stage triplet
+    d173 {
+        stage doublet
         groups {
-            input        {model nfet_g5v0d10v5 l 2.0 w 4.5 nf 5}
-            input_narrow {model nfet_g5v0d10v5 l 8.0 w 2.5 nf 2}
-            input_centre {model nfet_g5v0d10v5 l 8.0 w 2.0 nf 1}
-            tail         {model nfet_g5v0d10v5 l 4.0 w 6.4 nf 2}
-            tail_centre  {model nfet_g5v0d10v5 l 4.0 w 3.2 nf 2}
+            input        {model nfet_g5v0d10v5 l 2.0 w 1.6 nf 5}
+            input_narrow {model nfet_g5v0d10v5 l 8.0 w 1.73 nf 2}
+            tail         {model nfet_g5v0d10v5 l 4.0 w 10.44 nf 6}
         }
     }
-    triplet_c3 {
+    t450 {
         stage triplet
         groups {
-            input        {model nfet_g5v0d10v5 l 2.0 w 4.5 nf 5}
-            input_narrow {model nfet_g5v0d10v5 l 8.0 w 2.5 nf 2}
-            input_centre {model nfet_g5v0d10v5 l 8.0 w 2.0 nf 1}
-            tail         {model nfet_g5v0d10v5 l 4.0 w 6.8 nf 2}
-            tail_centre  {model nfet_g5v0d10v5 l 4.0 w 2.4 nf 2}
+            input        {model nfet_g5v0d10v5 l 2.0 w 5.87 nf 5}
+            input_narrow {model nfet_g5v0d10v5 l 8.0 w 4.5 nf 2}
+            input_centre {model nfet_g5v0d10v5 l 8.0 w 2.61 nf 1}
+            tail         {model nfet_g5v0d10v5 l 4.0 w 8.35 nf 6}
+            tail_centre  {model nfet_g5v0d10v5 l 4.0 w 4.175 nf 6}
         }
     }
 }
 
 # current per side of the stages above (A)
-reference 9.2e-6
+reference 12e-6
 
-# current per side (A) and finger width of both mirrors at L = 1 um
-currents {9.2e-6 10.6e-6 12e-6}
-mirror_widths {4.0 3.0 5.0}
+# current per side (A)
+currents {12e-6}
+
+# finger width and L of both mirrors in one finger, and a third number where
+# the NMOS mirror's finger width differs
+mirrors {{5.0 1.0} {7.5 1.5} {6.0 2.0} {8.0 2.0}}
+
+# factors of the bias cell's PMOS and NMOS triode tops under the W/L of the
+# mirror their cascode serves, per unit current
+tops {{2.5 6.0} {3.0 6.0}}
+
+# L of OTA3's NMOS mirror, each run in every candidate's mismatch decks
+ota3_mirror_lengths {2 3 4}

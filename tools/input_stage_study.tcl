@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
-# Input-stage study of ota_do: input stage, current per side and mirror width
+# Input-stage study of ota_do: input stage, current per side, mirror size,
+# cascode bias and the length of OTA3's NMOS mirror
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require elk
 
 proc usage {} {
-    puts stderr "usage: tclsh tools/input_stage_study.tcl ?-candidates FILE? ?-jobs N? ?-out DIR? ?-only NAMES? ?-run yes|no?"
+    puts stderr "usage: tclsh tools/input_stage_study.tcl ?-candidates FILE? ?-jobs N? ?-out DIR? ?-only NAMES? ?-run yes|no? ?-direct NAME? ?-sample N?"
     exit 2
 }
 
@@ -22,7 +23,9 @@ set options [dict create \
     -jobs 6 \
     -out [file join $root build input_stage] \
     -only {} \
-    -run yes]
+    -run yes \
+    -direct {} \
+    -sample 1]
 if {[llength $argv] % 2} usage
 foreach {key value} $argv {
     if {![dict exists $options $key]} usage
@@ -38,6 +41,13 @@ set run [dict get $options -run]
 if {$run ni {yes no}} usage
 set only [split [string map {, " "} [dict get $options -only]]]
 set only [lsearch -all -inline -not -exact $only ""]
+set direct_name [dict get $options -direct]
+set direct_sample [dict get $options -sample]
+set sample_count [expr {$elk::study::input::pairs_per_deck * $elk::study::input::decks}]
+if {![string is integer -strict $direct_sample] || $direct_sample < 1 || $direct_sample > $sample_count} {
+    puts stderr "input_stage_study: -sample must be 1 to $sample_count"
+    exit 2
+}
 
 if {[catch {elk::study::models} models]} {
     quit $models
@@ -75,106 +85,6 @@ interp alias {} point_name {} elk::study::point_name
 proc header {title point seed mismatch} {
     global models
     return [elk::study::header $models $title $point $seed $mismatch]
-}
-
-proc tag {value} {
-    return [string map {. u} [format %g $value]]
-}
-
-proc tidy {value} {
-    return [expr {double([format %.3f $value])}]
-}
-
-# candidates and their records
-
-proc read_candidates {path} {
-    set body [elk::study::read_dict $path]
-    foreach key {stages reference currents mirror_widths} {
-        if {![dict exists $body $key]} {
-            elk::study::fail $path "no '$key'"
-        }
-    }
-    dict for {name stage} [dict get $body stages] {
-        if {![regexp {^[a-z0-9_]+$} $name]} {
-            elk::study::fail $path "stage name '$name' must be lower case, digits and _"
-        }
-        foreach key {stage groups} {
-            if {![dict exists $stage $key]} {
-                elk::study::fail $path "stage $name has no '$key'"
-            }
-        }
-    }
-    foreach key {reference currents mirror_widths} {
-        foreach value [dict get $body $key] {
-            if {[elk::study::number $path $key $value] <= 0} {
-                elk::study::fail $path "$key: $value is not positive"
-            }
-        }
-    }
-
-    set candidates {}
-    dict for {stage_name stage} [dict get $body stages] {
-        foreach current [dict get $body currents] {
-            foreach width [dict get $body mirror_widths] {
-                set name ${stage_name}_i[format %.1f [expr {$current * 1e6}]]_w[tag $width]
-                set name [string map {. u} $name]
-                dict set candidates $name [dict create stage_name $stage_name \
-                    stage [dict get $stage stage] groups [dict get $stage groups] \
-                    reference [dict get $body reference] current $current mirror_w $width]
-            }
-        }
-    }
-    return $candidates
-}
-
-# Every group keeps its current density except the mirrors, which take the
-# candidate's width at L = 1 um. The cell keeps its name, so that each
-# candidate's netlist holds an ota_do and a bias_tune of its own.
-proc variant {base name candidate} {
-    set specific {input input_narrow input_centre tail tail_centre}
-    set scale [expr {[dict get $candidate current] / [dict get $base ibias]}]
-    set stage_scale [expr {[dict get $candidate current] / [dict get $candidate reference]}]
-    set width [dict get $candidate mirror_w]
-
-    set record $base
-    dict set record stage [dict get $candidate stage]
-    dict set record ibias [dict get $candidate current]
-
-    set groups [dict get $candidate groups]
-    dict for {group sizes} [dict get $base groups] {
-        if {$group ni $specific} {
-            dict set groups $group $sizes
-        }
-    }
-    dict for {group sizes} $groups {
-        switch -- $group {
-            mirror_p - mirror_n {
-                dict set sizes w [tidy $width]
-                dict set sizes l 1.0
-                dict set sizes nf 1
-            }
-            default {
-                set factor [expr {$group in $specific ? $stage_scale : $scale}]
-                set sizes [elk::study::scaled $sizes $factor "$name $group"]
-                dict set sizes w [tidy [dict get $sizes w]]
-            }
-        }
-        dict set groups $group $sizes
-    }
-    dict set record groups $groups
-
-    set needed [elk::ota::groups $record]
-    foreach group $needed {
-        if {![dict exists $groups $group]} {
-            elk::study::fail $name "stage [dict get $record stage] needs group $group"
-        }
-    }
-    foreach group [dict keys $groups] {
-        if {$group ni $needed} {
-            elk::study::fail $name "group $group is not used by stage [dict get $record stage]"
-        }
-    }
-    return $record
 }
 
 # decks
@@ -285,50 +195,24 @@ proc sweep_names {} {
     return $names
 }
 
-proc instance {name cell ports nets} {
-    return "$name [lmap port $ports {dict get $nets $port}] $cell"
-}
-
-# The two OTAs of a pair share one bias cell, as OTA1 and OTA2 of the
-# section do, so the cell's own mismatch moves both and drops out of
-# gm1/gm2.
-proc mismatch_deck {name record bias netlist seed} {
-    global nominal vcm
-    set count $elk::study::input::pairs_per_deck
-    set lines [list [header "$name mismatch, seed $seed, $count pairs of OTAs" $nominal $seed 1] \
-        ".include $netlist" ".param vcm=$vcm itune=[format %g [dict get $bias ibias]]" \
-        "Vdd VDD 0 {vdd}" "Vss VSS 0 0" \
-        "Vinp INP 0 DC {vcm} AC 0.5" "Vinn INN 0 DC {vcm} AC 0.5 180"]
-    for {set pair 1} {$pair <= $count} {incr pair} {
-        set shared [format %02d $pair]
-        set bias_nets [dict create ITUNE ITUNE$shared VCP VCP$shared VCN VCN$shared VDD VDD VSS VSS]
-        lappend lines "Itune$shared 0 ITUNE$shared {itune}" \
-            [instance xbias$shared [dict get $bias cell] $elk::bias::ports $bias_nets]
-        foreach side {a b} {
-            set id $shared$side
-            set nets [dict merge $bias_nets [dict create INP INP INN INN OUT OUT$id \
-                OUTRP OUTRP$id OUTRN OUTRN$id NB ITUNE$shared]]
-            lappend lines "Vout$id OUT$id 0 DC {vcm}" \
-                "Vorp$id OUTRP$id 0 DC {vcm}" \
-                "Vorn$id OUTRN$id 0 DC {vcm}" \
-                [instance x$id [dict get $record cell] $elk::ota::ports $nets]
-        }
-    }
-    lappend lines .control "set num_threads=1" "set numdgt=10" "ac lin 1 1e3 1e3"
-    for {set pair 1} {$pair <= $count} {incr pair} {
-        foreach side {a b} {
-            set id [format %02d%s $pair $side]
-            set sample [elk::study::input::pair_name $pair $side]
-            lappend lines "let $sample = real(i(vout$id))" "print $sample"
-        }
-    }
-    lappend lines .endc .end
-    return "[join $lines \n]\n"
-}
-
-proc lin_deck {name record bias netlist point ratio note} {
-    set title "$name linear range at [point_name $point], bias $ratio"
+# The lin bench holds its offset on a .param line of its own, and a run
+# about an offset puts the value on a second line after it, since ngspice
+# keeps the later definition. Every run prints the offset that Vos holds
+# before the first step, which shows that the line took.
+proc lin_deck {name record bias netlist point ratio vos note} {
+    set title "$name linear range at [point_name $point], bias $ratio, offset $vos V"
     set text [fixture [elk::bench::lin $record 1.5 $bias] $bias $ratio]
+    if {![regexp -line {^\.param vos=0$} $text]} {
+        elk::study::fail bench "no .param vos=0 line in the lin bench"
+    }
+    if {$vos != 0} {
+        regsub -line {^\.param vos=0$} $text "&\n.param vos=$vos" text
+    }
+    set count [regsub -line {^foreach step } $text \
+        "let vos_set = @vos\[dc\]\necho \"vos_set = \$\\&vos_set\"\n&" text]
+    if {$count != 1} {
+        elk::study::fail bench "no single step loop in the lin bench"
+    }
     set comment ""
     if {$note ne ""} {
         set comment "* $note\n"
@@ -336,44 +220,105 @@ proc lin_deck {name record bias netlist point ratio note} {
     return "[header $title $point 1 0]$comment.include $netlist\n$text"
 }
 
-set lin_names {peak_ratio compression_db iout_limit_ua}
+set lin_names {peak_ratio fundamental_db flatness_pct hd3_dbc iout_limit_ua vos_set}
 foreach step $elk::bench::lin_steps {
-    lappend lin_names gm_us_cm$step peak_ratio_cm$step compression_db_cm$step
+    lappend lin_names gm_us_cm$step peak_ratio_cm$step fundamental_db_cm$step \
+        flatness_pct_cm$step hd3_dbc_cm$step
+}
+
+# lin runs of each point: at zero input and about plus and minus the
+# one-sigma offset at OTA3's input
+set offsets {zero 0 plus 1 minus -1}
+
+proc offset_point {point offset} {
+    switch -- $offset {
+        zero {return $point}
+        plus {return "$point at +sigma"}
+        minus {return "$point at -sigma"}
+    }
+}
+
+proc summer_cell {length} {
+    return ota_sum_l[elk::study::input::tag $length]
+}
+
+proc banner {name what source} {
+    return "$what of study variant $name, written by tools/input_stage_study.tcl from $source"
+}
+
+proc mismatch_deck {name entry seed {direct {}}} {
+    global nominal vcm
+    dict with entry {}
+    set count $elk::study::input::pairs_per_deck
+    set title "$name mismatch, seed $seed, $count sections of OTA1, OTA2 and OTA3 at [llength $lengths] mirror lengths"
+    if {[llength $direct]} {
+        append title ", sample [dict get $direct sample] wired as the section"
+    }
+    set cells [dict create bias [dict get $bias_cell cell] ota1 ota_do ota2 ota_do2 \
+        ota3 [lmap length $lengths {summer_cell $length}]]
+    set values [dict create vcm $vcm itune [dict get $bias_cell ibias] iinj $iinj]
+    return [elk::study::input::mismatch_deck [header $title $nominal $seed 1] $netlist $cells $values $direct]
 }
 
 # Writes the variant's records, netlist and first run folders
 proc prepare {base base_bias name candidate} {
     global out sweep_points folders
-    set record [variant $base $name $candidate]
-    set text [elk::study::record_text $record \
-        "ota_do study variant $name, written by tools/input_stage_study.tcl from sized/ota_do.tcl"]
+    set record [elk::study::input::variant $base $name $candidate]
+    set text [elk::study::record_text $record [banner $name "ota_do (OTA1)" sized/ota_do.tcl]]
     set record [elk::cell::parse $text "$name record"]
-    set bias_text [elk::study::record_text [elk::study::input::bias_variant $record $base_bias] \
-        "bias_tune for study variant $name, written by tools/input_stage_study.tcl from sized/bias_tune.tcl"]
+    set bias_text [elk::study::record_text \
+        [elk::study::input::bias_variant $record $base_bias [dict get $candidate tops]] \
+        [banner $name bias_tune sized/bias_tune.tcl]]
     set bias_cell [elk::cell::parse $bias_text "$name bias record"]
     elk::study::input::check_side $record $bias_cell
+
+    set ota2_text [elk::study::record_text [elk::study::input::ota2 $record] \
+        [banner $name "ota_do with the g'm2 replicas (OTA2), netlisted as ota_do2," record.tcl]]
+    set ota2 [elk::cell::parse $ota2_text "$name OTA2 record"]
+    set lengths [dict get $candidate lengths]
+    set summers {}
+    set summer_texts {}
+    foreach length $lengths {
+        set summer_text [elk::study::record_text [elk::study::input::ota3 $record $length] \
+            [banner $name "ota_sum (OTA3) with its NMOS mirror at L = $length um, netlisted as [summer_cell $length]," record.tcl]]
+        dict set summers $length [elk::cell::parse $summer_text "$name OTA3 record at L = $length um"]
+        dict set summer_texts $length $summer_text
+    }
+    set iinj [dict get [lindex [dict values $summers] 0] injected]
 
     set directory [file join $out $name]
     file delete -force $directory
     elk::study::write_file [file join $directory record.tcl] $text
     elk::study::write_file [file join $directory bias.tcl] $bias_text
+    elk::study::write_file [file join $directory ota2.tcl] $ota2_text
+    dict for {length summer_text} $summer_texts {
+        elk::study::write_file [file join $directory ota3_l[elk::study::input::tag $length].tcl] $summer_text
+    }
     set netlist [file join $directory netlist.spice]
     set cells {}
-    foreach cell [list $record $bias_cell] {
-        append cells [elk::spice::subckt [dict get $cell cell] [elk::cell::ports $cell] \
-            [elk::cell::devices $cell] "[dict get $cell cell] of $name, written by tools/input_stage_study.tcl"]
+    foreach {subckt ports devices} [list \
+            ota_do $elk::ota::ports [elk::cell::devices $record] \
+            ota_do2 $elk::ota::ports [elk::ota::devices $ota2] \
+            [dict get $bias_cell cell] [elk::cell::ports $bias_cell] [elk::cell::devices $bias_cell]] {
+        append cells [elk::spice::subckt $subckt $ports $devices "$subckt of $name, written by tools/input_stage_study.tcl"]
+    }
+    dict for {length summer} $summers {
+        append cells [elk::spice::subckt [summer_cell $length] [elk::cell::ports $summer] \
+            [elk::cell::devices $summer] "[summer_cell $length] of $name, written by tools/input_stage_study.tcl"]
     }
     elk::study::write_file $netlist $cells
 
+    set entry [dict create record $record bias_cell $bias_cell ota2 $ota2 summers $summers \
+        lengths $lengths iinj $iinj tops [dict get $candidate tops] directory $directory netlist $netlist]
     foreach point $sweep_points {
         lappend folders [elk::study::run_folder [file join $directory sweep_[point_name $point]] \
             [sweep_deck $name $record $bias_cell $netlist $point]]
     }
     for {set seed 1} {$seed <= $elk::study::input::decks} {incr seed} {
         lappend folders [elk::study::run_folder [file join $directory [format mc_%02d $seed]] \
-            [mismatch_deck $name $record $bias_cell $netlist $seed]]
+            [mismatch_deck $name $entry $seed]]
     }
-    return [dict create record $record bias_cell $bias_cell directory $directory netlist $netlist]
+    return $entry
 }
 
 # Within this the Itune diode carries the candidate's Itune times the step,
@@ -381,7 +326,8 @@ proc prepare {base base_bias name candidate} {
 # the OTA's and the bias cell's.
 set current_tolerance 0.01
 
-# Reads the sweeps and the mismatch decks, and solves the trim
+# Reads the sweeps and the mismatch decks, and solves the trim and the
+# offset
 proc first_figures {name entry} {
     global sweep_points points nominal grid step_figures current_tolerance
     dict with entry {}
@@ -436,17 +382,23 @@ proc first_figures {name entry} {
     for {set seed 1} {$seed <= $elk::study::input::decks} {incr seed} {
         lappend folders [file join $directory [format mc_%02d $seed]]
     }
-    set spread [elk::study::input::spread [elk::study::input::samples $folders]]
+    set samples [elk::study::input::samples $folders [llength $lengths]]
+    set spread [elk::study::input::spread $samples]
+    set offsets [elk::study::input::offsets $samples $lengths $iinj]
+    set length [elk::study::input::ota3_length $offsets]
 
     set high [dict get $reference steps 2.0]
     set supply [elk::study::input::section_supply [dict get $high ota] [dict get $high replica] \
         [dict get $high cell] [dict get $high itune]]
-    return [dict create sweeps $sweeps trim $trim alpha $alpha spread $spread supply $supply]
+    return [dict create sweeps $sweeps trim $trim alpha $alpha spread $spread supply $supply \
+        samples $samples offsets $offsets length $length \
+        vos [format %.6g [dict get $offsets [dict get $length length] input_sigma]]]
 }
 
-# Lin run of one point at its trimmed bias, clamped to the grid
-proc lin_plan {name entry point} {
-    global nominal
+# Lin run of one point at its trimmed bias, clamped to the grid, at one of
+# the offsets
+proc lin_plan {name entry point offset} {
+    global nominal offsets
     dict with entry {}
     set ratio 1
     set note ""
@@ -458,26 +410,65 @@ proc lin_plan {name entry point} {
             high {set note "needed Itune ratio is beyond the grid, run at its end ($ratio)"}
         }
     }
-    set folder [elk::study::run_folder [file join $directory lin_[point_name $point]] \
-        [lin_deck $name $record $bias_cell $netlist $point $ratio $note]]
-    return [dict create folder $folder bias $ratio note $note]
+    set vos [format %.6g [expr {[dict get $offsets $offset] * [dict get $first vos]}]]
+    set folder_name lin_[point_name $point][expr {$offset eq "zero" ? "" : "_$offset"}]
+    set folder [elk::study::run_folder [file join $directory $folder_name] \
+        [lin_deck $name $record $bias_cell $netlist $point $ratio $vos $note]]
+    return [dict create folder $folder bias $ratio vos $vos note $note]
 }
 
 proc lin_figures {entry point plan} {
     global lin_names grid bias_tolerance
-    set figures [elk::study::run_figures [dict get $plan folder] $lin_names]
+    set folder [dict get $plan folder]
+    set figures [elk::study::run_figures $folder $lin_names]
+    set vos [dict get $plan vos]
+    if {abs([dict get $figures vos_set] - $vos) > 1e-5 * abs($vos) + 1e-12} {
+        elk::study::fail $folder "the bench's offset is [dict get $figures vos_set] V, not $vos V"
+    }
     set bias [dict get $plan bias]
     set steps [dict get $entry first sweeps [point_name $point] steps]
     set gms [lmap ratio $grid {dict get $steps $ratio gm}]
     set expected [elk::study::input::gm_at $grid $gms $bias]
     set gm [expr {[dict get $figures gm_us_cm1.5] * 1e-6}]
     if {abs($gm / $expected - 1) > $bias_tolerance} {
-        elk::study::fail [dict get $plan folder] [format \
+        elk::study::fail $folder [format \
             "gm %.4g uS at 1.5 V does not match the sweep's %.4g uS at bias %s, so the bias did not take" \
             [expr {$gm * 1e6}] [expr {$expected * 1e6}] $bias]
     }
-    return [dict merge $figures [dict create bias $bias note [dict get $plan note] \
+    return [dict merge $figures [dict create bias $bias vos $vos note [dict get $plan note] \
         gm_sweep $expected]]
+}
+
+# The direct run: one sample of the candidate's mismatch deck wired as the
+# section at DC around the OTA3 of the chosen length
+proc direct_plan {name entry number} {
+    dict with entry {}
+    lassign [elk::study::input::sample_place $number] seed pair
+    set length [dict get $first length length]
+    set index [expr {[lsearch -exact $lengths $length] + 1}]
+    set folder [elk::study::run_folder [file join $directory [format direct_s%03d $number]] \
+        [mismatch_deck $name $entry $seed [dict create sample $pair ota3 $index]]]
+    return [dict create folder $folder number $number seed $seed pair $pair length $length index $index]
+}
+
+proc direct_figures {entry plan} {
+    set count $elk::study::input::pairs_per_deck
+    dict with plan {}
+    set names {vout_direct input_direct}
+    for {set other 1} {$other <= $count} {incr other} {
+        if {$other != $pair} {
+            lappend names [elk::study::input::figure_name gm $other a]
+        }
+    }
+    set figures [elk::study::run_figures $folder $names]
+    set samples [dict get $entry first samples]
+    set first_sample [elk::study::input::sample_number $seed 1]
+    set deck [lrange $samples $first_sample-1 [expr {$first_sample + $count - 2}]]
+    set change [elk::study::input::same_draws $deck $figures $pair]
+    set estimate [elk::study::input::offset [lindex $samples $number-1] $index [dict get $entry iinj]]
+    set check [elk::study::input::direct_check [dict get $estimate vout] [dict get $figures vout_direct]]
+    return [dict merge $plan $check [dict create input_estimate [dict get $estimate input] \
+        input_direct [dict get $figures input_direct] draw_change $change]]
 }
 
 # study
@@ -485,7 +476,7 @@ proc lin_figures {entry point plan} {
 if {[catch {
     set base [elk::cell::read [file join $root sized ota_do.tcl]]
     set base_bias [elk::cell::read [file join $root sized bias_tune.tcl]]
-    set candidates [read_candidates [dict get $options -candidates]]
+    set candidates [elk::study::input::candidates [dict get $options -candidates]]
 } message]} {
     quit $message
 }
@@ -496,6 +487,9 @@ foreach name $only {
 }
 if {[llength $only]} {
     set candidates [dict filter $candidates script {name candidate} {expr {$name in $only}}]
+}
+if {$direct_name ne "" && ![dict exists $candidates $direct_name]} {
+    quit "-direct: no candidate $direct_name among those run"
 }
 file mkdir $out
 
@@ -529,7 +523,9 @@ set folders {}
 dict for {name entry} $plan {
     if {[catch {
         foreach point $lin_points {
-            dict set plan $name lin [point_name $point] [lin_plan $name $entry $point]
+            foreach offset [dict keys $offsets] {
+                dict set plan $name lin [point_name $point] $offset [lin_plan $name $entry $point $offset]
+            }
         }
     } message]} {
         lappend failures "$name: $message"
@@ -537,14 +533,15 @@ dict for {name entry} $plan {
         continue
     }
     foreach point $lin_points {
-        lappend folders [dict get $plan $name lin [point_name $point] folder]
+        foreach offset [dict keys $offsets] {
+            lappend folders [dict get $plan $name lin [point_name $point] $offset folder]
+        }
     }
 }
 incr processes [llength $folders]
 if {[llength $folders] && [catch {elk::study::run_all $folders $jobs [file join $out folders_lin.txt]} message]} {
     quit $message
 }
-set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # figures
 
@@ -553,7 +550,10 @@ dict for {name entry} $plan {
     if {[catch {
         set lin {}
         foreach point $lin_points {
-            dict set lin [point_name $point] [lin_figures $entry $point [dict get $entry lin [point_name $point]]]
+            foreach offset [dict keys $offsets] {
+                dict set lin [point_name $point] $offset [lin_figures $entry $point \
+                    [dict get $entry lin [point_name $point] $offset]]
+            }
         }
         set first [dict get $entry first]
         set sweeps [dict get $first sweeps]
@@ -563,9 +563,15 @@ dict for {name entry} $plan {
 
         set figures {}
         set notes {}
-        dict for {point run} $lin {
-            dict set figures peak_ratio $point [dict get $run peak_ratio]
-            dict set figures compression_db $point [dict get $run compression_db]
+        dict for {point runs} $lin {
+            dict for {offset run} $runs {
+                set at [offset_point $point $offset]
+                dict set figures peak_ratio $at [dict get $run peak_ratio]
+                dict set figures fundamental_db $at [dict get $run fundamental_db]
+                if {$offset eq "zero"} {
+                    dict set figures flatness_pct $at [dict get $run flatness_pct]
+                }
+            }
         }
         dict for {point trim} [dict get $first trim] {
             dict set figures trim $point [dict get $trim ratio]
@@ -584,6 +590,7 @@ dict for {name entry} $plan {
         set at [point_name $nominal]
         dict set figures sigma $at [dict get $spread sigma]
         dict set figures qd $at [dict get $spread worst_error]
+        dict set figures offset $at [dict get $first length sigma]
         dict set figures supply $at [dict get $first supply]
 
         set ratios {}
@@ -594,10 +601,15 @@ dict for {name entry} $plan {
         foreach point $points {
             dict set caps [point_name $point] [dict get $sweeps [point_name $point] cap]
         }
+        set offsets_kept {}
+        dict for {length stats} [dict get $first offsets] {
+            dict set offsets_kept $length [dict remove $stats values inputs]
+        }
         dict set results $name [dict create \
             stage [dict get $record stage] current [dict get $record ibias] \
             itune [dict get $entry bias_cell ibias] bias_cell [dict get $entry bias_cell] \
-            mirror [dict get $record groups mirror_p] \
+            mirror [dict get $record groups mirror_p] mirror_n [dict get $record groups mirror_n] tops [dict get $entry tops] \
+            summers [dict get $entry summers] iinj [dict get $entry iinj] \
             figures $figures notes $notes \
             gm [dict get $nominal_steps 1.0 gm] alpha [dict get $first alpha] \
             ota [dict get $nominal_steps 1.0 ota] ota_high [dict get $high ota] \
@@ -606,6 +618,7 @@ dict for {name entry} $plan {
             replica_least [tcl::mathfunc::min {*}$ratios] replica_greatest [tcl::mathfunc::max {*}$ratios] \
             mean [dict get $spread mean] \
             qd_sample [expr {[dict get $spread worst_sample] + 1}] \
+            offsets $offsets_kept ota3_length [dict get $first length] vos [dict get $first vos] \
             caps $caps cap_nominal [dict get $sweeps [point_name $nominal] cap] \
             lin $lin sweeps $sweeps]
     } message]} {
@@ -628,14 +641,34 @@ dict for {name result} $results {
 if {[catch {elk::study::input::pick $entries} pick]} {
     quit $pick
 }
+set chosen [dict get $pick chosen]
+if {$chosen eq ""} {
+    set chosen [dict get $pick best]
+}
+
+# direct run
+
+set direct_of [expr {$direct_name eq "" ? $chosen : $direct_name}]
+if {[catch {set direct_run [direct_plan $direct_of [dict get $plan $direct_of] $direct_sample]} message]} {
+    quit "$direct_of: $message"
+}
+incr processes
+if {[catch {elk::study::run_all [list [dict get $direct_run folder]] 1 [file join $out folders_direct.txt]} message]} {
+    quit $message
+}
+set direct_error ""
+if {[catch {set direct [direct_figures [dict get $plan $direct_of] $direct_run]} message]} {
+    set direct_error "$direct_of: $message"
+}
+set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # report
 
 proc worst_of {points direction} {
-    if {$direction eq "least"} {
-        set index [elk::study::least [dict values $points]]
-    } else {
-        set index [elk::study::greatest [dict values $points]]
+    switch -- $direction {
+        least {set index [elk::study::least [dict values $points]]}
+        greatest {set index [elk::study::greatest [dict values $points]]}
+        size {set index [elk::study::greatest [lmap value [dict values $points] {expr {abs($value)}}]]}
     }
     return [list [lindex [dict values $points] $index] [lindex [dict keys $points] $index]]
 }
@@ -646,6 +679,10 @@ proc trim_text {value reach} {
         high {return [format ">%.2f" $value]}
     }
     return [format %.3f $value]
+}
+
+proc mv {value} {
+    return [format %.1f [expr {$value * 1e3}]]
 }
 
 set commit [string trim [exec git -C $root rev-parse HEAD]]
@@ -666,14 +703,16 @@ lappend lines ""
 
 lappend lines "Bars of the pick" "" "| bar | limit | where |" "|---|---|---|"
 set where {
-    peak_ratio "lin bench, least over the input common modes, at the 4 lin points"
-    compression_db "lin bench, greatest over the input common modes, at the 4 lin points"
+    peak_ratio "lin bench, least over the input common modes, at the 4 lin points at zero input and about plus and minus the one-sigma offset at OTA3's input"
+    fundamental_db "lin bench, greatest magnitude over the input common modes, the same 12 runs"
+    flatness_pct "lin bench, greatest over the input common modes, the 4 runs at zero input"
     trim "Itune ratio that brings gm/C back to its value at tt, 3.3 V, 27 C, 12 points"
     lag "phase of the output current at 1 MHz against 1 kHz, 12 points at 1x"
     gain "12 points at 0.5x and 1x"
     gain_high "12 points at 2x"
-    sigma "200 mismatch samples at tt, 3.3 V, 27 C"
+    sigma "200 mismatch samples of OTA1 and OTA2 at tt, 3.3 V, 27 C"
     qd "the first 40 of those samples, Qd = sqrt(gm1 C2/(gm2 C1))"
+    offset "VOUT - VIN estimated for the same 200 samples, at the shortest OTA3 mirror length that meets the bar (or the least sigma)"
     supply "from one OTA and its bias cell at tt, 3.3 V, 27 C at 2x"
 }
 dict for {bar entry} $elk::study::input::bars {
@@ -681,10 +720,11 @@ dict for {bar entry} $elk::study::input::bars {
 }
 lappend lines ""
 
-set header {candidate stage "current per side (uA)" "Itune (uA)" "mirror W/L (um)" \
+set header {candidate stage "current per side (uA)" "Itune (uA)" "mirror W/L, PMOS and NMOS (um)" "tops PMOS, NMOS" \
     "gm at 1x (uS)" alpha "Itune least" at "Itune greatest" at "worst lag (deg)" at \
-    "least gm/go 0.5x, 1x" at "least gm/go 2x" at "least peak ratio" at "worst compression (dB)" at \
-    "sigma gm1/gm2 (%)" "worst Qd error (%)" sample "OTA at 1x (uA)" "OTA at 2x (uA)" \
+    "least gm/go 0.5x, 1x" at "least gm/go 2x" at "least peak ratio" at "worst fundamental (dB)" at \
+    "worst flatness (%)" at "sigma gm1/gm2 (%)" "worst Qd error (%)" sample \
+    "sigma VOUT offset (mV)" "OTA3 mirror L (um)" "OTA at 1x (uA)" "OTA at 2x (uA)" \
     "section at 2x (uA)" "bars missed" passes}
 lappend lines "Candidates" "" [elk::study::row $header] [elk::study::rule [llength $header]]
 dict for {name result} $results {
@@ -700,19 +740,23 @@ dict for {name result} $results {
     lassign [worst_of [dict get $figures gain] least] gain gain_at
     lassign [worst_of [dict get $figures gain_high] least] gain_high gain_high_at
     lassign [worst_of [dict get $figures peak_ratio] least] peak peak_at
-    lassign [worst_of [dict get $figures compression_db] greatest] compression compression_at
+    lassign [worst_of [dict get $figures fundamental_db] size] fundamental fundamental_at
+    lassign [worst_of [dict get $figures flatness_pct] greatest] flatness flatness_at
     lassign [elk::study::input::sample_place $qd_sample] seed pair
     lappend lines [elk::study::row [list $name $stage [format %.1f [expr {$current * 1e6}]] \
         [format %.3f [expr {$itune * 1e6}]] \
-        "[dict get $mirror w]/[dict get $mirror l]" [format %.2f [expr {$gm * 1e6}]] [format %.3f $alpha] \
+        "[dict get $mirror w]/[dict get $mirror l], [dict get $mirror_n w]/[dict get $mirror_n l]" [join $tops {, }] \
+        [format %.2f [expr {$gm * 1e6}]] [format %.3f $alpha] \
         [trim_text $trim_low [dict get $reach $trim_low_at]] $trim_low_at \
         [trim_text $trim_high [dict get $reach $trim_high_at]] $trim_high_at \
         [format %.3f $lag] $lag_at [format %.0f $gain] $gain_at \
         [format %.0f $gain_high] $gain_high_at \
-        [format %.3f $peak] $peak_at [format %.2f $compression] $compression_at \
+        [format %.3f $peak] $peak_at [format %+.2f $fundamental] $fundamental_at \
+        [format %.2f $flatness] $flatness_at \
         [format %.2f [expr {[dict values [dict get $figures sigma]] * 100}]] \
         [format %.2f [expr {[dict values [dict get $figures qd]] * 100}]] \
         "$qd_sample (seed $seed, pair $pair)" \
+        [mv [dict values [dict get $figures offset]]] [dict get $ota3_length length] \
         [format %.1f [expr {$ota * 1e6}]] [format %.1f [expr {$ota_high * 1e6}]] \
         [format %.1f [expr {[dict values [dict get $figures supply]] * 1e6}]] \
         [llength $missed] [expr {[llength $missed] ? "no" : "yes"}]]]
@@ -720,10 +764,8 @@ dict for {name result} $results {
 lappend lines ""
 
 if {[dict get $pick chosen] ne ""} {
-    set chosen [dict get $pick chosen]
     lappend lines "Chosen: $chosen, the least section supply estimate of the candidates that meet every bar ([join [dict get $pick passing] {, }])."
 } else {
-    set chosen [dict get $pick best]
     lappend lines "No candidate meets every bar. Closest: $chosen, with the fewest missed bars and then the smallest worst shortfall: [elk::study::input::reason [dict create name $chosen figures [dict get $results $chosen figures]] {} [dict get $pick misses $chosen] [dict get $results $chosen notes]]."
 }
 lappend lines "" "Why the others lost" "" "| candidate | reason |" "|---|---|"
@@ -735,6 +777,39 @@ dict for {name result} $results {
         [dict get $pick misses $name] [dict get $result notes]]]]
 }
 lappend lines ""
+
+lappend lines "Offset at VOUT per OTA3 mirror length (VOUT - VIN over 200 samples; the worst is the greatest magnitude of the first 40; * marks the length kept)" "" \
+    [elk::study::row {candidate "OTA3 mirror_n W x nf / L (um)" "sigma (mV)" "mean (mV)" "worst of 40 (mV)" sample "sigma of OTA3 input (mV)" kept}] \
+    [elk::study::rule 8]
+dict for {name result} $results {
+    dict for {length stats} [dict get $result offsets] {
+        set mirror [dict get $result summers $length groups mirror_n]
+        lassign [elk::study::input::sample_place [dict get $stats worst_number]] seed pair
+        lappend lines [elk::study::row [list $name \
+            "[dict get $mirror w] x [dict get $mirror nf] / [dict get $mirror l]" \
+            [mv [dict get $stats sigma]] [mv [dict get $stats mean]] [mv [dict get $stats worst]] \
+            "[dict get $stats worst_number] (seed $seed, pair $pair)" [mv [dict get $stats input_sigma]] \
+            [expr {$length == [dict get $result ota3_length length] ? "*" : ""}]]]
+    }
+}
+lappend lines ""
+
+lappend lines "Direct run of one sample wired as the section at DC, against its estimate (allowed: [format %.1f [expr {[dict get $elk::study::input::direct_tolerance absolute] * 1e3}]] mV plus [format %.0f [expr {[dict get $elk::study::input::direct_tolerance relative] * 100}]] % of the estimate)" ""
+if {$direct_error ne ""} {
+    lappend lines "The direct run of $direct_of failed: $direct_error" ""
+} else {
+    foreach key {number seed pair length estimate difference allowed input_estimate input_direct draw_change agrees} {
+        set $key [dict get $direct $key]
+    }
+    lappend lines [elk::study::row {candidate sample "OTA3 mirror L (um)" "estimate VOUT - VIN (mV)" "direct (mV)" \
+        "difference (mV)" "allowed (mV)" "OTA3 input, estimate (mV)" "direct (mV)" "largest change of gm1 in the other samples" agrees}] \
+        [elk::study::rule 11] \
+        [elk::study::row [list $direct_of "$number (seed $seed, pair $pair)" $length [format %.2f [expr {$estimate * 1e3}]] \
+            [format %.2f [expr {[dict get $direct direct] * 1e3}]] [format %+.2f [expr {$difference * 1e3}]] \
+            [format %.2f [expr {$allowed * 1e3}]] [format %.2f [expr {$input_estimate * 1e3}]] \
+            [format %.2f [expr {$input_direct * 1e3}]] [format %.1e $draw_change] \
+            [expr {$agrees ? "yes" : "no"}]]] ""
+}
 
 set names [lmap point $points {point_name $point}]
 lappend lines "Needed Itune ratio at each point (< and > mark a ratio out of the 0.5 to 2 reach)" "" \
@@ -776,17 +851,36 @@ lappend lines ""
 set lin_names_shown [lmap point $lin_points {point_name $point}]
 set header [list candidate]
 foreach point $lin_names_shown {
-    lappend header "$point bias" "peak ratio" "compression (dB)" "limit (uA)"
+    lappend header "$point bias" "peak ratio" "fundamental (dB)" "flatness (%)" "HD3 (dBc)" "limit (uA)"
 }
-lappend lines "Linear range at the trimmed bias (lin bench, worst over the input common modes; * marks a bias held at the end of the reach)" "" \
+lappend lines "Linear range at the trimmed bias and zero input (lin bench, worst over the input common modes; HD3 is printed only; * marks a bias held at the end of the reach)" "" \
     [elk::study::row $header] [elk::study::rule [llength $header]]
 dict for {name result} $results {
     set cells [list $name]
     foreach point $lin_names_shown {
-        set run [dict get $result lin $point]
+        set run [dict get $result lin $point zero]
         lappend cells "[format %.3f [dict get $run bias]][expr {[dict get $run note] ne "" ? " *" : ""}]" \
-            [format %.3f [dict get $run peak_ratio]] [format %.2f [dict get $run compression_db]] \
+            [format %.3f [dict get $run peak_ratio]] [format %+.2f [dict get $run fundamental_db]] \
+            [format %.2f [dict get $run flatness_pct]] [format %.1f [dict get $run hd3_dbc]] \
             [format %.1f [dict get $run iout_limit_ua]]
+    }
+    lappend lines [elk::study::row $cells]
+}
+lappend lines ""
+
+set header [list candidate "offset (mV)"]
+foreach point $lin_names_shown {
+    lappend header "$point peak ratio +" "fundamental + (dB)" "peak ratio -" "fundamental - (dB)"
+}
+lappend lines "Linear range about plus and minus the one-sigma offset at OTA3's input, at the same biases" "" \
+    [elk::study::row $header] [elk::study::rule [llength $header]]
+dict for {name result} $results {
+    set cells [list $name [mv [dict get $result vos]]]
+    foreach point $lin_names_shown {
+        foreach offset {plus minus} {
+            set run [dict get $result lin $point $offset]
+            lappend cells [format %.3f [dict get $run peak_ratio]] [format %+.2f [dict get $run fundamental_db]]
+        }
     }
     lappend lines [elk::study::row $cells]
 }
@@ -823,5 +917,17 @@ set kept {}
 dict for {name result} $results {
     dict set kept $name [dict merge $result [dict create trim [dict get $plan $name first trim]]]
 }
-elk::study::write_file [file join $out results.tcl] "[list pick $pick chosen $chosen results $kept]\n"
+set direct_kept [expr {$direct_error ne "" ? [dict create candidate $direct_of error $direct_error] \
+    : [dict merge [dict create candidate $direct_of] [dict remove $direct folder]]}]
+elk::study::write_file [file join $out results.tcl] \
+    "[list pick $pick chosen $chosen direct $direct_kept results $kept]\n"
 puts -nonewline $table
+
+if {$direct_error ne ""} {
+    quit $direct_error
+}
+if {![dict get $direct agrees]} {
+    quit [format "%s: the direct run gives %.2f mV against the estimate's %.2f mV, more than the %.2f mV allowed" \
+        $direct_of [expr {[dict get $direct direct] * 1e3}] [expr {[dict get $direct estimate] * 1e3}] \
+        [expr {[dict get $direct allowed] * 1e3}]]
+}

@@ -69,19 +69,30 @@ echo "replica_ratio = $replica_ratio"
 }
 
     # The input common mode is stepped over the range that OTA3 sees in the
-    # section, with the outputs held at it. Each step gives the peak output
-    # current against gm x 0.304 V, and the fall of the fundamental for a
-    # 0.304 V peak sine. The sine is a DC sweep of its phase over one period
-    # (Vth, 128 midpoints), because the cell is quasi-static there and a DC
-    # sweep is much faster than a transient. No meas is used, since meas
+    # section, with the outputs held at it. Each step gives gm at zero input,
+    # the peak output current against gm x 0.304 V, the change of the
+    # fundamental for a 0.304 V peak sine, the flatness of gm up to 0.1 V
+    # and HD3 for a 0.29 V peak sine. A sine is a DC sweep of its phase over
+    # one period (128 midpoints), because the cell is quasi-static there and
+    # a DC sweep is much faster than a transient. No meas is used, since meas
     # prints its result on every pass of the loop.
+    #
+    # The peak current and both sines are taken about the input offset vos,
+    # which Vos holds in series with the sweep source, so that no sweep limit
+    # has to pass through a string. Limits printed by $& keep six digits and
+    # can drop a point of a three-point sweep. Vos is set to zero for gm and
+    # its flatness, and reset restores it on the next step.
     variable lin_template {* @CELL@ linear range of the transconductance
 @HEADER@
+.param vos=0
 @FIXTURE@
 Vcm CM 0 DC {vcm}
 Vth TH 0 DC 1.5707963
+Vthd THD 0 DC 1.5707963
 Bsine SINE 0 V = @PEAK@ * cos(v(TH))
-Vid ID SINE DC 0
+Bhd HD SINE V = @HD3_PEAK@ * cos(v(THD))
+Vos OS HD DC {vos}
+Vid ID OS DC 0
 Einp INP CM ID 0 0.5
 Einn INN CM ID 0 -0.5
 
@@ -89,11 +100,49 @@ Einn INN CM ID 0 -0.5
 set num_threads=1
 option numdgt=7
 set peak_ratio = 1e30
-set compression_db = -1e30
+set fundamental_db = 0
+set flatness_pct = -1e30
+set hd3_dbc = -1e30
 set iout_limit_ua = 1e30
 foreach step @STEPS@
   alterparam vcm = $step
   reset
+
+  * current at the ends of the differential sweep, about the offset
+  dc vid -@SWEEP@ @SWEEP@ @SWEEP@
+  let iout = i(vout)
+  let limit = min(iout[2] - iout[1], iout[1] - iout[0])
+  set limit_step = $&limit
+
+  * fundamental over one period of the phase
+  dc vth @PHASE@
+  let phase = v(th)
+  let points = length(phase)
+  if points <> 128
+    echo "error: phase sweep gave $&points points instead of 128"
+  end
+  let fundamental = 2 * mean(i(vout) * cos(phase))
+  set fundamental_step = $&fundamental
+
+  * third harmonic of the smaller sine
+  dc vthd @PHASE@
+  let phase = v(thd)
+  let points = length(phase)
+  if points <> 128
+    echo "error: phase sweep gave $&points points instead of 128"
+  end
+  let iout = i(vout)
+  let first_cos = 2 * mean(iout * cos(phase))
+  let first_sin = 2 * mean(iout * sin(phase))
+  let third_cos = 2 * mean(iout * cos(3 * phase))
+  let third_sin = 2 * mean(iout * sin(3 * phase))
+  let first = first_cos * first_cos + first_sin * first_sin
+  let third = third_cos * third_cos + third_sin * third_sin
+  let hd3 = 10 * log10(third / first)
+  set hd3_step = $&hd3
+
+  * zero input from here on
+  alter @vos[dc] = 0
 
   * incremental gm at zero, the middle of nine points
   dc vid -0.004 0.004 0.001
@@ -101,34 +150,49 @@ foreach step @STEPS@
   let gm_zero = gm_inc[4]
   set gm_step = $&gm_zero
 
-  * current at the ends of the differential sweep
-  dc vid -@SWEEP@ @SWEEP@ @SWEEP@
+  * The sweep runs past the window, so that every slope in it is a central
+  * difference.
+  dc vid -@REACH@ @REACH@ @FINE@
   let iout = i(vout)
-  let limit = min(iout[2], -iout[0])
-  let ratio = limit / ($gm_step * @PEAK@)
-  set ratio_step = $&ratio
-  set limit_step = $&limit
-
-  * fundamental over one period of the phase
-  dc vth 0.0245436926 6.2831853 0.0490873852
-  let product = i(vout) * cos(v(th))
-  let points = length(product)
-  if points <> 128
-    echo "error: phase sweep gave $&points points instead of 128"
+  let input = v(id)
+  let points = length(iout)
+  if points <> @FINE_POINTS@
+    echo "error: gm sweep gave $&points points instead of @FINE_POINTS@"
   end
-  let fundamental = 2 * mean(product)
-  let compression = 20 * log10($gm_step * @PEAK@ / fundamental)
-  set compression_step = $&compression
+  let last = points - 1
+  let slope = (iout[2, last] - iout[0, last - 2]) / (input[2, last] - input[0, last - 2])
+  let centre = (length(slope) - 1) / 2
+  let level = slope / slope[centre]
+  let inside = abs(input[1, last - 1]) le @WINDOW@
+  let flatness = 100 * vecmax(abs(level - 1) * inside)
+  set flatness_step = $&flatness
 
+  * figures of the step
   let gm_us = $gm_step * 1e6
+  let ratio = $limit_step / ($gm_step * @PEAK@)
+  let change = 20 * log10($fundamental_step / ($gm_step * @PEAK@))
+  set ratio_step = $&ratio
+  set change_step = $&change
   echo "gm_us_cm$step = $&gm_us"
   echo "peak_ratio_cm$step = $ratio_step"
-  echo "compression_db_cm$step = $compression_step"
+  echo "fundamental_db_cm$step = $change_step"
+  echo "flatness_pct_cm$step = $flatness_step"
+  echo "hd3_dbc_cm$step = $hd3_step"
+
+  * worst so far
   if $ratio_step < $peak_ratio
     set peak_ratio = $ratio_step
   end
-  if $compression_step > $compression_db
-    set compression_db = $compression_step
+  let size_step = abs($change_step)
+  let size_worst = abs($fundamental_db)
+  if size_step > size_worst
+    set fundamental_db = $change_step
+  end
+  if $flatness_step > $flatness_pct
+    set flatness_pct = $flatness_step
+  end
+  if $hd3_step > $hd3_dbc
+    set hd3_dbc = $hd3_step
   end
   let limit_ua = $limit_step * 1e6
   if limit_ua < $iout_limit_ua
@@ -136,16 +200,28 @@ foreach step @STEPS@
   end
 end
 echo "peak_ratio = $peak_ratio"
-echo "compression_db = $compression_db"
+echo "fundamental_db = $fundamental_db"
+echo "flatness_pct = $flatness_pct"
+echo "hd3_dbc = $hd3_dbc"
 echo "iout_limit_ua = $iout_limit_ua"
 .endc
 .end
 }
 
-    # input common modes, differential sweep end and working peak (V)
+    # input common modes, differential sweep end, working peak and the peak
+    # of the HD3 sine (V)
     variable lin_steps {1.25 1.5 1.75}
     variable lin_sweep 0.8
     variable lin_peak 0.304
+    variable lin_hd3_peak 0.29
+
+    # gm flatness window, the step of its sweep and the sweep end (V)
+    variable lin_window 0.1
+    variable lin_fine 0.002
+    variable lin_reach 0.12
+
+    # phase sweep of one period at 128 midpoints (rad)
+    variable lin_phase {0.0245436926 6.2831853 0.0490873852}
 
     # The bias cell sits on its own supply VDDB, so that its current is read
     # apart from that of the ota_do it feeds.
@@ -298,8 +374,19 @@ proc elk::bench::lin {record {vcm 1.5} {bias ""}} {
     variable lin_steps
     variable lin_sweep
     variable lin_peak
+    variable lin_hd3_peak
+    variable lin_window
+    variable lin_fine
+    variable lin_reach
+    variable lin_phase
     set text [fill $lin_template $record [bias_of $bias] ota $vcm]
-    return [string map [list @STEPS@ $lin_steps @SWEEP@ $lin_sweep @PEAK@ $lin_peak] $text]
+
+    # Points within half a step of the window's edge count as inside it.
+    set window [format %g [expr {$lin_window + $lin_fine / 2.0}]]
+    set points [expr {round(2 * $lin_reach / $lin_fine) + 1}]
+    return [string map [list @STEPS@ $lin_steps @SWEEP@ $lin_sweep @PEAK@ $lin_peak \
+        @HD3_PEAK@ $lin_hd3_peak @REACH@ $lin_reach @FINE@ $lin_fine @WINDOW@ $window \
+        @FINE_POINTS@ $points @PHASE@ $lin_phase] $text]
 }
 
 # The side current is read at the replica outputs, so the record of ota_do

@@ -122,9 +122,10 @@ proc elk::cell::topology {record} {
     set cell [dict get $record cell]
     switch -- $cell {
         ota_do {return elk::ota}
+        ota_sum {return elk::ota::sum}
         bias_tune {return elk::bias}
     }
-    fail $cell "no topology for cell '$cell' (known: ota_do, bias_tune)"
+    fail $cell "no topology for cell '$cell' (known: ota_do, ota_sum, bias_tune)"
 }
 
 proc elk::cell::ports {record} {

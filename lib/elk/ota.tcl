@@ -103,6 +103,10 @@ proc elk::ota::groups {record} {
 }
 
 proc elk::ota::devices {record} {
+    return [build $record [topology $record]]
+}
+
+proc elk::ota::build {record topology} {
     set ratio 1.0
     if {[dict exists $record replica_ratio]} {
         set ratio [dict get $record replica_ratio]
@@ -114,7 +118,7 @@ proc elk::ota::devices {record} {
     }
     set groups [dict get $record groups]
     set result {}
-    foreach {name group role drain gate source bulk} [topology $record] {
+    foreach {name group role drain gate source bulk} $topology {
         if {![dict exists $groups $group]} {
             elk::cell::fail [dict get $record cell] "missing key 'groups $group'"
         }
@@ -128,4 +132,38 @@ proc elk::ota::devices {record} {
             nf [dict get $sizes nf] d $drain g $gate s $source b $bulk]
     }
     return $result
+}
+
+# Summing OTA ota_sum (OTA3 of the section): the stage and common devices
+# of ota_do without the replicas, with the NMOS mirror's diode node nd
+# brought out as INJ, where the negative replica currents come in.
+
+namespace eval elk::ota::sum {
+    variable ports {INP INN OUT INJ NB VCP VCN VDD VSS}
+}
+
+proc elk::ota::sum::topology {record} {
+    set result {}
+    foreach {name group role drain gate source bulk} [elk::ota::topology $record] {
+        if {$role eq "replica"} {
+            continue
+        }
+        set nets [lmap net [list $drain $gate $source $bulk] {expr {$net eq "nd" ? "INJ" : $net}}]
+        lappend result $name $group $role {*}$nets
+    }
+    return $result
+}
+
+proc elk::ota::sum::groups {record} {
+    set groups {}
+    foreach {name group role drain gate source bulk} [topology $record] {
+        if {$group ni $groups} {
+            lappend groups $group
+        }
+    }
+    return $groups
+}
+
+proc elk::ota::sum::devices {record} {
+    return [elk::ota::build $record [topology $record]]
 }

@@ -181,19 +181,36 @@ proc elk::study::record_text {record banner} {
 }
 
 # Current density is kept by scaling the finger count where it comes out
-# whole, and the finger width otherwise.
-proc elk::study::scaled {sizes scale where} {
+# whole, and the finger width otherwise. Given a least finger width, a
+# finger that would come out narrower, or off the grid by more than 0.5 %,
+# is made from fewer and wider fingers, as many as allow it.
+proc elk::study::scaled {sizes scale where {least 0}} {
     set fingers [expr {[dict get $sizes nf] * $scale}]
     if {abs($fingers - round($fingers)) < 1e-9 && round($fingers) >= 1} {
         dict set sizes nf [expr {int(round($fingers))}]
         return $sizes
     }
-    set width [elk::cell::snap [expr {[dict get $sizes w] * $scale}]]
-    if {abs($width / ([dict get $sizes w] * $scale) - 1) > 0.005} {
-        fail $where "width $width um is off the scaled width by more than 0.5 %"
+    set exact [expr {[dict get $sizes w] * $scale}]
+    if {$least <= 0} {
+        set width [elk::cell::snap $exact]
+        if {abs($width / $exact - 1) > 0.005} {
+            fail $where "width $width um is off the scaled width by more than 0.5 %"
+        }
+        dict set sizes w $width
+        return $sizes
     }
-    dict set sizes w $width
-    return $sizes
+    set total [expr {$exact * [dict get $sizes nf]}]
+    for {set count [dict get $sizes nf]} {$count >= 1} {incr count -1} {
+        set exact [expr {$total / $count}]
+        set width [elk::cell::snap $exact]
+        if {$exact >= $least && abs($width / $exact - 1) <= 0.005} {
+            dict set sizes w $width
+            dict set sizes nf $count
+            return $sizes
+        }
+    }
+    fail $where [format "a total width of %g um makes no finger of at least %g um within 0.5 %% of the grid" \
+        $total $least]
 }
 
 # ngspice output
@@ -375,41 +392,52 @@ namespace eval elk::study::input {
     variable grid {0.5 0.55 0.6 0.64 0.7 0.8 0.9 1.0 1.1 1.25 1.4 1.6 1.8 2.0}
     variable reach {0.5 2.0}
 
-    # Mismatch samples: pairs per deck, decks (one seed each), and the
-    # samples that the worst Qd error is taken over
+    # Mismatch samples: sections per deck, decks (one seed each), and the
+    # samples that the worst Qd error and the worst offset are taken over
     variable pairs_per_deck 20
     variable decks 10
     variable head 40
 
-    # Section supply at Itune 2x. OTA2 has the g'm2 replicas, smaller than
-    # OTA1's by replica_ota2/replica_ota1, and OTA3 is the unit at a
-    # quarter with no replicas.
+    # OTA2 has the g'm2 replicas, smaller than OTA1's by
+    # replica_ota2/replica_ota1, and OTA3 is the unit at a quarter with no
+    # replicas, whose NMOS mirror also carries the negative replicas of OTA1
+    # and OTA2. Its mirror fingers are kept at most this wide (um).
     variable replica_ota1 1.0592
     variable replica_ota2 0.34509
     variable ota3_share 0.25
+    variable finger_most 10.0
 
     # Bias cell of a candidate. Itune is the current per side over 2.4, and
     # every branch of the cell carries Itune/2. A cascode copy runs at the
     # density of the cascodes it copies, and a triode top at a W/L this many
-    # times under that of the mirror its cascode serves, per unit current.
+    # times under that of the mirror its cascode serves, per unit current
+    # (the candidate may give its own factors).
     variable side_over_itune 2.4
     variable copies {vcp_diode cascode_p vcn_diode cascode_n}
     variable tops {vcp_top {mirror_p 3.5} vcn_top {mirror_n 6.0}}
     variable scaled_groups {bias_p}
     variable side_tolerance 0.005
 
+    # The direct run of the section at DC must agree with the offset
+    # estimate within absolute plus relative times the estimate. A sample
+    # whose estimate is under least cannot show a factor of 2 or a sign
+    # error past that tolerance, so it cannot be used.
+    variable direct_tolerance {absolute 2e-3 relative 0.05 least 10e-3}
+
     # Every limit of the pick, once. Kind least and most bound one side,
     # within both. A figure is a dict of point to value, and a bar is met
     # when every point meets it. Scale and unit are for the report.
     variable bars {
         peak_ratio     {label "peak ratio"                 kind least  limit 1.4         scale 1    format %.3f unit ""}
-        compression_db {label "compression"                kind most   limit 1.0         scale 1    format %.2f unit dB}
+        fundamental_db {label "fundamental"                kind within limit {-1.0 1.0} scale 1    format %+.2f unit dB}
+        flatness_pct   {label "gm flatness to 0.1 V"       kind most   limit 10.0        scale 1    format %.2f unit %}
         trim           {label "needed Itune"               kind within limit {0.55 1.8}  scale 1    format %.3f unit x}
         lag            {label "lag at 1 MHz"               kind most   limit 1.0         scale 1    format %.3f unit deg}
         gain           {label "gm/go at 0.5x and 1x"       kind least  limit 2000        scale 1    format %.0f unit ""}
         gain_high      {label "gm/go at 2x"                kind least  limit 1000        scale 1    format %.0f unit ""}
         sigma          {label "sigma of gm1/gm2"           kind most   limit 0.026       scale 100  format %.2f unit %}
         qd             {label "worst Qd error of 40"       kind most   limit 0.04        scale 100  format %.2f unit %}
+        offset         {label "sigma of the VOUT offset"   kind most   limit 45e-3       scale 1e3  format %.1f unit mV}
         supply         {label "section supply estimate"    kind most   limit 340e-6      scale 1e6  format %.1f unit uA}
     }
 }
@@ -544,8 +572,9 @@ proc elk::study::input::fitted {value where} {
     return [expr {double([format %.3f $snapped])}]
 }
 
-# Sizes of the bias cell for an OTA record, from the committed bias record
-proc elk::study::input::bias_variant {ota base} {
+# Sizes of the bias cell for an OTA record, from the committed bias record.
+# factors, when given, are the top factors {PMOS NMOS} of the candidate.
+proc elk::study::input::bias_variant {ota base {factors {}}} {
     variable side_over_itune
     variable copies
     variable tops
@@ -554,6 +583,19 @@ proc elk::study::input::bias_variant {ota base} {
     set current [elk::study::number bias "current per side" [dict get $ota ibias]]
     if {$current <= 0} {
         elk::study::fail bias "current per side $current is not positive"
+    }
+    set own_tops $tops
+    if {[llength $factors]} {
+        if {[llength $factors] != 2} {
+            elk::study::fail bias "top factors '$factors' are not a pair {PMOS NMOS}"
+        }
+        foreach group {vcp_top vcn_top} factor $factors {
+            set factor [elk::study::number bias "$group factor" $factor]
+            if {$factor <= 0} {
+                elk::study::fail bias "$group factor $factor is not positive"
+            }
+            dict set own_tops $group [list [lindex [dict get $tops $group] 0] $factor]
+        }
     }
     set itune [expr {$current / $side_over_itune}]
     set branch [expr {$itune / 2}]
@@ -581,8 +623,8 @@ proc elk::study::input::bias_variant {ota base} {
             set exact [expr {$branch * $width / $current}]
             set sizes [list model [dict get $served model] l [dict get $served l] \
                 w [fitted $exact "bias $group w"] nf 1]
-        } elseif {[dict exists $tops $group]} {
-            lassign [dict get $tops $group] mirror factor
+        } elseif {[dict exists $own_tops $group]} {
+            lassign [dict get $own_tops $group] mirror factor
             set served [dict get $own $mirror]
             set ratio [expr {[dict get $served w] * [dict get $served nf] / [dict get $served l]}]
             set top [expr {$branch / $current * $ratio / $factor}]
@@ -637,6 +679,231 @@ proc elk::study::input::check_side {ota bias} {
     return $ratio
 }
 
+# Candidates
+
+proc elk::study::input::tag {value} {
+    return [string map {. u} [format %g $value]]
+}
+
+proc elk::study::input::tidy {value} {
+    return [expr {double([format %.3f $value])}]
+}
+
+# Positive numbers of a candidates file key, each list of the given length
+# when length is set
+proc elk::study::input::positives {path key values {length {}}} {
+    if {[llength $values] == 0} {
+        elk::study::fail $path "'$key' is empty"
+    }
+    foreach value $values {
+        if {[llength $length] && [llength $value] ni $length} {
+            elk::study::fail $path "$key: '$value' is not a list of [join $length { or }] numbers"
+        }
+        foreach number $value {
+            if {[elk::study::number $path $key $number] <= 0} {
+                elk::study::fail $path "$key: $number is not positive"
+            }
+        }
+    }
+    return $values
+}
+
+# Every stage is run at every current, mirror {w l} or {w l wn} and pair of
+# top factors {PMOS NMOS}, and every candidate's OTA3 at every mirror
+# length. wn is the NMOS mirror's finger width where it differs from the
+# PMOS one. A name gives the stage, the current, the mirror's W and L, wn
+# where given, and the PMOS top factor, and the NMOS factor too when the
+# file holds more than one.
+proc elk::study::input::candidates {path} {
+    set body [elk::study::read_dict $path]
+    foreach key {stages reference currents mirrors tops ota3_mirror_lengths} {
+        if {![dict exists $body $key]} {
+            elk::study::fail $path "no '$key'"
+        }
+    }
+    if {[catch {dict size [dict get $body stages]} count] || $count == 0} {
+        elk::study::fail $path "'stages' holds no stages"
+    }
+    dict for {name stage} [dict get $body stages] {
+        if {![regexp {^[a-z0-9_]+$} $name]} {
+            elk::study::fail $path "stage name '$name' must be lower case, digits and _"
+        }
+        if {[catch {dict size $stage}]} {
+            elk::study::fail $path "stage $name is not a dict"
+        }
+        foreach key {stage groups} {
+            if {![dict exists $stage $key]} {
+                elk::study::fail $path "stage $name has no '$key'"
+            }
+        }
+    }
+    set reference [positives $path reference [dict get $body reference]]
+    if {[llength $reference] != 1} {
+        elk::study::fail $path "reference: '$reference' is not one current"
+    }
+    set currents [positives $path currents [dict get $body currents]]
+    set mirrors [positives $path mirrors [dict get $body mirrors] {2 3}]
+    set tops [positives $path tops [dict get $body tops] 2]
+    set lengths [positives $path ota3_mirror_lengths [dict get $body ota3_mirror_lengths]]
+    if {[llength [lsort -unique -real $lengths]] != [llength $lengths]} {
+        elk::study::fail $path "ota3_mirror_lengths: '$lengths' repeats a length"
+    }
+    set several [expr {[llength [lsort -unique -real [lmap top $tops {lindex $top 1}]]] > 1}]
+
+    set candidates {}
+    dict for {stage_name stage} [dict get $body stages] {
+        foreach current $currents {
+            foreach mirror $mirrors {
+                foreach top $tops {
+                    lassign $mirror width length nmos_width
+                    lassign $top pmos nmos
+                    set name ${stage_name}_i[format %.1f [expr {$current * 1e6}]]_w[tag $width]_l[tag $length]
+                    if {$nmos_width ne ""} {
+                        append name _n[tag $nmos_width]
+                    }
+                    append name _t[tag $pmos]
+                    if {$several} {
+                        append name n[tag $nmos]
+                    }
+                    set name [string map {. u} $name]
+                    if {[dict exists $candidates $name]} {
+                        elk::study::fail $path "two candidates are named $name"
+                    }
+                    dict set candidates $name [dict create stage_name $stage_name \
+                        stage [dict get $stage stage] groups [dict get $stage groups] \
+                        reference $reference current $current mirror $mirror tops $top \
+                        lengths $lengths]
+                }
+            }
+        }
+    }
+    return $candidates
+}
+
+# Every group keeps its current density except the mirrors, which take the
+# candidate's finger width and L in one finger. The cell keeps its name, so
+# that each candidate's netlist holds an ota_do and a bias_tune of its own.
+proc elk::study::input::variant {base name candidate} {
+    set specific {input input_narrow input_centre tail tail_centre}
+    set scale [expr {[dict get $candidate current] / [dict get $base ibias]}]
+    set stage_scale [expr {[dict get $candidate current] / [dict get $candidate reference]}]
+    lassign [dict get $candidate mirror] width length nmos_width
+    if {$nmos_width eq ""} {
+        set nmos_width $width
+    }
+
+    set record $base
+    dict set record stage [dict get $candidate stage]
+    dict set record ibias [dict get $candidate current]
+
+    set groups [dict get $candidate groups]
+    dict for {group sizes} [dict get $base groups] {
+        if {$group ni $specific} {
+            dict set groups $group $sizes
+        }
+    }
+    dict for {group sizes} $groups {
+        switch -- $group {
+            mirror_p - mirror_n {
+                dict set sizes w [tidy [expr {$group eq "mirror_p" ? $width : $nmos_width}]]
+                dict set sizes l [tidy $length]
+                dict set sizes nf 1
+            }
+            default {
+                set factor [expr {$group in $specific ? $stage_scale : $scale}]
+                set sizes [elk::study::scaled $sizes $factor "$name $group"]
+                dict set sizes w [tidy [dict get $sizes w]]
+            }
+        }
+        dict set groups $group $sizes
+    }
+    dict set record groups $groups
+
+    set needed [elk::ota::groups $record]
+    foreach group $needed {
+        if {![dict exists $groups $group]} {
+            elk::study::fail $name "stage [dict get $record stage] needs group $group"
+        }
+    }
+    foreach group [dict keys $groups] {
+        if {$group ni $needed} {
+            elk::study::fail $name "group $group is not used by stage [dict get $record stage]"
+        }
+    }
+    return $record
+}
+
+# OTA2 and OTA3 of a candidate
+
+proc elk::study::input::ota2 {record} {
+    variable replica_ota2
+    dict set record replica_ratio $replica_ota2
+    return $record
+}
+
+# Both negative replicas at balance, which OTA3's NMOS mirror carries on
+# top of its own side current
+proc elk::study::input::injected {record} {
+    variable replica_ota2
+    if {![dict exists $record replica_ratio]} {
+        elk::study::fail [dict get $record cell] "missing key 'replica_ratio'"
+    }
+    set trim 1.0
+    if {[dict exists $record replica_trim]} {
+        set trim [dict get $record replica_trim]
+    }
+    return [expr {[dict get $record ibias] * ([dict get $record replica_ratio] + $replica_ota2) * $trim}]
+}
+
+# Fingers of at most finger_most um for an exact total width
+proc elk::study::input::fingered {sizes total where} {
+    variable finger_most
+    set count [expr {max(1, int(ceil($total / $finger_most - 1e-9)))}]
+    dict set sizes w [fitted [expr {$total / $count}] "$where w"]
+    dict set sizes nf $count
+    return $sizes
+}
+
+# OTA3 as ota_sum at one mirror length. The stage, mirror_p and cascode_p
+# carry a quarter of the side current at the candidate's density. The NMOS
+# mirror and its cascode carry that quarter and the injected current, at the
+# candidate's W/L per unit current, with the mirror at the given length.
+proc elk::study::input::ota3 {record length} {
+    variable ota3_share
+    set length [elk::study::number ota3 "mirror length" $length]
+    if {$length <= 0} {
+        elk::study::fail ota3 "mirror length $length is not positive"
+    }
+    set current [dict get $record ibias]
+    set share [expr {$current * $ota3_share}]
+    set inject [injected $record]
+    set carried [expr {($share + $inject) / $current}]
+    set kit [dict get $record kit]
+
+    set groups {}
+    dict for {group sizes} [dict get $record groups] {
+        set width [expr {[dict get $sizes w] * [dict get $sizes nf]}]
+        switch -- $group {
+            mirror_n {
+                set total [expr {$width / [dict get $sizes l] * $carried * $length}]
+                set sizes [fingered $sizes $total "OTA3 mirror_n"]
+                dict set sizes l [tidy $length]
+            }
+            cascode_n {
+                set sizes [fingered $sizes [expr {$width * $carried}] "OTA3 cascode_n"]
+            }
+            default {
+                set least [dict get [elk::cell::model $kit [dict get $sizes model]] wmin]
+                set sizes [elk::study::scaled $sizes $ota3_share "OTA3 $group" $least]
+                dict set sizes w [tidy [dict get $sizes w]]
+            }
+        }
+        dict set groups $group $sizes
+    }
+    return [dict create kit $kit cell ota_sum stage [dict get $record stage] \
+        ibias [format %.6g $share] injected [format %.6g $inject] groups $groups]
+}
+
 # Mismatch samples
 
 # Samples are numbered seed by seed: seed 1 holds samples 1 to 20, seed 2
@@ -651,50 +918,380 @@ proc elk::study::input::sample_place {number} {
     return [list [expr {($number - 1) / $pairs_per_deck + 1}] [expr {($number - 1) % $pairs_per_deck + 1}]]
 }
 
-proc elk::study::input::pair_name {pair side} {
-    return [format gm_%02d%s $pair $side]
+# Printed figures of one OTA of a sample. OTA1 is side a, OTA2 side b and
+# the OTA3 at the k-th mirror length side ck. DC comes first: iout, and
+# irp and irn of the replicas. Then the real part at 1 kHz per volt of
+# differential input: gm, grp and grn.
+proc elk::study::input::figure_name {figure pair side} {
+    return [format %s_%02d%s $figure $pair $side]
 }
 
-# Pairs of one deck, read from its run folder. Two pairs of one deck that
-# come out equal show that the instances did not draw their own mismatch.
-proc elk::study::input::deck_pairs {folder} {
+proc elk::study::input::sides {count} {
+    set sides {a b}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend sides c$index
+    }
+    return $sides
+}
+
+proc elk::study::input::side_figures {side} {
+    if {$side in {a b}} {
+        return {dc {iout irp irn} ac {gm grp grn}}
+    }
+    return {dc iout ac gm}
+}
+
+proc elk::study::input::sample_names {pair count} {
+    set names {}
+    foreach analysis {dc ac} {
+        foreach side [sides $count] {
+            foreach figure [dict get [side_figures $side] $analysis] {
+                lappend names [figure_name $figure $pair $side]
+            }
+        }
+    }
+    return $names
+}
+
+proc elk::study::input::sample_of {figures pair count} {
+    set sample {}
+    foreach side [sides $count] {
+        set figures_of [side_figures $side]
+        foreach figure [concat [dict get $figures_of dc] [dict get $figures_of ac]] {
+            set value [dict get $figures [figure_name $figure $pair $side]]
+            if {$side in {a b}} {
+                dict set sample $side $figure $value
+            } else {
+                dict set sample c [string range $side 1 end] $figure $value
+            }
+        }
+    }
+    return $sample
+}
+
+# Mismatch decks
+
+proc elk::study::input::instance {name cell ports nets} {
+    return "$name [lmap port $ports {dict get $nets $port}] $cell"
+}
+
+# Each sample is one section's OTAs on one bias cell: OTA1 (xNNa), OTA2
+# (xNNb) and one OTA3 for each mirror length (xNNc1, xNNc2, ...), each
+# with its outputs held at vcm and each OTA3 with the ideal injected
+# current into INJ.
+#
+# cells names the subcircuits: bias, ota1, ota2 and ota3 (one per length),
+# and values holds vcm, itune and iinj. With direct {sample N ota3 K}
+# sample N is wired as the section at DC without capacitors around its
+# OTA3 number K, and prints VOUT - VIN and V2 - VOUT. The instances keep
+# their order, because ngspice draws the mismatch per instance in netlist
+# order, so every sample keeps the draws of the plain deck. KLU solves these
+# decks of some 3000 devices about twice as fast as the default solver.
+proc elk::study::input::mismatch_deck {header netlist cells values {direct {}}} {
+    variable pairs_per_deck
+    set count [llength [dict get $cells ota3]]
+    set rewired 0
+    set chosen 0
+    if {[llength $direct]} {
+        set rewired [dict get $direct sample]
+        set chosen [dict get $direct ota3]
+        if {$rewired < 1 || $rewired > $pairs_per_deck || $chosen < 1 || $chosen > $count} {
+            elk::study::fail deck "no sample $rewired with OTA3 number $chosen to rewire"
+        }
+    }
+    set lines [list [string trimright $header \n] ".include $netlist" ".option klu" \
+        [format ".param vcm=%s itune=%g iinj=%s" [dict get $values vcm] [dict get $values itune] \
+            [dict get $values iinj]] \
+        "Vdd VDD 0 {vdd}" "Vss VSS 0 0" \
+        "Vinp INP 0 DC {vcm} AC 0.5" "Vinn INN 0 DC {vcm} AC 0.5 180"]
+    set ota_ports $elk::ota::ports
+    set sum_ports $elk::ota::sum::ports
+
+    for {set pair 1} {$pair <= $pairs_per_deck} {incr pair} {
+        set id [format %02d $pair]
+        set bias_nets [dict create ITUNE ITUNE$id VCP VCP$id VCN VCN$id VDD VDD VSS VSS]
+        set shared [dict merge $bias_nets [dict create NB ITUNE$id]]
+        lappend lines "Itune$id 0 ITUNE$id {itune}" \
+            [instance xbias$id [dict get $cells bias] $elk::bias::ports $bias_nets]
+
+        # OTA1 and OTA2
+        if {$pair == $rewired} {
+            set v1 V1_$id
+            set v2 V2_$id
+            set vout VOUT_$id
+            set inject INJ_$id
+            lappend lines [instance x${id}a [dict get $cells ota1] $ota_ports [dict merge $shared \
+                [dict create INP INP INN $v2 OUT $v1 OUTRP $vout OUTRN $inject]]]
+            lappend lines [instance x${id}b [dict get $cells ota2] $ota_ports [dict merge $shared \
+                [dict create INP $v1 INN $v2 OUT $v2 OUTRP $inject OUTRN $vout]]]
+        } else {
+            foreach side {a b} cell [list [dict get $cells ota1] [dict get $cells ota2]] {
+                set tag $id$side
+                lappend lines "Vout$tag OUT$tag 0 DC {vcm}" "Vorp$tag OUTRP$tag 0 DC {vcm}" \
+                    "Vorn$tag OUTRN$tag 0 DC {vcm}" \
+                    [instance x$tag $cell $ota_ports [dict merge $shared \
+                        [dict create INP INP INN INN OUT OUT$tag OUTRP OUTRP$tag OUTRN OUTRN$tag]]]
+            }
+        }
+
+        # OTA3 at each length
+        set index 0
+        foreach cell [dict get $cells ota3] {
+            incr index
+            set tag ${id}c$index
+            if {$pair == $rewired && $index == $chosen} {
+                lappend lines [instance x$tag $cell $sum_ports [dict merge $shared \
+                    [dict create INP $v2 INN $vout OUT $vout INJ $inject]]]
+                continue
+            }
+            lappend lines "Vout$tag OUT$tag 0 DC {vcm}" "Iinj$tag 0 INJ$tag {iinj}" \
+                [instance x$tag $cell $sum_ports [dict merge $shared \
+                    [dict create INP INP INN INN OUT OUT$tag INJ INJ$tag]]]
+        }
+    }
+
+    # figures
+    lappend lines .control "set num_threads=1" "set numdgt=10" op
+    if {$rewired} {
+        lappend lines "let vout_direct = v(VOUT_[format %02d $rewired]) - v(INP)" "print vout_direct" \
+            "let input_direct = v(V2_[format %02d $rewired]) - v(VOUT_[format %02d $rewired])" \
+            "print input_direct"
+    }
+
+    # One print per analysis: a print command of its own for each of the
+    # 400 figures costs more than the operating point.
+    foreach analysis {dc ac} {
+        if {$analysis eq "ac"} {
+            lappend lines "ac lin 1 1e3 1e3"
+        }
+        set names {}
+        for {set pair 1} {$pair <= $pairs_per_deck} {incr pair} {
+            if {$pair == $rewired} {
+                continue
+            }
+            foreach side [sides $count] {
+                foreach figure [dict get [side_figures $side] $analysis] {
+                    set name [figure_name $figure $pair $side]
+                    set source [dict get {iout vout irp vorp irn vorn gm vout grp vorp grn vorn} $figure]
+                    set current "i($source[format %02d $pair]$side)"
+                    if {$analysis eq "ac"} {
+                        set current "real($current)"
+                    }
+                    lappend lines "let $name = $current"
+                    lappend names $name
+                }
+            }
+        }
+        lappend lines "print [join $names]"
+    }
+    lappend lines .endc .end
+    return "[join $lines \n]\n"
+}
+
+# Samples of one deck, read from its run folder. Two samples of one deck
+# whose gm1 and gm2 come out equal show that the instances did not draw
+# their own mismatch.
+proc elk::study::input::deck_samples {folder count} {
     variable pairs_per_deck
     set names {}
     for {set pair 1} {$pair <= $pairs_per_deck} {incr pair} {
-        lappend names [pair_name $pair a] [pair_name $pair b]
+        lappend names {*}[sample_names $pair $count]
     }
     set figures [elk::study::run_figures $folder $names]
-    set pairs {}
+    set samples {}
     for {set pair 1} {$pair <= $pairs_per_deck} {incr pair} {
-        lappend pairs [list [dict get $figures [pair_name $pair a]] [dict get $figures [pair_name $pair b]]]
+        lappend samples [sample_of $figures $pair $count]
     }
-    if {[lindex $pairs 0] eq [lindex $pairs 1]} {
-        elk::study::fail $folder "pairs 1 and 2 are equal, so the instances share their mismatch"
+    if {[gms [lindex $samples 0]] eq [gms [lindex $samples 1]]} {
+        elk::study::fail $folder "samples 1 and 2 are equal, so the instances share their mismatch"
     }
-    return $pairs
+    return $samples
 }
 
-proc elk::study::input::samples {folders} {
+proc elk::study::input::gms {sample} {
+    return [list [dict get $sample a gm] [dict get $sample b gm]]
+}
+
+proc elk::study::input::samples {folders count} {
     variable decks
-    variable head
     if {[llength $folders] != $decks} {
         elk::study::fail mismatch "[llength $folders] decks, expected exactly $decks"
     }
-    set pairs {}
+    set samples {}
     foreach folder $folders {
-        lappend pairs {*}[deck_pairs $folder]
+        lappend samples {*}[deck_samples $folder $count]
     }
-    if {[lindex $pairs 0] eq [lindex $pairs [sample_number 2 1]-1]} {
-        elk::study::fail mismatch "seeds 1 and 2 give the same first pair"
+    if {[gms [lindex $samples 0]] eq [gms [lindex $samples [sample_number 2 1]-1]]} {
+        elk::study::fail mismatch "seeds 1 and 2 give the same first sample"
     }
-    return $pairs
+    return $samples
 }
 
-proc elk::study::input::spread {pairs} {
+proc elk::study::input::spread {samples} {
     variable pairs_per_deck
     variable decks
     variable head
-    return [elk::study::mismatch $pairs [expr {$pairs_per_deck * $decks}] $head]
+    return [elk::study::mismatch [lmap sample $samples {gms $sample}] \
+        [expr {$pairs_per_deck * $decks}] $head]
+}
+
+# Offset at VOUT
+
+proc elk::study::input::figure_of {sample path} {
+    if {![dict exists $sample {*}$path]} {
+        elk::study::fail offset "sample has no figure '$path'"
+    }
+    return [elk::study::number offset $path [dict get $sample {*}$path]]
+}
+
+proc elk::study::input::positive_gm {sample path} {
+    set gm [figure_of $sample $path]
+    if {$gm <= 0} {
+        elk::study::fail offset "figure '$path' of $gm is not a positive gm"
+    }
+    return $gm
+}
+
+# One sample with its OTA3 number index. OTA1 (+VIN, -V2) and OTA2 (+V1,
+# -V2) settle at the differential input that nulls their main output, and
+# their replicas are read there. OTA1's positive replica and OTA2's
+# negative one end on VOUT, and the other two flow through OTA3's mirror in
+# place of the ideal iinj, so with VOUT held at V2 the net current into
+# VOUT is
+#   rp1 + rn2 - (rn1 + rp2 - iinj) + iout3
+# and OTA3 nulls it by its own input V2 - VOUT = -net/gm3.
+proc elk::study::input::offset {sample index iinj} {
+    set iinj [elk::study::number offset iinj $iinj]
+    foreach side {a b} {
+        set gm [positive_gm $sample [list $side gm]]
+        set null($side) [expr {-[figure_of $sample [list $side iout]] / $gm}]
+        set positive($side) [expr {[figure_of $sample [list $side irp]]
+            + [figure_of $sample [list $side grp]] * $null($side)}]
+        set negative($side) [expr {[figure_of $sample [list $side irn]]
+            + [figure_of $sample [list $side grn]] * $null($side)}]
+    }
+    set gm3 [positive_gm $sample [list c $index gm]]
+    set net [expr {$positive(a) + $negative(b) - ($negative(a) + $positive(b) - $iinj)
+        + [figure_of $sample [list c $index iout]]}]
+    return [dict create vout [expr {-$null(a) + $net / $gm3}] input [expr {-$net / $gm3}] \
+        net $net null1 $null(a) null2 $null(b)]
+}
+
+proc elk::study::input::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Offsets of every sample at each OTA3 mirror length (the k-th length is
+# OTA3 number k of the samples). sigma is over every sample (n - 1), the
+# worst is the greatest |VOUT - VIN| of the first head samples, with its
+# sample numbered from 1, and input_sigma is that of OTA3's DC input.
+proc elk::study::input::offsets {samples lengths iinj {expected ""} {head ""}} {
+    variable pairs_per_deck
+    variable decks
+    if {$expected eq ""} {
+        set expected [expr {$pairs_per_deck * $decks}]
+    }
+    if {$head eq ""} {
+        set head $elk::study::input::head
+    }
+    if {[llength $samples] != $expected} {
+        elk::study::fail offset "[llength $samples] samples, expected exactly $expected"
+    }
+    if {$head < 1 || $head > $expected} {
+        elk::study::fail offset "worst of the first $head of $expected samples"
+    }
+    set result {}
+    set index 0
+    foreach length $lengths {
+        incr index
+        set values {}
+        set inputs {}
+        set number 0
+        foreach sample $samples {
+            incr number
+            if {[catch {offset $sample $index $iinj} estimate]} {
+                elk::study::fail offset "sample $number, OTA3 mirror L = $length um: $estimate"
+            }
+            lappend values [dict get $estimate vout]
+            lappend inputs [dict get $estimate input]
+        }
+        set sizes [lmap value [lrange $values 0 $head-1] {expr {abs($value)}}]
+        set worst [elk::study::greatest $sizes]
+        dict set result $length [dict create sigma [elk::study::sigma $values] mean [mean $values] \
+            worst [lindex $values $worst] worst_number [expr {$worst + 1}] \
+            input_sigma [elk::study::sigma $inputs] values $values inputs $inputs]
+    }
+    return $result
+}
+
+# The shortest OTA3 mirror length whose offset meets its bar, or the one
+# with the least sigma when none does (ties to the shorter)
+proc elk::study::input::ota3_length {offsets} {
+    variable bars
+    if {[dict size $offsets] == 0} {
+        elk::study::fail offset "no OTA3 mirror lengths"
+    }
+    set lengths [lsort -real [dict keys $offsets]]
+    set sigmas [lmap length $lengths {
+        elk::study::number offset "sigma at L = $length um" [dict get $offsets $length sigma]
+    }]
+    foreach length $lengths sigma $sigmas {
+        if {[shortfall offset $sigma] <= 0} {
+            return [dict create length $length sigma $sigma meets 1]
+        }
+    }
+    set least [elk::study::least $sigmas]
+    return [dict create length [lindex $lengths $least] sigma [lindex $sigmas $least] meets 0]
+}
+
+# The direct run of one sample against its estimate
+proc elk::study::input::direct_check {estimate direct} {
+    variable direct_tolerance
+    set estimate [elk::study::number direct estimate $estimate]
+    set direct [elk::study::number direct "direct VOUT - VIN" $direct]
+    if {abs($estimate) < [dict get $direct_tolerance least]} {
+        elk::study::fail direct [format \
+            "the estimate of %.2f mV is under %.1f mV, too small to tell a wrong scale or sign; use another sample" \
+            [expr {$estimate * 1e3}] [expr {[dict get $direct_tolerance least] * 1e3}]]
+    }
+    set allowed [expr {[dict get $direct_tolerance absolute]
+        + [dict get $direct_tolerance relative] * abs($estimate)}]
+    set difference [expr {$direct - $estimate}]
+    return [dict create estimate $estimate direct $direct difference $difference \
+        allowed $allowed agrees [expr {abs($difference) <= $allowed}]]
+}
+
+# The other samples of the direct deck must keep the gm1 of the plain deck,
+# which shows that the rewiring left every draw in place. Returns the
+# largest relative change.
+proc elk::study::input::same_draws {samples figures rewired {tolerance 1e-6}} {
+    variable pairs_per_deck
+    if {[llength $samples] != $pairs_per_deck} {
+        elk::study::fail direct "[llength $samples] samples of the plain deck, expected $pairs_per_deck"
+    }
+    set largest 0.0
+    for {set pair 1} {$pair <= $pairs_per_deck} {incr pair} {
+        if {$pair == $rewired} {
+            continue
+        }
+        set name [figure_name gm $pair a]
+        if {![dict exists $figures $name]} {
+            elk::study::fail direct "the direct deck printed no $name"
+        }
+        set held [dict get [lindex $samples $pair-1] a gm]
+        set change [expr {abs([dict get $figures $name] / $held - 1)}]
+        if {$change > $tolerance} {
+            elk::study::fail direct [format \
+                "sample %d: gm1 of %.6g S against %.6g S in the plain deck, so the draws moved" \
+                $pair [dict get $figures $name] $held]
+        }
+        set largest [expr {max($largest, $change)}]
+    }
+    return $largest
 }
 
 # Bars and the pick

@@ -41,16 +41,18 @@ Every figure comes from the project's own ngspice runs, one process per run fold
 | corners | tt with typical R and C, ss with high R and C, ff with low R and C |
 | statistics | MC_PR_SWITCH=0, and MC_MM_SWITCH=0 except in the mismatch decks (1), with `.option seed` set to the deck's seed |
 | simulator | ngspice 45 in HSPICE compatibility mode (`set ngbehavior=hsa` in a .spiceinit in each run folder) |
+| solver | KLU in the mismatch decks, which hold about 3000 devices each and solve about twice as fast with it, and ngspice's default elsewhere |
 | threads | one, from `set num_threads=1` in every deck and OMP_NUM_THREADS=1 |
-| time limit | 1800 s per process in the run of this report, and a run that was stopped failed. The tool no longer sets one: a run ends under ngspice's own iteration counts, as in the saturation survey |
+| time limit | none, a run ends under ngspice's own iteration counts |
 
-The 12 row points are tt, ss and ff at 3.0 and 5.5 V and at -40 and 125 C. Each candidate takes 27 runs.
+The 12 row points are tt, ss and ff at 3.0 and 5.5 V and at -40 and 125 C. Each candidate takes 35 runs, and one candidate takes a 36th, the direct run.
 
 | run | points | what it gives |
 |---|---|---|
 | bias sweep | the 12 row points and tt, 3.3 V, 27 C | at each Itune ratio of 0.5, 0.55, 0.6, 0.64, 0.7, 0.8, 0.9, 1.0, 1.1, 1.25, 1.4, 1.6, 1.8 and 2.0: gm at 1 kHz, gm/go with the inputs held, lag at 1 MHz against 1 kHz, replica ratio and the supply current; once per point, the capacitance of one 20 um x 20 um cap_mim_m3_1 |
-| linear range | tt, 3.3 V, 27 C at 1x, and ff, 5.5 V, -40 C, ss, 3.0 V, 125 C and ff, 3.0 V, -40 C at the Itune ratio that each needs | the lin bench's peak_ratio and compression_db, each the worst over the input common modes 1.25, 1.5 and 1.75 V |
-| mismatch | tt, 3.3 V, 27 C at 1x, seeds 1 to 10 | gm at 1 kHz of 20 pairs of OTAs per deck, 200 samples in all |
+| linear range | tt, 3.3 V, 27 C at 1x, and ff, 5.5 V, -40 C, ss, 3.0 V, 125 C and ff, 3.0 V, -40 C at the Itune ratio that each needs, each at zero input and about plus and minus the one-sigma offset at OTA3's input | the lin bench's peak_ratio, fundamental_db and flatness_pct, each the worst over the input common modes 1.25, 1.5 and 1.75 V, and its hd3_dbc, which is printed only |
+| mismatch | tt, 3.3 V, 27 C at 1x, seeds 1 to 10 | for 20 sections per deck, 200 in all: the DC currents and the gains at 1 kHz of the main and replica outputs of OTA1 and OTA2, and the DC output current and gm of OTA3 at each of its mirror lengths |
+| direct run | tt, 3.3 V, 27 C at 1x, one sample of one candidate | VOUT - VIN of that sample wired as the section at DC |
 
 The bias sweep uses the OTA bench's fixture and drive and measures the way the OTA bench does. One process steps the Itune ratio with `alterparam bias` and `reset`, which rebuilds the circuit from the parsed deck without reading the models again. The bench's `Ibias` is `ibias*bias`, so the ratio scales the bias current. The tool checks that gm rises at every step of every sweep, which also shows that the bias really moved. The MIM unit has its own AC source, so it does not load the OTA.
 
@@ -58,24 +60,66 @@ The bias sweep uses the OTA bench's fixture and drive and measures the way the O
 
 f0d goes as gm/C, and the section is sized at tt, 3.3 V, 27 C at 1x. At each row point the needed Itune ratio r is the one at which gm(r)/C at that point equals gm(1)/C at tt, 3.3 V, 27 C, with ln gm taken as linear in ln r between the steps of the sweep. A ratio below 0.5 or above 2 is out of reach. It is then reported as the end of the range, marked, and it fails its bar. alpha = ln(gm(2)/gm(0.5)) / ln 4 at tt, 3.3 V, 27 C shows how closely gm follows Itune and is not a bar.
 
-The linear-range runs take the needed ratio of their point (rounded to four decimals), clamped to 0.5 to 2 with a note in the deck when it is out of reach. The ratio is set by a `.param bias=R` line after the bench's own `.param` line, since ngspice keeps the later definition. The tool checks that it took. The lin bench's gm at 1.5 V must match the sweep's gm interpolated at R within 1 %. Over all 120 lin runs they agreed within 0.04 %, and no ratio had to be clamped.
+### Linear range
+
+The linear-range runs take the needed ratio of their point (rounded to four decimals), clamped to 0.5 to 2 with a note in the deck when it is out of reach. The ratio is set by a `.param bias=R` line after the bench's own `.param vcm=... itune=... bias=1` line, since ngspice keeps the later definition. The lin bench's gm at 1.5 V must match the sweep's gm interpolated at R within 1 %, which shows that the ratio took.
+
+Each point is run three times: at zero input, and with a DC differential input of plus and of minus the candidate's one-sigma offset at OTA3's input (the sigma of V2 - VOUT at the OTA3 mirror length kept, see Offset at VOUT). The offset is set by a `.param vos=V` line after the bench's own `.param vos=0` line. Every run prints the value that the bench's offset source holds before its first step, and it must be the one asked for. The peak ratio and the fundamental count from all 12 runs and the flatness from the four at zero input, where the bench also takes gm(0).
 
 ### Mismatch
 
-Each mismatch deck holds 20 pairs of OTAs side by side, each OTA with its own ideal IBIAS and its own held outputs, and every instance draws its own mismatch. Samples are numbered seed by seed, so seed 1 gives samples 1 to 20 and seed 2 samples 21 to 40. sigma of gm1/gm2 is taken over all 200 samples (n - 1), and the worst Qd error is the greatest \|sqrt(gm1/gm2) - 1\| over the first 40, since Qd = sqrt(gm1 C2/(gm2 C1)). The tool fails a deck whose first two pairs come out equal, and fails the set when seeds 1 and 2 give the same first pair.
+Each mismatch deck holds 20 samples, and each sample is the three OTAs of one section on one bias cell with its own ideal Itune. OTA1 (xNNa) is the candidate's ota_do. OTA2 (xNNb) is the same cell with the g'm2 replica ratio 0.34509 and the same replica trim, netlisted as ota_do2. OTA3 is ota_sum, which has the stage and shared devices of ota_do without the four replica devices and brings its NMOS mirror's diode node out as INJ. A sample holds one OTA3 for each mirror length of the candidates file (xNNc1, xNNc2 and so on), all on the sample's bias cell. Every output is held at 1.5 V, every OTA takes the deck's one differential AC source of 1 V, and each OTA3 takes an ideal DC current Iinj into INJ in place of the negative replicas of OTA1 and OTA2.
+
+OTA3 is sized from the candidate's record at a current I per side, with Iinj = I (1.0592 + 0.34509) x replica_trim, both negative replicas at balance. Its records are written beside the candidate's own, one per mirror length, with OTA2's.
+
+| groups | OTA3 |
+|---|---|
+| every stage group, mirror_p, cascode_p | a quarter of the current at the same density and L, by the finger count where it comes out whole and by the finger width otherwise, snapped to the 5 nm grid within 0.5 %. A finger that would fall under the kit's 0.42 um, or off the grid by more than 0.5 %, is made from fewer and wider fingers |
+| mirror_n | the candidate's W/L per unit current at I/4 + Iinj, at the OTA3 mirror length, in as few fingers as keep each at most 10 um |
+| cascode_n | the same density at I/4 + Iinj, at its own L, in fingers of at most 10 um |
+
+Each deck runs `op` and prints, for every sample, the DC current that OTA1 and OTA2 deliver into their held OUT, OUTRP and OUTRN and that each OTA3 delivers into its OUT. Then `ac lin 1 1e3 1e3` prints the real part of the same currents per volt of differential input, which are gm1, gm2, the replica gains and gm3. ngspice's i() of the source that holds an output is the current that the cell delivers into that node, as a test on behavioural stand-ins shows. A missing, repeated or garbled figure fails the candidate.
+
+Samples are numbered seed by seed, so seed 1 gives samples 1 to 20 and seed 2 samples 21 to 40. sigma of gm1/gm2 is taken over all 200 samples (n - 1), and the worst Qd error is the greatest \|sqrt(gm1/gm2) - 1\| over the first 40, since Qd = sqrt(gm1 C2/(gm2 C1)). The tool fails a deck whose first two samples have equal gm1 and gm2, and fails the set when seeds 1 and 2 give the same first sample.
+
+### Offset at VOUT
+
+In the section OTA1 (+VIN, -V2) drives V1, OTA2 (+V1, -V2) drives V2 and OTA3 (+V2, -VOUT) drives VOUT. OTA1's positive replica ends on VOUT and its negative one in OTA3's INJ. OTA2's negative k2 swaps them, so its negative replica ends on VOUT and its positive one in INJ. At DC, OTA1 and OTA2 settle at the input vn = -I_out/gm that nulls their main output, and each replica current is taken there, R = I_r + g_r vn. With VOUT at V2 the net current into VOUT is
+
+    I_net = R_p1 + R_n2 - (R_n1 + R_p2 - Iinj) + I_out3
+
+where I_out3 is OTA3's DC output current with the ideal Iinj in place, so that the mismatch of OTA3's mirror at its full current is counted. OTA3 nulls I_net at its own input, so
+
+    VOUT - VIN = -vn1 + I_net / gm3
+    V2 - VOUT  = -I_net / gm3
+
+For each OTA3 mirror length the tool gives, over the 200 samples, the sigma of VOUT - VIN (n - 1), which is the bar figure, its mean, the worst \|VOUT - VIN\| of the first 40 with its sample, and the sigma of OTA3's DC input V2 - VOUT. A candidate's offset figure is the sigma at the shortest length that meets the 45 mV bar, or the least sigma when none does, and that length is kept for the lin runs about the offset and the direct run. The estimate takes OTA3 as linear about zero input, its mirror at unity gain for the difference between the real and the ideal injected current, and the nodes of the section at 1.5 V.
+
+### Direct run
+
+The estimate is checked by a second simulation of one sample of the chosen candidate, or of the closest one when none meets every bar, or of the candidate named by -direct. The sample is sample 1 (seed 1, pair 1) unless -sample names another. The tool writes that seed's mismatch deck again with every instance in its place, because ngspice draws the mismatch per instance in netlist order, and wires the sample as the section at DC without capacitors.
+
+| instance | INP | INN | OUT | second output |
+|---|---|---|---|---|
+| OTA1 | VIN, the held 1.5 V | V2 | V1 | OUTRP to VOUT, OUTRN to INJ |
+| OTA2 | V1 | V2 | V2 | OUTRP to INJ, OUTRN to VOUT |
+| OTA3 at the kept length | V2 | VOUT | VOUT | INJ, without its ideal Iinj |
+
+V1, V2 and VOUT float, and the sample's other OTA3s stay as in the plain deck. The run prints VOUT - VIN and V2 - VOUT at the operating point, and the gm1 of every other sample of the deck, which must equal that of the plain deck within 1e-6, or the draws have moved.
+
+The direct figure must lie within 2 mV plus 5 % of the estimate, or the tool fails after writing its report. The 5 % allows for gm3, which the estimate takes at zero input while OTA3 works at the sample's own input offset (the flatness bar lets gm move 10 % at 0.1 V), and the 2 mV for the conductances of the cascoded outputs and the mirror gain that the estimate takes as ideal. In a scratch run of three candidates, sample 1 of the d173 doublet with 7.5/1.5 um mirrors, with OTA3's mirror at 4 um, gave -75.3 mV directly against -73.6 mV estimated. The tolerance catches a factor of 2 or a wrong sign for any estimate above 2.1 mV, and the tool refuses a sample whose estimate is under 10 mV, so that the check always has the figure to see them.
 
 ### Section supply
 
-The section's supply current at Itune 2x is estimated from the bias sweep at tt, 3.3 V, 27 C at 2x. I_ota is the current from VDD of one OTA in the bench, with IBIAS and both replica branches (held at 1.5 V) included. I_rep is the current of the two replica branches, and I_bias is the OTA's own biasing, that is its IBIAS input and the drain currents of MBCP, MBPB and MPCN, which feed PB, VCP and VCN.
+The section's supply current at Itune 2x is estimated from the bias sweep at tt, 3.3 V, 27 C at 2x. I_ota is the current from VDD of one OTA in the bench with both replica branches (held at 1.5 V) included, I_rep the current of the two replica branches, I_cell that of the bias cell and Itune its input.
 
-    core    = I_ota - I_bias
-    section = core + (core - I_rep (1 - 0.34509/1.0592)) + (core - I_rep)/4 + I_bias + 10 uA
+    section = I_ota + (I_ota - I_rep (1 - 0.34509/1.0592)) + (I_ota - I_rep)/4 + I_cell + Itune
 
-The first term is OTA1. OTA2 is the same OTA with its g'm2 replicas, which are 0.34509/1.0592 of OTA1's. OTA3 is the unit at a quarter of the current with no replicas. The bias cell is not designed yet. It will make these biases once for all three OTAs, which run at one current density, so it is counted as one OTA's own biasing plus ITUNE at 2x (10 uA).
+The first term is OTA1. OTA2 is the same OTA with its g'm2 replicas, which are 0.34509/1.0592 of OTA1's. OTA3 is the unit at a quarter of the current with no replicas, whose mirror carries the negative replicas already counted in OTA1 and OTA2. One bias cell serves the three OTAs, so it is counted once.
 
 ### Pick
 
-The bars are kept in lib/elk/study.tcl, and the generated tables below list them. A figure with several points meets its bar when every point does. Among the candidates that meet every bar, the one with the least section supply estimate is chosen, ties going to the smaller sigma of gm1/gm2 and then to the candidate listed first. When none meets every bar, the closest is named: the fewest missed bars, then the smallest worst shortfall as a fraction of its bar. Each of the nine bars in the table counts on its own, so a candidate that misses both the peak ratio and the compression has missed two. tests/study.test covers the bars, the pick, the trim solver, the supply estimate and the sample numbering.
+The bars are kept in lib/elk/study.tcl, and the generated tables below list them. A figure with several points meets its bar when every point does. The fundamental must stay within 1 dB of gm(0) x 0.304 V in either direction, so an expansion fails as a compression does. Among the candidates that meet every bar, the one with the least section supply estimate is chosen, ties going to the smaller sigma of gm1/gm2 and then to the candidate listed first. When none meets every bar, the closest is named: the fewest missed bars, then the smallest worst shortfall as a fraction of its bar. Each of the eleven bars counts on its own, so a candidate that misses both the peak ratio and the fundamental has missed two. tests/study.test covers the bars, the pick, the trim solver, the supply estimate, the sample numbering, the records of OTA2 and OTA3, the mismatch and direct decks and the offset estimate.
 
 ## Results
 

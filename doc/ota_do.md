@@ -92,6 +92,32 @@ Rows ota_lin_peak_ratio (at least 1.4) and ota_lin_compression (at most 1 dB) ho
 
 The compression is negative at every point, so the fundamental never falls. The peak ratio misses 1.4 at 0.6x bias and -40 C at every corner, so row ota_lin_peak_ratio is pending. The trim never asks for 0.6x in the cold: the least Itune that any corner needs is 0.733x, where the study's lin run gives 1.44 (ff, 5.5 V, -40 C).
 
+### Linear-range bench
+
+Beside the peak ratio and the current limit, the bench prints the change of the fundamental, the flatness of gm and HD3. Each figure is the worst over the input common modes of 1.25, 1.5 and 1.75 V, and each is also printed per common mode (for example fundamental_db_cm1.5). gm(0) is the incremental gm at zero input, from a sweep of 4 mV either way in 1 mV steps. The peak current and both sines are taken about the input offset vos, a parameter of the bench that is 0 unless a later .param line sets it. gm(0) and the flatness always stay at zero input, because the demand on the cell is set by the section's nominal gm.
+
+| figure | worst over the common modes | definition |
+|---|---|---|
+| peak_ratio | least | the smaller of i(vos + 0.8 V) - i(vos) and i(vos) - i(vos - 0.8 V), over gm(0) x 0.304 V |
+| fundamental_db | greatest magnitude, with its sign | 20 log10 of the fundamental of i(vos + 0.304 V cos t) over gm(0) x 0.304 V, positive when the fundamental grows |
+| flatness_pct | greatest | 100 max \|gm(v)/gm(0) - 1\| for \|v\| up to 0.1 V, from central differences on a 2 mV sweep that runs to 0.12 V |
+| hd3_dbc | greatest | the third harmonic of i(vos + 0.29 V cos t) over its fundamental |
+| iout_limit_ua | least | the numerator of the peak ratio, in uA |
+
+Row ota_lin_compression bounds fundamental_db to 1 dB in either direction, and row ota_lin_flatness holds the flatness to 10 %. hd3_dbc is printed only.
+
+The bench was run on the committed triplet cell (sized/ota_do.tcl at commit 86ec575) with the schematic netlists of ota_do and bias_tune, at nominal Itune, by `signoff sim signoff/biquad_hq.toml ota_lin --schematic --corner tt --at vdd=3.3 --at temp=27 --at bias=1` and the same at ff, 5.5 V, -40 C and at ss, 3.0 V, 125 C. The models were the kit's combined set ($PDK_ROOT/sky130A/libs.tech/combined), in ngspice 45 with one thread. The reference is a DC sweep of the same cell with its bias cell outside the project's tools, with the input common mode and the outputs at 1.5 V, the same model set and one thread. The reference gives HD3 at 0.304 V, so a scratch copy of the bench with its HD3 sine at 0.304 V was run as well, and no tool of the project repeats that run. The bench's figures in the table are those at 1.5 V.
+
+| point | gm(0) (uS), reference / bench | fundamental (dB), reference / bench | gm(0.1 V)/gm(0) - 1 (reference) / flatness (bench) | HD3 at 0.304 V (dBc), reference / scratch | hd3_dbc at 0.29 V |
+|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 46.8 / 46.76 | +1.74 / +1.745 | 17.7 % / 17.90 % | -29.5 / -29.49 | -29.05 |
+| ff, 5.5 V, -40 C | 51.9 / 51.83 | +2.56 / +2.576 | 34.3 % / 34.61 % | -30.7 / -30.67 | -29.08 |
+| ss, 3.0 V, 125 C | 39.8 / 39.77 | +1.07 / +1.073 | 8.4 % / 8.47 % | -31.0 / -31.03 | -31.11 |
+
+The two agree. gm(0) is within 0.15 %, the fundamental within 0.02 dB and HD3 at 0.304 V within 0.03 dB. The flatness is above the deviation of gm(0.1 V) at every point, as it must be, since it is the greatest deviation over the whole window. Note that HD3 does not always fall with the amplitude in this cell, and at ff it is 1.6 dB higher at 0.29 V than at 0.304 V.
+
+Over the three common modes the fundamental grows by 1.85 dB at tt, 2.74 dB at ff and 1.12 dB at ss, each the greatest at 1.75 V, and the flatness is 19.2 %, 37.3 % and 8.9 %. The committed cell therefore misses row ota_lin_compression at all three points and row ota_lin_flatness at tt and ff. The least peak ratio is 1.75, 1.58 and 2.06.
+
 ## Layout
 
 layout/draw.tcl draws ota_do in Magic from the same dict, with the kit's own device generators, and writes build/layout/ota_do.mag, its GDS and lef/ota_do.lef. The floorplan follows the record's stage. The generator lays out a few candidate floorplans without drawing them and draws the smallest. Before drawing, it stops if any gate does not come out at the record's W and L, if two devices overlap or come closer than the diffusion spacing, or if two wells on different nets come closer than 2.0 um. The triplet cell is 96.02 um by 71.40 um in its LEF (6900 um2 in sign-off's figure) and holds six levels, bottom first. The log of each layout run (build/layout/ota_do.log) lists the levels that were chosen.
