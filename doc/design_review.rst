@@ -17,6 +17,14 @@ T2 come from the comparison of candidate stages that came before it, and M1
 and M2 concern the bench runner and the model set. No requirement or limit
 was eased.
 
+A third round measured the first sign-off of the triplet cell and the bias
+cell afresh: a DC sweep of the committed cell, fresh-seed mismatch runs with
+the DC currents of the replica outputs, a sweep of mirror sizes against
+offset and lag, and a schematic exploration of flatter input stages. These
+were schematic runs outside the project's tools, with the kit's combined
+models and one thread. The plan was revised from them (V1 to V3), and the
+revision was reviewed from the requirements and the plan only (W1 to W7).
+
 Each row gives the covering test, row or run, or the later part of the work
 that builds it. Rows are named as in the sign-off configuration of the
 section.
@@ -290,3 +298,98 @@ section.
        What is measured) and of the gm/ID tables (Sizer core, section gm/ID
        tables); test tables-1.1 on the model line of every table; make and
        the CI script stop when PDK_ROOT is unset
+   * - V1
+     - The compression bar was one-sided, so the first study chose a
+       triplet whose gm rises 39 % at 0.2 V (59 % at ff, -40 C). Its
+       fundamental grows 1.74 dB at 0.304 V at tt and 2.56 dB at ff, 5.5 V,
+       -40 C, with HD3 near -30 dBc, and row ota_lin_compression passed
+       every one of its 24 values
+     - high
+     - The fundamental is bounded within 1 dB in both directions, the
+       incremental gm within 10 % for inputs up to 0.1 V, and row
+       vout_compression in both directions. The input stage is a
+       multi-tanh doublet near its flattest ratio
+     - rows ota_lin_compression (two-sided) and ota_lin_flatness after
+       extraction; tests lin-1.5, lin-2.2 and lin-2.3 (an expanding
+       stand-in); the second input-stage study; row vout_compression,
+       pending until the section exists
+   * - V2
+     - The two replica outputs of one OTA differ by 5.4 % at one sigma
+       (0.70 uA). Through 1/gm3 the three OTAs put about 100 mV at one
+       sigma and 240 mV in the worst of 40 samples on VOUT. The offset is
+       the relative DC mismatch times 4.237 times I1/gm1, so it grows with
+       the linearisation
+     - high
+     - The input-stage study estimates the offset of every candidate from
+       the DC currents of its replica outputs and its input offsets, and
+       bounds its sigma. The mirrors may be longer, and OTA3's NMOS mirror
+       longest. Row vout_offset on the section
+     - the offset estimate of the input-stage study, held against a direct
+       run of one sample's three OTAs; row vout_offset, not built yet
+   * - V3
+     - Mirror matching was taken to improve with narrower devices. Over 200
+       samples the DC error of a diode and its copy is about 3.7 %·um / L
+       at 12 uA, nearly independent of W
+     - medium
+     - Matching is bought with length, and the lag it costs is weighed in
+       the study
+     - the mismatch decks of the input-stage study (mirror lengths of 1,
+       1.5 and 2 um)
+   * - W1
+     - Offset and range were bounded apart. A sample at the offset bar,
+       trimmed at ff, 5.5 V, -40 C, needs 0.376 V from OTA3 at 0.88 of its
+       tail, and nothing measured the swing about an offset
+     - high
+     - The peak and fundamental bars also hold about plus and minus the
+       candidate's one-sigma offset at OTA3's input. The swing over the 40
+       samples is printed as stretch row vout_compression_mc
+     - the lin runs about the offset in the input-stage study; stretch row
+       vout_compression_mc, not built yet
+   * - W2
+     - The product check scaled numerator and denominator to unit constant
+       terms, so a wrong overall gain (K = 1 in place of 1.024741) would
+       pass
+     - high
+     - H(0) of the product is held to 1e-6 as well. A numerator with no
+       constant term is refused
+     - tests size-1.0 and size-2.0 (the gain error of the committed records,
+       and a planted error in the integrator's gm ratio); the refusal of a
+       numerator without a constant term has no test yet
+   * - W3
+     - An offset bound on one draw of 40 fails a fresh draw about one time
+       in four near the estimated design point, and VOUT - VIN also carries
+       the input offsets of OTA1 and OTA3
+     - high
+     - A bar on sigma over 200 samples (45 mV) with the input offsets
+       included, and the section's row at 150 mV per sample, about 3.3 sigma
+     - the offset bar of the input-stage study; row vout_offset, not built
+       yet
+   * - W4
+     - The plan's mirror figures seemed to contradict each other: a 3.7 % DC
+       error per mirror predicts 4 to 5 % for gm1/gm2, while 1.9 to 2.9 %
+       was measured
+     - medium
+     - Both figures are stated. gm1/gm2 follows the small-signal gains, the
+       offset follows the DC error
+     - the mismatch decks of the input-stage study, which print both the
+       replicas' DC currents and the small-signal gm of every sample
+   * - W5
+     - The plan implied k2 > 0 for the left-half-plane zeros. Both pairings
+       of pole pair A need k2 < 0, and a wrong sign moves only Qn and the
+       gain near f0d
+     - minor
+     - Plan text corrected
+     - row qn_error and its swapped-replica fault, not built yet
+   * - W6
+     - If the doubled-W fault reached the schematic that the sizer
+       pre-distorts from, the correction would set 1/k1 back and the
+       f0n/f0d row would pass
+     - minor
+     - A correction factor outside 0.9 to 1.1 stops the sizer
+     - not built yet: a pre-distortion test with a doubled replica
+   * - W7
+     - The buffer's input range of 1.25 to 1.75 V left no room for the
+       section's offset
+     - minor
+     - The buffer's range is 1.1 to 1.9 V
+     - not built yet: the range row of sample_hold

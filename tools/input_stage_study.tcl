@@ -7,7 +7,7 @@ lappend auto_path [file join $root lib]
 package require elk
 
 proc usage {} {
-    puts stderr "usage: tclsh tools/input_stage_study.tcl ?-candidates FILE? ?-jobs N? ?-out DIR? ?-only NAMES? ?-run yes|no? ?-direct NAME? ?-sample N?"
+    puts stderr "usage: tclsh tools/input_stage_study.tcl ?-candidates FILE? ?-jobs N? ?-out DIR? ?-only NAMES? ?-run yes|no? ?-direct NAME? ?-sample auto|N?"
     exit 2
 }
 
@@ -25,7 +25,7 @@ set options [dict create \
     -only {} \
     -run yes \
     -direct {} \
-    -sample 1]
+    -sample auto]
 if {[llength $argv] % 2} usage
 foreach {key value} $argv {
     if {![dict exists $options $key]} usage
@@ -44,8 +44,9 @@ set only [lsearch -all -inline -not -exact $only ""]
 set direct_name [dict get $options -direct]
 set direct_sample [dict get $options -sample]
 set sample_count [expr {$elk::study::input::pairs_per_deck * $elk::study::input::decks}]
-if {![string is integer -strict $direct_sample] || $direct_sample < 1 || $direct_sample > $sample_count} {
-    puts stderr "input_stage_study: -sample must be 1 to $sample_count"
+if {$direct_sample ne "auto" && (![string is integer -strict $direct_sample]
+        || $direct_sample < 1 || $direct_sample > $sample_count)} {
+    puts stderr "input_stage_study: -sample must be auto or 1 to $sample_count"
     exit 2
 }
 
@@ -649,7 +650,15 @@ if {$chosen eq ""} {
 # direct run
 
 set direct_of [expr {$direct_name eq "" ? $chosen : $direct_name}]
-if {[catch {set direct_run [direct_plan $direct_of [dict get $plan $direct_of] $direct_sample]} message]} {
+if {[catch {
+    set number $direct_sample
+    if {$number eq "auto"} {
+        set first [dict get $plan $direct_of first]
+        set number [elk::study::input::direct_sample \
+            [dict get $first offsets [dict get $first length length] values]]
+    }
+    set direct_run [direct_plan $direct_of [dict get $plan $direct_of] $number]
+} message]} {
     quit "$direct_of: $message"
 }
 incr processes

@@ -1248,6 +1248,20 @@ proc elk::study::input::ota3_length {offsets} {
     return [dict create length [lindex $lengths $least] sigma [lindex $sigmas $least] meets 0]
 }
 
+# The sample of the first deck whose estimate at the kept length is largest,
+# so that the direct run sees a figure well above the tolerance (ties to the
+# first). values are VOUT - VIN of every sample in order.
+proc elk::study::input::direct_sample {values} {
+    variable pairs_per_deck
+    if {[llength $values] < $pairs_per_deck} {
+        elk::study::fail direct "[llength $values] samples, fewer than the $pairs_per_deck of one deck"
+    }
+    set sizes [lmap value [lrange $values 0 $pairs_per_deck-1] {
+        expr {abs([elk::study::number direct "VOUT - VIN" $value])}
+    }]
+    return [expr {[elk::study::greatest $sizes] + 1}]
+}
+
 # The direct run of one sample against its estimate
 proc elk::study::input::direct_check {estimate direct} {
     variable direct_tolerance

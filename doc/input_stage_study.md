@@ -97,7 +97,7 @@ For each OTA3 mirror length the tool gives, over the 200 samples, the sigma of V
 
 ### Direct run
 
-The estimate is checked by a second simulation of one sample of the chosen candidate, or of the closest one when none meets every bar, or of the candidate named by -direct. The sample is sample 1 (seed 1, pair 1) unless -sample names another. The tool writes that seed's mismatch deck again with every instance in its place, because ngspice draws the mismatch per instance in netlist order, and wires the sample as the section at DC without capacitors.
+The estimate is checked by a second simulation of one sample of the chosen candidate, or of the closest one when none meets every bar, or of the candidate named by -direct. The sample is the one of the first deck (seed 1) whose estimate is largest in magnitude, so that the check sees a figure well above its tolerance, unless -sample names another. The tool writes that seed's mismatch deck again with every instance in its place, because ngspice draws the mismatch per instance in netlist order, and wires the sample as the section at DC without capacitors.
 
 | instance | INP | INN | OUT | second output |
 |---|---|---|---|---|
