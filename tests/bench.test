@@ -105,8 +105,8 @@ test bench-1.2 {ota_do takes its tail gate from bias_tune, fed by Itune from gro
 } -result {{.param vcm=1.5 itune=5e-06 bias=1} {Itune 0 ITUNE {itune*bias}} {xbias ITUNE VCP VCN VDD VSS bias_tune} {xdut INP INN OUT OUTRP OUTRN ITUNE VCP VCN VDD VSS ota_do}}
 
 test bench-1.3 {itune is the nominal Itune of the bias cell's record} -body {
-    dict get [elk::cell::read [file join $root sized bias_tune.tcl]] ibias
-} -result 5e-6
+    expr {[dict get [elk::cell::read [file join $root sized bias_tune.tcl]] ibias] == 5e-6}
+} -result 1
 
 test bench-1.4 {the AC sources for other tools hold the bench's own parameters and both cells} -body {
     set text [elk::bench::ac_sources [elk::cell::read [file join $root sized ota_do.tcl]] 1.25]

@@ -291,7 +291,7 @@ test ota_sum-1.3 {the summer keeps the sizes of its groups} -body {
         }
     }
     set widths
-} -result {MTAILA 8.35 4.0 MPOP 5.0 1.0 MNMD 5.0 1.0}
+} -result {MTAILA 10.44 4.0 MPOP 6.0 2.0 MNMD 6.0 2.0}
 
 # the bias cell
 
@@ -318,8 +318,8 @@ test bias_tune-1.2 {an unknown device is refused} -body {
 } -result {case.tcl: group 'mirror_in': unknown device 'nfet_nokit' in kit 'sky130A'}
 
 test bias_tune-1.3 {a garbled size is refused} -body {
-    reason [bias_text {l 3.36} {l 3.3x6}]
-} -result {case.tcl: groups vcp_top l: '3.3x6' is not a number}
+    reason [bias_text {l 9.6} {l 9.x6}]
+} -result {case.tcl: groups vcn_top l: '9.x6' is not a number}
 
 test bias_tune-1.4 {dispatch of an unknown cell fails} -body {
     set other [dict replace $bias_good cell bias_other]
@@ -345,19 +345,18 @@ test spice-1.2 {the bias cell's ports in the order of its symbol} -body {
 } -result {{.subckt bias_tune ITUNE VCP VCN VDD VSS} {XMNI1 ITUNE ITUNE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=13.05 nf=3}}
 
 # The tails mirror the Itune diode, so their current per side is Itune times
-# the tails' width over the diode's, halved. By hand: two tails of 8.35 x 6
-# and one of 4.175 x 6 against two diode devices of three 4.35 um fingers.
+# the tails' width over the diode's, halved. By hand: two tails of 10.44 x 6
+# against two diode devices of three 4.35 um fingers, 2.4 Itune.
 test bias_tune-2.0 {the tails run at ota_do's current per side from bias_tune's Itune} -body {
     set groups [dict get $good groups]
-    set tails [expr {2 * [dict get $groups tail w] * [dict get $groups tail nf]
-        + [dict get $groups tail_centre w] * [dict get $groups tail_centre nf]}]
+    set tails [expr {2 * [dict get $groups tail w] * [dict get $groups tail nf]}]
     set diode [expr {2 * [dict get $bias_good groups mirror_in w] * [dict get $bias_good groups mirror_in nf]}]
     set side [expr {[dict get $bias_good ibias] * $tails / $diode / 2}]
     list [format %.4f [expr {$side * 1e6}]] \
         [format %.4f [expr {[elk::study::input::side_current $good $bias_good] * 1e6}]] \
         [expr {abs($side / [dict get $good ibias] - 1) <= 0.005}] \
         [format %.5f [elk::study::input::check_side $good $bias_good]]
-} -result {11.9971 11.9971 1 0.99976}
+} -result {12.0000 12.0000 1 1.00000}
 
 proc side_case {ratio} {
     set side [elk::study::input::side_current $::good $::bias_good]
@@ -370,11 +369,11 @@ proc side_case {ratio} {
 
 test bias_tune-2.1 {a current per side just past 0.5 % over ibias fails, just inside passes} -body {
     list [side_case 1.0051] [side_case 1.0049]
-} -result {{bias_tune: the tails run at 11.9971 uA per side, +0.51 % off the OTA's ibias of 11.9363 uA} 1.0049}
+} -result {{bias_tune: the tails run at 12.0000 uA per side, +0.51 % off the OTA's ibias of 11.9391 uA} 1.0049}
 
 test bias_tune-2.2 {a current per side just past 0.5 % under ibias fails, just inside passes} -body {
     list [side_case 0.9949] [side_case 0.9951]
-} -result {{bias_tune: the tails run at 11.9971 uA per side, -0.51 % off the OTA's ibias of 12.0586 uA} 0.9951}
+} -result {{bias_tune: the tails run at 12.0000 uA per side, -0.51 % off the OTA's ibias of 12.0615 uA} 0.9951}
 
 test bias_tune-2.3 {an Itune diode at another L than the tails fails the check} -body {
     set longer $bias_good

@@ -181,8 +181,8 @@ test survey-3.0 {the netlists of both cells are read device by device} -body {
     set setup [survey::setup [file join $scratch netlists]]
     set inventory [dict get $setup inventory]
     list [dict size [dict get $inventory bias_tune]] [dict size [dict get $inventory ota_do]] \
-        [dict get $inventory ota_do MTAILC] [dict get $setup itune]
-} -result {10 31 {model nfet_g5v0d10v5 polarity n l 4 w 25.05 nf 6 d tc g NB s VSS b VSS} 5e-6}
+        [dict get $inventory ota_do MTAILA] [dict get $setup itune]
+} -result {10 26 {model nfet_g5v0d10v5 polarity n l 4 w 62.64 nf 6 d ta g NB s VSS b VSS} 5e-06}
 
 test survey-3.1 {a device line the survey cannot read fails} -body {
     reason {small_inventory bias_tune_small.spice ota_do_bad_line.spice}
@@ -240,22 +240,22 @@ test survey-4.2 {a fit window without points fails} -body {
 
 # cross-check against a drain sweep
 
-# We hold MTAILC at its worst point, where it is deep in triode. There its
-# margin is large against the spread between BSIM4's vdsat and the 10 %
-# knee, so the bands pass the real figures and still reject a margin that
-# is doubled, halved or turned over.
+# We hold the PMOS output cascode MCOP at its worst point, where it is deep
+# in triode. There its margin is large against the spread between BSIM4's
+# vdsat and the 10 % knee, so the bands pass the real figures and still
+# reject a margin that is doubled, halved or turned over.
 set held ""
 
-test survey-5.0 {a drain sweep of MTAILC holds the survey's vdsat and margin at ss_3.0V_125C_2x_1.25V} -body {
+test survey-5.0 {a drain sweep of MCOP holds the survey's vdsat and margin at ss_3.0V_125C_2x_1.75V} -body {
     set out [file join $scratch hold]
     set setup [survey::setup $out]
-    set steps {vdd 3.0 ratio 2 vcm 1.25}
+    set steps {vdd 3.0 ratio 2 vcm 1.75}
     set folder [survey::survey_folder $setup ss 125 $steps]
     elk::study::run_all [list $folder] 1 [file join $out folders.txt]
     set values [survey::read_run $folder ss 125 [dict get $setup inventory] $steps [dict get $setup itune]]
-    set point {corner ss vdd 3.0 temp 125 ratio 2 vcm 1.25}
-    set entry [dict get $values [survey::label $point] ota_do MTAILC]
-    set held [survey::hold $setup ota_do MTAILC $point $entry]
+    set point {corner ss vdd 3.0 temp 125 ratio 2 vcm 1.75}
+    set entry [dict get $values [survey::label $point] ota_do MCOP]
+    set held [survey::hold $setup ota_do MCOP $point $entry]
     dict with held {}
     list [band "current at the survey's vds" [expr {$sweep_id / $id}] 0.99 1.01] \
         [band "knee over vdsat" [expr {$knee / $vdsat}] 0.7 1.4] \

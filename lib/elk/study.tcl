@@ -414,7 +414,7 @@ namespace eval elk::study::input {
     # (the candidate may give its own factors).
     variable side_over_itune 2.4
     variable copies {vcp_diode cascode_p vcn_diode cascode_n}
-    variable tops {vcp_top {mirror_p 3.5} vcn_top {mirror_n 6.0}}
+    variable tops {vcp_top {mirror_p 2.5} vcn_top {mirror_n 6.0}}
     variable scaled_groups {bias_p}
     variable side_tolerance 0.005
 
