@@ -141,13 +141,14 @@ section.
      - medium
      - A bias cell makes every cascode bias from a branch that follows
        Itune. Every branch of the section must stay in saturation from 0.5x
-       to 2x at every corner. Not met yet: the centre tail MTAILC of ota_do
-       is short at twice the bias with the inputs at 1.25 V (see B3)
+       to 2x at every corner. Not met yet: six devices of ota_do are short
+       of saturation at twice the bias (see B3)
      - rows ota_gain_low_bias and ota_gain_high_bias, bias_cell_ratio,
-       bias_side_ratio and bias_startup after extraction; the saturation
-       survey of both cells (Saturation survey of ota_do and bias_tune),
-       which finds MTAILC alone short (listed miss survey-6.1, pending row
-       elk:size:section:saturation)
+       bias_side_ratio and bias_startup after extraction, all met in the
+       sign-off run on commit c417e8f (gm/go at least 1075 at twice the
+       bias); the saturation survey of both cells (Saturation survey of
+       bias_tune and ota_do), listed misses survey-6.1 and survey-5.0,
+       pending row elk:size:section:saturation
    * - B1
      - At half the bias, 5.5 V and -40 C (ff) gm/go of ota_do was 1876 on
        the schematic. About 10.8 nS of its 15.8 nS go was the drain-to-bulk
@@ -158,7 +159,7 @@ section.
      - Every PMOS cascode, and its copy in the bias cell, sits in its own
        well with its bulk on its source, so the current returns through
        the cascode. The triode top of the VCP stack moved to 3.5 times less
-       W/L than the PMOS mirror
+       W/L than the PMOS mirror, and to 2.5 times with the 6/2 um mirrors of the second input-stage study
      - row ota_gain_low_bias after extraction (least 2561 at ff, 3.0 V,
        125 C in the sign-off run of the bias cell's commit)
    * - B2
@@ -182,10 +183,16 @@ section.
      - medium
      - The NMOS triode bottom went from an eighth to a sixth of the
        mirror's W/L, and the tails and the Itune diode to three times their
-       fingers. MTAILC is still short at twice the bias and 1.25 V (87 mV),
-       because the centre pair's small W/L (0.33 per half) sets its drain
-       voltage and a larger W/L costs peak ratio
-     - the saturation survey (test survey-6.1, a listed miss); pending row
+       fingers. ota_do's doublet has no centre pair and no centre tail.
+       On its netlists (commit 7129b48) the survey
+       finds six devices short, at twice the bias only: MCOP, MCRP and MCRN
+       with the outputs at 1.75 V (-112.8 mV at ss, 3.0 V, 125 C), MCNMD
+       at 1.25 V (-47.5 mV at ss, 5.5 V, 125 C) and the tails MTAILA and
+       MTAILB (-8.2 mV at ss, 3.0 V, -40 C). A drain sweep of MCOP puts its
+       knee 1.8 mV above its vds, because BSIM4's vdsat is pessimistic for
+       the L = 4 um cascode in moderate inversion
+     - the saturation survey and its drain-sweep cross-check (tests
+       survey-6.1 and survey-5.0, both listed misses); pending row
        elk:size:section:saturation
    * - S1
      - No row holds Qn, so a g'm2 replica of wrong sign or size passes every
@@ -200,11 +207,13 @@ section.
        current cannot exceed its tail. A plain pair overloads near 27 mV
        peak input
      - high
-     - Every OTA of the section gets the same linearised input stage, chosen
-       by the input-stage study. See F1 for the current it must deliver
+     - Every OTA of the section gets the multi-tanh doublet chosen by the
+       second input-stage study, OTA3 (ota_sum) at a quarter of the
+       current. See F1 for the current it must deliver
      - rows ota_lin_peak_ratio and ota_lin_compression at nominal and 0.6x
-       bias after extraction; row vout_compression of the section, pending
-       until the section exists
+       bias after extraction (compression met at nominal bias, missed at
+       0.6x bias and -40 C, pending row); row vout_compression of the
+       section, pending until the section exists
    * - S3
      - Clock drivers and the cascode gate on the 5.5 V supply see more than
        5.5 V in transients, because coupling overshoots the rails
@@ -228,8 +237,10 @@ section.
        5.05 %. Enlarging every device cuts the spread but lags 1.36 degree
        at TT
      - high
-     - Matching is a bar of the input-stage study. Where the stage is a
-       doublet, only its narrow devices are enlarged
+     - Matching is a bar of the input-stage study. Its doublets enlarge
+       only the narrow devices (1.5, 1.6 or 1.73 x 2 / 8 um). The pick,
+       d150_i12u0_w6_l2_t2u5, is the closest of 32 candidates and misses
+       the offset bar (sigma of VOUT - VIN 60.3 mV against at most 45 mV)
      - the input-stage study and its pick tests; row qd_error_mc after
        extraction, not built yet
    * - F1
@@ -244,10 +255,12 @@ section.
        gm x 0.304 V at the trimmed bias of the typical, fast and slow
        corners. The section's swing bench runs at the trimmed Itune at every
        point of the rows, at f0d and at 0.64 f0d
-     - the peak current bar of the input-stage study; rows
-       ota_lin_peak_ratio and ota_lin_compression at nominal and 0.6x bias
-       after extraction; row vout_compression, pending until the section
-       exists
+     - the peak current bar of the input-stage study, and its fundamental
+       bar about minus the one-sigma offset, which the pick misses by
+       +1.22 dB at ff, 5.5 V, -40 C; rows ota_lin_peak_ratio (met at all 24
+       points after extraction, least 1.443) and ota_lin_compression
+       (missed at 0.6x bias and -40 C, pending row) at nominal and 0.6x
+       bias; row vout_compression, pending until the section exists
    * - F2
      - The Qd row was one draw of 40 samples. With sigma of gm1/gm2 at
        3.66 % a fresh draw exceeds 4 % in about 69 % of cases, and the draws

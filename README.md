@@ -4,9 +4,9 @@ elkbiquadsizer sizes, draws and signs off gm-C filter sections on the SKY130 5 V
 
 The sizer reads a rational target H(s) from targets/, factors it with its own root finder, splits it into Fig. 2 sections and a lossy integrator, and writes the ideal component values of each section into a sizing record under sized/. The first target is the fifth-order inverse Gaussian of the paper's Section 4, and the first-release section is its higher-Q pole pair placed at f0d = 1.00 MHz. How the sizer works is in doc/sizer.md.
 
-The first cells are the double-output transconductor `ota_do`, with a multi-tanh triplet as its input stage, and the bias cell `bias_tune`, which takes the tuning current Itune and makes the tail and cascode biases of every OTA from it. Their sizes live in sized/ota_do.tcl and sized/bias_tune.tcl, which the netlist writer, the bench writers and the Magic layout generator all read. How they were sized is described in the design notes ota_do, the double-output transconductor, and bias_tune, the bias cell of the section. The input stage, the current per side and the mirror width were chosen by the input-stage study, which runs every candidate with its own bias cell at the corners and over mismatch (1215 ngspice runs for its 45 candidates; its report comes from an earlier run of 1458, with the triode stage and the cell's own bias, which took 729 s with seven at once):
+The first cells are the double-output transconductor `ota_do`, with a multi-tanh doublet as its input stage, and the bias cell `bias_tune`, which takes the tuning current Itune and makes the tail and cascode biases of every OTA from it. Their sizes live in sized/ota_do.tcl and sized/bias_tune.tcl, which the netlist writer, the bench writers and the Magic layout generator all read. How they were sized is described in the design notes ota_do, the double-output transconductor, and bias_tune, the bias cell of the section. The input stage, the current per side and the mirror sizes were chosen by the second input-stage study, which runs every candidate at the corners and, over mismatch, as the three OTAs of one section on one bias cell. None of its 32 candidates met every bar, and ota_do takes the closest. The study took 1121 ngspice runs and 2399 s with six at once:
 
-    tclsh tools/input_stage_study.tcl -jobs 7     # writes build/input_stage/table.md
+    tclsh tools/input_stage_study.tcl -jobs 6     # writes build/input_stage/table.md
 
 The saturation survey runs both cells from their schematics at the 12 row points, at 0.5x, 1x and 2x Itune and at input common modes of 1.25, 1.5 and 1.75 V, and lists every device short of saturation (doc/bias_survey.md, about 5 s):
 

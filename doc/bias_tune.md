@@ -1,6 +1,6 @@
 # bias_tune, the bias cell of the section
 
-bias_tune takes the tuning current Itune and makes every bias of the section's transconductors from it. Itune enters ITUNE into an NMOS diode at L = 4 um, drawn as two devices of three fingers at the current density of ota_do's tails. That diode's gate line is the tail gate NB of every OTA, so the tails run at 1.92 Itune and the centre tail at 0.96 Itune, which gives ota_do 2.4 Itune per side (12 uA at the nominal 5 uA). Three more devices like them each mirror Itune/2 into a branch that makes one cascode bias, so every current in the cell and in the OTAs follows Itune over the whole trim range of 0.5x to 2x. No branch feeds another through a loop, so the cell has no state without current and needs no start-up circuit.
+bias_tune takes the tuning current Itune and makes every bias of the section's transconductors from it. Itune enters ITUNE into an NMOS diode at L = 4 um, drawn as two devices of three 4.35 um fingers at the current density of ota_do's tails. That diode's gate line is the tail gate NB of every OTA. Each of the two tails of ota_do's doublet (10.44 x 6 / 4 um) is 2.4 times the diode's width, so it runs at 2.4 Itune, which is ota_do's current per side (12 uA at the nominal 5 uA). Three more devices like the diode's each mirror Itune/2 into a branch that makes one cascode bias, so every current in the cell and in the OTAs follows Itune over the whole trim range of 0.5x to 2x. No branch feeds another through a loop, so the cell has no state without current and needs no start-up circuit.
 
 | port | direction | description |
 |---|---|---|
@@ -20,18 +20,20 @@ bias_tune takes the tuning current Itune and makes every bias of the section's t
 
 The cell draws 1.5 Itune from VDD, 7.5 uA at nominal Itune, against the plan's 20 uA budget for the bias cell.
 
-Each cascode bias is a stack of two devices on one gate. The copy (MPCB, MNCB) runs at the current density of the cascodes it serves, so it sits at their VGS. The other device (MPCT, MNCT) works in triode at 3.5 (PMOS) and 6 (NMOS) times less W/L than the mirror that the cascode sits on, scaled to its own current, and its drop is what that mirror gets across it. The drop scales with the overdrive, so the mirror keeps about the same margin as Itune moves.
+Each cascode bias is a stack of two devices on one gate. The copy (MPCB, MNCB) runs at the current density of the cascodes it serves, so it sits at their VGS. The other device (MPCT, MNCT) works in triode. Scaled to its own current, its W/L is 2.5 times (PMOS) and 6 times (NMOS) less than that of the mirror under the cascode, and its drop is what that mirror gets across it. The drop scales with the overdrive, so the mirror keeps about the same margin as Itune moves. ota_do's mirrors are 6/2 um on both sides, so the NMOS bottom at a sixth comes out at L = 9.6 um.
 
-The sizes are in sized/bias_tune.tcl, read by the netlist writer and the layout generator.
+The sizes are in sized/bias_tune.tcl, read by the netlist writer and the layout generator. They are those of candidate d150_i12u0_w6_l2_t2u5 of the second input-stage study (Input-stage study of ota_do, section Closest candidate), which also gave ota_do its sizes.
 
 | group | devices | device | L (um) | finger W (um) x nf |
 |---|---|---|---|---|
 | mirror_in | MNI1, MNI2, MNP, MNB | nfet_g5v0d10v5 | 4 | 4.35 x 3 |
 | bias_p | MPPB, MPCN | pfet_g5v0d10v5 | 4 | 5.215 x 1 |
-| vcp_top | MPCT | pfet_g5v0d10v5 | 3.36 | 1 x 1 |
+| vcp_top | MPCT | pfet_g5v0d10v5 | 4 | 1 x 1 |
 | vcp_diode | MPCB | pfet_g5v0d10v5 | 4 | 6.52 x 1 |
-| vcn_top | MNCT | nfet_g5v0d10v5 | 5.76 | 1 x 1 |
+| vcn_top | MNCT | nfet_g5v0d10v5 | 9.6 | 1 x 1 |
 | vcn_diode | MNCB | nfet_g5v0d10v5 | 4 | 4.345 x 1 |
+
+The record of OTA3, sized/ota_sum.tcl, takes its tails from the same NB line at a quarter of ota_do's current. That cell is not drawn yet.
 
 ## Why the PMOS cascodes have their bulk on their source
 
@@ -39,11 +41,23 @@ With ota_do's old cascode bias, gm/go at half the bias was 1876 at ff, 5.5 V, -4
 
 With the bulk of each PMOS cascode on its own source, the same current returns into the source node, which the mirror device feeds at a fixed current, so it no longer reaches the output. Each cascode then needs a well of its own. The copy MPCB in the bias cell has its bulk on its source as well, so that it keeps the cascodes' VGS.
 
-A sweep of a fixed VDD - VCP on the schematic showed the other limit. At 3.0 V, 125 C and twice the bias the output cascode needs the mirror's drop to stay under about 0.9 V, while at 5.5 V every extra volt on the mirror helps. The triode top at 3.5 times less W/L than the PMOS mirror was the one of 1/3, 1/3.5, 1/4 and 1/5 (bulks on sources) that gave the most even margin at 0.5x, 1x and 2x. These were scratch runs of the schematic at the 12 row points, and no tool of the project repeats them.
+## The PMOS triode top
 
-The NMOS side started at the eighth of the mirror's W/L that ota_do used before. The saturation survey then found the diode-side cascode MCNMD up to 76 mV short at 125 C and twice the bias, because the triode drop grows as the mobility falls. At a sixth the survey finds every NMOS mirror and cascode device saturated, with at least 58 mV on MCNMD and 87 mV on the mirror devices.
+The factor of the PMOS top sets how the room between VDD and the output is shared between the PMOS mirror and its output cascode. At 3.0 V and twice the bias the cascode needs the mirror's drop to stay small, while at 5.5 V every extra volt on the mirror helps. The earlier cell used a factor of 3.5 with 5/1 um mirrors. With the 6/2 um mirrors that factor leaves the output cascodes out of saturation at twice the bias, and the second input-stage study compared 3 with 2.5. At 3 (candidate d150_i12u0_w6_l2_t3) gm/go at twice the bias was 315, against 1077 at 2.5, and 2.5 still held 3463 at half the bias. After extraction the sign-off run on commit c417e8f gives a least gm/go of 3493 at half the bias and 1075 at twice the bias (ss, 3.0 V, 125 C).
 
-The same survey found the tails short of saturation at an input common mode of 1.25 V. The tails and the Itune diode now have three times the fingers of the study's pick at the same currents, which lowers the saturation voltage that they all share. The lag at 1 MHz fell as well, by about 0.08 degree at nominal bias on the schematic. The centre tail is still short at twice the bias (see Saturation survey of ota_do and bias_tune).
+## Saturation
+
+The saturation survey (Saturation survey of bias_tune and ota_do), run on the schematic netlists of commit 7129b48, finds every judged device of bias_tune in saturation at every point. The least margin in the cell is 299 mV, on MPCN at ss, 3.0 V, 125 C and twice the bias. The triode devices MPCT and MNCT are not judged.
+
+ota_do's doublet has no centre pair and no centre tail. Six of its devices are short of saturation, all at twice the bias only:
+
+| devices | condition | least margin (mV) | at |
+|---|---|---|---|
+| MCOP, MCRP, MCRN (PMOS output cascodes) | outputs at 1.75 V | -112.8 | ss, 3.0 V, 125 C |
+| MCNMD (NMOS diode cascode) | inputs at 1.25 V | -47.5 | ss, 5.5 V, 125 C |
+| MTAILA, MTAILB (tails) | inputs at 1.25 V | -8.2 | ss, 3.0 V, -40 C |
+
+The survey's margin comes from BSIM4's vdsat, which is pessimistic for the L = 4 um PMOS cascodes in moderate inversion. A drain sweep of MCOP at its worst point puts the knee 1.8 mV above its vds, against the survey's margin of -112.8 mV. Both the survey's result (test survey-6.1) and the disagreement of the cross-check (test survey-5.0) are listed misses, and pending row elk:size:section:saturation holds the item.
 
 ## Start-up
 
@@ -51,32 +65,34 @@ The start-up bench (benches/bias_tune_start.sp) ramps both supplies from 0 over 
 
 ## Figures
 
-Rows bias_cell_current, bias_cell_ratio, bias_side_ratio and bias_startup hold the cell at tt, ss and ff, at 3.0 and 5.5 V and at -40 and 125 C. The table comes from `signoff run signoff/biquad_hq.toml` on the tree committed with the cell, after extraction (parasitics "c"), with the kit's combined models and ngspice 45 in HSPICE compatibility mode with one thread. The cell ratio is the cell's supply current over Itune (1.5 by design), and the side ratio is ota_do's current per side over Itune (2.4 by design), read at its replica outputs.
+Rows bias_cell_current, bias_cell_ratio, bias_side_ratio and bias_startup hold the cell at tt, ss and ff, at 3.0 and 5.5 V and at -40 and 125 C. The table comes from `signoff run signoff/biquad_hq.toml` on commit c417e8f, after extraction (parasitics "c"), with the kit's combined models and ngspice 45 with one thread. The cell ratio is the cell's supply current over Itune (1.5 by design), and the side ratio is ota_do's current per side over Itune (2.4 by design), read at its replica outputs.
 
 | point | cell current (uA) | cell ratio at 0.5x, 1x, 2x | side ratio at 0.5x, 1x, 2x | start-up error (%) at 0.5x, 1x, 2x |
 |---|---|---|---|---|
-| tt, 3.0 V, -40 C | 7.55 | 1.516, 1.510, 1.503 | 2.483, 2.472, 2.445 | 0.0002, 0.0005, 0.0006 |
-| tt, 5.5 V, -40 C | 7.91 | 1.604, 1.581, 1.561 | 2.513, 2.496, 2.464 | 0.0003, 0.0008, 0.0004 |
-| tt, 3.0 V, 125 C | 7.58 | 1.523, 1.515, 1.505 | 2.470, 2.463, 2.435 | 0.0001, 0.0002, 0.0002 |
-| tt, 5.5 V, 125 C | 7.92 | 1.609, 1.584, 1.560 | 2.501, 2.487, 2.453 | 0.0003, 0.0004, 0.0003 |
-| ss, 3.0 V, -40 C | 7.54 | 1.514, 1.508, 1.501 | 2.521, 2.504, 2.467 | 0.0000, 0.0006, 0.0002 |
-| ss, 5.5 V, -40 C | 7.89 | 1.599, 1.577, 1.558 | 2.550, 2.527, 2.485 | 0.0005, 0.0007, 0.0005 |
-| ss, 3.0 V, 125 C | 7.57 | 1.521, 1.513, 1.503 | 2.498, 2.487, 2.451 | 0.0001, 0.0001, 0.0003 |
-| ss, 5.5 V, 125 C | 7.90 | 1.604, 1.580, 1.557 | 2.528, 2.510, 2.468 | 0.0004, 0.0003, 0.0002 |
-| ff, 3.0 V, -40 C | 7.56 | 1.518, 1.511, 1.504 | 2.445, 2.440, 2.422 | 0.0001, 0.0002, 0.0002 |
-| ff, 5.5 V, -40 C | 7.93 | 1.609, 1.585, 1.564 | 2.477, 2.466, 2.441 | 0.0001, 0.0004, 0.0004 |
-| ff, 3.0 V, 125 C | 7.58 | 1.525, 1.517, 1.507 | 2.442, 2.438, 2.418 | 0.0001, 0.0004, 0.0002 |
-| ff, 5.5 V, 125 C | 7.94 | 1.615, 1.589, 1.564 | 2.475, 2.465, 2.438 | 0.0001, 0.0002, 0.0002 |
+| tt, 3.0 V, -40 C | 7.54 | 1.515, 1.508, 1.500 | 2.514, 2.497, 2.465 | 0.00019, 0.00019, 0.00030 |
+| tt, 5.5 V, -40 C | 7.89 | 1.602, 1.579, 1.558 | 2.537, 2.513, 2.476 | 0.00022, 0.00043, 0.00026 |
+| tt, 3.0 V, 125 C | 7.56 | 1.521, 1.513, 1.500 | 2.491, 2.481, 2.453 | 0.00011, 0.00033, 0.00021 |
+| tt, 5.5 V, 125 C | 7.91 | 1.606, 1.581, 1.557 | 2.514, 2.496, 2.463 | 0.00009, 0.00035, 0.00016 |
+| ss, 3.0 V, -40 C | 7.53 | 1.513, 1.506, 1.498 | 2.573, 2.546, 2.499 | 0.00011, 0.00028, 0.00014 |
+| ss, 5.5 V, -40 C | 7.88 | 1.597, 1.575, 1.555 | 2.595, 2.561, 2.510 | 0.00013, 0.00008, 0.00025 |
+| ss, 3.0 V, 125 C | 7.55 | 1.519, 1.511, 1.497 | 2.534, 2.518, 2.479 | 0.00008, 0.00034, 0.00028 |
+| ss, 5.5 V, 125 C | 7.88 | 1.601, 1.577, 1.554 | 2.556, 2.533, 2.489 | 0.00014, 0.00033, 0.00017 |
+| ff, 3.0 V, -40 C | 7.55 | 1.517, 1.510, 1.502 | 2.457, 2.449, 2.429 | 0.00009, 0.00026, 0.00022 |
+| ff, 5.5 V, -40 C | 7.92 | 1.606, 1.583, 1.562 | 2.480, 2.465, 2.440 | 0.00019, 0.00041, 0.00015 |
+| ff, 3.0 V, 125 C | 7.57 | 1.523, 1.515, 1.503 | 2.449, 2.444, 2.425 | 0.00013, 0.00020, 0.00027 |
+| ff, 5.5 V, 125 C | 7.93 | 1.612, 1.586, 1.561 | 2.473, 2.460, 2.435 | 0.00010, 0.00025, 0.00033 |
 
-Every row is met. The cell draws 7.5 to 7.9 uA at nominal Itune against the 20 uA budget. Both ratios sit above their design values at 5.5 V, by up to 7.7 % for the cell at half the bias, because the sinks see more drain voltage than the Itune diode. A branch of the cell that drops out of saturation loses its current, which row bias_cell_ratio sees. The sign-off run plants one such fault, the [[fault]] entry bias_mpct_weak, which makes MPCT 14 times weaker in the size record, so that the VCP sink sees about 40 mV at 3.0 V. In the fault's run the cell ratio fell to 1.209 at tt, 3.0 V, 125 C and to 1.092 at ss, 3.0 V, 125 C with twice the bias, and it left its row at all 12 points at 3.0 V with 1x or 2x Itune. At 5.5 V and at half the bias it stayed inside. The side ratio of the same runs stayed between 2.42 and 2.56 (2.51 at tt, 3.0 V, 125 C), so row bias_side_ratio does not catch this fault. These figures come from `signoff run signoff/biquad_hq.toml --only faults`, after extraction, on the tree that added the fault entry.
+Every row is met. The cell draws 7.53 to 7.93 uA at nominal Itune against the 20 uA budget. The cell ratio stays between 1.4967 and 1.6119 (limits 1.35 and 1.65) and rises with the supply, by up to 7.5 % at half the bias, because the sinks see more drain voltage than the Itune diode. The side ratio stays between 2.4255 and 2.5946 (limits 2.16 and 2.64), above 2.4 at every point and most at ss and half the bias. The start-up error is at most 0.00043 %.
+
+A branch of the cell that drops out of saturation loses its current, which row bias_cell_ratio sees. The sign-off run plants one such fault, the [[fault]] entry bias_mpct_weak, which gives MPCT L = 20 um and W = 0.42 um in the size record in place of 4 um and 1 um, about 12 times less W/L. VCP must then fall further below VDD to pass Itune/2, and at 3.0 V the supply runs out. A scratch operating point of the schematic netlists at tt, 3.0 V, 125 C (kit's combined models, ngspice 45, one thread, not repeated by any tool) puts VCP at 40.2 mV, so the sink MNP has 40.2 mV across it against a vdsat of 0.146 V. MNP then carries 0.98 uA in place of 2.51 uA, and the cell ratio falls to 1.207 (1.513 unpatched). In the sign-off run on commit c417e8f, row bias_cell_ratio caught the fault with 12 of its 36 values outside, the least being 1.0867 at ss, 3.0 V, 125 C and twice the bias.
 
 ## Layout
 
-layout/bias_tune.tcl gives the floorplan to the same generator as ota_do. The cell is 77.34 um by 20.98 um in its LEF (1641 um2 in sign-off's figure), on two levels, bottom first:
+layout/bias_tune.tcl gives the floorplan to the same generator as ota_do. The cell is 81.18 um by 20.98 um in its LEF (1722 um2 in sign-off's figure on commit c417e8f), on two levels, bottom first:
 
 | level | devices, left to right |
 |---|---|
 | NMOS | dummy, MNI1 MNP MNB MNI2, dummy, then MNCB MNCT |
 | PMOS | dummy, MPPB MPCN, dummy, then MPCT, then MPCB in its own well |
 
-The two sinks sit between the two halves of the Itune diode, so that all of them share one centroid. Each level is closed in a tap ring, and MPCB's well has its own n+ ring tied to its source xcp. The extracted capacitance is 23.1 fF on ITUNE, 10.0 fF on VCP and 14.3 fF on VCN, small against the gates of the OTAs that these lines drive.
+The two sinks sit between the two halves of the Itune diode, so that all of them share one centroid. Each level is closed in a tap ring, and MPCB's well has its own n+ ring tied to its source xcp. The capacitance extracted in the same run is 23.2 fF on ITUNE, 10.2 fF on VCP and 15.5 fF on VCN, small against the gates of the OTAs that these lines drive.

@@ -1,35 +1,21 @@
 # Input-stage study of ota_do
 
-The input stage of ota_do decides how much gm the tail current buys, how far the input can swing before the output current compresses, and how gm follows Itune. In the section these pull against each other. A degenerated stage has a wider linear range but less gm per current, so gm/go falls, and its gm may follow Itune more weakly, so the trim range must be wider. The current per side and the width of the PMOS and NMOS mirrors then trade matching and gain at twice the bias against the supply current. This study runs every combination of five input stages, three currents per side and two mirror widths on the schematic, and picks one.
+The input stage of ota_do decides how much gm the tail current buys, how far the input can swing before the output current moves away from gm times the input, and how gm follows Itune. The mirrors decide the lag, the gain at twice the bias and, through the replica outputs, most of the DC offset at VOUT. In the section these pull against each other. A flatter stage has less gm per current, so the offset at VOUT, which goes as I1/gm1 times the mirrors' DC error, grows, and longer mirrors that match better lag more. This study runs every combination of a few input stages, mirror sizes and cascode biases on the schematic, each with its own bias cell and with the three OTAs of one section in every mismatch sample, and picks one.
 
-The report below comes from the run at commit f4ed5fa and was not re-run. Since then ota_do has handed its bias branches to the bias cell bias_tune and lost its triode stage. The tool at this commit builds every candidate as ota_do with a bias_tune scaled to it, at an Itune of the current per side over 2.4, and counts one bias cell and ITUNE in the section supply in place of each OTA's own bias. It no longer runs the triode stage, which leaves 45 candidates, so its figures would differ from those below. Only one candidate's decks at tt, 3.3 V, 27 C were run to check it.
+This is the second study. The first chose a triplet against a compression bar that bounded only a falling fundamental, so it chose a stage whose fundamental grows by up to 2.8 dB, and it did not look at the offset at VOUT. Its report is in the history of this note (commit f4ed5fa). The bars below are those of the plan's bar table, with the fundamental bounded both ways, the flatness of gm bounded and the offset at VOUT estimated for every candidate.
 
 ## Candidates
 
-The stages are listed in tools/input_stage_candidates.tcl with their groups at a reference current of 9.2 uA per side. Their netlists come from the stage topologies of the OTA netlist writer, and every stage shares the mirrors, cascodes and cascode biases of ota_do.
+The candidates are listed in tools/input_stage_candidates.tcl, with the stage groups at the reference current of 12 uA per side. Every stage shares the cascodes of ota_do, and each candidate gets its own bias cell.
 
-| stage | how it works | input devices at 9.2 uA (finger W x nf / L, um) |
+| stage | how it works | input devices (finger W x nf / L, um) |
 |---|---|---|
-| plain | one NMOS pair on one tail, no degeneration | 5 x 4 / 2 |
-| doublet_n20 | two cross-coupled pairs, each on its own tail, with a wide device on one input and a narrow one on the other, so the two tanh curves are offset and their sum is flatter | wide 4.5 x 5 / 2, narrow 5 x 2 / 8 |
-| doublet_n12 | the same doublet with a narrower narrow device | wide 4.5 x 5 / 2, narrow 3 x 2 / 8 |
-| triplet | the doublet (narrow 2.5 x 2 / 8) with a third, balanced pair at its centre; the outer tails carry 0.8 and the centre tail 0.4 of the current per side | wide 4.5 x 5 / 2, narrow 2.5 x 2 / 8, centre 2 x 1 / 8 |
-| triplet_c3 | the same triplet with 0.85 on the outer tails and 0.3 on the centre tail | as the triplet |
-| triode | a plain pair whose sides have their own tails, joined by two NMOS in triode (4 x 1 / 4) whose gate is set by a diode fed from the PMOS bias | 5 x 2 / 2 |
+| d150, d160, d173 | multi-tanh doublet: two pairs, each on its own tail of 12 uA, with a wide device on one input and a narrow one on the other, so the two tanh curves sit on either side of zero. The three differ in the narrow device, near the flattest ratio | wide 1.6 x 5 / 2, narrow 1.5, 1.6 or 1.73 x 2 / 8, tails 10.44 x 6 / 4 |
+| t450 | the first study's triplet with a wider narrow device, so its two outer curves sit closer together | wide 5.87 x 5 / 2, narrow 4.5 x 2 / 8, centre 2.61 x 1 / 8, tails 8.35 x 6 and 4.175 x 6 / 4 |
 
-Each stage is run at 9.2, 10.6 and 12 uA per side and with 3, 4 or 5 um mirrors, which gives 54 candidates. A candidate is named after its stage, current and mirror width, so doublet_n12_i10u6_w3 is the doublet_n12 stage at 10.6 uA per side with 3 um mirrors.
+Each stage is run with four mirror sizes (5/1, 7.5/1.5, 6/2 and 8/2 um, one finger, the same for the PMOS and the NMOS mirror) and two PMOS triode tops in the bias cell (2.5 and 3 times under the PMOS mirror's W/L per unit current; the NMOS top stays at 6), which gives 32 candidates. Every candidate's OTA3 is run with its NMOS mirror at 2, 3 and 4 um in the same mismatch decks. A name gives the stage, the current, the mirror and the PMOS top, so d150_i12u0_w6_l2_t2u5 is the d150 doublet at 12 uA per side with 6/2 um mirrors and its PMOS top at 2.5.
 
-The tool builds each candidate's record from sized/ota_do.tcl. It drops the stage groups of that record (input, input_narrow, input_centre, tail, tail_centre, degen and degen_diode), puts in the groups of the candidate's stage and sets ibias to the current per side. Every other group is scaled with the current, so every current density stays where it is, except for the mirrors and the triode tops of the cascode biases.
-
-| groups | at a current I per side |
-|---|---|
-| every stage group | W scaled by I over the reference current, by the finger count where it comes out whole and by the finger width otherwise, snapped to the 5 nm grid within 0.5 % |
-| bias_n, bias_c, bias_p, vcp_diode, vcn_diode, cascode_p, cascode_n | the same, scaled by I over the ibias of sized/ota_do.tcl |
-| mirror_p, mirror_n | finger W of the candidate's mirror width, one finger, L = 1 um, not scaled |
-| vcp_top | W = 1 um, one finger, L = 20 um over the mirror width (4 um for 5 um mirrors), so the PMOS top device stays at a fifth of the mirror's W/L per unit current |
-| vcn_top | W = 1 um, one finger, L = 32 um over the mirror width (6.4 um for 5 um mirrors), an eighth of the mirror's W/L, because the NMOS side has headroom to spare at 3.0 V and its mirror gains from the larger drain voltage |
-
-replica_ratio and replica_trim are those of sized/ota_do.tcl. Each record is written to build/input_stage/NAME/record.tcl and read back through the record parser, so it is checked like a committed record, and its netlist is written beside it. sized/ is not touched.
+The tool builds each candidate's record from sized/ota_do.tcl. It drops the stage groups of that record, puts in those of the candidate's stage and sets the mirrors to the candidate's size. Every other group keeps its current density. The bias cell is built from sized/bias_tune.tcl with its Itune diode at the tails' density, its cascode copies at the cascodes' density and its triode tops at the candidate's factors. replica_ratio and replica_trim are those of sized/ota_do.tcl. Each record is written to build/input_stage/NAME/ and read back through the record parser, with the records of OTA2 and of OTA3 at each mirror length beside it. sized/ is not touched.
 
 ## What is measured
 
@@ -125,447 +111,439 @@ The bars are kept in lib/elk/study.tcl, and the generated tables below list them
 
 The tables below are generated by tools/input_stage_study.tcl and copied unchanged from build/input_stage/table.md. They were made with
 
-    tclsh tools/input_stage_study.tcl -jobs 7
+    tclsh tools/input_stage_study.tcl -jobs 6
 
-in the repository root on 2026-12-24, at commit f4ed5fa50668167f438b643462561a48307203a3 with no local changes. The 1458 ngspice runs took 729 s with seven at once. The models, options and header are those of the section What is measured.
+in the root of a clean clone at commit c978422. The 1121 ngspice runs took 2399 s with six at once. The models, options and header are those of the section What is measured.
 
 Generated by tools/input_stage_study.tcl. Do not edit by hand; rerun the tool.
 
 | item | value |
 |---|---|
-| command | `tclsh tools/input_stage_study.tcl -jobs 7` |
-| date | 2026-12-24 02:36 UTC |
-| commit | f4ed5fa50668167f438b643462561a48307203a3 |
-| ngspice | 45, 1458 processes, at most 7 at once, one thread each, 729 s |
+| command | `tclsh tools/input_stage_study.tcl -jobs 6` |
+| date | 2026-12-24 08:29 UTC |
+| commit | c97842211952b85e98ad9062eb0e5fc182e81269 |
+| ngspice | 45, 1121 processes, at most 6 at once, one thread each, 2399 s |
 | models | $PDK_ROOT/sky130A/libs.tech/combined, ngbehavior=hsa, one thread |
 
 Bars of the pick
 
 | bar | limit | where |
 |---|---|---|
-| peak ratio | at least 1.400 | lin bench, least over the input common modes, at the 4 lin points |
-| compression | at most 1.00 dB | lin bench, greatest over the input common modes, at the 4 lin points |
+| peak ratio | at least 1.400 | lin bench, least over the input common modes, at the 4 lin points at zero input and about plus and minus the one-sigma offset at OTA3's input |
+| fundamental | -1.00 dB to +1.00 dB | lin bench, greatest magnitude over the input common modes, the same 12 runs |
+| gm flatness to 0.1 V | at most 10.00 % | lin bench, greatest over the input common modes, the 4 runs at zero input |
 | needed Itune | 0.550 x to 1.800 x | Itune ratio that brings gm/C back to its value at tt, 3.3 V, 27 C, 12 points |
 | lag at 1 MHz | at most 1.000 deg | phase of the output current at 1 MHz against 1 kHz, 12 points at 1x |
 | gm/go at 0.5x and 1x | at least 2000 | 12 points at 0.5x and 1x |
 | gm/go at 2x | at least 1000 | 12 points at 2x |
-| sigma of gm1/gm2 | at most 2.60 % | 200 mismatch samples at tt, 3.3 V, 27 C |
+| sigma of gm1/gm2 | at most 2.60 % | 200 mismatch samples of OTA1 and OTA2 at tt, 3.3 V, 27 C |
 | worst Qd error of 40 | at most 4.00 % | the first 40 of those samples, Qd = sqrt(gm1 C2/(gm2 C1)) |
-| section supply estimate | at most 340.0 uA | from one OTA at tt, 3.3 V, 27 C at 2x |
+| sigma of the VOUT offset | at most 45.0 mV | VOUT - VIN estimated for the same 200 samples, at the shortest OTA3 mirror length that meets the bar (or the least sigma) |
+| section supply estimate | at most 340.0 uA | from one OTA and its bias cell at tt, 3.3 V, 27 C at 2x |
 
 Candidates
 
-| candidate | stage | current per side (uA) | mirror W/L (um) | gm at 1x (uS) | alpha | Itune least | at | Itune greatest | at | worst lag (deg) | at | least gm/go 0.5x, 1x | at | least gm/go 2x | at | least peak ratio | at | worst compression (dB) | at | sigma gm1/gm2 (%) | worst Qd error (%) | sample | OTA at 1x (uA) | OTA at 2x (uA) | section at 2x (uA) | bars missed | passes |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| plain_i9u2_w4 | plain | 9.2 | 4.0/1.0 | 145.48 | 0.749 | 0.624 | ff_5.5V_-40C | 1.705 | ss_3.0V_125C | 0.813 | ff_3.0V_125C | 7636 | ff_5.5V_125C at 0.5x | 4483 | ss_3.0V_125C at 2x | 0.292 | ff_5.5V_-40C | 8.91 | ff_5.5V_-40C | 2.44 | 2.69 | 31 (seed 2, pair 11) | 71.2 | 141.6 | 254.0 | 2 | no |
-| plain_i9u2_w3 | plain | 9.2 | 3.0/1.0 | 145.37 | 0.749 | 0.626 | ff_5.5V_-40C | 1.710 | ss_3.0V_125C | 0.905 | ff_3.0V_125C | 9666 | ff_5.5V_-40C at 0.5x | 1229 | ss_3.0V_125C at 2x | 0.292 | ff_5.5V_-40C | 8.91 | ff_5.5V_-40C | 2.43 | 2.72 | 13 (seed 1, pair 13) | 71.2 | 141.6 | 254.0 | 2 | no |
-| plain_i9u2_w5 | plain | 9.2 | 5.0/1.0 | 145.58 | 0.749 | 0.623 | ff_5.5V_-40C | 1.703 | ss_3.0V_125C | 0.791 | ff_3.0V_125C | 6316 | ff_5.5V_125C at 0.5x | 6278 | ss_3.0V_125C at 2x | 0.292 | ff_5.5V_-40C | 8.91 | ff_3.0V_-40C | 2.42 | 2.61 | 13 (seed 1, pair 13) | 71.2 | 141.7 | 254.1 | 2 | no |
-| plain_i10u6_w4 | plain | 10.6 | 4.0/1.0 | 167.40 | 0.747 | 0.625 | ff_5.5V_-40C | 1.709 | ss_3.0V_125C | 0.852 | ff_3.0V_125C | 8851 | ff_5.5V_125C at 0.5x | 2789 | ss_3.0V_125C at 2x | 0.291 | ff_5.5V_-40C | 8.91 | ff_5.5V_-40C | 2.29 | 2.58 | 31 (seed 2, pair 11) | 82.1 | 163.3 | 291.2 | 2 | no |
-| plain_i10u6_w3 | plain | 10.6 | 3.0/1.0 | 167.27 | 0.747 | 0.626 | ff_5.5V_-40C | 1.718 | ss_3.0V_125C | 0.992 | ff_5.5V_125C | 10870 | ff_5.5V_-40C at 0.5x | 642 | tt_3.0V_125C at 2x | 0.291 | ff_5.5V_-40C | 8.92 | ff_5.5V_-40C | 2.28 | 2.58 | 13 (seed 1, pair 13) | 82.1 | 163.3 | 291.2 | 3 | no |
-| plain_i10u6_w5 | plain | 10.6 | 5.0/1.0 | 167.50 | 0.748 | 0.623 | ff_5.5V_-40C | 1.706 | ss_3.0V_125C | 0.803 | ff_3.0V_125C | 7274 | ff_5.5V_125C at 0.5x | 5647 | ss_3.0V_125C at 2x | 0.291 | ff_5.5V_-40C | 8.91 | ff_3.0V_-40C | 2.29 | 2.56 | 31 (seed 2, pair 11) | 82.1 | 163.3 | 291.3 | 2 | no |
-| plain_i12u0_w4 | plain | 12.0 | 4.0/1.0 | 189.45 | 0.746 | 0.625 | ff_5.5V_-40C | 1.713 | ss_3.0V_125C | 0.902 | ff_3.0V_125C | 10007 | ff_5.5V_-40C at 0.5x | 1413 | ss_3.0V_125C at 2x | 0.291 | ff_5.5V_-40C | 8.92 | ff_5.5V_-40C | 2.17 | 2.46 | 31 (seed 2, pair 11) | 93.1 | 185.1 | 328.7 | 2 | no |
-| plain_i12u0_w3 | plain | 12.0 | 3.0/1.0 | 189.31 | 0.745 | 0.626 | ff_5.5V_-40C | 1.725 | ss_3.0V_125C | 1.111 | ff_5.5V_125C | 11602 | ss_3.0V_125C at 1x | 407 | ff_3.0V_125C at 2x | 0.291 | ff_5.5V_-40C | 8.92 | ff_5.5V_-40C | 2.16 | 2.46 | 13 (seed 1, pair 13) | 93.1 | 185.1 | 328.7 | 4 | no |
-| plain_i12u0_w5 | plain | 12.0 | 5.0/1.0 | 189.56 | 0.746 | 0.624 | ff_5.5V_-40C | 1.709 | ss_3.0V_125C | 0.827 | ff_3.0V_125C | 8188 | ff_5.5V_125C at 0.5x | 4343 | ss_3.0V_125C at 2x | 0.291 | ff_5.5V_-40C | 8.91 | ff_5.5V_-40C | 2.18 | 2.47 | 31 (seed 2, pair 11) | 93.1 | 185.2 | 328.7 | 2 | no |
-| doublet_n20_i9u2_w4 | doublet | 9.2 | 4.0/1.0 | 51.25 | 0.804 | 0.822 | ff_3.0V_-40C | 1.406 | ss_5.5V_125C | 0.676 | ss_3.0V_125C | 2188 | ff_5.5V_-40C at 0.5x | 1815 | ss_3.0V_125C at 2x | 1.062 | ff_3.0V_-40C | 0.14 | ss_3.0V_125C | 2.84 | 2.45 | 8 (seed 1, pair 8) | 71.3 | 141.8 | 254.3 | 2 | no |
-| doublet_n20_i9u2_w3 | doublet | 9.2 | 3.0/1.0 | 51.24 | 0.804 | 0.822 | ff_3.0V_-40C | 1.410 | ss_5.5V_125C | 0.758 | ss_3.0V_125C | 2594 | ff_5.5V_-40C at 0.5x | 499 | ss_3.0V_125C at 2x | 1.061 | ff_3.0V_-40C | 0.14 | ss_3.0V_125C | 2.82 | 2.42 | 8 (seed 1, pair 8) | 71.2 | 141.8 | 254.3 | 3 | no |
-| doublet_n20_i9u2_w5 | doublet | 9.2 | 5.0/1.0 | 51.27 | 0.804 | 0.822 | ff_3.0V_-40C | 1.404 | ss_5.5V_125C | 0.653 | ss_3.0V_125C | 1915 | ff_5.5V_-40C at 0.5x | 2360 | ff_3.0V_125C at 2x | 1.062 | ff_3.0V_-40C | 0.13 | ss_3.0V_125C | 2.82 | 2.44 | 8 (seed 1, pair 8) | 71.3 | 141.8 | 254.4 | 3 | no |
-| doublet_n20_i10u6_w4 | doublet | 10.6 | 4.0/1.0 | 60.21 | 0.796 | 0.813 | ff_5.5V_-40C | 1.420 | ss_5.5V_125C | 0.720 | ss_3.0V_125C | 2532 | ff_5.5V_-40C at 0.5x | 1142 | ss_3.0V_125C at 2x | 1.032 | ff_3.0V_-40C | 0.19 | ss_3.0V_125C | 2.65 | 2.31 | 8 (seed 1, pair 8) | 82.2 | 163.5 | 291.5 | 2 | no |
-| doublet_n20_i10u6_w3 | doublet | 10.6 | 3.0/1.0 | 60.20 | 0.796 | 0.813 | ff_3.0V_-40C | 1.425 | ss_5.5V_125C | 0.848 | ss_3.0V_125C | 3027 | ff_5.5V_-40C at 0.5x | 244 | ff_3.0V_125C at 2x | 1.031 | ff_3.0V_-40C | 0.20 | ss_3.0V_125C | 2.63 | 2.28 | 8 (seed 1, pair 8) | 82.1 | 163.4 | 291.5 | 3 | no |
-| doublet_n20_i10u6_w5 | doublet | 10.6 | 5.0/1.0 | 60.23 | 0.796 | 0.812 | ff_5.5V_-40C | 1.417 | ss_3.0V_125C | 0.674 | ss_3.0V_125C | 2213 | ff_5.5V_-40C at 0.5x | 2261 | ff_3.0V_125C at 2x | 1.032 | ff_3.0V_-40C | 0.19 | ss_3.0V_125C | 2.65 | 2.32 | 8 (seed 1, pair 8) | 82.2 | 163.5 | 291.6 | 2 | no |
-| doublet_n20_i12u0_w4 | doublet | 12.0 | 4.0/1.0 | 68.44 | 0.794 | 0.812 | ff_5.5V_-40C | 1.423 | ss_5.5V_125C | 0.770 | ss_3.0V_125C | 2802 | ff_5.5V_-40C at 0.5x | 581 | ss_3.0V_125C at 2x | 1.027 | ff_3.0V_-40C | 0.21 | ss_3.0V_125C | 2.50 | 2.19 | 8 (seed 1, pair 8) | 93.1 | 185.3 | 329.1 | 2 | no |
-| doublet_n20_i12u0_w3 | doublet | 12.0 | 3.0/1.0 | 68.42 | 0.794 | 0.812 | ff_3.0V_-40C | 1.432 | ss_5.5V_125C | 0.965 | ff_3.0V_125C | 3381 | ff_5.5V_-40C at 0.5x | 155 | ff_3.0V_125C at 2x | 1.027 | ff_3.0V_-40C | 0.22 | ss_3.0V_125C | 2.49 | 2.15 | 8 (seed 1, pair 8) | 93.1 | 185.3 | 329.0 | 2 | no |
-| doublet_n20_i12u0_w5 | doublet | 12.0 | 5.0/1.0 | 68.45 | 0.794 | 0.811 | ff_5.5V_-40C | 1.420 | ss_5.5V_125C | 0.698 | ss_3.0V_125C | 2443 | ff_5.5V_-40C at 0.5x | 1782 | ss_3.0V_125C at 2x | 1.027 | ff_3.0V_-40C | 0.20 | ss_3.0V_125C | 2.51 | 2.21 | 8 (seed 1, pair 8) | 93.2 | 185.3 | 329.1 | 1 | no |
-| doublet_n12_i9u2_w4 | doublet | 9.2 | 4.0/1.0 | 31.84 | 0.804 | 0.818 | ff_5.5V_-40C | 1.407 | ss_3.0V_125C | 0.477 | ss_3.0V_125C | 1370 | ff_5.5V_-40C at 0.5x | 1126 | ss_3.0V_125C at 2x | 1.674 | ff_3.0V_-40C | -0.61 | ss_3.0V_125C | 2.94 | 2.41 | 8 (seed 1, pair 8) | 71.3 | 141.8 | 254.3 | 2 | no |
-| doublet_n12_i9u2_w3 | doublet | 9.2 | 3.0/1.0 | 31.83 | 0.804 | 0.819 | ff_5.5V_-40C | 1.409 | ss_5.5V_125C | 0.569 | ff_3.0V_125C | 1625 | ff_5.5V_-40C at 0.5x | 309 | ss_3.0V_125C at 2x | 1.674 | ff_3.0V_-40C | -0.60 | ss_3.0V_125C | 2.93 | 2.38 | 8 (seed 1, pair 8) | 71.2 | 141.7 | 254.2 | 3 | no |
-| doublet_n12_i9u2_w5 | doublet | 9.2 | 5.0/1.0 | 31.86 | 0.803 | 0.816 | ff_5.5V_-40C | 1.407 | ss_3.0V_125C | 0.457 | ss_3.0V_125C | 1199 | ff_5.5V_-40C at 0.5x | 1478 | ff_3.0V_125C at 2x | 1.674 | ff_3.0V_-40C | -0.61 | ss_3.0V_125C | 2.92 | 2.39 | 8 (seed 1, pair 8) | 71.3 | 141.8 | 254.3 | 2 | no |
-| doublet_n12_i10u6_w4 | doublet | 10.6 | 4.0/1.0 | 37.02 | 0.806 | 0.825 | ff_5.5V_-40C | 1.398 | ss_3.0V_125C | 0.520 | ss_3.0V_125C | 1528 | ff_5.5V_-40C at 0.5x | 713 | ss_3.0V_125C at 2x | 1.672 | ff_3.0V_-40C | -0.60 | ss_3.0V_125C | 2.76 | 2.27 | 8 (seed 1, pair 8) | 82.1 | 163.4 | 291.5 | 3 | no |
-| doublet_n12_i10u6_w3 | doublet | 10.6 | 3.0/1.0 | 37.01 | 0.805 | 0.827 | ff_5.5V_-40C | 1.400 | ss_3.0V_125C | 0.667 | ff_3.0V_125C | 1828 | ff_5.5V_-40C at 0.5x | 153 | ff_3.0V_125C at 2x | 1.672 | ff_3.0V_-40C | -0.60 | ss_3.0V_125C | 2.74 | 2.23 | 8 (seed 1, pair 8) | 82.1 | 163.4 | 291.4 | 3 | no |
-| doublet_n12_i10u6_w5 | doublet | 10.6 | 5.0/1.0 | 37.03 | 0.805 | 0.824 | ff_5.5V_-40C | 1.397 | ss_3.0V_125C | 0.477 | ss_3.0V_125C | 1336 | ff_5.5V_-40C at 0.5x | 1420 | ff_3.0V_125C at 2x | 1.672 | ff_3.0V_-40C | -0.61 | ss_3.0V_125C | 2.76 | 2.28 | 8 (seed 1, pair 8) | 82.2 | 163.5 | 291.5 | 2 | no |
-| doublet_n12_i12u0_w4 | doublet | 12.0 | 4.0/1.0 | 41.74 | 0.812 | 0.840 | ff_3.0V_-40C | 1.380 | ss_5.5V_125C | 0.573 | ff_3.0V_125C | 1643 | ff_5.5V_-40C at 0.5x | 365 | ss_3.0V_125C at 2x | 1.699 | ff_3.0V_-40C | -0.63 | ss_3.0V_125C | 2.61 | 2.14 | 8 (seed 1, pair 8) | 93.1 | 185.3 | 329.0 | 3 | no |
-| doublet_n12_i12u0_w3 | doublet | 12.0 | 3.0/1.0 | 41.74 | 0.811 | 0.840 | ff_3.0V_-40C | 1.387 | ss_5.5V_125C | 0.784 | ff_3.0V_125C | 1983 | ff_5.5V_-40C at 0.5x | 98 | ff_3.0V_125C at 2x | 1.699 | ff_3.0V_-40C | -0.62 | ss_3.0V_125C | 2.60 | 2.14 | 28 (seed 2, pair 8) | 93.1 | 185.2 | 328.9 | 3 | no |
-| doublet_n12_i12u0_w5 | doublet | 12.0 | 5.0/1.0 | 41.75 | 0.812 | 0.839 | ff_5.5V_-40C | 1.378 | ss_5.5V_125C | 0.500 | ss_3.0V_125C | 1433 | ff_5.5V_-40C at 0.5x | 1119 | ss_3.0V_125C at 2x | 1.699 | ff_3.0V_-40C | -0.63 | ss_3.0V_125C | 2.62 | 2.16 | 8 (seed 1, pair 8) | 93.2 | 185.3 | 329.0 | 2 | no |
-| triplet_i9u2_w4 | triplet | 9.2 | 4.0/1.0 | 33.91 | 0.716 | 0.722 | ff_5.5V_-40C | 1.540 | ss_3.0V_125C | 0.837 | ff_3.0V_125C | 1776 | ff_5.5V_-40C at 0.5x | 1212 | ss_3.0V_125C at 2x | 1.427 | ff_5.5V_-40C | -0.65 | ss_3.0V_125C | 2.84 | 2.61 | 11 (seed 1, pair 11) | 69.9 | 138.3 | 247.6 | 2 | no |
-| triplet_i9u2_w3 | triplet | 9.2 | 3.0/1.0 | 33.90 | 0.716 | 0.723 | ff_5.5V_-40C | 1.543 | ss_3.0V_125C | 0.943 | ff_3.0V_125C | 2102 | ff_5.5V_-40C at 0.5x | 327 | ss_3.0V_125C at 2x | 1.426 | ff_5.5V_-40C | -0.64 | ss_3.0V_125C | 2.81 | 2.53 | 11 (seed 1, pair 11) | 69.9 | 138.3 | 247.6 | 2 | no |
-| triplet_i9u2_w5 | triplet | 9.2 | 5.0/1.0 | 33.92 | 0.716 | 0.720 | ff_5.5V_-40C | 1.540 | ss_3.0V_125C | 0.806 | ff_3.0V_125C | 1558 | ff_5.5V_-40C at 0.5x | 1602 | ff_3.0V_125C at 2x | 1.427 | ff_3.0V_-40C | -0.65 | ss_3.0V_125C | 2.84 | 2.64 | 11 (seed 1, pair 11) | 69.9 | 138.3 | 247.7 | 2 | no |
-| triplet_i10u6_w4 | triplet | 10.6 | 4.0/1.0 | 39.70 | 0.714 | 0.725 | ff_5.5V_-40C | 1.541 | ss_3.0V_125C | 0.879 | ff_3.0V_125C | 1976 | ff_5.5V_-40C at 0.5x | 751 | ss_3.0V_125C at 2x | 1.422 | ff_5.5V_-40C | -0.63 | ss_3.0V_125C | 2.63 | 2.41 | 11 (seed 1, pair 11) | 81.3 | 160.5 | 285.8 | 3 | no |
-| triplet_i10u6_w3 | triplet | 10.6 | 3.0/1.0 | 39.68 | 0.714 | 0.726 | ff_5.5V_-40C | 1.547 | ss_3.0V_125C | 1.032 | ff_3.0V_125C | 2361 | ff_5.5V_-40C at 0.5x | 160 | ff_3.0V_125C at 2x | 1.422 | ff_5.5V_-40C | -0.62 | ss_3.0V_125C | 2.61 | 2.32 | 11 (seed 1, pair 11) | 81.2 | 160.4 | 285.7 | 3 | no |
-| triplet_i10u6_w5 | triplet | 10.6 | 5.0/1.0 | 39.72 | 0.714 | 0.723 | ff_5.5V_-40C | 1.540 | ss_3.0V_125C | 0.821 | ff_3.0V_125C | 1728 | ff_5.5V_-40C at 0.5x | 1512 | ff_3.0V_125C at 2x | 1.422 | ff_5.5V_-40C | -0.63 | ss_3.0V_125C | 2.65 | 2.45 | 11 (seed 1, pair 11) | 81.3 | 160.5 | 285.8 | 2 | no |
-| triplet_i12u0_w4 | triplet | 12.0 | 4.0/1.0 | 44.99 | 0.716 | 0.734 | ff_5.5V_-40C | 1.527 | ss_3.0V_125C | 0.932 | ff_3.0V_125C | 2150 | ff_5.5V_-40C at 0.5x | 379 | ss_3.0V_125C at 2x | 1.439 | ff_5.5V_-40C | -0.64 | ss_3.0V_125C | 2.48 | 2.25 | 11 (seed 1, pair 11) | 92.3 | 182.3 | 323.2 | 1 | no |
-| triplet_i12u0_w3 | triplet | 12.0 | 3.0/1.0 | 44.97 | 0.716 | 0.736 | ff_5.5V_-40C | 1.535 | ss_3.0V_125C | 1.148 | ff_3.0V_125C | 2594 | ff_5.5V_-40C at 0.5x | 102 | ff_3.0V_125C at 2x | 1.440 | ff_5.5V_-40C | -0.63 | ss_3.0V_125C | 2.46 | 2.16 | 11 (seed 1, pair 11) | 92.3 | 182.2 | 323.1 | 2 | no |
-| triplet_i12u0_w5 | triplet | 12.0 | 5.0/1.0 | 45.01 | 0.716 | 0.733 | ff_5.5V_-40C | 1.525 | ss_3.0V_125C | 0.848 | ff_3.0V_125C | 1876 | ff_5.5V_-40C at 0.5x | 1177 | ss_3.0V_125C at 2x | 1.440 | ff_5.5V_-40C | -0.65 | ss_3.0V_125C | 2.50 | 2.30 | 11 (seed 1, pair 11) | 92.3 | 182.3 | 323.2 | 1 | no |
-| triplet_c3_i9u2_w4 | triplet | 9.2 | 4.0/1.0 | 33.38 | 0.735 | 0.735 | ff_5.5V_-40C | 1.515 | ss_3.0V_125C | 0.831 | ff_3.0V_125C | 1689 | ff_5.5V_-40C at 0.5x | 1175 | ss_3.0V_125C at 2x | 1.470 | ff_3.0V_-40C | -0.59 | ss_3.0V_125C | 2.85 | 2.60 | 11 (seed 1, pair 11) | 70.2 | 139.5 | 249.8 | 2 | no |
-| triplet_c3_i9u2_w3 | triplet | 9.2 | 3.0/1.0 | 33.37 | 0.735 | 0.736 | ff_5.5V_-40C | 1.517 | ss_3.0V_125C | 0.937 | ff_3.0V_125C | 2000 | ff_5.5V_-40C at 0.5x | 319 | ss_3.0V_125C at 2x | 1.470 | ff_3.0V_-40C | -0.59 | ss_3.0V_125C | 2.83 | 2.52 | 11 (seed 1, pair 11) | 70.2 | 139.4 | 249.8 | 2 | no |
-| triplet_c3_i9u2_w5 | triplet | 9.2 | 5.0/1.0 | 33.40 | 0.735 | 0.733 | ff_5.5V_-40C | 1.514 | ss_3.0V_125C | 0.801 | ff_3.0V_125C | 1480 | ff_5.5V_-40C at 0.5x | 1558 | ff_3.0V_125C at 2x | 1.470 | ff_3.0V_-40C | -0.60 | ss_3.0V_125C | 2.85 | 2.63 | 11 (seed 1, pair 11) | 70.3 | 139.5 | 249.9 | 2 | no |
-| triplet_c3_i10u6_w4 | triplet | 10.6 | 4.0/1.0 | 38.91 | 0.735 | 0.738 | ff_5.5V_-40C | 1.513 | ss_3.0V_125C | 0.876 | ff_3.0V_125C | 1889 | ff_5.5V_-40C at 0.5x | 734 | ss_3.0V_125C at 2x | 1.464 | ff_5.5V_-40C | -0.57 | ss_3.0V_125C | 2.66 | 2.42 | 11 (seed 1, pair 11) | 81.2 | 161.2 | 287.1 | 3 | no |
-| triplet_c3_i10u6_w3 | triplet | 10.6 | 3.0/1.0 | 38.89 | 0.735 | 0.740 | ff_5.5V_-40C | 1.518 | ss_3.0V_125C | 1.030 | ff_3.0V_125C | 2257 | ff_5.5V_-40C at 0.5x | 158 | ff_3.0V_125C at 2x | 1.464 | ff_5.5V_-40C | -0.57 | ss_3.0V_125C | 2.64 | 2.33 | 11 (seed 1, pair 11) | 81.2 | 161.1 | 287.1 | 3 | no |
-| triplet_c3_i10u6_w5 | triplet | 10.6 | 5.0/1.0 | 38.93 | 0.735 | 0.737 | ff_5.5V_-40C | 1.512 | ss_3.0V_125C | 0.818 | ff_3.0V_125C | 1652 | ff_5.5V_-40C at 0.5x | 1482 | ff_3.0V_125C at 2x | 1.464 | ff_5.5V_-40C | -0.58 | ss_3.0V_125C | 2.67 | 2.46 | 11 (seed 1, pair 11) | 81.2 | 161.2 | 287.2 | 2 | no |
-| triplet_c3_i12u0_w4 | triplet | 12.0 | 4.0/1.0 | 44.05 | 0.737 | 0.748 | ff_5.5V_-40C | 1.499 | ss_3.0V_125C | 0.931 | ff_3.0V_125C | 2053 | ff_5.5V_-40C at 0.5x | 372 | ss_3.0V_125C at 2x | 1.482 | ff_5.5V_-40C | -0.59 | ss_3.0V_125C | 2.51 | 2.26 | 11 (seed 1, pair 11) | 92.2 | 182.9 | 324.4 | 1 | no |
-| triplet_c3_i12u0_w3 | triplet | 12.0 | 3.0/1.0 | 44.03 | 0.737 | 0.750 | ff_5.5V_-40C | 1.506 | ss_3.0V_125C | 1.148 | ff_3.0V_125C | 2477 | ff_5.5V_-40C at 0.5x | 100 | ff_3.0V_125C at 2x | 1.483 | ff_5.5V_-40C | -0.58 | ss_3.0V_125C | 2.49 | 2.17 | 11 (seed 1, pair 11) | 92.2 | 182.8 | 324.4 | 2 | no |
-| triplet_c3_i12u0_w5 | triplet | 12.0 | 5.0/1.0 | 44.06 | 0.737 | 0.747 | ff_5.5V_-40C | 1.498 | ss_3.0V_125C | 0.846 | ff_3.0V_125C | 1791 | ff_5.5V_-40C at 0.5x | 1152 | ss_3.0V_125C at 2x | 1.483 | ff_5.5V_-40C | -0.59 | ss_3.0V_125C | 2.53 | 2.32 | 11 (seed 1, pair 11) | 92.2 | 182.9 | 324.5 | 1 | no |
-| triode_i9u2_w4 | triode | 9.2 | 4.0/1.0 | 38.18 | 0.571 | 0.532 | ff_5.5V_-40C | 1.955 | ss_3.0V_125C | 0.722 | ff_3.0V_125C | 2437 | ff_5.5V_125C at 0.5x | 1075 | ss_3.0V_125C at 2x | 0.949 | ff_5.5V_-40C | 1.03 | ff_5.5V_-40C | 2.95 | 3.14 | 36 (seed 2, pair 16) | 73.5 | 145.5 | 263.0 | 4 | no |
-| triode_i9u2_w3 | triode | 9.2 | 3.0/1.0 | 38.16 | 0.571 | 0.534 | ff_5.5V_-40C | 1.965 | ss_3.0V_125C | 0.814 | ff_5.5V_125C | 2984 | ff_5.5V_-40C at 0.5x | 295 | ss_3.0V_125C at 2x | 0.950 | ff_5.5V_-40C | 1.03 | ff_5.5V_-40C | 2.94 | 3.12 | 36 (seed 2, pair 16) | 73.5 | 145.5 | 262.9 | 5 | no |
-| triode_i9u2_w5 | triode | 9.2 | 5.0/1.0 | 38.20 | 0.571 | 0.530 | ff_5.5V_-40C | 1.952 | ss_3.0V_125C | 0.706 | ff_3.0V_125C | 2018 | ff_5.5V_125C at 0.5x | 1484 | ff_3.0V_125C at 2x | 0.948 | ff_5.5V_-40C | 1.02 | ff_5.5V_-40C | 2.94 | 3.14 | 36 (seed 2, pair 16) | 73.5 | 145.6 | 263.0 | 4 | no |
-| triode_i10u6_w4 | triode | 10.6 | 4.0/1.0 | 43.94 | 0.571 | 0.535 | ff_5.5V_-40C | 1.949 | ss_3.0V_125C | 0.759 | ff_5.5V_125C | 2799 | ff_5.5V_-40C at 0.5x | 673 | ss_3.0V_125C at 2x | 0.953 | ff_5.5V_-40C | 1.02 | ff_5.5V_-40C | 2.77 | 2.94 | 36 (seed 2, pair 16) | 84.7 | 167.7 | 301.4 | 5 | no |
-| triode_i10u6_w3 | triode | 10.6 | 3.0/1.0 | 43.92 | 0.571 | 0.536 | ff_5.5V_-40C | 1.961 | ss_3.0V_125C | 0.901 | ff_5.5V_125C | 3282 | ss_3.0V_125C at 1x | 152 | ff_3.0V_125C at 2x | 0.954 | ff_5.5V_-40C | 1.02 | ff_5.5V_-40C | 2.76 | 2.90 | 36 (seed 2, pair 16) | 84.7 | 167.7 | 301.4 | 5 | no |
-| triode_i10u6_w5 | triode | 10.6 | 5.0/1.0 | 43.96 | 0.571 | 0.533 | ff_5.5V_-40C | 1.944 | ss_3.0V_125C | 0.715 | ff_3.0V_125C | 2330 | ff_5.5V_125C at 0.5x | 1363 | ss_3.0V_125C at 2x | 0.952 | ff_5.5V_-40C | 1.01 | ff_5.5V_-40C | 2.77 | 2.95 | 36 (seed 2, pair 16) | 84.7 | 167.8 | 301.5 | 4 | no |
-| triode_i12u0_w4 | triode | 12.0 | 4.0/1.0 | 49.69 | 0.570 | 0.535 | ff_5.5V_-40C | 1.950 | ss_3.0V_125C | 0.811 | ff_5.5V_125C | 3081 | ff_5.5V_-40C at 0.5x | 343 | ss_3.0V_125C at 2x | 0.952 | ff_5.5V_-40C | 1.02 | ff_5.5V_-40C | 2.62 | 2.76 | 36 (seed 2, pair 16) | 95.9 | 190.0 | 340.0 | 6 | no |
-| triode_i12u0_w3 | triode | 12.0 | 3.0/1.0 | 49.67 | 0.570 | 0.536 | ff_5.5V_-40C | 1.963 | ss_3.0V_125C | 1.020 | ff_5.5V_125C | 3081 | ss_3.0V_125C at 1x | 97 | ff_3.0V_125C at 2x | 0.953 | ff_5.5V_-40C | 1.02 | ff_5.5V_-40C | 2.61 | 2.72 | 36 (seed 2, pair 16) | 95.9 | 190.0 | 340.0 | 6 | no |
-| triode_i12u0_w5 | triode | 12.0 | 5.0/1.0 | 49.71 | 0.570 | 0.533 | ff_5.5V_-40C | 1.942 | ss_3.0V_125C | 0.736 | ff_3.0V_125C | 2628 | ff_5.5V_125C at 0.5x | 1054 | ss_3.0V_125C at 2x | 0.951 | ff_5.5V_-40C | 1.02 | ff_5.5V_-40C | 2.63 | 2.78 | 36 (seed 2, pair 16) | 95.9 | 190.1 | 340.1 | 5 | no |
+| candidate | stage | current per side (uA) | Itune (uA) | mirror W/L, PMOS and NMOS (um) | tops PMOS, NMOS | gm at 1x (uS) | alpha | Itune least | at | Itune greatest | at | worst lag (deg) | at | least gm/go 0.5x, 1x | at | least gm/go 2x | at | least peak ratio | at | worst fundamental (dB) | at | worst flatness (%) | at | sigma gm1/gm2 (%) | worst Qd error (%) | sample | sigma VOUT offset (mV) | OTA3 mirror L (um) | OTA at 1x (uA) | OTA at 2x (uA) | section at 2x (uA) | bars missed | passes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| d150_i12u0_w5_l1_t2u5 | doublet | 12.0 | 5.000 | 5.0/1.0, 5.0/1.0 | 2.5, 6.0 | 37.96 | 0.622 | 0.671 | ff_5.5V_-40C | 1.728 | ss_3.0V_125C | 0.294 | ff_3.0V_125C | 956 | ff_3.0V_125C at 0.5x | 706 | ff_3.0V_125C at 2x | 1.245 | ff_3.0V_-40C at +sigma | +1.21 | ff_5.5V_-40C | 7.30 | ff_5.5V_-40C | 2.25 | 2.10 | 25 (seed 2, pair 5) | 104.1 | 4 | 76.2 | 150.5 | 315.6 | 5 | no |
+| d150_i12u0_w5_l1_t3 | doublet | 12.0 | 5.000 | 5.0/1.0, 5.0/1.0 | 3.0, 6.0 | 37.88 | 0.624 | 0.679 | ff_3.0V_-40C | 1.732 | ss_5.5V_125C | 0.247 | ff_3.0V_125C | 1513 | ff_3.0V_125C at 1x | 855 | ff_3.0V_125C at 2x | 1.225 | ff_3.0V_-40C at +sigma | +1.23 | ff_5.5V_-40C | 7.25 | ff_5.5V_-40C | 1.96 | 1.85 | 35 (seed 2, pair 15) | 110.9 | 4 | 76.2 | 150.5 | 315.5 | 5 | no |
+| d150_i12u0_w7u5_l1u5_t2u5 | doublet | 12.0 | 5.000 | 7.5/1.5, 7.5/1.5 | 2.5, 6.0 | 37.96 | 0.622 | 0.671 | ff_5.5V_-40C | 1.731 | ss_5.5V_125C | 0.669 | ff_3.0V_125C | 1091 | ff_3.0V_125C at 0.5x | 1017 | ff_3.0V_125C at 2x | 1.364 | ff_3.0V_-40C at +sigma | +1.21 | ff_5.5V_-40C | 7.28 | ff_5.5V_-40C | 1.72 | 1.71 | 25 (seed 2, pair 5) | 72.8 | 4 | 76.3 | 150.5 | 315.6 | 4 | no |
+| d150_i12u0_w7u5_l1u5_t3 | doublet | 12.0 | 5.000 | 7.5/1.5, 7.5/1.5 | 3.0, 6.0 | 37.87 | 0.624 | 0.678 | ff_3.0V_-40C | 1.735 | ss_5.5V_125C | 0.594 | ff_3.0V_125C | 1941 | ff_3.0V_125C at 0.5x | 1388 | ff_3.0V_125C at 2x | 1.353 | ff_3.0V_-40C at +sigma | +1.24 | ff_5.5V_-40C at -sigma | 7.28 | ff_5.5V_-40C | 1.71 | 1.69 | 7 (seed 1, pair 7) | 77.2 | 4 | 76.2 | 150.5 | 315.6 | 4 | no |
+| d150_i12u0_w6_l2_t2u5 | doublet | 12.0 | 5.000 | 6.0/2.0, 6.0/2.0 | 2.5, 6.0 | 37.83 | 0.625 | 0.678 | ff_3.0V_-40C | 1.737 | ss_5.5V_125C | 0.953 | ff_3.0V_125C | 3463 | ff_3.0V_125C at 0.5x | 1077 | ss_3.0V_125C at 2x | 1.414 | ff_3.0V_-40C at +sigma | +1.22 | ff_5.5V_-40C at -sigma | 6.89 | ff_5.5V_-40C | 1.64 | 1.67 | 7 (seed 1, pair 7) | 60.3 | 4 | 76.2 | 150.4 | 315.5 | 2 | no |
+| d150_i12u0_w6_l2_t3 | doublet | 12.0 | 5.000 | 6.0/2.0, 6.0/2.0 | 3.0, 6.0 | 37.82 | 0.625 | 0.678 | ff_3.0V_-40C | 1.739 | ss_5.5V_125C | 0.930 | ff_3.0V_125C | 4989 | ff_3.0V_125C at 1x | 315 | ss_3.0V_125C at 2x | 1.412 | ff_3.0V_-40C at +sigma | +1.21 | ff_5.5V_-40C at -sigma | 6.64 | ff_5.5V_-40C | 1.76 | 1.82 | 7 (seed 1, pair 7) | 61.2 | 4 | 76.2 | 150.4 | 315.5 | 3 | no |
+| d150_i12u0_w8_l2_t2u5 | doublet | 12.0 | 5.000 | 8.0/2.0, 8.0/2.0 | 2.5, 6.0 | 37.88 | 0.623 | 0.678 | ff_3.0V_-40C | 1.736 | ss_5.5V_125C | 1.045 | ff_3.0V_125C | 1862 | ff_3.0V_125C at 0.5x | 1586 | ff_3.0V_125C at 2x | 1.419 | ff_3.0V_-40C at +sigma | +1.23 | ff_5.5V_-40C at -sigma | 7.20 | ff_5.5V_-40C | 1.50 | 1.38 | 25 (seed 2, pair 5) | 58.6 | 4 | 76.3 | 150.5 | 315.6 | 4 | no |
+| d150_i12u0_w8_l2_t3 | doublet | 12.0 | 5.000 | 8.0/2.0, 8.0/2.0 | 3.0, 6.0 | 37.83 | 0.625 | 0.678 | ff_3.0V_-40C | 1.738 | ss_5.5V_125C | 0.988 | ff_3.0V_125C | 3547 | ff_3.0V_125C at 0.5x | 1657 | ss_3.0V_125C at 2x | 1.415 | ff_3.0V_-40C at +sigma | +1.23 | ff_5.5V_-40C at -sigma | 6.94 | ff_5.5V_-40C | 1.67 | 1.72 | 7 (seed 1, pair 7) | 60.4 | 4 | 76.3 | 150.5 | 315.6 | 2 | no |
+| d160_i12u0_w5_l1_t2u5 | doublet | 12.0 | 5.000 | 5.0/1.0, 5.0/1.0 | 2.5, 6.0 | 40.45 | 0.620 | 0.672 | ff_5.5V_-40C | 1.733 | ss_3.0V_125C | 0.319 | ff_3.0V_125C | 1015 | ff_3.0V_125C at 0.5x | 747 | ff_3.0V_125C at 2x | 1.168 | ff_3.0V_-40C at +sigma | +1.08 | ff_5.5V_-40C | 6.52 | ff_5.5V_-40C | 2.24 | 2.07 | 25 (seed 2, pair 5) | 100.3 | 4 | 76.2 | 150.5 | 315.6 | 5 | no |
+| d160_i12u0_w5_l1_t3 | doublet | 12.0 | 5.000 | 5.0/1.0, 5.0/1.0 | 3.0, 6.0 | 40.36 | 0.622 | 0.680 | ff_3.0V_-40C | 1.735 | ss_5.5V_125C | 0.272 | ff_3.0V_125C | 1605 | ff_3.0V_125C at 1x | 906 | ff_3.0V_125C at 2x | 1.149 | ff_3.0V_-40C at +sigma | +1.10 | ff_5.5V_-40C | 6.51 | ff_5.5V_-40C | 1.94 | 1.84 | 35 (seed 2, pair 15) | 106.8 | 4 | 76.2 | 150.5 | 315.6 | 5 | no |
+| d160_i12u0_w7u5_l1u5_t2u5 | doublet | 12.0 | 5.000 | 7.5/1.5, 7.5/1.5 | 2.5, 6.0 | 40.45 | 0.620 | 0.672 | ff_5.5V_-40C | 1.734 | ss_5.5V_125C | 0.694 | ff_3.0V_125C | 1158 | ff_3.0V_125C at 0.5x | 1077 | ff_3.0V_125C at 2x | 1.281 | ff_3.0V_-40C at +sigma | +1.07 | ff_5.5V_-40C | 6.49 | ff_5.5V_-40C | 1.70 | 1.68 | 25 (seed 2, pair 5) | 70.1 | 4 | 76.3 | 150.5 | 315.6 | 4 | no |
+| d160_i12u0_w7u5_l1u5_t3 | doublet | 12.0 | 5.000 | 7.5/1.5, 7.5/1.5 | 3.0, 6.0 | 40.35 | 0.622 | 0.679 | ff_3.0V_-40C | 1.738 | ss_5.5V_125C | 0.619 | ff_3.0V_125C | 2060 | ff_3.0V_125C at 0.5x | 1470 | ff_3.0V_125C at 2x | 1.271 | ff_3.0V_-40C at +sigma | +1.11 | ff_5.5V_-40C | 6.54 | ff_5.5V_-40C | 1.69 | 1.67 | 7 (seed 1, pair 7) | 74.3 | 4 | 76.2 | 150.5 | 315.6 | 3 | no |
+| d160_i12u0_w6_l2_t2u5 | doublet | 12.0 | 5.000 | 6.0/2.0, 6.0/2.0 | 2.5, 6.0 | 40.31 | 0.623 | 0.679 | ff_3.0V_-40C | 1.741 | ss_5.5V_125C | 0.979 | ff_3.0V_125C | 3676 | ff_3.0V_125C at 0.5x | 1144 | ss_3.0V_125C at 2x | 1.330 | ff_3.0V_-40C at +sigma | +1.09 | ff_5.5V_-40C | 6.16 | ff_5.5V_-40C | 1.62 | 1.65 | 7 (seed 1, pair 7) | 58.1 | 4 | 76.2 | 150.4 | 315.5 | 3 | no |
+| d160_i12u0_w6_l2_t3 | doublet | 12.0 | 5.000 | 6.0/2.0, 6.0/2.0 | 3.0, 6.0 | 40.29 | 0.624 | 0.679 | ff_3.0V_-40C | 1.742 | ss_5.5V_125C | 0.956 | ff_3.0V_125C | 5293 | ff_3.0V_125C at 1x | 335 | ss_3.0V_125C at 2x | 1.327 | ff_3.0V_-40C at +sigma | +1.07 | ff_5.5V_-40C | 5.89 | ff_5.5V_-40C | 1.74 | 1.80 | 7 (seed 1, pair 7) | 59.0 | 4 | 76.2 | 150.4 | 315.5 | 4 | no |
+| d160_i12u0_w8_l2_t2u5 | doublet | 12.0 | 5.000 | 8.0/2.0, 8.0/2.0 | 2.5, 6.0 | 40.36 | 0.622 | 0.679 | ff_3.0V_-40C | 1.739 | ss_5.5V_125C | 1.071 | ff_3.0V_125C | 1976 | ff_3.0V_125C at 0.5x | 1680 | ff_3.0V_125C at 2x | 1.334 | ff_3.0V_-40C at +sigma | +1.09 | ff_5.5V_-40C | 6.45 | ff_5.5V_-40C | 1.48 | 1.35 | 25 (seed 2, pair 5) | 56.4 | 4 | 76.3 | 150.5 | 315.6 | 5 | no |
+| d160_i12u0_w8_l2_t3 | doublet | 12.0 | 5.000 | 8.0/2.0, 8.0/2.0 | 3.0, 6.0 | 40.31 | 0.623 | 0.679 | ff_3.0V_-40C | 1.741 | ss_5.5V_125C | 1.013 | ff_3.0V_125C | 3764 | ff_3.0V_125C at 0.5x | 1760 | ss_3.0V_125C at 2x | 1.330 | ff_3.0V_-40C at +sigma | +1.10 | ff_5.5V_-40C | 6.20 | ff_5.5V_-40C | 1.65 | 1.70 | 7 (seed 1, pair 7) | 58.2 | 4 | 76.3 | 150.5 | 315.6 | 4 | no |
+| d173_i12u0_w5_l1_t2u5 | doublet | 12.0 | 5.000 | 5.0/1.0, 5.0/1.0 | 2.5, 6.0 | 43.61 | 0.619 | 0.673 | ff_5.5V_-40C | 1.739 | ss_3.0V_125C | 0.349 | ff_3.0V_125C | 1090 | ff_3.0V_125C at 0.5x | 801 | ff_3.0V_125C at 2x | 1.083 | ff_3.0V_-40C at +sigma | +0.90 | ff_5.5V_-40C | 5.52 | ff_5.5V_-40C | 2.22 | 2.03 | 25 (seed 2, pair 5) | 95.8 | 4 | 76.2 | 150.5 | 315.6 | 4 | no |
+| d173_i12u0_w5_l1_t3 | doublet | 12.0 | 5.000 | 5.0/1.0, 5.0/1.0 | 3.0, 6.0 | 43.52 | 0.620 | 0.681 | ff_5.5V_-40C | 1.738 | ss_5.5V_125C | 0.302 | ff_3.0V_125C | 1723 | ff_3.0V_125C at 1x | 970 | ff_3.0V_125C at 2x | 1.065 | ff_3.0V_-40C at +sigma | +0.93 | ff_5.5V_-40C | 5.56 | ff_5.5V_-40C | 1.92 | 1.82 | 35 (seed 2, pair 15) | 102.0 | 4 | 76.2 | 150.5 | 315.6 | 4 | no |
+| d173_i12u0_w7u5_l1u5_t2u5 | doublet | 12.0 | 5.000 | 7.5/1.5, 7.5/1.5 | 2.5, 6.0 | 43.61 | 0.619 | 0.672 | ff_5.5V_-40C | 1.740 | ss_3.0V_125C | 0.725 | ff_3.0V_125C | 1243 | ff_3.0V_125C at 0.5x | 1154 | ff_3.0V_125C at 2x | 1.189 | ff_3.0V_-40C at +sigma | +0.90 | ff_5.5V_-40C | 5.49 | ff_5.5V_-40C | 1.68 | 1.64 | 25 (seed 2, pair 5) | 66.9 | 4 | 76.3 | 150.5 | 315.6 | 3 | no |
+| d173_i12u0_w7u5_l1u5_t3 | doublet | 12.0 | 5.000 | 7.5/1.5, 7.5/1.5 | 3.0, 6.0 | 43.50 | 0.620 | 0.681 | ff_3.0V_-40C | 1.742 | ss_5.5V_125C | 0.650 | ff_3.0V_125C | 2211 | ff_3.0V_125C at 0.5x | 1575 | ff_3.0V_125C at 2x | 1.179 | ff_3.0V_-40C at +sigma | +0.94 | ff_5.5V_-40C | 5.60 | ff_5.5V_-40C | 1.67 | 1.65 | 7 (seed 1, pair 7) | 71.0 | 4 | 76.3 | 150.5 | 315.6 | 2 | no |
+| d173_i12u0_w6_l2_t2u5 | doublet | 12.0 | 5.000 | 6.0/2.0, 6.0/2.0 | 2.5, 6.0 | 43.46 | 0.621 | 0.680 | ff_3.0V_-40C | 1.745 | ss_5.5V_125C | 1.009 | ff_3.0V_125C | 3946 | ff_3.0V_125C at 0.5x | 1229 | ss_3.0V_125C at 2x | 1.235 | ff_3.0V_-40C at +sigma | +0.92 | ff_5.5V_-40C | 5.21 | ff_5.5V_-40C | 1.60 | 1.63 | 7 (seed 1, pair 7) | 55.4 | 4 | 76.2 | 150.5 | 315.5 | 3 | no |
+| d173_i12u0_w6_l2_t3 | doublet | 12.0 | 5.000 | 6.0/2.0, 6.0/2.0 | 3.0, 6.0 | 43.44 | 0.622 | 0.680 | ff_3.0V_-40C | 1.746 | ss_5.5V_125C | 0.986 | ff_3.0V_125C | 5681 | ff_3.0V_125C at 1x | 360 | ss_3.0V_125C at 2x | 1.233 | ff_3.0V_-40C at +sigma | +0.91 | ff_5.5V_-40C | 4.94 | ff_5.5V_-40C | 1.72 | 1.78 | 7 (seed 1, pair 7) | 56.3 | 4 | 76.2 | 150.5 | 315.5 | 3 | no |
+| d173_i12u0_w8_l2_t2u5 | doublet | 12.0 | 5.000 | 8.0/2.0, 8.0/2.0 | 2.5, 6.0 | 43.51 | 0.620 | 0.680 | ff_5.5V_-40C | 1.743 | ss_5.5V_125C | 1.101 | ff_3.0V_125C | 2122 | ff_3.0V_125C at 0.5x | 1800 | ff_3.0V_125C at 2x | 1.239 | ff_3.0V_-40C at +sigma | +0.92 | ff_5.5V_-40C | 5.48 | ff_5.5V_-40C | 1.46 | 1.32 | 26 (seed 2, pair 6) | 53.9 | 4 | 76.3 | 150.5 | 315.6 | 3 | no |
+| d173_i12u0_w8_l2_t3 | doublet | 12.0 | 5.000 | 8.0/2.0, 8.0/2.0 | 3.0, 6.0 | 43.46 | 0.622 | 0.680 | ff_3.0V_-40C | 1.745 | ss_5.5V_125C | 1.044 | ff_3.0V_125C | 4041 | ff_3.0V_125C at 0.5x | 1892 | ss_3.0V_125C at 2x | 1.236 | ff_3.0V_-40C at +sigma | +0.93 | ff_5.5V_-40C | 5.26 | ff_5.5V_-40C | 1.63 | 1.68 | 7 (seed 1, pair 7) | 55.6 | 4 | 76.3 | 150.5 | 315.6 | 3 | no |
+| t450_i12u0_w5_l1_t2u5 | triplet | 12.0 | 5.000 | 5.0/1.0, 5.0/1.0 | 2.5, 6.0 | 57.85 | 0.728 | 0.752 | ff_5.5V_-40C | 1.482 | ss_3.0V_125C | 0.779 | ff_3.0V_125C | 1374 | ff_3.0V_125C at 0.5x | 1171 | ff_3.0V_125C at 2x | 0.911 | ff_5.5V_-40C at +sigma | +2.02 | ff_5.5V_-40C | 44.63 | ff_5.5V_-40C | 2.22 | 2.85 | 7 (seed 1, pair 7) | 75.3 | 3 | 75.6 | 149.3 | 313.4 | 5 | no |
+| t450_i12u0_w5_l1_t3 | triplet | 12.0 | 5.000 | 5.0/1.0, 5.0/1.0 | 3.0, 6.0 | 57.72 | 0.730 | 0.759 | ff_5.5V_-40C | 1.479 | ss_3.0V_125C | 0.724 | ss_3.0V_125C | 2194 | ff_3.0V_125C at 0.5x | 1414 | ff_3.0V_125C at 2x | 0.900 | ff_3.0V_-40C at +sigma | +2.08 | ff_5.5V_-40C | 45.00 | ff_5.5V_-40C | 1.98 | 2.49 | 7 (seed 1, pair 7) | 79.6 | 3 | 75.6 | 149.3 | 313.4 | 4 | no |
+| t450_i12u0_w7u5_l1u5_t2u5 | triplet | 12.0 | 5.000 | 7.5/1.5, 7.5/1.5 | 2.5, 6.0 | 57.84 | 0.728 | 0.752 | ff_5.5V_-40C | 1.482 | ss_3.0V_125C | 1.151 | ff_3.0V_125C | 1571 | ff_3.0V_125C at 0.5x | 1696 | ff_3.0V_125C at 2x | 1.015 | ff_5.5V_-40C at +sigma | +2.02 | ff_5.5V_-40C | 44.59 | ff_5.5V_-40C | 1.65 | 1.93 | 7 (seed 1, pair 7) | 52.7 | 3 | 75.7 | 149.4 | 313.4 | 6 | no |
+| t450_i12u0_w7u5_l1u5_t3 | triplet | 12.0 | 5.000 | 7.5/1.5, 7.5/1.5 | 3.0, 6.0 | 57.70 | 0.730 | 0.760 | ff_5.5V_-40C | 1.478 | ss_3.0V_125C | 1.071 | ss_3.0V_125C | 2796 | ff_3.0V_125C at 0.5x | 2299 | ff_3.0V_125C at 2x | 1.011 | ff_3.0V_-40C at +sigma | +2.09 | ff_5.5V_-40C | 45.14 | ff_5.5V_-40C | 1.71 | 1.65 | 26 (seed 2, pair 6) | 55.5 | 3 | 75.6 | 149.3 | 313.4 | 5 | no |
+| t450_i12u0_w6_l2_t2u5 | triplet | 12.0 | 5.000 | 6.0/2.0, 6.0/2.0 | 2.5, 6.0 | 57.62 | 0.731 | 0.766 | ff_5.5V_-40C | 1.479 | ss_3.0V_125C | 1.486 | ss_3.0V_125C | 4987 | ff_3.0V_125C at 0.5x | 1879 | ss_3.0V_125C at 2x | 1.060 | ff_3.0V_-40C at +sigma | +2.08 | ff_5.5V_-40C | 44.61 | ff_5.5V_-40C | 1.63 | 1.49 | 26 (seed 2, pair 6) | 43.8 | 3 | 75.6 | 149.3 | 313.3 | 4 | no |
+| t450_i12u0_w6_l2_t3 | triplet | 12.0 | 5.000 | 6.0/2.0, 6.0/2.0 | 3.0, 6.0 | 57.60 | 0.732 | 0.768 | ff_5.5V_-40C | 1.479 | ss_3.0V_125C | 1.464 | ss_3.0V_125C | 7630 | ff_3.0V_125C at 1x | 542 | ss_3.0V_125C at 2x | 1.059 | ff_3.0V_-40C at +sigma | +2.08 | ff_5.5V_-40C | 44.15 | ff_5.5V_-40C | 1.75 | 1.55 | 9 (seed 1, pair 9) | 44.3 | 3 | 75.6 | 149.3 | 313.3 | 5 | no |
+| t450_i12u0_w8_l2_t2u5 | triplet | 12.0 | 5.000 | 8.0/2.0, 8.0/2.0 | 2.5, 6.0 | 57.70 | 0.730 | 0.759 | ff_5.5V_-40C | 1.480 | ss_3.0V_125C | 1.541 | ff_3.0V_125C | 2687 | ff_3.0V_125C at 0.5x | 2640 | ff_3.0V_125C at 2x | 1.064 | ff_3.0V_-40C at +sigma | +2.06 | ff_5.5V_-40C | 44.87 | ff_5.5V_-40C | 1.47 | 1.44 | 26 (seed 2, pair 6) | 42.6 | 3 | 75.7 | 149.4 | 313.4 | 4 | no |
+| t450_i12u0_w8_l2_t3 | triplet | 12.0 | 5.000 | 8.0/2.0, 8.0/2.0 | 3.0, 6.0 | 57.63 | 0.731 | 0.765 | ff_5.5V_-40C | 1.478 | ss_3.0V_125C | 1.490 | ss_3.0V_125C | 5103 | ff_3.0V_125C at 0.5x | 2892 | ss_3.0V_125C at 2x | 1.061 | ff_3.0V_-40C at +sigma | +2.10 | ff_5.5V_-40C | 44.70 | ff_5.5V_-40C | 1.66 | 1.50 | 26 (seed 2, pair 6) | 43.8 | 3 | 75.7 | 149.4 | 313.4 | 4 | no |
 
-No candidate meets every bar. Closest: triplet_i12u0_w5, with the fewest missed bars and then the smallest worst shortfall: gm/go at 0.5x and 1x 1876 at ff_5.5V_-40C at 0.5x (1 of 24 points), bar at least 2000.
+No candidate meets every bar. Closest: d150_i12u0_w6_l2_t2u5, with the fewest missed bars and then the smallest worst shortfall: fundamental +1.22 dB at ff_5.5V_-40C at -sigma (6 of 12 points), bar -1.00 dB to +1.00 dB; sigma of the VOUT offset 60.3 mV at tt_3.3V_27C, bar at most 45.0 mV.
 
 Why the others lost
 
 | candidate | reason |
 |---|---|
-| plain_i9u2_w4 | peak ratio 0.292 at ff_5.5V_-40C (4 of 4 points), bar at least 1.400; compression 8.91 dB at ff_5.5V_-40C (4 of 4 points), bar at most 1.00 dB |
-| plain_i9u2_w3 | peak ratio 0.292 at ff_5.5V_-40C (4 of 4 points), bar at least 1.400; compression 8.91 dB at ff_5.5V_-40C (4 of 4 points), bar at most 1.00 dB |
-| plain_i9u2_w5 | peak ratio 0.292 at ff_5.5V_-40C (4 of 4 points), bar at least 1.400; compression 8.91 dB at ff_3.0V_-40C (4 of 4 points), bar at most 1.00 dB |
-| plain_i10u6_w4 | peak ratio 0.291 at ff_5.5V_-40C (4 of 4 points), bar at least 1.400; compression 8.91 dB at ff_5.5V_-40C (4 of 4 points), bar at most 1.00 dB |
-| plain_i10u6_w3 | peak ratio 0.291 at ff_5.5V_-40C (4 of 4 points), bar at least 1.400; compression 8.92 dB at ff_5.5V_-40C (4 of 4 points), bar at most 1.00 dB; gm/go at 2x 642 at tt_3.0V_125C at 2x (3 of 12 points), bar at least 1000 |
-| plain_i10u6_w5 | peak ratio 0.291 at ff_5.5V_-40C (4 of 4 points), bar at least 1.400; compression 8.91 dB at ff_3.0V_-40C (4 of 4 points), bar at most 1.00 dB |
-| plain_i12u0_w4 | peak ratio 0.291 at ff_5.5V_-40C (4 of 4 points), bar at least 1.400; compression 8.92 dB at ff_5.5V_-40C (4 of 4 points), bar at most 1.00 dB |
-| plain_i12u0_w3 | peak ratio 0.291 at ff_5.5V_-40C (4 of 4 points), bar at least 1.400; compression 8.92 dB at ff_5.5V_-40C (4 of 4 points), bar at most 1.00 dB; lag at 1 MHz 1.111 deg at ff_5.5V_125C (6 of 12 points), bar at most 1.000 deg; gm/go at 2x 407 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000 |
-| plain_i12u0_w5 | peak ratio 0.291 at ff_5.5V_-40C (4 of 4 points), bar at least 1.400; compression 8.91 dB at ff_5.5V_-40C (4 of 4 points), bar at most 1.00 dB |
-| doublet_n20_i9u2_w4 | peak ratio 1.062 at ff_3.0V_-40C (3 of 4 points), bar at least 1.400; sigma of gm1/gm2 2.84 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n20_i9u2_w3 | peak ratio 1.061 at ff_3.0V_-40C (3 of 4 points), bar at least 1.400; gm/go at 2x 499 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.82 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n20_i9u2_w5 | peak ratio 1.062 at ff_3.0V_-40C (3 of 4 points), bar at least 1.400; gm/go at 0.5x and 1x 1915 at ff_5.5V_-40C at 0.5x (1 of 24 points), bar at least 2000; sigma of gm1/gm2 2.82 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n20_i10u6_w4 | peak ratio 1.032 at ff_3.0V_-40C (3 of 4 points), bar at least 1.400; sigma of gm1/gm2 2.65 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n20_i10u6_w3 | peak ratio 1.031 at ff_3.0V_-40C (3 of 4 points), bar at least 1.400; gm/go at 2x 244 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.63 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n20_i10u6_w5 | peak ratio 1.032 at ff_3.0V_-40C (3 of 4 points), bar at least 1.400; sigma of gm1/gm2 2.65 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n20_i12u0_w4 | peak ratio 1.027 at ff_3.0V_-40C (3 of 4 points), bar at least 1.400; gm/go at 2x 581 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000 |
-| doublet_n20_i12u0_w3 | peak ratio 1.027 at ff_3.0V_-40C (3 of 4 points), bar at least 1.400; gm/go at 2x 155 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000 |
-| doublet_n20_i12u0_w5 | peak ratio 1.027 at ff_3.0V_-40C (3 of 4 points), bar at least 1.400 |
-| doublet_n12_i9u2_w4 | gm/go at 0.5x and 1x 1370 at ff_5.5V_-40C at 0.5x (7 of 24 points), bar at least 2000; sigma of gm1/gm2 2.94 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n12_i9u2_w3 | gm/go at 0.5x and 1x 1625 at ff_5.5V_-40C at 0.5x (2 of 24 points), bar at least 2000; gm/go at 2x 309 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.93 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n12_i9u2_w5 | gm/go at 0.5x and 1x 1199 at ff_5.5V_-40C at 0.5x (8 of 24 points), bar at least 2000; sigma of gm1/gm2 2.92 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n12_i10u6_w4 | gm/go at 0.5x and 1x 1528 at ff_5.5V_-40C at 0.5x (4 of 24 points), bar at least 2000; gm/go at 2x 713 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.76 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n12_i10u6_w3 | gm/go at 0.5x and 1x 1828 at ff_5.5V_-40C at 0.5x (1 of 24 points), bar at least 2000; gm/go at 2x 153 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.74 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n12_i10u6_w5 | gm/go at 0.5x and 1x 1336 at ff_5.5V_-40C at 0.5x (7 of 24 points), bar at least 2000; sigma of gm1/gm2 2.76 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n12_i12u0_w4 | gm/go at 0.5x and 1x 1643 at ff_5.5V_-40C at 0.5x (2 of 24 points), bar at least 2000; gm/go at 2x 365 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.61 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n12_i12u0_w3 | gm/go at 0.5x and 1x 1983 at ff_5.5V_-40C at 0.5x (1 of 24 points), bar at least 2000; gm/go at 2x 98 at ff_3.0V_125C at 2x (4 of 12 points), bar at least 1000; sigma of gm1/gm2 2.60 % at tt_3.3V_27C, bar at most 2.60 % |
-| doublet_n12_i12u0_w5 | gm/go at 0.5x and 1x 1433 at ff_5.5V_-40C at 0.5x (4 of 24 points), bar at least 2000; sigma of gm1/gm2 2.62 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_i9u2_w4 | gm/go at 0.5x and 1x 1776 at ff_5.5V_-40C at 0.5x (3 of 24 points), bar at least 2000; sigma of gm1/gm2 2.84 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_i9u2_w3 | gm/go at 2x 327 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.81 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_i9u2_w5 | gm/go at 0.5x and 1x 1558 at ff_5.5V_-40C at 0.5x (7 of 24 points), bar at least 2000; sigma of gm1/gm2 2.84 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_i10u6_w4 | gm/go at 0.5x and 1x 1976 at ff_5.5V_-40C at 0.5x (1 of 24 points), bar at least 2000; gm/go at 2x 751 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.63 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_i10u6_w3 | lag at 1 MHz 1.032 deg at ff_3.0V_125C (3 of 12 points), bar at most 1.000 deg; gm/go at 2x 160 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.61 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_i10u6_w5 | gm/go at 0.5x and 1x 1728 at ff_5.5V_-40C at 0.5x (3 of 24 points), bar at least 2000; sigma of gm1/gm2 2.65 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_i12u0_w4 | gm/go at 2x 379 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000 |
-| triplet_i12u0_w3 | lag at 1 MHz 1.148 deg at ff_3.0V_125C (6 of 12 points), bar at most 1.000 deg; gm/go at 2x 102 at ff_3.0V_125C at 2x (4 of 12 points), bar at least 1000 |
-| triplet_c3_i9u2_w4 | gm/go at 0.5x and 1x 1689 at ff_5.5V_-40C at 0.5x (4 of 24 points), bar at least 2000; sigma of gm1/gm2 2.85 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_c3_i9u2_w3 | gm/go at 2x 319 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.83 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_c3_i9u2_w5 | gm/go at 0.5x and 1x 1480 at ff_5.5V_-40C at 0.5x (7 of 24 points), bar at least 2000; sigma of gm1/gm2 2.85 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_c3_i10u6_w4 | gm/go at 0.5x and 1x 1889 at ff_5.5V_-40C at 0.5x (1 of 24 points), bar at least 2000; gm/go at 2x 734 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.66 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_c3_i10u6_w3 | lag at 1 MHz 1.030 deg at ff_3.0V_125C (1 of 12 points), bar at most 1.000 deg; gm/go at 2x 158 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.64 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_c3_i10u6_w5 | gm/go at 0.5x and 1x 1652 at ff_5.5V_-40C at 0.5x (5 of 24 points), bar at least 2000; sigma of gm1/gm2 2.67 % at tt_3.3V_27C, bar at most 2.60 % |
-| triplet_c3_i12u0_w4 | gm/go at 2x 372 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000 |
-| triplet_c3_i12u0_w3 | lag at 1 MHz 1.148 deg at ff_3.0V_125C (6 of 12 points), bar at most 1.000 deg; gm/go at 2x 100 at ff_3.0V_125C at 2x (4 of 12 points), bar at least 1000 |
-| triplet_c3_i12u0_w5 | gm/go at 0.5x and 1x 1791 at ff_5.5V_-40C at 0.5x (2 of 24 points), bar at least 2000 |
-| triode_i9u2_w4 | peak ratio 0.949 at ff_5.5V_-40C (2 of 4 points), bar at least 1.400; compression 1.03 dB at ff_5.5V_-40C (1 of 4 points), bar at most 1.00 dB; needed Itune 1.955 x at ss_3.0V_125C (3 of 12 points), bar 0.550 x to 1.800 x; sigma of gm1/gm2 2.95 % at tt_3.3V_27C, bar at most 2.60 % |
-| triode_i9u2_w3 | peak ratio 0.950 at ff_5.5V_-40C (2 of 4 points), bar at least 1.400; compression 1.03 dB at ff_5.5V_-40C (1 of 4 points), bar at most 1.00 dB; needed Itune 1.965 x at ss_3.0V_125C (3 of 12 points), bar 0.550 x to 1.800 x; gm/go at 2x 295 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.94 % at tt_3.3V_27C, bar at most 2.60 % |
-| triode_i9u2_w5 | peak ratio 0.948 at ff_5.5V_-40C (2 of 4 points), bar at least 1.400; compression 1.02 dB at ff_5.5V_-40C (1 of 4 points), bar at most 1.00 dB; needed Itune 1.952 x at ss_3.0V_125C (3 of 12 points), bar 0.550 x to 1.800 x; sigma of gm1/gm2 2.94 % at tt_3.3V_27C, bar at most 2.60 % |
-| triode_i10u6_w4 | peak ratio 0.953 at ff_5.5V_-40C (2 of 4 points), bar at least 1.400; compression 1.02 dB at ff_5.5V_-40C (1 of 4 points), bar at most 1.00 dB; needed Itune 1.949 x at ss_3.0V_125C (3 of 12 points), bar 0.550 x to 1.800 x; gm/go at 2x 673 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.77 % at tt_3.3V_27C, bar at most 2.60 % |
-| triode_i10u6_w3 | peak ratio 0.954 at ff_5.5V_-40C (2 of 4 points), bar at least 1.400; compression 1.02 dB at ff_5.5V_-40C (1 of 4 points), bar at most 1.00 dB; needed Itune 1.961 x at ss_3.0V_125C (3 of 12 points), bar 0.550 x to 1.800 x; gm/go at 2x 152 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.76 % at tt_3.3V_27C, bar at most 2.60 % |
-| triode_i10u6_w5 | peak ratio 0.952 at ff_5.5V_-40C (2 of 4 points), bar at least 1.400; compression 1.01 dB at ff_5.5V_-40C (1 of 4 points), bar at most 1.00 dB; needed Itune 1.944 x at ss_3.0V_125C (3 of 12 points), bar 0.550 x to 1.800 x; sigma of gm1/gm2 2.77 % at tt_3.3V_27C, bar at most 2.60 % |
-| triode_i12u0_w4 | peak ratio 0.952 at ff_5.5V_-40C (2 of 4 points), bar at least 1.400; compression 1.02 dB at ff_5.5V_-40C (1 of 4 points), bar at most 1.00 dB; needed Itune 1.950 x at ss_3.0V_125C (3 of 12 points), bar 0.550 x to 1.800 x; gm/go at 2x 343 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of gm1/gm2 2.62 % at tt_3.3V_27C, bar at most 2.60 %; section supply estimate 340.0 uA at tt_3.3V_27C, bar at most 340.0 uA |
-| triode_i12u0_w3 | peak ratio 0.953 at ff_5.5V_-40C (2 of 4 points), bar at least 1.400; compression 1.02 dB at ff_5.5V_-40C (1 of 4 points), bar at most 1.00 dB; needed Itune 1.963 x at ss_3.0V_125C (3 of 12 points), bar 0.550 x to 1.800 x; lag at 1 MHz 1.020 deg at ff_5.5V_125C (1 of 12 points), bar at most 1.000 deg; gm/go at 2x 97 at ff_3.0V_125C at 2x (4 of 12 points), bar at least 1000; sigma of gm1/gm2 2.61 % at tt_3.3V_27C, bar at most 2.60 % |
-| triode_i12u0_w5 | peak ratio 0.951 at ff_5.5V_-40C (2 of 4 points), bar at least 1.400; compression 1.02 dB at ff_5.5V_-40C (1 of 4 points), bar at most 1.00 dB; needed Itune 1.942 x at ss_3.0V_125C (3 of 12 points), bar 0.550 x to 1.800 x; sigma of gm1/gm2 2.63 % at tt_3.3V_27C, bar at most 2.60 %; section supply estimate 340.1 uA at tt_3.3V_27C, bar at most 340.0 uA |
+| d150_i12u0_w5_l1_t2u5 | peak ratio 1.245 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.21 dB at ff_5.5V_-40C (5 of 12 points), bar -1.00 dB to +1.00 dB; gm/go at 0.5x and 1x 956 at ff_3.0V_125C at 0.5x (23 of 24 points), bar at least 2000; gm/go at 2x 706 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of the VOUT offset 104.1 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d150_i12u0_w5_l1_t3 | peak ratio 1.225 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.23 dB at ff_5.5V_-40C (5 of 12 points), bar -1.00 dB to +1.00 dB; gm/go at 0.5x and 1x 1513 at ff_3.0V_125C at 1x (7 of 24 points), bar at least 2000; gm/go at 2x 855 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of the VOUT offset 110.9 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d150_i12u0_w7u5_l1u5_t2u5 | peak ratio 1.364 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.21 dB at ff_5.5V_-40C (6 of 12 points), bar -1.00 dB to +1.00 dB; gm/go at 0.5x and 1x 1091 at ff_3.0V_125C at 0.5x (17 of 24 points), bar at least 2000; sigma of the VOUT offset 72.8 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d150_i12u0_w7u5_l1u5_t3 | peak ratio 1.353 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.24 dB at ff_5.5V_-40C at -sigma (6 of 12 points), bar -1.00 dB to +1.00 dB; gm/go at 0.5x and 1x 1941 at ff_3.0V_125C at 0.5x (1 of 24 points), bar at least 2000; sigma of the VOUT offset 77.2 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d150_i12u0_w6_l2_t3 | fundamental +1.21 dB at ff_5.5V_-40C at -sigma (6 of 12 points), bar -1.00 dB to +1.00 dB; gm/go at 2x 315 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of the VOUT offset 61.2 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d150_i12u0_w8_l2_t2u5 | fundamental +1.23 dB at ff_5.5V_-40C at -sigma (6 of 12 points), bar -1.00 dB to +1.00 dB; lag at 1 MHz 1.045 deg at ff_3.0V_125C (2 of 12 points), bar at most 1.000 deg; gm/go at 0.5x and 1x 1862 at ff_3.0V_125C at 0.5x (1 of 24 points), bar at least 2000; sigma of the VOUT offset 58.6 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d150_i12u0_w8_l2_t3 | fundamental +1.23 dB at ff_5.5V_-40C at -sigma (6 of 12 points), bar -1.00 dB to +1.00 dB; sigma of the VOUT offset 60.4 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d160_i12u0_w5_l1_t2u5 | peak ratio 1.168 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.08 dB at ff_5.5V_-40C (1 of 12 points), bar -1.00 dB to +1.00 dB; gm/go at 0.5x and 1x 1015 at ff_3.0V_125C at 0.5x (21 of 24 points), bar at least 2000; gm/go at 2x 747 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of the VOUT offset 100.3 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d160_i12u0_w5_l1_t3 | peak ratio 1.149 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.10 dB at ff_5.5V_-40C (1 of 12 points), bar -1.00 dB to +1.00 dB; gm/go at 0.5x and 1x 1605 at ff_3.0V_125C at 1x (7 of 24 points), bar at least 2000; gm/go at 2x 906 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of the VOUT offset 106.8 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d160_i12u0_w7u5_l1u5_t2u5 | peak ratio 1.281 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.07 dB at ff_5.5V_-40C (3 of 12 points), bar -1.00 dB to +1.00 dB; gm/go at 0.5x and 1x 1158 at ff_3.0V_125C at 0.5x (15 of 24 points), bar at least 2000; sigma of the VOUT offset 70.1 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d160_i12u0_w7u5_l1u5_t3 | peak ratio 1.271 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.11 dB at ff_5.5V_-40C (3 of 12 points), bar -1.00 dB to +1.00 dB; sigma of the VOUT offset 74.3 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d160_i12u0_w6_l2_t2u5 | peak ratio 1.330 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.09 dB at ff_5.5V_-40C (3 of 12 points), bar -1.00 dB to +1.00 dB; sigma of the VOUT offset 58.1 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d160_i12u0_w6_l2_t3 | peak ratio 1.327 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.07 dB at ff_5.5V_-40C (3 of 12 points), bar -1.00 dB to +1.00 dB; gm/go at 2x 335 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of the VOUT offset 59.0 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d160_i12u0_w8_l2_t2u5 | peak ratio 1.334 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.09 dB at ff_5.5V_-40C (3 of 12 points), bar -1.00 dB to +1.00 dB; lag at 1 MHz 1.071 deg at ff_3.0V_125C (4 of 12 points), bar at most 1.000 deg; gm/go at 0.5x and 1x 1976 at ff_3.0V_125C at 0.5x (1 of 24 points), bar at least 2000; sigma of the VOUT offset 56.4 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d160_i12u0_w8_l2_t3 | peak ratio 1.330 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; fundamental +1.10 dB at ff_5.5V_-40C (3 of 12 points), bar -1.00 dB to +1.00 dB; lag at 1 MHz 1.013 deg at ff_3.0V_125C (1 of 12 points), bar at most 1.000 deg; sigma of the VOUT offset 58.2 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d173_i12u0_w5_l1_t2u5 | peak ratio 1.083 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; gm/go at 0.5x and 1x 1090 at ff_3.0V_125C at 0.5x (20 of 24 points), bar at least 2000; gm/go at 2x 801 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of the VOUT offset 95.8 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d173_i12u0_w5_l1_t3 | peak ratio 1.065 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; gm/go at 0.5x and 1x 1723 at ff_3.0V_125C at 1x (5 of 24 points), bar at least 2000; gm/go at 2x 970 at ff_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of the VOUT offset 102.0 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d173_i12u0_w7u5_l1u5_t2u5 | peak ratio 1.189 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; gm/go at 0.5x and 1x 1243 at ff_3.0V_125C at 0.5x (13 of 24 points), bar at least 2000; sigma of the VOUT offset 66.9 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d173_i12u0_w7u5_l1u5_t3 | peak ratio 1.179 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; sigma of the VOUT offset 71.0 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d173_i12u0_w6_l2_t2u5 | peak ratio 1.235 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; lag at 1 MHz 1.009 deg at ff_3.0V_125C (1 of 12 points), bar at most 1.000 deg; sigma of the VOUT offset 55.4 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d173_i12u0_w6_l2_t3 | peak ratio 1.233 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; gm/go at 2x 360 at ss_3.0V_125C at 2x (3 of 12 points), bar at least 1000; sigma of the VOUT offset 56.3 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d173_i12u0_w8_l2_t2u5 | peak ratio 1.239 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; lag at 1 MHz 1.101 deg at ff_3.0V_125C (6 of 12 points), bar at most 1.000 deg; sigma of the VOUT offset 53.9 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| d173_i12u0_w8_l2_t3 | peak ratio 1.236 at ff_3.0V_-40C at +sigma (4 of 12 points), bar at least 1.400; lag at 1 MHz 1.044 deg at ff_3.0V_125C (4 of 12 points), bar at most 1.000 deg; sigma of the VOUT offset 55.6 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| t450_i12u0_w5_l1_t2u5 | peak ratio 0.911 at ff_5.5V_-40C at +sigma (8 of 12 points), bar at least 1.400; fundamental +2.02 dB at ff_5.5V_-40C (9 of 12 points), bar -1.00 dB to +1.00 dB; gm flatness to 0.1 V 44.63 % at ff_5.5V_-40C (3 of 4 points), bar at most 10.00 %; gm/go at 0.5x and 1x 1374 at ff_3.0V_125C at 0.5x (10 of 24 points), bar at least 2000; sigma of the VOUT offset 75.3 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| t450_i12u0_w5_l1_t3 | peak ratio 0.900 at ff_3.0V_-40C at +sigma (8 of 12 points), bar at least 1.400; fundamental +2.08 dB at ff_5.5V_-40C (9 of 12 points), bar -1.00 dB to +1.00 dB; gm flatness to 0.1 V 45.00 % at ff_5.5V_-40C (3 of 4 points), bar at most 10.00 %; sigma of the VOUT offset 79.6 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| t450_i12u0_w7u5_l1u5_t2u5 | peak ratio 1.015 at ff_5.5V_-40C at +sigma (8 of 12 points), bar at least 1.400; fundamental +2.02 dB at ff_5.5V_-40C (9 of 12 points), bar -1.00 dB to +1.00 dB; gm flatness to 0.1 V 44.59 % at ff_5.5V_-40C (3 of 4 points), bar at most 10.00 %; lag at 1 MHz 1.151 deg at ff_3.0V_125C (6 of 12 points), bar at most 1.000 deg; gm/go at 0.5x and 1x 1571 at ff_3.0V_125C at 0.5x (4 of 24 points), bar at least 2000; sigma of the VOUT offset 52.7 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| t450_i12u0_w7u5_l1u5_t3 | peak ratio 1.011 at ff_3.0V_-40C at +sigma (8 of 12 points), bar at least 1.400; fundamental +2.09 dB at ff_5.5V_-40C (9 of 12 points), bar -1.00 dB to +1.00 dB; gm flatness to 0.1 V 45.14 % at ff_5.5V_-40C (3 of 4 points), bar at most 10.00 %; lag at 1 MHz 1.071 deg at ss_3.0V_125C (4 of 12 points), bar at most 1.000 deg; sigma of the VOUT offset 55.5 mV at tt_3.3V_27C, bar at most 45.0 mV |
+| t450_i12u0_w6_l2_t2u5 | peak ratio 1.060 at ff_3.0V_-40C at +sigma (8 of 12 points), bar at least 1.400; fundamental +2.08 dB at ff_5.5V_-40C (9 of 12 points), bar -1.00 dB to +1.00 dB; gm flatness to 0.1 V 44.61 % at ff_5.5V_-40C (3 of 4 points), bar at most 10.00 %; lag at 1 MHz 1.486 deg at ss_3.0V_125C (6 of 12 points), bar at most 1.000 deg |
+| t450_i12u0_w6_l2_t3 | peak ratio 1.059 at ff_3.0V_-40C at +sigma (8 of 12 points), bar at least 1.400; fundamental +2.08 dB at ff_5.5V_-40C (9 of 12 points), bar -1.00 dB to +1.00 dB; gm flatness to 0.1 V 44.15 % at ff_5.5V_-40C (3 of 4 points), bar at most 10.00 %; lag at 1 MHz 1.464 deg at ss_3.0V_125C (6 of 12 points), bar at most 1.000 deg; gm/go at 2x 542 at ss_3.0V_125C at 2x (2 of 12 points), bar at least 1000 |
+| t450_i12u0_w8_l2_t2u5 | peak ratio 1.064 at ff_3.0V_-40C at +sigma (8 of 12 points), bar at least 1.400; fundamental +2.06 dB at ff_5.5V_-40C (9 of 12 points), bar -1.00 dB to +1.00 dB; gm flatness to 0.1 V 44.87 % at ff_5.5V_-40C (3 of 4 points), bar at most 10.00 %; lag at 1 MHz 1.541 deg at ff_3.0V_125C (8 of 12 points), bar at most 1.000 deg |
+| t450_i12u0_w8_l2_t3 | peak ratio 1.061 at ff_3.0V_-40C at +sigma (8 of 12 points), bar at least 1.400; fundamental +2.10 dB at ff_5.5V_-40C (9 of 12 points), bar -1.00 dB to +1.00 dB; gm flatness to 0.1 V 44.70 % at ff_5.5V_-40C (3 of 4 points), bar at most 10.00 %; lag at 1 MHz 1.490 deg at ss_3.0V_125C (6 of 12 points), bar at most 1.000 deg |
+
+Offset at VOUT per OTA3 mirror length (VOUT - VIN over 200 samples; the worst is the greatest magnitude of the first 40; * marks the length kept)
+
+| candidate | OTA3 mirror_n W x nf / L (um) | sigma (mV) | mean (mV) | worst of 40 (mV) | sample | sigma of OTA3 input (mV) | kept |
+|---|---|---|---|---|---|---|---|
+| d150_i12u0_w5_l1_t2u5 | 8.27 x 2 / 2.0 | 107.5 | 9.4 | 332.6 | 35 (seed 2, pair 15) | 118.8 |  |
+| d150_i12u0_w5_l1_t2u5 | 8.27 x 3 / 3.0 | 108.7 | 8.4 | -324.7 | 13 (seed 1, pair 13) | 120.1 |  |
+| d150_i12u0_w5_l1_t2u5 | 8.27 x 4 / 4.0 | 104.1 | 5.6 | 284.8 | 25 (seed 2, pair 5) | 115.6 | * |
+| d150_i12u0_w5_l1_t3 | 8.27 x 2 / 2.0 | 114.0 | 9.8 | 341.2 | 35 (seed 2, pair 15) | 125.4 |  |
+| d150_i12u0_w5_l1_t3 | 8.27 x 3 / 3.0 | 115.7 | 8.5 | -339.5 | 13 (seed 1, pair 13) | 127.1 |  |
+| d150_i12u0_w5_l1_t3 | 8.27 x 4 / 4.0 | 110.9 | 5.8 | 310.6 | 25 (seed 2, pair 5) | 122.4 | * |
+| d150_i12u0_w7u5_l1u5_t2u5 | 8.27 x 2 / 2.0 | 79.3 | 7.3 | 249.5 | 35 (seed 2, pair 15) | 86.2 |  |
+| d150_i12u0_w7u5_l1u5_t2u5 | 8.27 x 3 / 3.0 | 77.4 | 5.5 | -235.4 | 13 (seed 1, pair 13) | 84.4 |  |
+| d150_i12u0_w7u5_l1u5_t2u5 | 8.27 x 4 / 4.0 | 72.8 | 3.7 | 199.8 | 25 (seed 2, pair 5) | 80.0 | * |
+| d150_i12u0_w7u5_l1u5_t3 | 8.27 x 2 / 2.0 | 83.3 | 7.5 | 255.3 | 35 (seed 2, pair 15) | 90.4 |  |
+| d150_i12u0_w7u5_l1u5_t3 | 8.27 x 3 / 3.0 | 81.9 | 5.6 | -244.9 | 13 (seed 1, pair 13) | 89.0 |  |
+| d150_i12u0_w7u5_l1u5_t3 | 8.27 x 4 / 4.0 | 77.2 | 3.8 | 216.1 | 25 (seed 2, pair 5) | 84.5 | * |
+| d150_i12u0_w6_l2_t2u5 | 9.925 x 1 / 2.0 | 69.1 | 6.6 | 214.4 | 35 (seed 2, pair 15) | 74.2 |  |
+| d150_i12u0_w6_l2_t2u5 | 7.445 x 2 / 3.0 | 65.2 | 4.1 | -195.9 | 13 (seed 1, pair 13) | 70.3 |  |
+| d150_i12u0_w6_l2_t2u5 | 9.925 x 2 / 4.0 | 60.3 | 2.9 | 166.1 | 25 (seed 2, pair 5) | 65.6 | * |
+| d150_i12u0_w6_l2_t3 | 9.925 x 1 / 2.0 | 69.9 | 6.7 | 215.7 | 35 (seed 2, pair 15) | 75.0 |  |
+| d150_i12u0_w6_l2_t3 | 7.445 x 2 / 3.0 | 66.1 | 4.2 | -198.1 | 13 (seed 1, pair 13) | 71.3 |  |
+| d150_i12u0_w6_l2_t3 | 9.925 x 2 / 4.0 | 61.2 | 3.0 | 169.7 | 25 (seed 2, pair 5) | 66.6 | * |
+| d150_i12u0_w8_l2_t2u5 | 6.615 x 2 / 2.0 | 67.5 | 6.4 | 210.9 | 35 (seed 2, pair 15) | 72.4 |  |
+| d150_i12u0_w8_l2_t2u5 | 9.925 x 2 / 3.0 | 63.4 | 4.0 | -192.2 | 13 (seed 1, pair 13) | 68.5 |  |
+| d150_i12u0_w8_l2_t2u5 | 8.82 x 3 / 4.0 | 58.6 | 2.8 | 160.2 | 25 (seed 2, pair 5) | 63.8 | * |
+| d150_i12u0_w8_l2_t3 | 6.615 x 2 / 2.0 | 69.0 | 6.5 | 213.5 | 35 (seed 2, pair 15) | 74.1 |  |
+| d150_i12u0_w8_l2_t3 | 9.925 x 2 / 3.0 | 65.3 | 4.1 | -196.3 | 13 (seed 1, pair 13) | 70.4 |  |
+| d150_i12u0_w8_l2_t3 | 8.82 x 3 / 4.0 | 60.4 | 2.9 | 167.0 | 25 (seed 2, pair 5) | 65.7 | * |
+| d160_i12u0_w5_l1_t2u5 | 8.27 x 2 / 2.0 | 103.6 | 9.1 | 320.9 | 35 (seed 2, pair 15) | 114.2 |  |
+| d160_i12u0_w5_l1_t2u5 | 8.27 x 3 / 3.0 | 104.8 | 8.1 | -312.5 | 13 (seed 1, pair 13) | 115.5 |  |
+| d160_i12u0_w5_l1_t2u5 | 8.27 x 4 / 4.0 | 100.3 | 5.4 | 274.0 | 25 (seed 2, pair 5) | 111.1 | * |
+| d160_i12u0_w5_l1_t3 | 8.27 x 2 / 2.0 | 109.8 | 9.4 | 329.1 | 35 (seed 2, pair 15) | 120.6 |  |
+| d160_i12u0_w5_l1_t3 | 8.27 x 3 / 3.0 | 111.4 | 8.2 | -326.7 | 13 (seed 1, pair 13) | 122.2 |  |
+| d160_i12u0_w5_l1_t3 | 8.27 x 4 / 4.0 | 106.8 | 5.6 | 298.8 | 25 (seed 2, pair 5) | 117.7 | * |
+| d160_i12u0_w7u5_l1u5_t2u5 | 8.27 x 2 / 2.0 | 76.4 | 7.0 | 240.6 | 35 (seed 2, pair 15) | 82.9 |  |
+| d160_i12u0_w7u5_l1u5_t2u5 | 8.27 x 3 / 3.0 | 74.5 | 5.3 | -226.6 | 13 (seed 1, pair 13) | 81.2 |  |
+| d160_i12u0_w7u5_l1u5_t2u5 | 8.27 x 4 / 4.0 | 70.1 | 3.6 | 192.3 | 25 (seed 2, pair 5) | 76.9 | * |
+| d160_i12u0_w7u5_l1u5_t3 | 8.27 x 2 / 2.0 | 80.2 | 7.2 | 246.3 | 35 (seed 2, pair 15) | 86.9 |  |
+| d160_i12u0_w7u5_l1u5_t3 | 8.27 x 3 / 3.0 | 78.8 | 5.4 | -235.7 | 13 (seed 1, pair 13) | 85.6 |  |
+| d160_i12u0_w7u5_l1u5_t3 | 8.27 x 4 / 4.0 | 74.3 | 3.7 | 208.0 | 25 (seed 2, pair 5) | 81.2 | * |
+| d160_i12u0_w6_l2_t2u5 | 9.925 x 1 / 2.0 | 66.5 | 6.3 | 206.8 | 35 (seed 2, pair 15) | 71.3 |  |
+| d160_i12u0_w6_l2_t2u5 | 7.445 x 2 / 3.0 | 62.8 | 4.0 | -188.6 | 13 (seed 1, pair 13) | 67.6 |  |
+| d160_i12u0_w6_l2_t2u5 | 9.925 x 2 / 4.0 | 58.1 | 2.8 | 159.9 | 25 (seed 2, pair 5) | 63.1 | * |
+| d160_i12u0_w6_l2_t3 | 9.925 x 1 / 2.0 | 67.3 | 6.4 | 208.1 | 35 (seed 2, pair 15) | 72.1 |  |
+| d160_i12u0_w6_l2_t3 | 7.445 x 2 / 3.0 | 63.7 | 4.0 | -190.7 | 13 (seed 1, pair 13) | 68.6 |  |
+| d160_i12u0_w6_l2_t3 | 9.925 x 2 / 4.0 | 59.0 | 2.9 | 163.4 | 25 (seed 2, pair 5) | 64.0 | * |
+| d160_i12u0_w8_l2_t2u5 | 6.615 x 2 / 2.0 | 64.9 | 6.1 | 203.4 | 35 (seed 2, pair 15) | 69.6 |  |
+| d160_i12u0_w8_l2_t2u5 | 9.925 x 2 / 3.0 | 61.1 | 3.9 | -185.0 | 13 (seed 1, pair 13) | 65.8 |  |
+| d160_i12u0_w8_l2_t2u5 | 8.82 x 3 / 4.0 | 56.4 | 2.7 | 154.3 | 25 (seed 2, pair 5) | 61.4 | * |
+| d160_i12u0_w8_l2_t3 | 6.615 x 2 / 2.0 | 66.5 | 6.2 | 205.9 | 35 (seed 2, pair 15) | 71.2 |  |
+| d160_i12u0_w8_l2_t3 | 9.925 x 2 / 3.0 | 62.9 | 4.0 | -189.0 | 13 (seed 1, pair 13) | 67.7 |  |
+| d160_i12u0_w8_l2_t3 | 8.82 x 3 / 4.0 | 58.2 | 2.8 | 160.8 | 25 (seed 2, pair 5) | 63.2 | * |
+| d173_i12u0_w5_l1_t2u5 | 8.27 x 2 / 2.0 | 98.9 | 8.7 | 306.8 | 35 (seed 2, pair 15) | 108.8 |  |
+| d173_i12u0_w5_l1_t2u5 | 8.27 x 3 / 3.0 | 100.0 | 7.7 | -298.1 | 13 (seed 1, pair 13) | 109.9 |  |
+| d173_i12u0_w5_l1_t2u5 | 8.27 x 4 / 4.0 | 95.8 | 5.2 | 261.2 | 25 (seed 2, pair 5) | 105.9 | * |
+| d173_i12u0_w5_l1_t3 | 8.27 x 2 / 2.0 | 104.8 | 9.0 | 314.7 | 35 (seed 2, pair 15) | 114.8 |  |
+| d173_i12u0_w5_l1_t3 | 8.27 x 3 / 3.0 | 106.3 | 7.9 | -311.6 | 13 (seed 1, pair 13) | 116.4 |  |
+| d173_i12u0_w5_l1_t3 | 8.27 x 4 / 4.0 | 102.0 | 5.3 | 284.8 | 25 (seed 2, pair 5) | 112.1 | * |
+| d173_i12u0_w7u5_l1u5_t2u5 | 8.27 x 2 / 2.0 | 72.9 | 6.7 | 230.0 | 35 (seed 2, pair 15) | 79.0 |  |
+| d173_i12u0_w7u5_l1u5_t2u5 | 8.27 x 3 / 3.0 | 71.1 | 5.0 | -216.2 | 13 (seed 1, pair 13) | 77.3 |  |
+| d173_i12u0_w7u5_l1u5_t2u5 | 8.27 x 4 / 4.0 | 66.9 | 3.4 | 183.4 | 25 (seed 2, pair 5) | 73.3 | * |
+| d173_i12u0_w7u5_l1u5_t3 | 8.27 x 2 / 2.0 | 76.5 | 6.9 | 235.4 | 35 (seed 2, pair 15) | 82.8 |  |
+| d173_i12u0_w7u5_l1u5_t3 | 8.27 x 3 / 3.0 | 75.2 | 5.1 | -224.8 | 13 (seed 1, pair 13) | 81.5 |  |
+| d173_i12u0_w7u5_l1u5_t3 | 8.27 x 4 / 4.0 | 71.0 | 3.5 | 198.3 | 25 (seed 2, pair 5) | 77.4 | * |
+| d173_i12u0_w6_l2_t2u5 | 9.925 x 1 / 2.0 | 63.5 | 6.0 | 197.7 | 35 (seed 2, pair 15) | 67.9 |  |
+| d173_i12u0_w6_l2_t2u5 | 7.445 x 2 / 3.0 | 59.9 | 3.8 | -180.0 | 13 (seed 1, pair 13) | 64.4 |  |
+| d173_i12u0_w6_l2_t2u5 | 9.925 x 2 / 4.0 | 55.4 | 2.7 | 152.5 | 25 (seed 2, pair 5) | 60.1 | * |
+| d173_i12u0_w6_l2_t3 | 9.925 x 1 / 2.0 | 64.2 | 6.1 | 198.9 | 35 (seed 2, pair 15) | 68.7 |  |
+| d173_i12u0_w6_l2_t3 | 7.445 x 2 / 3.0 | 60.8 | 3.9 | -181.9 | 13 (seed 1, pair 13) | 65.3 |  |
+| d173_i12u0_w6_l2_t3 | 9.925 x 2 / 4.0 | 56.3 | 2.8 | 155.9 | 25 (seed 2, pair 5) | 61.0 | * |
+| d173_i12u0_w8_l2_t2u5 | 6.615 x 2 / 2.0 | 62.0 | 5.9 | 194.4 | 35 (seed 2, pair 15) | 66.3 |  |
+| d173_i12u0_w8_l2_t2u5 | 9.925 x 2 / 3.0 | 58.3 | 3.7 | -176.5 | 13 (seed 1, pair 13) | 62.7 |  |
+| d173_i12u0_w8_l2_t2u5 | 8.82 x 3 / 4.0 | 53.9 | 2.6 | 147.2 | 25 (seed 2, pair 5) | 58.5 | * |
+| d173_i12u0_w8_l2_t3 | 6.615 x 2 / 2.0 | 63.4 | 6.0 | 196.8 | 35 (seed 2, pair 15) | 67.8 |  |
+| d173_i12u0_w8_l2_t3 | 9.925 x 2 / 3.0 | 60.0 | 3.8 | -180.3 | 13 (seed 1, pair 13) | 64.5 |  |
+| d173_i12u0_w8_l2_t3 | 8.82 x 3 / 4.0 | 55.6 | 2.7 | 153.4 | 25 (seed 2, pair 5) | 60.2 | * |
+| t450_i12u0_w5_l1_t2u5 | 8.27 x 2 / 2.0 | 80.7 | -0.4 | -210.8 | 11 (seed 1, pair 11) | 89.0 |  |
+| t450_i12u0_w5_l1_t2u5 | 8.27 x 3 / 3.0 | 75.3 | -5.0 | 222.2 | 28 (seed 2, pair 8) | 83.5 | * |
+| t450_i12u0_w5_l1_t2u5 | 8.27 x 4 / 4.0 | 79.5 | -5.4 | 186.7 | 28 (seed 2, pair 8) | 87.8 |  |
+| t450_i12u0_w5_l1_t3 | 8.27 x 2 / 2.0 | 85.0 | -0.6 | -223.0 | 11 (seed 1, pair 11) | 93.4 |  |
+| t450_i12u0_w5_l1_t3 | 8.27 x 3 / 3.0 | 79.6 | -5.3 | 235.4 | 28 (seed 2, pair 8) | 87.8 | * |
+| t450_i12u0_w5_l1_t3 | 8.27 x 4 / 4.0 | 84.1 | -5.8 | 201.1 | 28 (seed 2, pair 8) | 92.4 |  |
+| t450_i12u0_w7u5_l1u5_t2u5 | 8.27 x 2 / 2.0 | 58.3 | 0.2 | -148.0 | 11 (seed 1, pair 11) | 63.4 |  |
+| t450_i12u0_w7u5_l1u5_t2u5 | 8.27 x 3 / 3.0 | 52.7 | -3.4 | 156.2 | 28 (seed 2, pair 8) | 57.9 | * |
+| t450_i12u0_w7u5_l1u5_t2u5 | 8.27 x 4 / 4.0 | 55.7 | -4.0 | -123.5 | 29 (seed 2, pair 9) | 60.9 |  |
+| t450_i12u0_w7u5_l1u5_t3 | 8.27 x 2 / 2.0 | 61.0 | 0.0 | -156.0 | 11 (seed 1, pair 11) | 66.2 |  |
+| t450_i12u0_w7u5_l1u5_t3 | 8.27 x 3 / 3.0 | 55.5 | -3.6 | 164.4 | 28 (seed 2, pair 8) | 60.6 | * |
+| t450_i12u0_w7u5_l1u5_t3 | 8.27 x 4 / 4.0 | 58.6 | -4.3 | -131.3 | 29 (seed 2, pair 9) | 63.9 |  |
+| t450_i12u0_w6_l2_t2u5 | 9.925 x 1 / 2.0 | 49.7 | 0.3 | 121.3 | 21 (seed 2, pair 1) | 53.4 |  |
+| t450_i12u0_w6_l2_t2u5 | 7.445 x 2 / 3.0 | 43.8 | -2.7 | 126.8 | 28 (seed 2, pair 8) | 47.5 | * |
+| t450_i12u0_w6_l2_t2u5 | 9.925 x 2 / 4.0 | 46.0 | -3.6 | -109.7 | 29 (seed 2, pair 9) | 49.8 |  |
+| t450_i12u0_w6_l2_t3 | 9.925 x 1 / 2.0 | 50.3 | 0.3 | 122.6 | 21 (seed 2, pair 1) | 54.0 |  |
+| t450_i12u0_w6_l2_t3 | 7.445 x 2 / 3.0 | 44.3 | -2.8 | 128.7 | 28 (seed 2, pair 8) | 48.1 | * |
+| t450_i12u0_w6_l2_t3 | 9.925 x 2 / 4.0 | 46.6 | -3.6 | -111.3 | 29 (seed 2, pair 9) | 50.4 |  |
+| t450_i12u0_w8_l2_t2u5 | 6.615 x 2 / 2.0 | 48.5 | 0.4 | 118.3 | 21 (seed 2, pair 1) | 52.2 |  |
+| t450_i12u0_w8_l2_t2u5 | 9.925 x 2 / 3.0 | 42.6 | -2.6 | 124.0 | 28 (seed 2, pair 8) | 46.3 | * |
+| t450_i12u0_w8_l2_t2u5 | 8.82 x 3 / 4.0 | 44.8 | -3.4 | -106.5 | 29 (seed 2, pair 9) | 48.5 |  |
+| t450_i12u0_w8_l2_t3 | 6.615 x 2 / 2.0 | 49.6 | 0.3 | -121.5 | 11 (seed 1, pair 11) | 53.3 |  |
+| t450_i12u0_w8_l2_t3 | 9.925 x 2 / 3.0 | 43.8 | -2.7 | 127.4 | 28 (seed 2, pair 8) | 47.5 | * |
+| t450_i12u0_w8_l2_t3 | 8.82 x 3 / 4.0 | 46.0 | -3.6 | -109.7 | 29 (seed 2, pair 9) | 49.8 |  |
+
+Direct run of one sample wired as the section at DC, against its estimate (allowed: 2.0 mV plus 5 % of the estimate)
+
+| candidate | sample | OTA3 mirror L (um) | estimate VOUT - VIN (mV) | direct (mV) | difference (mV) | allowed (mV) | OTA3 input, estimate (mV) | direct (mV) | largest change of gm1 in the other samples | agrees |
+|---|---|---|---|---|---|---|---|---|---|---|
+| d150_i12u0_w6_l2_t2u5 | 13 (seed 1, pair 13) | 4 | -104.47 | -103.72 | +0.75 | 7.22 | 111.74 | 110.99 | 2.7e-11 | yes |
 
 Needed Itune ratio at each point (< and > mark a ratio out of the 0.5 to 2 reach)
 
 | candidate | tt_3.0V_-40C | tt_3.0V_125C | tt_5.5V_-40C | tt_5.5V_125C | ss_3.0V_-40C | ss_3.0V_125C | ss_5.5V_-40C | ss_5.5V_125C | ff_3.0V_-40C | ff_3.0V_125C | ff_5.5V_-40C | ff_5.5V_125C |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| plain_i9u2_w4 | 0.747 | 1.416 | 0.737 | 1.400 | 0.878 | 1.705 | 0.867 | 1.685 | 0.633 | 1.176 | 0.624 | 1.163 |
-| plain_i9u2_w3 | 0.747 | 1.418 | 0.739 | 1.405 | 0.878 | 1.710 | 0.869 | 1.693 | 0.633 | 1.177 | 0.626 | 1.166 |
-| plain_i9u2_w5 | 0.747 | 1.415 | 0.736 | 1.397 | 0.878 | 1.703 | 0.866 | 1.682 | 0.633 | 1.176 | 0.623 | 1.160 |
-| plain_i10u6_w4 | 0.746 | 1.418 | 0.738 | 1.404 | 0.877 | 1.709 | 0.868 | 1.690 | 0.632 | 1.178 | 0.625 | 1.166 |
-| plain_i10u6_w3 | 0.746 | 1.423 | 0.739 | 1.410 | 0.877 | 1.718 | 0.869 | 1.703 | 0.632 | 1.179 | 0.626 | 1.170 |
-| plain_i10u6_w5 | 0.746 | 1.417 | 0.736 | 1.400 | 0.877 | 1.706 | 0.866 | 1.685 | 0.632 | 1.177 | 0.623 | 1.163 |
-| plain_i12u0_w4 | 0.746 | 1.421 | 0.738 | 1.407 | 0.877 | 1.713 | 0.868 | 1.695 | 0.632 | 1.179 | 0.625 | 1.168 |
-| plain_i12u0_w3 | 0.746 | 1.429 | 0.739 | 1.417 | 0.877 | 1.725 | 0.869 | 1.714 | 0.632 | 1.183 | 0.626 | 1.174 |
-| plain_i12u0_w5 | 0.746 | 1.419 | 0.737 | 1.403 | 0.877 | 1.709 | 0.866 | 1.689 | 0.632 | 1.178 | 0.624 | 1.166 |
-| doublet_n20_i9u2_w4 | 0.855 | 1.251 | 0.858 | 1.257 | 0.891 | 1.399 | 0.895 | 1.406 | 0.822 | 1.120 | 0.824 | 1.125 |
-| doublet_n20_i9u2_w3 | 0.855 | 1.252 | 0.860 | 1.261 | 0.891 | 1.399 | 0.897 | 1.410 | 0.822 | 1.121 | 0.826 | 1.128 |
-| doublet_n20_i9u2_w5 | 0.855 | 1.251 | 0.857 | 1.255 | 0.892 | 1.399 | 0.893 | 1.404 | 0.822 | 1.120 | 0.823 | 1.123 |
-| doublet_n20_i10u6_w4 | 0.846 | 1.267 | 0.845 | 1.269 | 0.881 | 1.418 | 0.880 | 1.420 | 0.814 | 1.133 | 0.813 | 1.135 |
-| doublet_n20_i10u6_w3 | 0.845 | 1.268 | 0.847 | 1.273 | 0.881 | 1.420 | 0.882 | 1.425 | 0.813 | 1.134 | 0.815 | 1.138 |
-| doublet_n20_i10u6_w5 | 0.846 | 1.266 | 0.844 | 1.266 | 0.881 | 1.417 | 0.879 | 1.417 | 0.814 | 1.133 | 0.812 | 1.133 |
-| doublet_n20_i12u0_w4 | 0.844 | 1.269 | 0.844 | 1.271 | 0.880 | 1.421 | 0.879 | 1.423 | 0.813 | 1.135 | 0.812 | 1.137 |
-| doublet_n20_i12u0_w3 | 0.844 | 1.272 | 0.846 | 1.277 | 0.879 | 1.426 | 0.881 | 1.432 | 0.812 | 1.137 | 0.814 | 1.141 |
-| doublet_n20_i12u0_w5 | 0.845 | 1.268 | 0.843 | 1.269 | 0.880 | 1.420 | 0.878 | 1.420 | 0.813 | 1.135 | 0.811 | 1.135 |
-| doublet_n12_i9u2_w4 | 0.858 | 1.249 | 0.856 | 1.249 | 0.899 | 1.407 | 0.897 | 1.406 | 0.820 | 1.111 | 0.818 | 1.110 |
-| doublet_n12_i9u2_w3 | 0.858 | 1.250 | 0.857 | 1.251 | 0.899 | 1.409 | 0.898 | 1.409 | 0.820 | 1.111 | 0.819 | 1.113 |
-| doublet_n12_i9u2_w5 | 0.858 | 1.249 | 0.854 | 1.247 | 0.900 | 1.407 | 0.895 | 1.404 | 0.820 | 1.110 | 0.816 | 1.108 |
-| doublet_n12_i10u6_w4 | 0.862 | 1.246 | 0.859 | 1.244 | 0.899 | 1.398 | 0.895 | 1.395 | 0.828 | 1.111 | 0.825 | 1.111 |
-| doublet_n12_i10u6_w3 | 0.862 | 1.247 | 0.860 | 1.248 | 0.899 | 1.400 | 0.896 | 1.399 | 0.828 | 1.112 | 0.827 | 1.113 |
-| doublet_n12_i10u6_w5 | 0.862 | 1.245 | 0.858 | 1.242 | 0.899 | 1.397 | 0.894 | 1.393 | 0.828 | 1.111 | 0.824 | 1.109 |
-| doublet_n12_i12u0_w4 | 0.872 | 1.232 | 0.872 | 1.235 | 0.906 | 1.378 | 0.905 | 1.380 | 0.840 | 1.103 | 0.840 | 1.105 |
-| doublet_n12_i12u0_w3 | 0.872 | 1.235 | 0.873 | 1.239 | 0.906 | 1.382 | 0.907 | 1.387 | 0.840 | 1.104 | 0.841 | 1.109 |
-| doublet_n12_i12u0_w5 | 0.872 | 1.232 | 0.870 | 1.233 | 0.906 | 1.378 | 0.904 | 1.378 | 0.840 | 1.102 | 0.839 | 1.104 |
-| triplet_i9u2_w4 | 0.816 | 1.312 | 0.809 | 1.307 | 0.908 | 1.540 | 0.900 | 1.534 | 0.729 | 1.117 | 0.722 | 1.111 |
-| triplet_i9u2_w3 | 0.816 | 1.313 | 0.810 | 1.310 | 0.907 | 1.543 | 0.902 | 1.539 | 0.729 | 1.117 | 0.723 | 1.114 |
-| triplet_i9u2_w5 | 0.816 | 1.312 | 0.807 | 1.304 | 0.908 | 1.540 | 0.899 | 1.531 | 0.729 | 1.117 | 0.720 | 1.109 |
-| triplet_i10u6_w4 | 0.815 | 1.318 | 0.806 | 1.309 | 0.900 | 1.541 | 0.891 | 1.531 | 0.733 | 1.126 | 0.725 | 1.119 |
-| triplet_i10u6_w3 | 0.815 | 1.320 | 0.808 | 1.314 | 0.900 | 1.547 | 0.892 | 1.539 | 0.733 | 1.128 | 0.726 | 1.122 |
-| triplet_i10u6_w5 | 0.815 | 1.317 | 0.805 | 1.307 | 0.900 | 1.540 | 0.889 | 1.528 | 0.733 | 1.126 | 0.723 | 1.117 |
-| triplet_i12u0_w4 | 0.821 | 1.309 | 0.814 | 1.303 | 0.903 | 1.527 | 0.896 | 1.519 | 0.741 | 1.122 | 0.734 | 1.117 |
-| triplet_i12u0_w3 | 0.821 | 1.314 | 0.815 | 1.311 | 0.903 | 1.535 | 0.897 | 1.532 | 0.741 | 1.125 | 0.736 | 1.122 |
-| triplet_i12u0_w5 | 0.821 | 1.308 | 0.813 | 1.301 | 0.904 | 1.525 | 0.895 | 1.516 | 0.741 | 1.122 | 0.733 | 1.115 |
-| triplet_c3_i9u2_w4 | 0.823 | 1.299 | 0.817 | 1.294 | 0.909 | 1.515 | 0.903 | 1.510 | 0.741 | 1.113 | 0.735 | 1.108 |
-| triplet_c3_i9u2_w3 | 0.823 | 1.300 | 0.818 | 1.298 | 0.909 | 1.517 | 0.905 | 1.514 | 0.741 | 1.113 | 0.736 | 1.111 |
-| triplet_c3_i9u2_w5 | 0.823 | 1.299 | 0.815 | 1.292 | 0.909 | 1.514 | 0.901 | 1.507 | 0.741 | 1.112 | 0.733 | 1.106 |
-| triplet_c3_i10u6_w4 | 0.823 | 1.304 | 0.814 | 1.296 | 0.902 | 1.513 | 0.893 | 1.504 | 0.746 | 1.121 | 0.738 | 1.115 |
-| triplet_c3_i10u6_w3 | 0.823 | 1.306 | 0.816 | 1.300 | 0.902 | 1.518 | 0.895 | 1.511 | 0.746 | 1.123 | 0.740 | 1.118 |
-| triplet_c3_i10u6_w5 | 0.823 | 1.303 | 0.813 | 1.294 | 0.902 | 1.512 | 0.892 | 1.501 | 0.746 | 1.121 | 0.737 | 1.113 |
-| triplet_c3_i12u0_w4 | 0.829 | 1.295 | 0.822 | 1.290 | 0.905 | 1.499 | 0.899 | 1.493 | 0.754 | 1.117 | 0.748 | 1.113 |
-| triplet_c3_i12u0_w3 | 0.829 | 1.299 | 0.824 | 1.297 | 0.905 | 1.506 | 0.900 | 1.504 | 0.754 | 1.119 | 0.750 | 1.117 |
-| triplet_c3_i12u0_w5 | 0.829 | 1.294 | 0.821 | 1.288 | 0.906 | 1.498 | 0.897 | 1.490 | 0.754 | 1.117 | 0.747 | 1.111 |
-| triode_i9u2_w4 | 0.697 | 1.578 | 0.658 | 1.511 | 0.850 | 1.955 | 0.805 | 1.866 | 0.567 | 1.253 | 0.532 | 1.196 |
-| triode_i9u2_w3 | 0.697 | 1.582 | 0.660 | 1.518 | 0.850 | 1.965 | 0.807 | 1.879 | 0.567 | 1.254 | 0.534 | 1.201 |
-| triode_i9u2_w5 | 0.697 | 1.577 | 0.656 | 1.508 | 0.850 | 1.952 | 0.803 | 1.862 | 0.567 | 1.252 | 0.530 | 1.193 |
-| triode_i10u6_w4 | 0.700 | 1.569 | 0.662 | 1.506 | 0.856 | 1.949 | 0.813 | 1.864 | 0.568 | 1.243 | 0.535 | 1.190 |
-| triode_i10u6_w3 | 0.700 | 1.578 | 0.664 | 1.517 | 0.856 | 1.961 | 0.815 | 1.886 | 0.568 | 1.246 | 0.536 | 1.195 |
-| triode_i10u6_w5 | 0.700 | 1.567 | 0.661 | 1.502 | 0.857 | 1.944 | 0.812 | 1.859 | 0.568 | 1.243 | 0.533 | 1.187 |
-| triode_i12u0_w4 | 0.701 | 1.566 | 0.665 | 1.505 | 0.861 | 1.950 | 0.819 | 1.869 | 0.567 | 1.238 | 0.535 | 1.187 |
-| triode_i12u0_w3 | 0.701 | 1.581 | 0.666 | 1.523 | 0.861 | 1.963 | 0.821 | 1.897 | 0.567 | 1.244 | 0.536 | 1.195 |
-| triode_i12u0_w5 | 0.702 | 1.563 | 0.663 | 1.500 | 0.861 | 1.942 | 0.818 | 1.860 | 0.567 | 1.237 | 0.533 | 1.184 |
+| d150_i12u0_w5_l1_t2u5 | 0.767 | 1.415 | 0.758 | 1.412 | 0.877 | 1.728 | 0.867 | 1.727 | 0.679 | 1.157 | 0.671 | 1.152 |
+| d150_i12u0_w5_l1_t3 | 0.766 | 1.412 | 0.766 | 1.421 | 0.875 | 1.723 | 0.875 | 1.732 | 0.679 | 1.157 | 0.679 | 1.164 |
+| d150_i12u0_w7u5_l1u5_t2u5 | 0.767 | 1.416 | 0.758 | 1.415 | 0.877 | 1.728 | 0.867 | 1.731 | 0.679 | 1.158 | 0.671 | 1.154 |
+| d150_i12u0_w7u5_l1u5_t3 | 0.766 | 1.412 | 0.767 | 1.424 | 0.874 | 1.722 | 0.877 | 1.735 | 0.678 | 1.157 | 0.680 | 1.167 |
+| d150_i12u0_w6_l2_t2u5 | 0.765 | 1.414 | 0.773 | 1.428 | 0.874 | 1.725 | 0.882 | 1.737 | 0.678 | 1.158 | 0.686 | 1.173 |
+| d150_i12u0_w6_l2_t3 | 0.765 | 1.413 | 0.775 | 1.430 | 0.873 | 1.724 | 0.884 | 1.739 | 0.678 | 1.158 | 0.688 | 1.175 |
+| d150_i12u0_w8_l2_t2u5 | 0.766 | 1.414 | 0.766 | 1.424 | 0.875 | 1.725 | 0.876 | 1.736 | 0.678 | 1.158 | 0.679 | 1.166 |
+| d150_i12u0_w8_l2_t3 | 0.765 | 1.412 | 0.772 | 1.428 | 0.873 | 1.722 | 0.881 | 1.738 | 0.678 | 1.158 | 0.685 | 1.172 |
+| d160_i12u0_w5_l1_t2u5 | 0.765 | 1.422 | 0.756 | 1.417 | 0.871 | 1.733 | 0.860 | 1.730 | 0.680 | 1.166 | 0.672 | 1.159 |
+| d160_i12u0_w5_l1_t3 | 0.764 | 1.419 | 0.764 | 1.425 | 0.869 | 1.728 | 0.868 | 1.735 | 0.680 | 1.165 | 0.680 | 1.171 |
+| d160_i12u0_w7u5_l1u5_t2u5 | 0.765 | 1.422 | 0.755 | 1.420 | 0.871 | 1.733 | 0.861 | 1.734 | 0.680 | 1.166 | 0.672 | 1.161 |
+| d160_i12u0_w7u5_l1u5_t3 | 0.764 | 1.419 | 0.765 | 1.429 | 0.868 | 1.727 | 0.870 | 1.738 | 0.679 | 1.165 | 0.681 | 1.174 |
+| d160_i12u0_w6_l2_t2u5 | 0.763 | 1.420 | 0.770 | 1.434 | 0.868 | 1.731 | 0.875 | 1.741 | 0.679 | 1.166 | 0.686 | 1.180 |
+| d160_i12u0_w6_l2_t3 | 0.763 | 1.419 | 0.773 | 1.435 | 0.867 | 1.730 | 0.877 | 1.742 | 0.679 | 1.166 | 0.689 | 1.182 |
+| d160_i12u0_w8_l2_t2u5 | 0.764 | 1.421 | 0.764 | 1.429 | 0.869 | 1.731 | 0.869 | 1.739 | 0.679 | 1.166 | 0.680 | 1.173 |
+| d160_i12u0_w8_l2_t3 | 0.763 | 1.419 | 0.770 | 1.433 | 0.868 | 1.727 | 0.875 | 1.741 | 0.679 | 1.166 | 0.686 | 1.179 |
+| d173_i12u0_w5_l1_t2u5 | 0.763 | 1.429 | 0.753 | 1.422 | 0.865 | 1.739 | 0.853 | 1.733 | 0.681 | 1.175 | 0.673 | 1.167 |
+| d173_i12u0_w5_l1_t3 | 0.762 | 1.426 | 0.761 | 1.431 | 0.862 | 1.734 | 0.861 | 1.738 | 0.681 | 1.174 | 0.681 | 1.178 |
+| d173_i12u0_w7u5_l1u5_t2u5 | 0.763 | 1.429 | 0.753 | 1.425 | 0.864 | 1.740 | 0.853 | 1.737 | 0.681 | 1.175 | 0.672 | 1.169 |
+| d173_i12u0_w7u5_l1u5_t3 | 0.761 | 1.426 | 0.762 | 1.435 | 0.862 | 1.733 | 0.863 | 1.742 | 0.681 | 1.175 | 0.681 | 1.182 |
+| d173_i12u0_w6_l2_t2u5 | 0.761 | 1.428 | 0.768 | 1.439 | 0.861 | 1.737 | 0.868 | 1.745 | 0.680 | 1.176 | 0.687 | 1.188 |
+| d173_i12u0_w6_l2_t3 | 0.761 | 1.427 | 0.770 | 1.441 | 0.861 | 1.736 | 0.870 | 1.746 | 0.680 | 1.175 | 0.690 | 1.190 |
+| d173_i12u0_w8_l2_t2u5 | 0.762 | 1.428 | 0.761 | 1.435 | 0.862 | 1.737 | 0.862 | 1.743 | 0.680 | 1.175 | 0.680 | 1.181 |
+| d173_i12u0_w8_l2_t3 | 0.761 | 1.426 | 0.767 | 1.439 | 0.861 | 1.733 | 0.867 | 1.745 | 0.680 | 1.175 | 0.687 | 1.187 |
+| t450_i12u0_w5_l1_t2u5 | 0.827 | 1.302 | 0.809 | 1.285 | 0.883 | 1.482 | 0.866 | 1.466 | 0.771 | 1.142 | 0.752 | 1.125 |
+| t450_i12u0_w5_l1_t3 | 0.826 | 1.300 | 0.816 | 1.293 | 0.881 | 1.479 | 0.872 | 1.471 | 0.770 | 1.142 | 0.759 | 1.134 |
+| t450_i12u0_w7u5_l1u5_t2u5 | 0.827 | 1.302 | 0.809 | 1.288 | 0.883 | 1.482 | 0.866 | 1.469 | 0.771 | 1.143 | 0.752 | 1.127 |
+| t450_i12u0_w7u5_l1u5_t3 | 0.825 | 1.300 | 0.817 | 1.296 | 0.881 | 1.478 | 0.873 | 1.474 | 0.770 | 1.142 | 0.760 | 1.137 |
+| t450_i12u0_w6_l2_t2u5 | 0.825 | 1.301 | 0.822 | 1.300 | 0.880 | 1.479 | 0.878 | 1.478 | 0.770 | 1.143 | 0.766 | 1.143 |
+| t450_i12u0_w6_l2_t3 | 0.825 | 1.300 | 0.824 | 1.302 | 0.880 | 1.479 | 0.879 | 1.479 | 0.770 | 1.143 | 0.768 | 1.145 |
+| t450_i12u0_w8_l2_t2u5 | 0.826 | 1.301 | 0.816 | 1.296 | 0.881 | 1.480 | 0.873 | 1.475 | 0.770 | 1.143 | 0.759 | 1.137 |
+| t450_i12u0_w8_l2_t3 | 0.825 | 1.300 | 0.821 | 1.300 | 0.880 | 1.478 | 0.877 | 1.477 | 0.770 | 1.143 | 0.765 | 1.142 |
 
 Lag at 1 MHz against 1 kHz at 1x (deg)
 
 | candidate | tt_3.0V_-40C | tt_3.0V_125C | tt_5.5V_-40C | tt_5.5V_125C | ss_3.0V_-40C | ss_3.0V_125C | ss_5.5V_-40C | ss_5.5V_125C | ff_3.0V_-40C | ff_3.0V_125C | ff_5.5V_-40C | ff_5.5V_125C |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| plain_i9u2_w4 | 0.541 | 0.796 | 0.510 | 0.777 | 0.542 | 0.784 | 0.511 | 0.760 | 0.540 | 0.813 | 0.510 | 0.800 |
-| plain_i9u2_w3 | 0.541 | 0.874 | 0.509 | 0.867 | 0.544 | 0.851 | 0.511 | 0.839 | 0.539 | 0.905 | 0.509 | 0.902 |
-| plain_i9u2_w5 | 0.551 | 0.779 | 0.521 | 0.754 | 0.552 | 0.771 | 0.522 | 0.743 | 0.551 | 0.791 | 0.522 | 0.769 |
-| plain_i10u6_w4 | 0.537 | 0.828 | 0.506 | 0.815 | 0.538 | 0.811 | 0.506 | 0.793 | 0.536 | 0.852 | 0.506 | 0.842 |
-| plain_i10u6_w3 | 0.544 | 0.951 | 0.510 | 0.949 | 0.546 | 0.922 | 0.511 | 0.915 | 0.542 | 0.989 | 0.510 | 0.992 |
-| plain_i10u6_w5 | 0.541 | 0.787 | 0.512 | 0.766 | 0.542 | 0.776 | 0.511 | 0.751 | 0.541 | 0.803 | 0.512 | 0.786 |
-| plain_i12u0_w4 | 0.536 | 0.874 | 0.504 | 0.866 | 0.537 | 0.853 | 0.504 | 0.840 | 0.535 | 0.902 | 0.505 | 0.897 |
-| plain_i12u0_w3 | 0.548 | 1.048 | 0.513 | 1.053 | 0.550 | 1.011 | 0.514 | 1.011 | 0.547 | 1.100 | 0.514 | 1.111 |
-| plain_i12u0_w5 | 0.535 | 0.807 | 0.505 | 0.791 | 0.536 | 0.792 | 0.505 | 0.771 | 0.535 | 0.827 | 0.506 | 0.814 |
-| doublet_n20_i9u2_w4 | 0.327 | 0.654 | 0.262 | 0.596 | 0.376 | 0.676 | 0.312 | 0.614 | 0.270 | 0.635 | 0.203 | 0.581 |
-| doublet_n20_i9u2_w3 | 0.338 | 0.748 | 0.270 | 0.700 | 0.389 | 0.758 | 0.321 | 0.707 | 0.280 | 0.741 | 0.211 | 0.697 |
-| doublet_n20_i9u2_w5 | 0.330 | 0.628 | 0.266 | 0.564 | 0.379 | 0.653 | 0.317 | 0.588 | 0.274 | 0.604 | 0.208 | 0.541 |
-| doublet_n20_i10u6_w4 | 0.347 | 0.703 | 0.285 | 0.655 | 0.395 | 0.720 | 0.335 | 0.668 | 0.291 | 0.690 | 0.228 | 0.644 |
-| doublet_n20_i10u6_w3 | 0.366 | 0.843 | 0.301 | 0.805 | 0.415 | 0.848 | 0.350 | 0.806 | 0.309 | 0.844 | 0.243 | 0.809 |
-| doublet_n20_i10u6_w5 | 0.344 | 0.652 | 0.284 | 0.596 | 0.391 | 0.674 | 0.333 | 0.617 | 0.289 | 0.631 | 0.227 | 0.578 |
-| doublet_n20_i12u0_w4 | 0.353 | 0.758 | 0.291 | 0.714 | 0.401 | 0.770 | 0.340 | 0.724 | 0.298 | 0.749 | 0.234 | 0.707 |
-| doublet_n20_i12u0_w3 | 0.379 | 0.950 | 0.312 | 0.918 | 0.427 | 0.947 | 0.361 | 0.910 | 0.323 | 0.965 | 0.255 | 0.939 |
-| doublet_n20_i12u0_w5 | 0.345 | 0.679 | 0.285 | 0.629 | 0.392 | 0.698 | 0.334 | 0.644 | 0.290 | 0.663 | 0.229 | 0.614 |
-| doublet_n12_i9u2_w4 | 0.194 | 0.470 | 0.131 | 0.414 | 0.228 | 0.477 | 0.166 | 0.418 | 0.154 | 0.467 | 0.089 | 0.415 |
-| doublet_n12_i9u2_w3 | 0.202 | 0.560 | 0.137 | 0.515 | 0.237 | 0.555 | 0.173 | 0.507 | 0.162 | 0.569 | 0.094 | 0.528 |
-| doublet_n12_i9u2_w5 | 0.199 | 0.447 | 0.137 | 0.385 | 0.232 | 0.457 | 0.172 | 0.394 | 0.160 | 0.439 | 0.096 | 0.378 |
-| doublet_n12_i10u6_w4 | 0.198 | 0.516 | 0.135 | 0.469 | 0.234 | 0.520 | 0.173 | 0.468 | 0.155 | 0.518 | 0.091 | 0.471 |
-| doublet_n12_i10u6_w3 | 0.213 | 0.652 | 0.148 | 0.614 | 0.250 | 0.643 | 0.186 | 0.602 | 0.170 | 0.667 | 0.103 | 0.633 |
-| doublet_n12_i10u6_w5 | 0.197 | 0.468 | 0.136 | 0.412 | 0.232 | 0.477 | 0.173 | 0.420 | 0.155 | 0.461 | 0.092 | 0.408 |
-| doublet_n12_i12u0_w4 | 0.191 | 0.569 | 0.126 | 0.524 | 0.229 | 0.569 | 0.166 | 0.521 | 0.147 | 0.573 | 0.079 | 0.529 |
-| doublet_n12_i12u0_w3 | 0.213 | 0.757 | 0.144 | 0.723 | 0.251 | 0.741 | 0.183 | 0.704 | 0.168 | 0.784 | 0.097 | 0.756 |
-| doublet_n12_i12u0_w5 | 0.185 | 0.493 | 0.122 | 0.441 | 0.222 | 0.500 | 0.161 | 0.445 | 0.141 | 0.490 | 0.075 | 0.439 |
-| triplet_i9u2_w4 | 0.483 | 0.824 | 0.423 | 0.771 | 0.492 | 0.816 | 0.432 | 0.759 | 0.473 | 0.837 | 0.413 | 0.789 |
-| triplet_i9u2_w3 | 0.493 | 0.918 | 0.430 | 0.876 | 0.503 | 0.899 | 0.439 | 0.853 | 0.482 | 0.943 | 0.419 | 0.905 |
-| triplet_i9u2_w5 | 0.487 | 0.798 | 0.429 | 0.739 | 0.496 | 0.794 | 0.437 | 0.733 | 0.479 | 0.806 | 0.420 | 0.750 |
-| triplet_i10u6_w4 | 0.484 | 0.860 | 0.424 | 0.816 | 0.494 | 0.849 | 0.435 | 0.800 | 0.473 | 0.879 | 0.414 | 0.836 |
-| triplet_i10u6_w3 | 0.500 | 1.000 | 0.437 | 0.965 | 0.511 | 0.978 | 0.448 | 0.938 | 0.489 | 1.032 | 0.426 | 1.000 |
-| triplet_i10u6_w5 | 0.482 | 0.810 | 0.425 | 0.757 | 0.491 | 0.804 | 0.434 | 0.748 | 0.472 | 0.821 | 0.415 | 0.772 |
-| triplet_i12u0_w4 | 0.482 | 0.912 | 0.421 | 0.870 | 0.493 | 0.897 | 0.432 | 0.851 | 0.471 | 0.932 | 0.410 | 0.894 |
-| triplet_i12u0_w3 | 0.505 | 1.104 | 0.440 | 1.074 | 0.516 | 1.074 | 0.450 | 1.039 | 0.493 | 1.148 | 0.429 | 1.124 |
-| triplet_i12u0_w5 | 0.475 | 0.833 | 0.417 | 0.785 | 0.485 | 0.825 | 0.427 | 0.772 | 0.465 | 0.848 | 0.406 | 0.801 |
-| triplet_c3_i9u2_w4 | 0.478 | 0.818 | 0.418 | 0.764 | 0.486 | 0.809 | 0.426 | 0.751 | 0.469 | 0.831 | 0.409 | 0.783 |
-| triplet_c3_i9u2_w3 | 0.488 | 0.911 | 0.424 | 0.868 | 0.497 | 0.891 | 0.433 | 0.845 | 0.478 | 0.937 | 0.415 | 0.898 |
-| triplet_c3_i9u2_w5 | 0.483 | 0.792 | 0.424 | 0.733 | 0.490 | 0.788 | 0.431 | 0.726 | 0.474 | 0.801 | 0.415 | 0.744 |
-| triplet_c3_i10u6_w4 | 0.480 | 0.857 | 0.420 | 0.812 | 0.489 | 0.845 | 0.429 | 0.795 | 0.470 | 0.876 | 0.410 | 0.833 |
-| triplet_c3_i10u6_w3 | 0.496 | 0.997 | 0.433 | 0.961 | 0.506 | 0.973 | 0.443 | 0.933 | 0.486 | 1.030 | 0.423 | 0.998 |
-| triplet_c3_i10u6_w5 | 0.478 | 0.807 | 0.420 | 0.753 | 0.486 | 0.800 | 0.429 | 0.743 | 0.469 | 0.818 | 0.411 | 0.768 |
-| triplet_c3_i12u0_w4 | 0.478 | 0.909 | 0.417 | 0.867 | 0.488 | 0.893 | 0.427 | 0.847 | 0.468 | 0.931 | 0.406 | 0.892 |
-| triplet_c3_i12u0_w3 | 0.501 | 1.102 | 0.435 | 1.072 | 0.512 | 1.071 | 0.445 | 1.036 | 0.490 | 1.148 | 0.425 | 1.124 |
-| triplet_c3_i12u0_w5 | 0.472 | 0.831 | 0.412 | 0.782 | 0.481 | 0.821 | 0.422 | 0.768 | 0.462 | 0.846 | 0.402 | 0.799 |
-| triode_i9u2_w4 | 0.447 | 0.697 | 0.426 | 0.688 | 0.438 | 0.676 | 0.416 | 0.663 | 0.455 | 0.722 | 0.434 | 0.719 |
-| triode_i9u2_w3 | 0.440 | 0.764 | 0.417 | 0.770 | 0.432 | 0.731 | 0.409 | 0.732 | 0.447 | 0.803 | 0.425 | 0.814 |
-| triode_i9u2_w5 | 0.462 | 0.686 | 0.441 | 0.670 | 0.453 | 0.669 | 0.431 | 0.651 | 0.471 | 0.706 | 0.450 | 0.693 |
-| triode_i10u6_w4 | 0.440 | 0.725 | 0.418 | 0.724 | 0.431 | 0.699 | 0.408 | 0.694 | 0.448 | 0.757 | 0.427 | 0.759 |
-| triode_i10u6_w3 | 0.438 | 0.836 | 0.415 | 0.849 | 0.430 | 0.797 | 0.406 | 0.806 | 0.446 | 0.883 | 0.423 | 0.901 |
-| triode_i10u6_w5 | 0.450 | 0.692 | 0.429 | 0.680 | 0.440 | 0.672 | 0.418 | 0.657 | 0.459 | 0.715 | 0.438 | 0.708 |
-| triode_i12u0_w4 | 0.436 | 0.768 | 0.414 | 0.772 | 0.426 | 0.738 | 0.404 | 0.738 | 0.445 | 0.803 | 0.423 | 0.811 |
-| triode_i12u0_w3 | 0.439 | 0.929 | 0.415 | 0.951 | 0.430 | 0.882 | 0.405 | 0.899 | 0.447 | 0.990 | 0.424 | 1.020 |
-| triode_i12u0_w5 | 0.442 | 0.708 | 0.420 | 0.703 | 0.432 | 0.685 | 0.410 | 0.675 | 0.451 | 0.736 | 0.430 | 0.734 |
+| d150_i12u0_w5_l1_t2u5 | 0.073 | 0.268 | 0.030 | 0.224 | 0.033 | 0.237 | -0.008 | 0.193 | 0.101 | 0.294 | 0.057 | 0.250 |
+| d150_i12u0_w5_l1_t3 | 0.039 | 0.226 | -0.001 | 0.186 | 0.001 | 0.200 | -0.037 | 0.159 | 0.064 | 0.247 | 0.023 | 0.208 |
+| d150_i12u0_w7u5_l1u5_t2u5 | 0.357 | 0.639 | 0.305 | 0.585 | 0.311 | 0.603 | 0.263 | 0.551 | 0.391 | 0.669 | 0.336 | 0.613 |
+| d150_i12u0_w7u5_l1u5_t3 | 0.300 | 0.574 | 0.255 | 0.527 | 0.260 | 0.548 | 0.217 | 0.502 | 0.328 | 0.594 | 0.281 | 0.547 |
+| d150_i12u0_w6_l2_t2u5 | 0.499 | 0.934 | 0.452 | 0.904 | 0.462 | 0.909 | 0.416 | 0.879 | 0.525 | 0.953 | 0.476 | 0.927 |
+| d150_i12u0_w6_l2_t3 | 0.479 | 0.912 | 0.435 | 0.885 | 0.444 | 0.890 | 0.400 | 0.861 | 0.504 | 0.930 | 0.457 | 0.906 |
+| d150_i12u0_w8_l2_t2u5 | 0.622 | 1.021 | 0.568 | 0.971 | 0.578 | 0.991 | 0.527 | 0.942 | 0.654 | 1.045 | 0.598 | 0.995 |
+| d150_i12u0_w8_l2_t3 | 0.574 | 0.970 | 0.526 | 0.926 | 0.535 | 0.946 | 0.489 | 0.903 | 0.601 | 0.988 | 0.552 | 0.945 |
+| d160_i12u0_w5_l1_t2u5 | 0.103 | 0.296 | 0.061 | 0.253 | 0.069 | 0.269 | 0.028 | 0.226 | 0.127 | 0.319 | 0.083 | 0.276 |
+| d160_i12u0_w5_l1_t3 | 0.069 | 0.254 | 0.029 | 0.214 | 0.038 | 0.233 | -0.001 | 0.192 | 0.090 | 0.272 | 0.049 | 0.233 |
+| d160_i12u0_w7u5_l1u5_t2u5 | 0.387 | 0.667 | 0.336 | 0.614 | 0.348 | 0.635 | 0.299 | 0.584 | 0.416 | 0.694 | 0.362 | 0.639 |
+| d160_i12u0_w7u5_l1u5_t3 | 0.330 | 0.602 | 0.285 | 0.556 | 0.297 | 0.580 | 0.254 | 0.534 | 0.353 | 0.619 | 0.307 | 0.573 |
+| d160_i12u0_w6_l2_t2u5 | 0.530 | 0.962 | 0.483 | 0.933 | 0.498 | 0.942 | 0.453 | 0.911 | 0.551 | 0.979 | 0.502 | 0.952 |
+| d160_i12u0_w6_l2_t3 | 0.510 | 0.941 | 0.465 | 0.914 | 0.480 | 0.922 | 0.437 | 0.893 | 0.529 | 0.956 | 0.483 | 0.932 |
+| d160_i12u0_w8_l2_t2u5 | 0.652 | 1.049 | 0.599 | 1.000 | 0.614 | 1.023 | 0.563 | 0.975 | 0.680 | 1.071 | 0.623 | 1.021 |
+| d160_i12u0_w8_l2_t3 | 0.604 | 0.998 | 0.557 | 0.955 | 0.571 | 0.979 | 0.526 | 0.935 | 0.627 | 1.013 | 0.577 | 0.970 |
+| d173_i12u0_w5_l1_t2u5 | 0.138 | 0.330 | 0.096 | 0.287 | 0.111 | 0.307 | 0.070 | 0.264 | 0.157 | 0.349 | 0.113 | 0.306 |
+| d173_i12u0_w5_l1_t3 | 0.104 | 0.288 | 0.065 | 0.248 | 0.079 | 0.270 | 0.041 | 0.230 | 0.120 | 0.302 | 0.079 | 0.264 |
+| d173_i12u0_w7u5_l1u5_t2u5 | 0.422 | 0.701 | 0.371 | 0.647 | 0.389 | 0.673 | 0.340 | 0.622 | 0.446 | 0.725 | 0.392 | 0.669 |
+| d173_i12u0_w7u5_l1u5_t3 | 0.365 | 0.636 | 0.320 | 0.590 | 0.338 | 0.618 | 0.295 | 0.572 | 0.383 | 0.650 | 0.337 | 0.603 |
+| d173_i12u0_w6_l2_t2u5 | 0.565 | 0.996 | 0.518 | 0.967 | 0.540 | 0.980 | 0.494 | 0.950 | 0.581 | 1.009 | 0.533 | 0.983 |
+| d173_i12u0_w6_l2_t3 | 0.545 | 0.975 | 0.500 | 0.948 | 0.522 | 0.960 | 0.478 | 0.931 | 0.559 | 0.986 | 0.513 | 0.962 |
+| d173_i12u0_w8_l2_t2u5 | 0.687 | 1.083 | 0.634 | 1.034 | 0.656 | 1.061 | 0.605 | 1.013 | 0.710 | 1.101 | 0.654 | 1.051 |
+| d173_i12u0_w8_l2_t3 | 0.639 | 1.032 | 0.592 | 0.989 | 0.612 | 1.016 | 0.567 | 0.973 | 0.657 | 1.044 | 0.607 | 1.001 |
+| t450_i12u0_w5_l1_t2u5 | 0.452 | 0.773 | 0.386 | 0.706 | 0.465 | 0.770 | 0.400 | 0.702 | 0.437 | 0.779 | 0.368 | 0.711 |
+| t450_i12u0_w5_l1_t3 | 0.408 | 0.719 | 0.347 | 0.658 | 0.425 | 0.724 | 0.365 | 0.661 | 0.388 | 0.717 | 0.325 | 0.657 |
+| t450_i12u0_w7u5_l1u5_t2u5 | 0.730 | 1.141 | 0.655 | 1.063 | 0.737 | 1.133 | 0.665 | 1.057 | 0.720 | 1.151 | 0.642 | 1.071 |
+| t450_i12u0_w7u5_l1u5_t3 | 0.665 | 1.066 | 0.599 | 0.999 | 0.680 | 1.071 | 0.616 | 1.003 | 0.647 | 1.064 | 0.579 | 0.996 |
+| t450_i12u0_w6_l2_t2u5 | 0.899 | 1.480 | 0.826 | 1.422 | 0.915 | 1.486 | 0.844 | 1.425 | 0.879 | 1.476 | 0.804 | 1.421 |
+| t450_i12u0_w6_l2_t3 | 0.877 | 1.455 | 0.806 | 1.400 | 0.895 | 1.464 | 0.826 | 1.405 | 0.854 | 1.448 | 0.783 | 1.397 |
+| t450_i12u0_w8_l2_t2u5 | 1.004 | 1.539 | 0.926 | 1.464 | 1.013 | 1.538 | 0.939 | 1.464 | 0.991 | 1.541 | 0.911 | 1.466 |
+| t450_i12u0_w8_l2_t3 | 0.952 | 1.483 | 0.882 | 1.416 | 0.967 | 1.490 | 0.899 | 1.422 | 0.933 | 1.477 | 0.861 | 1.411 |
 
 gm/go at 0.5x, 1x and 2x, least over the 12 points
 
 | candidate | 0.5x | at | 1x | at | 2x | at | replica ratio at 1x, least | greatest |
 |---|---|---|---|---|---|---|---|---|
-| plain_i9u2_w4 | 7636 | ff_5.5V_125C | 10788 | ff_5.5V_-40C | 4483 | ss_3.0V_125C | 1.0568 | 1.0598 |
-| plain_i9u2_w3 | 9666 | ff_5.5V_-40C | 12140 | ss_3.0V_125C | 1229 | ss_3.0V_125C | 1.0572 | 1.0611 |
-| plain_i9u2_w5 | 6316 | ff_5.5V_125C | 9208 | ff_5.5V_125C | 6278 | ss_3.0V_125C | 1.0565 | 1.0590 |
-| plain_i10u6_w4 | 8851 | ff_5.5V_125C | 12463 | ff_5.5V_-40C | 2789 | ss_3.0V_125C | 1.0574 | 1.0604 |
-| plain_i10u6_w3 | 10870 | ff_5.5V_-40C | 12404 | ss_3.0V_125C | 642 | tt_3.0V_125C | 1.0577 | 1.0616 |
-| plain_i10u6_w5 | 7274 | ff_5.5V_125C | 10528 | ff_5.5V_-40C | 5647 | ss_3.0V_125C | 1.0573 | 1.0597 |
-| plain_i12u0_w4 | 10007 | ff_5.5V_-40C | 13867 | ff_3.0V_125C | 1413 | ss_3.0V_125C | 1.0577 | 1.0607 |
-| plain_i12u0_w3 | 12071 | ff_5.5V_-40C | 11602 | ss_3.0V_125C | 407 | ff_3.0V_125C | 1.0580 | 1.0619 |
-| plain_i12u0_w5 | 8188 | ff_5.5V_125C | 11838 | ff_5.5V_-40C | 4343 | ss_3.0V_125C | 1.0575 | 1.0600 |
-| doublet_n20_i9u2_w4 | 2188 | ff_5.5V_-40C | 3121 | ff_5.5V_-40C | 1815 | ss_3.0V_125C | 1.0568 | 1.0598 |
-| doublet_n20_i9u2_w3 | 2594 | ff_5.5V_-40C | 3860 | ff_5.5V_-40C | 499 | ss_3.0V_125C | 1.0572 | 1.0611 |
-| doublet_n20_i9u2_w5 | 1915 | ff_5.5V_-40C | 2665 | ff_5.5V_-40C | 2360 | ff_3.0V_125C | 1.0565 | 1.0590 |
-| doublet_n20_i10u6_w4 | 2532 | ff_5.5V_-40C | 3723 | ff_5.5V_-40C | 1142 | ss_3.0V_125C | 1.0574 | 1.0604 |
-| doublet_n20_i10u6_w3 | 3027 | ff_5.5V_-40C | 4664 | ff_3.0V_125C | 244 | ff_3.0V_125C | 1.0577 | 1.0616 |
-| doublet_n20_i10u6_w5 | 2213 | ff_5.5V_-40C | 3144 | ff_5.5V_-40C | 2261 | ff_3.0V_125C | 1.0573 | 1.0597 |
-| doublet_n20_i12u0_w4 | 2802 | ff_5.5V_-40C | 4253 | ff_5.5V_-40C | 581 | ss_3.0V_125C | 1.0577 | 1.0607 |
-| doublet_n20_i12u0_w3 | 3381 | ff_5.5V_-40C | 4479 | ff_3.0V_125C | 155 | ff_3.0V_125C | 1.0580 | 1.0619 |
-| doublet_n20_i12u0_w5 | 2443 | ff_5.5V_-40C | 3555 | ff_5.5V_-40C | 1782 | ss_3.0V_125C | 1.0575 | 1.0600 |
-| doublet_n12_i9u2_w4 | 1370 | ff_5.5V_-40C | 1954 | ff_5.5V_-40C | 1126 | ss_3.0V_125C | 1.0568 | 1.0598 |
-| doublet_n12_i9u2_w3 | 1625 | ff_5.5V_-40C | 2416 | ff_5.5V_-40C | 309 | ss_3.0V_125C | 1.0572 | 1.0611 |
-| doublet_n12_i9u2_w5 | 1199 | ff_5.5V_-40C | 1668 | ff_5.5V_-40C | 1478 | ff_3.0V_125C | 1.0565 | 1.0590 |
-| doublet_n12_i10u6_w4 | 1528 | ff_5.5V_-40C | 2265 | ff_5.5V_-40C | 713 | ss_3.0V_125C | 1.0574 | 1.0604 |
-| doublet_n12_i10u6_w3 | 1828 | ff_5.5V_-40C | 2861 | ff_5.5V_-40C | 153 | ff_3.0V_125C | 1.0577 | 1.0616 |
-| doublet_n12_i10u6_w5 | 1336 | ff_5.5V_-40C | 1913 | ff_5.5V_-40C | 1420 | ff_3.0V_125C | 1.0573 | 1.0597 |
-| doublet_n12_i12u0_w4 | 1643 | ff_5.5V_-40C | 2531 | ff_5.5V_-40C | 365 | ss_3.0V_125C | 1.0577 | 1.0607 |
-| doublet_n12_i12u0_w3 | 1983 | ff_5.5V_-40C | 2791 | ff_3.0V_125C | 98 | ff_3.0V_125C | 1.0580 | 1.0619 |
-| doublet_n12_i12u0_w5 | 1433 | ff_5.5V_-40C | 2115 | ff_5.5V_-40C | 1119 | ss_3.0V_125C | 1.0575 | 1.0600 |
-| triplet_i9u2_w4 | 1776 | ff_5.5V_-40C | 2284 | ff_5.5V_-40C | 1212 | ss_3.0V_125C | 1.0567 | 1.0597 |
-| triplet_i9u2_w3 | 2102 | ff_5.5V_-40C | 2822 | ff_5.5V_-40C | 327 | ss_3.0V_125C | 1.0571 | 1.0610 |
-| triplet_i9u2_w5 | 1558 | ff_5.5V_-40C | 1953 | ff_5.5V_-40C | 1602 | ff_3.0V_125C | 1.0564 | 1.0589 |
-| triplet_i10u6_w4 | 1976 | ff_5.5V_-40C | 2640 | ff_5.5V_-40C | 751 | ss_3.0V_125C | 1.0574 | 1.0603 |
-| triplet_i10u6_w3 | 2361 | ff_5.5V_-40C | 3180 | ff_3.0V_125C | 160 | ff_3.0V_125C | 1.0577 | 1.0615 |
-| triplet_i10u6_w5 | 1728 | ff_5.5V_-40C | 2230 | ff_5.5V_-40C | 1512 | ff_3.0V_125C | 1.0572 | 1.0596 |
-| triplet_i12u0_w4 | 2150 | ff_5.5V_-40C | 2970 | ff_5.5V_-40C | 379 | ss_3.0V_125C | 1.0577 | 1.0607 |
-| triplet_i12u0_w3 | 2594 | ff_5.5V_-40C | 3038 | ff_3.0V_125C | 102 | ff_3.0V_125C | 1.0580 | 1.0619 |
-| triplet_i12u0_w5 | 1876 | ff_5.5V_-40C | 2482 | ff_5.5V_-40C | 1177 | ss_3.0V_125C | 1.0575 | 1.0599 |
-| triplet_c3_i9u2_w4 | 1689 | ff_5.5V_-40C | 2216 | ff_5.5V_-40C | 1175 | ss_3.0V_125C | 1.0567 | 1.0597 |
-| triplet_c3_i9u2_w3 | 2000 | ff_5.5V_-40C | 2739 | ff_5.5V_-40C | 319 | ss_3.0V_125C | 1.0571 | 1.0610 |
-| triplet_c3_i9u2_w5 | 1480 | ff_5.5V_-40C | 1894 | ff_5.5V_-40C | 1558 | ff_3.0V_125C | 1.0564 | 1.0590 |
-| triplet_c3_i10u6_w4 | 1889 | ff_5.5V_-40C | 2573 | ff_5.5V_-40C | 734 | ss_3.0V_125C | 1.0574 | 1.0603 |
-| triplet_c3_i10u6_w3 | 2257 | ff_5.5V_-40C | 3127 | ff_3.0V_125C | 158 | ff_3.0V_125C | 1.0577 | 1.0615 |
-| triplet_c3_i10u6_w5 | 1652 | ff_5.5V_-40C | 2174 | ff_5.5V_-40C | 1482 | ff_3.0V_125C | 1.0572 | 1.0596 |
-| triplet_c3_i12u0_w4 | 2053 | ff_5.5V_-40C | 2895 | ff_5.5V_-40C | 372 | ss_3.0V_125C | 1.0577 | 1.0607 |
-| triplet_c3_i12u0_w3 | 2477 | ff_5.5V_-40C | 2993 | ff_3.0V_125C | 100 | ff_3.0V_125C | 1.0580 | 1.0619 |
-| triplet_c3_i12u0_w5 | 1791 | ff_5.5V_-40C | 2420 | ff_5.5V_-40C | 1152 | ss_3.0V_125C | 1.0575 | 1.0599 |
-| triode_i9u2_w4 | 2437 | ff_5.5V_125C | 2867 | ff_5.5V_-40C | 1075 | ss_3.0V_125C | 1.0567 | 1.0598 |
-| triode_i9u2_w3 | 2984 | ff_5.5V_-40C | 3196 | ss_3.0V_125C | 295 | ss_3.0V_125C | 1.0571 | 1.0611 |
-| triode_i9u2_w5 | 2018 | ff_5.5V_125C | 2450 | ff_5.5V_-40C | 1484 | ff_3.0V_125C | 1.0564 | 1.0590 |
-| triode_i10u6_w4 | 2799 | ff_5.5V_-40C | 3304 | ff_5.5V_-40C | 673 | ss_3.0V_125C | 1.0574 | 1.0604 |
-| triode_i10u6_w3 | 3344 | ff_5.5V_-40C | 3282 | ss_3.0V_125C | 152 | ff_3.0V_125C | 1.0577 | 1.0616 |
-| triode_i10u6_w5 | 2330 | ff_5.5V_125C | 2791 | ff_5.5V_-40C | 1363 | ss_3.0V_125C | 1.0572 | 1.0597 |
-| triode_i12u0_w4 | 3081 | ff_5.5V_-40C | 3673 | ff_3.0V_125C | 343 | ss_3.0V_125C | 1.0577 | 1.0607 |
-| triode_i12u0_w3 | 3716 | ff_5.5V_-40C | 3081 | ss_3.0V_125C | 97 | ff_3.0V_125C | 1.0579 | 1.0619 |
-| triode_i12u0_w5 | 2628 | ff_5.5V_125C | 3141 | ff_5.5V_-40C | 1054 | ss_3.0V_125C | 1.0575 | 1.0600 |
+| d150_i12u0_w5_l1_t2u5 | 956 | ff_3.0V_125C | 1022 | ff_3.0V_125C | 706 | ff_3.0V_125C | 1.0601 | 1.0615 |
+| d150_i12u0_w5_l1_t3 | 1527 | ff_3.0V_125C | 1513 | ff_3.0V_125C | 855 | ff_3.0V_125C | 1.0589 | 1.0606 |
+| d150_i12u0_w7u5_l1u5_t2u5 | 1091 | ff_3.0V_125C | 1291 | ff_3.0V_125C | 1017 | ff_3.0V_125C | 1.0563 | 1.0592 |
+| d150_i12u0_w7u5_l1u5_t3 | 1941 | ff_3.0V_125C | 2223 | ff_3.0V_125C | 1388 | ff_3.0V_125C | 1.0568 | 1.0592 |
+| d150_i12u0_w6_l2_t2u5 | 3463 | ff_3.0V_125C | 3666 | ff_3.0V_125C | 1077 | ss_3.0V_125C | 1.0578 | 1.0600 |
+| d150_i12u0_w6_l2_t3 | 6077 | ff_3.0V_125C | 4989 | ff_3.0V_125C | 315 | ss_3.0V_125C | 1.0576 | 1.0599 |
+| d150_i12u0_w8_l2_t2u5 | 1862 | ff_3.0V_125C | 2313 | ff_3.0V_125C | 1586 | ff_3.0V_125C | 1.0571 | 1.0584 |
+| d150_i12u0_w8_l2_t3 | 3547 | ff_3.0V_125C | 3837 | ff_3.0V_125C | 1657 | ss_3.0V_125C | 1.0577 | 1.0587 |
+| d160_i12u0_w5_l1_t2u5 | 1015 | ff_3.0V_125C | 1085 | ff_3.0V_125C | 747 | ff_3.0V_125C | 1.0601 | 1.0615 |
+| d160_i12u0_w5_l1_t3 | 1621 | ff_3.0V_125C | 1605 | ff_3.0V_125C | 906 | ff_3.0V_125C | 1.0589 | 1.0606 |
+| d160_i12u0_w7u5_l1u5_t2u5 | 1158 | ff_3.0V_125C | 1370 | ff_3.0V_125C | 1077 | ff_3.0V_125C | 1.0563 | 1.0592 |
+| d160_i12u0_w7u5_l1u5_t3 | 2060 | ff_3.0V_125C | 2359 | ff_3.0V_125C | 1470 | ff_3.0V_125C | 1.0568 | 1.0592 |
+| d160_i12u0_w6_l2_t2u5 | 3676 | ff_3.0V_125C | 3890 | ff_3.0V_125C | 1144 | ss_3.0V_125C | 1.0578 | 1.0600 |
+| d160_i12u0_w6_l2_t3 | 6450 | ff_3.0V_125C | 5293 | ff_3.0V_125C | 335 | ss_3.0V_125C | 1.0576 | 1.0599 |
+| d160_i12u0_w8_l2_t2u5 | 1976 | ff_3.0V_125C | 2454 | ff_3.0V_125C | 1680 | ff_3.0V_125C | 1.0571 | 1.0584 |
+| d160_i12u0_w8_l2_t3 | 3764 | ff_3.0V_125C | 4071 | ff_3.0V_125C | 1760 | ss_3.0V_125C | 1.0577 | 1.0587 |
+| d173_i12u0_w5_l1_t2u5 | 1090 | ff_3.0V_125C | 1164 | ff_3.0V_125C | 801 | ff_3.0V_125C | 1.0601 | 1.0615 |
+| d173_i12u0_w5_l1_t3 | 1740 | ff_3.0V_125C | 1723 | ff_3.0V_125C | 970 | ff_3.0V_125C | 1.0589 | 1.0606 |
+| d173_i12u0_w7u5_l1u5_t2u5 | 1243 | ff_3.0V_125C | 1470 | ff_3.0V_125C | 1154 | ff_3.0V_125C | 1.0563 | 1.0592 |
+| d173_i12u0_w7u5_l1u5_t3 | 2211 | ff_3.0V_125C | 2531 | ff_3.0V_125C | 1575 | ff_3.0V_125C | 1.0568 | 1.0592 |
+| d173_i12u0_w6_l2_t2u5 | 3946 | ff_3.0V_125C | 4174 | ff_3.0V_125C | 1229 | ss_3.0V_125C | 1.0578 | 1.0600 |
+| d173_i12u0_w6_l2_t3 | 6924 | ff_3.0V_125C | 5681 | ff_3.0V_125C | 360 | ss_3.0V_125C | 1.0576 | 1.0599 |
+| d173_i12u0_w8_l2_t2u5 | 2122 | ff_3.0V_125C | 2633 | ff_3.0V_125C | 1800 | ff_3.0V_125C | 1.0571 | 1.0584 |
+| d173_i12u0_w8_l2_t3 | 4041 | ff_3.0V_125C | 4370 | ff_3.0V_125C | 1892 | ss_3.0V_125C | 1.0577 | 1.0587 |
+| t450_i12u0_w5_l1_t2u5 | 1374 | ff_3.0V_125C | 1574 | ff_3.0V_125C | 1171 | ff_3.0V_125C | 1.0601 | 1.0614 |
+| t450_i12u0_w5_l1_t3 | 2194 | ff_3.0V_125C | 2321 | ff_3.0V_125C | 1414 | ff_3.0V_125C | 1.0589 | 1.0605 |
+| t450_i12u0_w7u5_l1u5_t2u5 | 1571 | ff_3.0V_125C | 1995 | ff_3.0V_125C | 1696 | ff_3.0V_125C | 1.0563 | 1.0592 |
+| t450_i12u0_w7u5_l1u5_t3 | 2796 | ff_3.0V_125C | 3420 | ff_3.0V_125C | 2299 | ff_3.0V_125C | 1.0568 | 1.0592 |
+| t450_i12u0_w6_l2_t2u5 | 4987 | ff_3.0V_125C | 5634 | ff_3.0V_125C | 1879 | ss_3.0V_125C | 1.0578 | 1.0600 |
+| t450_i12u0_w6_l2_t3 | 8699 | ff_3.0V_125C | 7630 | ff_3.0V_125C | 542 | ss_3.0V_125C | 1.0575 | 1.0599 |
+| t450_i12u0_w8_l2_t2u5 | 2687 | ff_3.0V_125C | 3572 | ff_3.0V_125C | 2640 | ff_3.0V_125C | 1.0571 | 1.0584 |
+| t450_i12u0_w8_l2_t3 | 5103 | ff_3.0V_125C | 5891 | ff_3.0V_125C | 2892 | ss_3.0V_125C | 1.0577 | 1.0587 |
 
-Linear range at the trimmed bias (lin bench, worst over the input common modes; * marks a bias held at the end of the reach)
+Linear range at the trimmed bias and zero input (lin bench, worst over the input common modes; HD3 is printed only; * marks a bias held at the end of the reach)
 
-| candidate | tt_3.3V_27C bias | peak ratio | compression (dB) | limit (uA) | ff_5.5V_-40C bias | peak ratio | compression (dB) | limit (uA) | ss_3.0V_125C bias | peak ratio | compression (dB) | limit (uA) | ff_3.0V_-40C bias | peak ratio | compression (dB) | limit (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| plain_i9u2_w4 | 1.000 | 0.408 | 6.29 | 18.2 | 0.624 | 0.292 | 8.91 | 11.5 | 1.705 | 0.617 | 3.46 | 31.0 | 0.633 | 0.292 | 8.91 | 11.5 |
-| plain_i9u2_w3 | 1.000 | 0.408 | 6.29 | 18.2 | 0.626 | 0.292 | 8.91 | 11.5 | 1.710 | 0.617 | 3.44 | 31.0 | 0.633 | 0.292 | 8.90 | 11.5 |
-| plain_i9u2_w5 | 1.000 | 0.408 | 6.29 | 18.3 | 0.623 | 0.292 | 8.90 | 11.6 | 1.703 | 0.616 | 3.46 | 30.9 | 0.633 | 0.292 | 8.91 | 11.6 |
-| plain_i10u6_w4 | 1.000 | 0.408 | 6.29 | 21.0 | 0.625 | 0.291 | 8.91 | 13.3 | 1.708 | 0.618 | 3.44 | 35.7 | 0.632 | 0.292 | 8.91 | 13.3 |
-| plain_i10u6_w3 | 1.000 | 0.409 | 6.28 | 21.0 | 0.626 | 0.291 | 8.92 | 13.3 | 1.718 | 0.618 | 3.42 | 35.7 | 0.632 | 0.292 | 8.91 | 13.3 |
-| plain_i10u6_w5 | 1.000 | 0.408 | 6.29 | 21.0 | 0.623 | 0.291 | 8.91 | 13.3 | 1.706 | 0.618 | 3.45 | 35.7 | 0.632 | 0.292 | 8.91 | 13.3 |
-| plain_i12u0_w4 | 1.000 | 0.409 | 6.28 | 23.8 | 0.625 | 0.291 | 8.92 | 15.0 | 1.713 | 0.619 | 3.42 | 40.6 | 0.632 | 0.292 | 8.91 | 15.0 |
-| plain_i12u0_w3 | 1.000 | 0.409 | 6.28 | 23.8 | 0.626 | 0.291 | 8.92 | 15.0 | 1.725 | 0.618 | 3.40 | 40.4 | 0.632 | 0.292 | 8.91 | 15.0 |
-| plain_i12u0_w5 | 1.000 | 0.408 | 6.28 | 23.8 | 0.624 | 0.291 | 8.91 | 15.0 | 1.709 | 0.619 | 3.43 | 40.5 | 0.632 | 0.292 | 8.91 | 15.0 |
-| doublet_n20_i9u2_w4 | 1.000 | 1.156 | -0.30 | 18.2 | 0.824 | 1.074 | -0.87 | 15.2 | 1.399 | 1.430 | 0.14 | 25.3 | 0.822 | 1.062 | -0.77 | 15.0 |
-| doublet_n20_i9u2_w3 | 1.000 | 1.155 | -0.29 | 18.2 | 0.826 | 1.073 | -0.86 | 15.2 | 1.399 | 1.430 | 0.14 | 25.3 | 0.822 | 1.061 | -0.77 | 15.0 |
-| doublet_n20_i9u2_w5 | 1.000 | 1.156 | -0.30 | 18.2 | 0.823 | 1.075 | -0.88 | 15.2 | 1.399 | 1.430 | 0.13 | 25.3 | 0.822 | 1.062 | -0.77 | 15.0 |
-| doublet_n20_i10u6_w4 | 1.000 | 1.134 | -0.18 | 21.0 | 0.813 | 1.038 | -0.64 | 17.2 | 1.418 | 1.420 | 0.19 | 29.5 | 0.814 | 1.032 | -0.57 | 17.0 |
-| doublet_n20_i10u6_w3 | 1.000 | 1.134 | -0.17 | 20.9 | 0.815 | 1.038 | -0.63 | 17.2 | 1.420 | 1.422 | 0.20 | 29.6 | 0.813 | 1.031 | -0.56 | 17.0 |
-| doublet_n20_i10u6_w5 | 1.000 | 1.134 | -0.18 | 21.0 | 0.812 | 1.039 | -0.64 | 17.2 | 1.417 | 1.420 | 0.19 | 29.5 | 0.814 | 1.032 | -0.57 | 17.1 |
-| doublet_n20_i12u0_w4 | 1.000 | 1.130 | -0.15 | 23.7 | 0.812 | 1.033 | -0.59 | 19.5 | 1.421 | 1.418 | 0.21 | 33.5 | 0.812 | 1.027 | -0.53 | 19.3 |
-| doublet_n20_i12u0_w3 | 1.000 | 1.130 | -0.15 | 23.7 | 0.814 | 1.033 | -0.59 | 19.4 | 1.425 | 1.422 | 0.22 | 33.6 | 0.812 | 1.027 | -0.53 | 19.3 |
-| doublet_n20_i12u0_w5 | 1.000 | 1.130 | -0.15 | 23.7 | 0.811 | 1.033 | -0.60 | 19.5 | 1.420 | 1.418 | 0.20 | 33.5 | 0.813 | 1.027 | -0.53 | 19.3 |
-| doublet_n12_i9u2_w4 | 1.000 | 1.821 | -1.89 | 18.1 | 0.818 | 1.685 | -3.36 | 15.0 | 1.407 | 2.204 | -0.61 | 25.0 | 0.820 | 1.674 | -3.27 | 14.9 |
-| doublet_n12_i9u2_w3 | 1.000 | 1.820 | -1.88 | 18.1 | 0.819 | 1.684 | -3.35 | 15.0 | 1.409 | 2.205 | -0.60 | 25.0 | 0.820 | 1.674 | -3.27 | 14.9 |
-| doublet_n12_i9u2_w5 | 1.000 | 1.821 | -1.89 | 18.2 | 0.816 | 1.687 | -3.37 | 15.1 | 1.407 | 2.204 | -0.61 | 25.0 | 0.820 | 1.674 | -3.27 | 14.9 |
-| doublet_n12_i10u6_w4 | 1.000 | 1.802 | -1.87 | 20.9 | 0.825 | 1.680 | -3.34 | 17.5 | 1.397 | 2.173 | -0.60 | 28.6 | 0.828 | 1.672 | -3.27 | 17.3 |
-| doublet_n12_i10u6_w3 | 1.000 | 1.801 | -1.87 | 20.9 | 0.827 | 1.680 | -3.33 | 17.4 | 1.400 | 2.175 | -0.60 | 28.6 | 0.828 | 1.672 | -3.26 | 17.3 |
-| doublet_n12_i10u6_w5 | 1.000 | 1.802 | -1.87 | 20.9 | 0.824 | 1.682 | -3.35 | 17.5 | 1.397 | 2.173 | -0.61 | 28.6 | 0.828 | 1.672 | -3.27 | 17.3 |
-| doublet_n12_i12u0_w4 | 1.000 | 1.807 | -1.91 | 23.7 | 0.840 | 1.711 | -3.44 | 20.1 | 1.378 | 2.159 | -0.63 | 32.0 | 0.840 | 1.699 | -3.37 | 19.9 |
-| doublet_n12_i12u0_w3 | 1.000 | 1.807 | -1.91 | 23.6 | 0.841 | 1.711 | -3.43 | 20.1 | 1.382 | 2.163 | -0.62 | 32.1 | 0.840 | 1.699 | -3.36 | 19.9 |
-| doublet_n12_i12u0_w5 | 1.000 | 1.808 | -1.91 | 23.7 | 0.839 | 1.712 | -3.44 | 20.1 | 1.377 | 2.158 | -0.63 | 32.0 | 0.840 | 1.699 | -3.37 | 19.9 |
-| triplet_i9u2_w4 | 1.000 | 1.731 | -1.63 | 17.7 | 0.722 | 1.427 | -2.35 | 13.0 | 1.540 | 2.269 | -0.65 | 26.3 | 0.729 | 1.427 | -2.30 | 13.0 |
-| triplet_i9u2_w3 | 1.000 | 1.731 | -1.63 | 17.7 | 0.723 | 1.426 | -2.34 | 13.0 | 1.543 | 2.271 | -0.64 | 26.3 | 0.729 | 1.427 | -2.30 | 13.0 |
-| triplet_i9u2_w5 | 1.000 | 1.731 | -1.64 | 17.7 | 0.720 | 1.427 | -2.36 | 13.1 | 1.540 | 2.269 | -0.65 | 26.3 | 0.729 | 1.427 | -2.31 | 13.0 |
-| triplet_i10u6_w4 | 1.000 | 1.719 | -1.60 | 20.6 | 0.725 | 1.422 | -2.32 | 15.2 | 1.541 | 2.254 | -0.63 | 30.6 | 0.733 | 1.426 | -2.29 | 15.2 |
-| triplet_i10u6_w3 | 1.000 | 1.719 | -1.60 | 20.6 | 0.726 | 1.422 | -2.31 | 15.2 | 1.547 | 2.260 | -0.62 | 30.6 | 0.733 | 1.426 | -2.29 | 15.2 |
-| triplet_i10u6_w5 | 1.000 | 1.720 | -1.60 | 20.6 | 0.723 | 1.422 | -2.32 | 15.2 | 1.540 | 2.253 | -0.63 | 30.6 | 0.734 | 1.426 | -2.29 | 15.2 |
-| triplet_i12u0_w4 | 1.000 | 1.723 | -1.63 | 23.4 | 0.734 | 1.439 | -2.39 | 17.5 | 1.527 | 2.245 | -0.64 | 34.5 | 0.741 | 1.442 | -2.36 | 17.5 |
-| triplet_i12u0_w3 | 1.000 | 1.723 | -1.63 | 23.4 | 0.736 | 1.440 | -2.38 | 17.5 | 1.535 | 2.254 | -0.63 | 34.6 | 0.741 | 1.442 | -2.36 | 17.5 |
-| triplet_i12u0_w5 | 1.000 | 1.723 | -1.63 | 23.4 | 0.733 | 1.440 | -2.39 | 17.5 | 1.525 | 2.243 | -0.65 | 34.4 | 0.741 | 1.442 | -2.36 | 17.5 |
-| triplet_c3_i9u2_w4 | 1.000 | 1.746 | -1.57 | 17.8 | 0.735 | 1.472 | -2.43 | 13.4 | 1.514 | 2.248 | -0.59 | 26.1 | 0.741 | 1.470 | -2.38 | 13.3 |
-| triplet_c3_i9u2_w3 | 1.000 | 1.746 | -1.57 | 17.8 | 0.736 | 1.472 | -2.42 | 13.3 | 1.517 | 2.250 | -0.59 | 26.1 | 0.741 | 1.470 | -2.37 | 13.3 |
-| triplet_c3_i9u2_w5 | 1.000 | 1.747 | -1.57 | 17.8 | 0.733 | 1.473 | -2.44 | 13.4 | 1.514 | 2.248 | -0.60 | 26.1 | 0.741 | 1.470 | -2.38 | 13.3 |
-| triplet_c3_i10u6_w4 | 1.000 | 1.731 | -1.54 | 20.6 | 0.738 | 1.464 | -2.39 | 15.5 | 1.513 | 2.228 | -0.57 | 30.1 | 0.746 | 1.466 | -2.36 | 15.5 |
-| triplet_c3_i10u6_w3 | 1.000 | 1.731 | -1.54 | 20.6 | 0.740 | 1.464 | -2.39 | 15.5 | 1.518 | 2.234 | -0.57 | 30.2 | 0.746 | 1.466 | -2.36 | 15.5 |
-| triplet_c3_i10u6_w5 | 1.000 | 1.731 | -1.54 | 20.6 | 0.737 | 1.464 | -2.40 | 15.5 | 1.512 | 2.228 | -0.58 | 30.1 | 0.747 | 1.466 | -2.36 | 15.5 |
-| triplet_c3_i12u0_w4 | 1.000 | 1.733 | -1.57 | 23.4 | 0.748 | 1.482 | -2.47 | 17.8 | 1.499 | 2.218 | -0.59 | 33.9 | 0.754 | 1.483 | -2.43 | 17.7 |
-| triplet_c3_i12u0_w3 | 1.000 | 1.733 | -1.57 | 23.4 | 0.750 | 1.483 | -2.46 | 17.8 | 1.506 | 2.226 | -0.58 | 34.0 | 0.754 | 1.483 | -2.43 | 17.7 |
-| triplet_c3_i12u0_w5 | 1.000 | 1.734 | -1.57 | 23.4 | 0.747 | 1.483 | -2.47 | 17.8 | 1.498 | 2.217 | -0.59 | 33.9 | 0.754 | 1.483 | -2.43 | 17.8 |
-| triode_i9u2_w4 | 1.000 | 1.511 | 0.30 | 17.9 | 0.532 | 0.949 | 1.03 | 9.7 | 1.955 | 1.987 | 0.20 | 29.5 | 0.567 | 1.011 | 0.88 | 10.3 |
-| triode_i9u2_w3 | 1.000 | 1.510 | 0.31 | 17.9 | 0.534 | 0.950 | 1.03 | 9.7 | 1.965 | 1.993 | 0.20 | 29.3 | 0.567 | 1.011 | 0.88 | 10.3 |
-| triode_i9u2_w5 | 1.000 | 1.511 | 0.30 | 17.9 | 0.530 | 0.948 | 1.02 | 9.7 | 1.952 | 1.987 | 0.20 | 29.5 | 0.567 | 1.010 | 0.88 | 10.3 |
-| triode_i10u6_w4 | 1.000 | 1.511 | 0.30 | 20.6 | 0.535 | 0.953 | 1.02 | 11.2 | 1.949 | 1.990 | 0.20 | 33.9 | 0.568 | 1.013 | 0.87 | 11.9 |
-| triode_i10u6_w3 | 1.000 | 1.511 | 0.30 | 20.6 | 0.536 | 0.954 | 1.02 | 11.2 | 1.961 | 1.996 | 0.20 | 33.3 | 0.568 | 1.013 | 0.87 | 11.9 |
-| triode_i10u6_w5 | 1.000 | 1.511 | 0.30 | 20.6 | 0.533 | 0.952 | 1.01 | 11.2 | 1.944 | 1.987 | 0.20 | 33.8 | 0.568 | 1.013 | 0.87 | 11.9 |
-| triode_i12u0_w4 | 1.000 | 1.511 | 0.30 | 23.3 | 0.535 | 0.952 | 1.02 | 12.7 | 1.950 | 1.994 | 0.20 | 38.3 | 0.567 | 1.011 | 0.87 | 13.4 |
-| triode_i12u0_w3 | 1.000 | 1.511 | 0.30 | 23.3 | 0.536 | 0.953 | 1.02 | 12.7 | 1.963 | 1.996 | 0.20 | 36.7 | 0.567 | 1.011 | 0.87 | 13.4 |
-| triode_i12u0_w5 | 1.000 | 1.512 | 0.30 | 23.3 | 0.533 | 0.951 | 1.02 | 12.7 | 1.942 | 1.989 | 0.20 | 38.2 | 0.567 | 1.011 | 0.87 | 13.4 |
+| candidate | tt_3.3V_27C bias | peak ratio | fundamental (dB) | flatness (%) | HD3 (dBc) | limit (uA) | ff_5.5V_-40C bias | peak ratio | fundamental (dB) | flatness (%) | HD3 (dBc) | limit (uA) | ss_3.0V_125C bias | peak ratio | fundamental (dB) | flatness (%) | HD3 (dBc) | limit (uA) | ff_3.0V_-40C bias | peak ratio | fundamental (dB) | flatness (%) | HD3 (dBc) | limit (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| d150_i12u0_w5_l1_t2u5 | 1.000 | 2.041 | -0.10 | 3.07 | -43.3 | 24.4 | 0.671 | 1.641 | +1.21 | 7.30 | -28.8 | 17.1 | 1.728 | 2.202 | -0.33 | 2.17 | -39.4 | 32.6 | 0.679 | 1.624 | +1.05 | 5.56 | -29.5 | 16.9 |
+| d150_i12u0_w5_l1_t3 | 1.000 | 2.046 | -0.10 | 2.98 | -42.9 | 24.4 | 0.679 | 1.658 | +1.23 | 7.25 | -28.6 | 17.2 | 1.723 | 2.205 | -0.33 | 2.11 | -39.4 | 32.8 | 0.679 | 1.628 | +1.06 | 5.62 | -29.4 | 16.9 |
+| d150_i12u0_w7u5_l1u5_t2u5 | 1.000 | 2.041 | -0.10 | 3.09 | -43.3 | 24.4 | 0.671 | 1.640 | +1.21 | 7.28 | -28.8 | 17.1 | 1.728 | 2.202 | -0.33 | 2.19 | -39.4 | 32.6 | 0.679 | 1.624 | +1.05 | 5.55 | -29.5 | 16.9 |
+| d150_i12u0_w7u5_l1u5_t3 | 1.000 | 2.047 | -0.09 | 2.98 | -42.9 | 24.4 | 0.680 | 1.660 | +1.23 | 7.28 | -28.6 | 17.3 | 1.722 | 2.206 | -0.33 | 2.11 | -39.4 | 32.8 | 0.678 | 1.627 | +1.06 | 5.62 | -29.4 | 16.9 |
+| d150_i12u0_w6_l2_t2u5 | 1.000 | 2.045 | -0.10 | 2.99 | -43.3 | 24.3 | 0.686 | 1.664 | +1.21 | 6.89 | -28.6 | 17.3 | 1.725 | 2.198 | -0.34 | 2.13 | -39.3 | 31.6 | 0.678 | 1.627 | +1.05 | 5.44 | -29.5 | 16.8 |
+| d150_i12u0_w6_l2_t3 | 1.000 | 2.046 | -0.10 | 2.97 | -43.3 | 24.3 | 0.688 | 1.666 | +1.20 | 6.64 | -28.7 | 17.3 | 1.724 | 2.199 | -0.33 | 2.12 | -39.3 | 31.9 | 0.678 | 1.628 | +1.06 | 5.39 | -29.5 | 16.8 |
+| d150_i12u0_w8_l2_t2u5 | 1.000 | 2.044 | -0.10 | 3.03 | -43.2 | 24.4 | 0.679 | 1.655 | +1.22 | 7.20 | -28.7 | 17.2 | 1.725 | 2.202 | -0.33 | 2.14 | -39.3 | 32.4 | 0.678 | 1.626 | +1.05 | 5.53 | -29.5 | 16.8 |
+| d150_i12u0_w8_l2_t3 | 1.000 | 2.047 | -0.10 | 2.97 | -43.1 | 24.4 | 0.685 | 1.666 | +1.22 | 6.94 | -28.6 | 17.3 | 1.722 | 2.204 | -0.33 | 2.09 | -39.4 | 32.6 | 0.678 | 1.628 | +1.06 | 5.51 | -29.4 | 16.8 |
+| d160_i12u0_w5_l1_t2u5 | 1.000 | 1.935 | -0.17 | 3.40 | -46.2 | 24.5 | 0.672 | 1.546 | +1.08 | 6.52 | -29.9 | 17.1 | 1.733 | 2.157 | -0.36 | 2.26 | -38.5 | 34.1 | 0.680 | 1.532 | +0.92 | 4.79 | -30.6 | 16.9 |
+| d160_i12u0_w5_l1_t3 | 1.000 | 1.940 | -0.16 | 3.31 | -45.7 | 24.5 | 0.680 | 1.562 | +1.10 | 6.51 | -29.6 | 17.3 | 1.728 | 2.160 | -0.36 | 2.20 | -38.5 | 34.0 | 0.680 | 1.535 | +0.94 | 4.86 | -30.5 | 16.9 |
+| d160_i12u0_w7u5_l1u5_t2u5 | 1.000 | 1.935 | -0.17 | 3.43 | -46.3 | 24.5 | 0.672 | 1.545 | +1.07 | 6.49 | -29.9 | 17.1 | 1.733 | 2.157 | -0.36 | 2.28 | -38.5 | 34.1 | 0.680 | 1.531 | +0.92 | 4.78 | -30.6 | 16.9 |
+| d160_i12u0_w7u5_l1u5_t3 | 1.000 | 1.940 | -0.16 | 3.31 | -45.7 | 24.5 | 0.681 | 1.565 | +1.11 | 6.54 | -29.6 | 17.3 | 1.727 | 2.161 | -0.36 | 2.19 | -38.5 | 34.0 | 0.679 | 1.535 | +0.93 | 4.86 | -30.5 | 16.9 |
+| d160_i12u0_w6_l2_t2u5 | 1.000 | 1.939 | -0.17 | 3.32 | -46.2 | 24.5 | 0.686 | 1.568 | +1.09 | 6.16 | -29.6 | 17.3 | 1.731 | 2.153 | -0.37 | 2.22 | -38.4 | 32.9 | 0.679 | 1.534 | +0.92 | 4.68 | -30.6 | 16.9 |
+| d160_i12u0_w6_l2_t3 | 1.000 | 1.940 | -0.17 | 3.29 | -46.2 | 24.5 | 0.689 | 1.570 | +1.07 | 5.89 | -29.6 | 17.3 | 1.730 | 2.155 | -0.37 | 2.21 | -38.4 | 33.2 | 0.679 | 1.535 | +0.93 | 4.63 | -30.6 | 16.9 |
+| d160_i12u0_w8_l2_t2u5 | 1.000 | 1.938 | -0.17 | 3.36 | -46.1 | 24.5 | 0.680 | 1.560 | +1.09 | 6.45 | -29.7 | 17.2 | 1.730 | 2.157 | -0.36 | 2.23 | -38.5 | 33.8 | 0.679 | 1.533 | +0.92 | 4.77 | -30.6 | 16.9 |
+| d160_i12u0_w8_l2_t3 | 1.000 | 1.941 | -0.17 | 3.29 | -45.9 | 24.5 | 0.686 | 1.570 | +1.10 | 6.20 | -29.5 | 17.3 | 1.727 | 2.159 | -0.36 | 2.18 | -38.5 | 33.9 | 0.679 | 1.535 | +0.93 | 4.75 | -30.5 | 16.9 |
+| d173_i12u0_w5_l1_t2u5 | 1.000 | 1.813 | -0.25 | 3.83 | -52.7 | 24.6 | 0.673 | 1.440 | +0.90 | 5.52 | -31.5 | 17.1 | 1.739 | 2.102 | -0.40 | 2.38 | -37.6 | 35.2 | 0.681 | 1.427 | +0.75 | 3.81 | -32.4 | 17.0 |
+| d173_i12u0_w5_l1_t3 | 1.000 | 1.818 | -0.25 | 3.72 | -51.7 | 24.6 | 0.680 | 1.455 | +0.93 | 5.56 | -31.1 | 17.3 | 1.734 | 2.105 | -0.40 | 2.31 | -37.6 | 35.2 | 0.681 | 1.431 | +0.77 | 3.89 | -32.3 | 16.9 |
+| d173_i12u0_w7u5_l1u5_t2u5 | 1.000 | 1.813 | -0.25 | 3.85 | -52.8 | 24.6 | 0.672 | 1.439 | +0.90 | 5.49 | -31.5 | 17.1 | 1.740 | 2.102 | -0.40 | 2.39 | -37.6 | 35.2 | 0.681 | 1.427 | +0.75 | 3.80 | -32.4 | 16.9 |
+| d173_i12u0_w7u5_l1u5_t3 | 1.000 | 1.818 | -0.24 | 3.73 | -51.7 | 24.6 | 0.681 | 1.457 | +0.94 | 5.60 | -31.1 | 17.3 | 1.733 | 2.106 | -0.40 | 2.30 | -37.6 | 35.1 | 0.680 | 1.430 | +0.77 | 3.89 | -32.3 | 16.9 |
+| d173_i12u0_w6_l2_t2u5 | 1.000 | 1.817 | -0.25 | 3.73 | -52.6 | 24.6 | 0.687 | 1.461 | +0.92 | 5.21 | -31.1 | 17.3 | 1.737 | 2.099 | -0.40 | 2.33 | -37.5 | 34.5 | 0.680 | 1.430 | +0.76 | 3.71 | -32.4 | 16.9 |
+| d173_i12u0_w6_l2_t3 | 1.000 | 1.818 | -0.25 | 3.71 | -52.5 | 24.6 | 0.690 | 1.462 | +0.91 | 4.94 | -31.1 | 17.3 | 1.736 | 2.100 | -0.40 | 2.32 | -37.5 | 34.8 | 0.680 | 1.431 | +0.76 | 3.66 | -32.3 | 16.9 |
+| d173_i12u0_w8_l2_t2u5 | 1.000 | 1.816 | -0.25 | 3.78 | -52.5 | 24.6 | 0.680 | 1.453 | +0.92 | 5.48 | -31.3 | 17.3 | 1.737 | 2.102 | -0.40 | 2.34 | -37.6 | 35.1 | 0.680 | 1.429 | +0.76 | 3.80 | -32.4 | 16.9 |
+| d173_i12u0_w8_l2_t3 | 1.000 | 1.818 | -0.25 | 3.71 | -52.0 | 24.6 | 0.687 | 1.462 | +0.93 | 5.26 | -31.0 | 17.4 | 1.733 | 2.104 | -0.40 | 2.28 | -37.6 | 35.1 | 0.680 | 1.431 | +0.76 | 3.78 | -32.3 | 16.9 |
+| t450_i12u0_w5_l1_t2u5 | 1.000 | 1.415 | +1.37 | 17.57 | -34.5 | 24.8 | 0.752 | 1.216 | +2.02 | 44.63 | -35.7 | 19.1 | 1.482 | 1.853 | +0.51 | 3.41 | -36.5 | 36.3 | 0.771 | 1.219 | +2.00 | 43.40 | -36.4 | 19.1 |
+| t450_i12u0_w5_l1_t3 | 1.000 | 1.418 | +1.39 | 17.64 | -34.3 | 24.8 | 0.759 | 1.227 | +2.08 | 45.00 | -36.7 | 19.2 | 1.479 | 1.855 | +0.52 | 3.39 | -36.3 | 36.3 | 0.770 | 1.222 | +2.02 | 43.54 | -36.6 | 19.1 |
+| t450_i12u0_w7u5_l1u5_t2u5 | 1.000 | 1.415 | +1.37 | 17.59 | -34.5 | 24.8 | 0.752 | 1.216 | +2.02 | 44.59 | -35.6 | 19.0 | 1.482 | 1.853 | +0.51 | 3.43 | -36.5 | 36.3 | 0.771 | 1.219 | +2.00 | 43.41 | -36.4 | 19.1 |
+| t450_i12u0_w7u5_l1u5_t3 | 1.000 | 1.419 | +1.39 | 17.67 | -34.3 | 24.8 | 0.760 | 1.229 | +2.09 | 45.14 | -36.8 | 19.2 | 1.478 | 1.855 | +0.52 | 3.39 | -36.3 | 36.3 | 0.770 | 1.222 | +2.02 | 43.57 | -36.6 | 19.1 |
+| t450_i12u0_w6_l2_t2u5 | 1.000 | 1.419 | +1.38 | 17.50 | -34.3 | 24.8 | 0.766 | 1.231 | +2.08 | 44.61 | -37.2 | 19.2 | 1.479 | 1.855 | +0.49 | 3.22 | -36.8 | 36.2 | 0.770 | 1.222 | +2.01 | 43.37 | -36.6 | 19.0 |
+| t450_i12u0_w6_l2_t3 | 1.000 | 1.419 | +1.39 | 17.44 | -34.3 | 24.8 | 0.768 | 1.232 | +2.08 | 44.15 | -37.5 | 19.2 | 1.478 | 1.858 | +0.50 | 3.22 | -36.6 | 36.2 | 0.770 | 1.223 | +2.02 | 43.31 | -36.7 | 19.0 |
+| t450_i12u0_w8_l2_t2u5 | 1.000 | 1.418 | +1.38 | 17.61 | -34.4 | 24.8 | 0.759 | 1.226 | +2.06 | 44.87 | -36.5 | 19.2 | 1.480 | 1.855 | +0.50 | 3.34 | -36.6 | 36.2 | 0.770 | 1.221 | +2.01 | 43.45 | -36.5 | 19.1 |
+| t450_i12u0_w8_l2_t3 | 1.000 | 1.419 | +1.39 | 17.54 | -34.3 | 24.8 | 0.765 | 1.232 | +2.10 | 44.70 | -37.3 | 19.2 | 1.478 | 1.856 | +0.51 | 3.31 | -36.4 | 36.2 | 0.770 | 1.223 | +2.02 | 43.46 | -36.6 | 19.1 |
+
+Linear range about plus and minus the one-sigma offset at OTA3's input, at the same biases
+
+| candidate | offset (mV) | tt_3.3V_27C peak ratio + | fundamental + (dB) | peak ratio - | fundamental - (dB) | ff_5.5V_-40C peak ratio + | fundamental + (dB) | peak ratio - | fundamental - (dB) | ss_3.0V_125C peak ratio + | fundamental + (dB) | peak ratio - | fundamental - (dB) | ff_3.0V_-40C peak ratio + | fundamental + (dB) | peak ratio - | fundamental - (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| d150_i12u0_w5_l1_t2u5 | 115.6 | 1.693 | +0.13 | 1.694 | +0.15 | 1.259 | +1.14 | 1.261 | +1.16 | 1.988 | -0.43 | 1.989 | -0.43 | 1.245 | +0.99 | 1.247 | +1.01 |
+| d150_i12u0_w5_l1_t3 | 122.4 | 1.678 | +0.16 | 1.679 | +0.17 | 1.252 | +1.16 | 1.254 | +1.18 | 1.979 | -0.44 | 1.980 | -0.44 | 1.225 | +0.99 | 1.227 | +1.01 |
+| d150_i12u0_w7u5_l1u5_t2u5 | 80.0 | 1.801 | -0.06 | 1.802 | +0.06 | 1.379 | +1.19 | 1.381 | +1.20 | 2.059 | -0.38 | 2.060 | -0.38 | 1.364 | +1.03 | 1.365 | +1.05 |
+| d150_i12u0_w7u5_l1u5_t3 | 84.5 | 1.793 | +0.07 | 1.794 | +0.08 | 1.384 | +1.22 | 1.386 | +1.24 | 2.055 | -0.38 | 2.055 | -0.38 | 1.353 | +1.05 | 1.354 | +1.06 |
+| d150_i12u0_w6_l2_t2u5 | 65.6 | 1.848 | -0.07 | 1.849 | -0.07 | 1.451 | +1.21 | 1.452 | +1.22 | 2.084 | -0.37 | 2.083 | -0.37 | 1.414 | +1.05 | 1.415 | +1.06 |
+| d150_i12u0_w6_l2_t3 | 66.6 | 1.846 | -0.07 | 1.846 | -0.07 | 1.449 | +1.20 | 1.450 | +1.21 | 2.083 | -0.37 | 2.083 | -0.37 | 1.412 | +1.05 | 1.413 | +1.06 |
+| d150_i12u0_w8_l2_t2u5 | 63.8 | 1.853 | -0.07 | 1.854 | -0.07 | 1.447 | +1.21 | 1.449 | +1.23 | 2.090 | -0.36 | 2.090 | -0.36 | 1.419 | +1.05 | 1.420 | +1.06 |
+| d150_i12u0_w8_l2_t3 | 65.7 | 1.850 | -0.07 | 1.850 | -0.07 | 1.452 | +1.22 | 1.453 | +1.23 | 2.089 | -0.36 | 2.089 | -0.36 | 1.415 | +1.06 | 1.416 | +1.07 |
+| d160_i12u0_w5_l1_t2u5 | 111.1 | 1.595 | -0.12 | 1.596 | -0.12 | 1.180 | +0.92 | 1.182 | +0.94 | 1.941 | -0.47 | 1.942 | -0.47 | 1.168 | +0.78 | 1.170 | +0.80 |
+| d160_i12u0_w5_l1_t3 | 117.7 | 1.580 | -0.11 | 1.581 | -0.11 | 1.174 | +0.94 | 1.175 | +0.96 | 1.932 | -0.48 | 1.933 | -0.48 | 1.149 | +0.77 | 1.151 | +0.79 |
+| d160_i12u0_w7u5_l1u5_t2u5 | 76.9 | 1.699 | -0.14 | 1.701 | -0.14 | 1.294 | +1.01 | 1.297 | +1.03 | 2.012 | -0.41 | 2.013 | -0.41 | 1.281 | +0.86 | 1.283 | +0.88 |
+| d160_i12u0_w7u5_l1u5_t3 | 81.2 | 1.692 | -0.13 | 1.693 | -0.13 | 1.299 | +1.05 | 1.301 | +1.06 | 2.008 | -0.42 | 2.008 | -0.42 | 1.271 | +0.87 | 1.272 | +0.89 |
+| d160_i12u0_w6_l2_t2u5 | 63.1 | 1.746 | -0.15 | 1.746 | -0.15 | 1.363 | +1.06 | 1.364 | +1.07 | 2.037 | -0.40 | 2.036 | -0.40 | 1.330 | +0.89 | 1.330 | +0.90 |
+| d160_i12u0_w6_l2_t3 | 64.0 | 1.744 | -0.15 | 1.744 | -0.15 | 1.361 | +1.05 | 1.362 | +1.05 | 2.037 | -0.40 | 2.036 | -0.40 | 1.327 | +0.89 | 1.328 | +0.90 |
+| d160_i12u0_w8_l2_t2u5 | 61.4 | 1.750 | -0.15 | 1.751 | -0.15 | 1.360 | +1.06 | 1.362 | +1.07 | 2.043 | -0.40 | 2.043 | -0.40 | 1.334 | +0.89 | 1.335 | +0.90 |
+| d160_i12u0_w8_l2_t3 | 63.2 | 1.747 | -0.14 | 1.748 | -0.14 | 1.364 | +1.07 | 1.366 | +1.08 | 2.042 | -0.40 | 2.042 | -0.40 | 1.330 | +0.90 | 1.331 | +0.91 |
+| d173_i12u0_w5_l1_t2u5 | 105.9 | 1.484 | -0.25 | 1.486 | -0.24 | 1.093 | +0.65 | 1.095 | +0.67 | 1.885 | -0.51 | 1.885 | -0.51 | 1.083 | +0.52 | 1.084 | +0.54 |
+| d173_i12u0_w5_l1_t3 | 112.1 | 1.470 | -0.24 | 1.471 | -0.23 | 1.087 | +0.66 | 1.088 | +0.68 | 1.875 | -0.52 | 1.876 | -0.52 | 1.065 | +0.50 | 1.066 | +0.52 |
+| d173_i12u0_w7u5_l1u5_t2u5 | 73.3 | 1.585 | -0.25 | 1.586 | -0.24 | 1.200 | +0.79 | 1.202 | +0.81 | 1.955 | -0.45 | 1.956 | -0.45 | 1.189 | +0.65 | 1.191 | +0.66 |
+| d173_i12u0_w7u5_l1u5_t3 | 77.4 | 1.577 | -0.23 | 1.578 | -0.23 | 1.205 | +0.82 | 1.207 | +0.84 | 1.951 | -0.46 | 1.951 | -0.46 | 1.179 | +0.65 | 1.181 | +0.67 |
+| d173_i12u0_w6_l2_t2u5 | 60.1 | 1.630 | -0.24 | 1.630 | -0.24 | 1.265 | +0.86 | 1.266 | +0.87 | 1.981 | -0.44 | 1.980 | -0.44 | 1.235 | +0.69 | 1.236 | +0.70 |
+| d173_i12u0_w6_l2_t3 | 61.0 | 1.627 | -0.25 | 1.628 | -0.25 | 1.264 | +0.85 | 1.264 | +0.85 | 1.981 | -0.44 | 1.980 | -0.44 | 1.233 | +0.69 | 1.233 | +0.70 |
+| d173_i12u0_w8_l2_t2u5 | 58.5 | 1.634 | -0.24 | 1.635 | -0.24 | 1.262 | +0.86 | 1.264 | +0.87 | 1.987 | -0.44 | 1.986 | -0.44 | 1.239 | +0.69 | 1.240 | +0.70 |
+| d173_i12u0_w8_l2_t3 | 60.2 | 1.631 | -0.24 | 1.631 | -0.24 | 1.267 | +0.87 | 1.268 | +0.88 | 1.986 | -0.44 | 1.985 | -0.44 | 1.236 | +0.70 | 1.237 | +0.71 |
+| t450_i12u0_w5_l1_t2u5 | 83.5 | 1.132 | +1.03 | 1.133 | +1.04 | 0.911 | +1.35 | 0.912 | +1.36 | 1.581 | +0.50 | 1.585 | +0.52 | 0.916 | +1.33 | 0.917 | +1.35 |
+| t450_i12u0_w5_l1_t3 | 87.8 | 1.119 | +1.01 | 1.120 | +1.02 | 0.903 | +1.34 | 0.904 | +1.35 | 1.569 | +0.51 | 1.572 | +0.53 | 0.900 | +1.28 | 0.901 | +1.29 |
+| t450_i12u0_w7u5_l1u5_t2u5 | 57.9 | 1.223 | +1.21 | 1.224 | +1.21 | 1.015 | +1.69 | 1.016 | +1.69 | 1.666 | +0.50 | 1.670 | +0.52 | 1.019 | +1.67 | 1.020 | +1.68 |
+| t450_i12u0_w7u5_l1u5_t3 | 60.6 | 1.217 | +1.21 | 1.218 | +1.22 | 1.017 | +1.72 | 1.018 | +1.73 | 1.659 | +0.52 | 1.663 | +0.53 | 1.011 | +1.65 | 1.012 | +1.66 |
+| t450_i12u0_w6_l2_t2u5 | 47.5 | 1.262 | +1.27 | 1.262 | +1.28 | 1.069 | +1.86 | 1.070 | +1.86 | 1.702 | +0.49 | 1.704 | +0.49 | 1.060 | +1.79 | 1.061 | +1.79 |
+| t450_i12u0_w6_l2_t3 | 48.1 | 1.260 | +1.27 | 1.260 | +1.27 | 1.067 | +1.85 | 1.067 | +1.85 | 1.703 | +0.50 | 1.704 | +0.50 | 1.059 | +1.79 | 1.059 | +1.79 |
+| t450_i12u0_w8_l2_t2u5 | 46.3 | 1.265 | +1.27 | 1.265 | +1.28 | 1.068 | +1.85 | 1.069 | +1.86 | 1.705 | +0.50 | 1.708 | +0.51 | 1.064 | +1.79 | 1.065 | +1.80 |
+| t450_i12u0_w8_l2_t3 | 47.5 | 1.263 | +1.28 | 1.263 | +1.28 | 1.070 | +1.87 | 1.071 | +1.87 | 1.703 | +0.51 | 1.706 | +0.52 | 1.061 | +1.79 | 1.062 | +1.80 |
 
 Section supply at Itune 2x (uA)
 
-| candidate | I_ota | I_rep | own bias | OTA1 | OTA2 | OTA3 | bias cell and ITUNE | section |
-|---|---|---|---|---|---|---|---|---|
-| plain_i9u2_w4 | 141.6 | 38.0 | 31.6 | 110.0 | 84.4 | 18.0 | 41.6 | 254.0 |
-| plain_i9u2_w3 | 141.6 | 38.0 | 31.6 | 110.0 | 84.4 | 18.0 | 41.6 | 254.0 |
-| plain_i9u2_w5 | 141.7 | 38.0 | 31.7 | 110.0 | 84.4 | 18.0 | 41.7 | 254.1 |
-| plain_i10u6_w4 | 163.3 | 43.8 | 36.6 | 126.7 | 97.2 | 20.7 | 46.6 | 291.2 |
-| plain_i10u6_w3 | 163.3 | 43.8 | 36.5 | 126.7 | 97.2 | 20.7 | 46.5 | 291.2 |
-| plain_i10u6_w5 | 163.3 | 43.8 | 36.6 | 126.7 | 97.2 | 20.7 | 46.6 | 291.3 |
-| plain_i12u0_w4 | 185.1 | 49.6 | 41.6 | 143.6 | 110.1 | 23.5 | 51.6 | 328.7 |
-| plain_i12u0_w3 | 185.1 | 49.6 | 41.5 | 143.6 | 110.1 | 23.5 | 51.5 | 328.7 |
-| plain_i12u0_w5 | 185.2 | 49.6 | 41.6 | 143.6 | 110.1 | 23.5 | 51.6 | 328.7 |
-| doublet_n20_i9u2_w4 | 141.8 | 38.0 | 31.6 | 110.2 | 84.5 | 18.0 | 41.6 | 254.3 |
-| doublet_n20_i9u2_w3 | 141.8 | 38.0 | 31.6 | 110.2 | 84.5 | 18.0 | 41.6 | 254.3 |
-| doublet_n20_i9u2_w5 | 141.8 | 38.1 | 31.7 | 110.2 | 84.5 | 18.0 | 41.7 | 254.4 |
-| doublet_n20_i10u6_w4 | 163.5 | 43.8 | 36.6 | 126.9 | 97.3 | 20.8 | 46.6 | 291.5 |
-| doublet_n20_i10u6_w3 | 163.4 | 43.8 | 36.5 | 126.9 | 97.3 | 20.8 | 46.5 | 291.5 |
-| doublet_n20_i10u6_w5 | 163.5 | 43.8 | 36.6 | 126.9 | 97.3 | 20.8 | 46.6 | 291.6 |
-| doublet_n20_i12u0_w4 | 185.3 | 49.7 | 41.6 | 143.7 | 110.2 | 23.5 | 51.6 | 329.1 |
-| doublet_n20_i12u0_w3 | 185.3 | 49.7 | 41.5 | 143.7 | 110.2 | 23.5 | 51.5 | 329.0 |
-| doublet_n20_i12u0_w5 | 185.3 | 49.7 | 41.6 | 143.7 | 110.3 | 23.5 | 51.6 | 329.1 |
-| doublet_n12_i9u2_w4 | 141.8 | 38.0 | 31.6 | 110.1 | 84.5 | 18.0 | 41.6 | 254.3 |
-| doublet_n12_i9u2_w3 | 141.7 | 38.0 | 31.6 | 110.1 | 84.5 | 18.0 | 41.6 | 254.2 |
-| doublet_n12_i9u2_w5 | 141.8 | 38.0 | 31.7 | 110.1 | 84.5 | 18.0 | 41.7 | 254.3 |
-| doublet_n12_i10u6_w4 | 163.4 | 43.8 | 36.6 | 126.8 | 97.3 | 20.8 | 46.6 | 291.5 |
-| doublet_n12_i10u6_w3 | 163.4 | 43.8 | 36.5 | 126.8 | 97.3 | 20.8 | 46.5 | 291.4 |
-| doublet_n12_i10u6_w5 | 163.5 | 43.8 | 36.6 | 126.9 | 97.3 | 20.8 | 46.6 | 291.5 |
-| doublet_n12_i12u0_w4 | 185.3 | 49.7 | 41.6 | 143.7 | 110.2 | 23.5 | 51.6 | 329.0 |
-| doublet_n12_i12u0_w3 | 185.2 | 49.7 | 41.5 | 143.7 | 110.2 | 23.5 | 51.5 | 328.9 |
-| doublet_n12_i12u0_w5 | 185.3 | 49.7 | 41.6 | 143.7 | 110.2 | 23.5 | 51.6 | 329.0 |
-| triplet_i9u2_w4 | 138.3 | 36.8 | 31.6 | 106.7 | 81.8 | 17.5 | 41.6 | 247.6 |
-| triplet_i9u2_w3 | 138.3 | 36.8 | 31.6 | 106.7 | 81.8 | 17.5 | 41.6 | 247.6 |
-| triplet_i9u2_w5 | 138.3 | 36.9 | 31.7 | 106.7 | 81.8 | 17.5 | 41.7 | 247.7 |
-| triplet_i10u6_w4 | 160.5 | 42.8 | 36.6 | 123.9 | 95.0 | 20.3 | 46.6 | 285.8 |
-| triplet_i10u6_w3 | 160.4 | 42.8 | 36.5 | 123.9 | 95.0 | 20.3 | 46.5 | 285.7 |
-| triplet_i10u6_w5 | 160.5 | 42.8 | 36.6 | 123.9 | 95.0 | 20.3 | 46.6 | 285.8 |
-| triplet_i12u0_w4 | 182.3 | 48.6 | 41.6 | 140.7 | 107.9 | 23.0 | 51.6 | 323.2 |
-| triplet_i12u0_w3 | 182.2 | 48.6 | 41.5 | 140.7 | 107.9 | 23.0 | 51.5 | 323.1 |
-| triplet_i12u0_w5 | 182.3 | 48.6 | 41.6 | 140.7 | 107.9 | 23.0 | 51.6 | 323.2 |
-| triplet_c3_i9u2_w4 | 139.5 | 37.2 | 31.6 | 107.8 | 82.7 | 17.6 | 41.6 | 249.8 |
-| triplet_c3_i9u2_w3 | 139.4 | 37.2 | 31.6 | 107.8 | 82.7 | 17.6 | 41.6 | 249.8 |
-| triplet_c3_i9u2_w5 | 139.5 | 37.2 | 31.7 | 107.8 | 82.7 | 17.6 | 41.7 | 249.9 |
-| triplet_c3_i10u6_w4 | 161.2 | 43.0 | 36.6 | 124.6 | 95.6 | 20.4 | 46.6 | 287.1 |
-| triplet_c3_i10u6_w3 | 161.1 | 43.0 | 36.5 | 124.6 | 95.6 | 20.4 | 46.5 | 287.1 |
-| triplet_c3_i10u6_w5 | 161.2 | 43.1 | 36.6 | 124.6 | 95.6 | 20.4 | 46.6 | 287.2 |
-| triplet_c3_i12u0_w4 | 182.9 | 48.8 | 41.6 | 141.3 | 108.4 | 23.1 | 51.6 | 324.4 |
-| triplet_c3_i12u0_w3 | 182.8 | 48.8 | 41.5 | 141.3 | 108.4 | 23.1 | 51.5 | 324.4 |
-| triplet_c3_i12u0_w5 | 182.9 | 48.8 | 41.6 | 141.3 | 108.4 | 23.1 | 51.6 | 324.5 |
-| triode_i9u2_w4 | 145.5 | 37.8 | 31.6 | 113.9 | 88.4 | 19.0 | 41.6 | 263.0 |
-| triode_i9u2_w3 | 145.5 | 37.8 | 31.6 | 113.9 | 88.4 | 19.0 | 41.6 | 262.9 |
-| triode_i9u2_w5 | 145.6 | 37.8 | 31.7 | 113.9 | 88.4 | 19.0 | 41.7 | 263.0 |
-| triode_i10u6_w4 | 167.7 | 43.6 | 36.6 | 131.2 | 101.8 | 21.9 | 46.6 | 301.4 |
-| triode_i10u6_w3 | 167.7 | 43.6 | 36.5 | 131.2 | 101.8 | 21.9 | 46.5 | 301.4 |
-| triode_i10u6_w5 | 167.8 | 43.6 | 36.6 | 131.2 | 101.8 | 21.9 | 46.6 | 301.5 |
-| triode_i12u0_w4 | 190.0 | 49.3 | 41.6 | 148.5 | 115.2 | 24.8 | 51.6 | 340.0 |
-| triode_i12u0_w3 | 190.0 | 49.3 | 41.5 | 148.4 | 115.2 | 24.8 | 51.5 | 340.0 |
-| triode_i12u0_w5 | 190.1 | 49.3 | 41.6 | 148.5 | 115.2 | 24.8 | 51.6 | 340.1 |
+| candidate | I_ota | I_rep | bias cell | Itune | OTA1 | OTA2 | OTA3 | bias cell and ITUNE | section |
+|---|---|---|---|---|---|---|---|---|---|
+| d150_i12u0_w5_l1_t2u5 | 150.5 | 52.0 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d150_i12u0_w5_l1_t3 | 150.5 | 52.0 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.5 |
+| d150_i12u0_w7u5_l1u5_t2u5 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d150_i12u0_w7u5_l1u5_t3 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d150_i12u0_w6_l2_t2u5 | 150.4 | 52.0 | 15.1 | 10.0 | 150.4 | 115.4 | 24.6 | 25.1 | 315.5 |
+| d150_i12u0_w6_l2_t3 | 150.4 | 52.0 | 15.1 | 10.0 | 150.4 | 115.4 | 24.6 | 25.1 | 315.5 |
+| d150_i12u0_w8_l2_t2u5 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d150_i12u0_w8_l2_t3 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d160_i12u0_w5_l1_t2u5 | 150.5 | 52.0 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d160_i12u0_w5_l1_t3 | 150.5 | 52.0 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d160_i12u0_w7u5_l1u5_t2u5 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d160_i12u0_w7u5_l1u5_t3 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d160_i12u0_w6_l2_t2u5 | 150.4 | 52.0 | 15.1 | 10.0 | 150.4 | 115.4 | 24.6 | 25.1 | 315.5 |
+| d160_i12u0_w6_l2_t3 | 150.4 | 52.0 | 15.1 | 10.0 | 150.4 | 115.4 | 24.6 | 25.1 | 315.5 |
+| d160_i12u0_w8_l2_t2u5 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d160_i12u0_w8_l2_t3 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d173_i12u0_w5_l1_t2u5 | 150.5 | 52.0 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d173_i12u0_w5_l1_t3 | 150.5 | 52.0 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d173_i12u0_w7u5_l1u5_t2u5 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d173_i12u0_w7u5_l1u5_t3 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d173_i12u0_w6_l2_t2u5 | 150.5 | 52.0 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.5 |
+| d173_i12u0_w6_l2_t3 | 150.5 | 52.0 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.5 |
+| d173_i12u0_w8_l2_t2u5 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| d173_i12u0_w8_l2_t3 | 150.5 | 52.1 | 15.1 | 10.0 | 150.5 | 115.4 | 24.6 | 25.1 | 315.6 |
+| t450_i12u0_w5_l1_t2u5 | 149.3 | 51.6 | 15.1 | 10.0 | 149.3 | 114.5 | 24.4 | 25.1 | 313.4 |
+| t450_i12u0_w5_l1_t3 | 149.3 | 51.6 | 15.1 | 10.0 | 149.3 | 114.5 | 24.4 | 25.1 | 313.4 |
+| t450_i12u0_w7u5_l1u5_t2u5 | 149.4 | 51.7 | 15.1 | 10.0 | 149.4 | 114.5 | 24.4 | 25.1 | 313.4 |
+| t450_i12u0_w7u5_l1u5_t3 | 149.3 | 51.7 | 15.1 | 10.0 | 149.3 | 114.5 | 24.4 | 25.1 | 313.4 |
+| t450_i12u0_w6_l2_t2u5 | 149.3 | 51.6 | 15.1 | 10.0 | 149.3 | 114.5 | 24.4 | 25.1 | 313.3 |
+| t450_i12u0_w6_l2_t3 | 149.3 | 51.6 | 15.1 | 10.0 | 149.3 | 114.5 | 24.4 | 25.1 | 313.3 |
+| t450_i12u0_w8_l2_t2u5 | 149.4 | 51.7 | 15.1 | 10.0 | 149.4 | 114.5 | 24.4 | 25.1 | 313.4 |
+| t450_i12u0_w8_l2_t3 | 149.4 | 51.7 | 15.1 | 10.0 | 149.4 | 114.5 | 24.4 | 25.1 | 313.4 |
 
 MIM capacitance of one cap_mim_m3_1, 20 um x 20 um (fF; largest difference between candidates 0.0e+00)
 
@@ -575,52 +553,40 @@ MIM capacitance of one cap_mim_m3_1, 20 um x 20 um (fF; largest difference betwe
 
 ## Reading the results
 
-No candidate meets every bar. The stages fail in different ways, and the mirror width and current mostly decide the gain at twice the bias, the matching and the supply.
+No candidate meets every bar. The offset at VOUT decides most of it. Its sigma is 96 to 111 mV with 5/1 um mirrors, 67 to 77 mV with 7.5/1.5 um and 54 to 61 mV with the 2 um mirrors, against the 45 mV bar, and only the t450 triplet with 2 um mirrors comes under it (42.6 to 44.3 mV), because its gm per current is higher. The OTA3 mirror length moves it much less (69.1, 65.2 and 60.3 mV at 2, 3 and 4 um for the pick). Most of the offset comes from OTA1's replicas taken at the input that nulls OTA1's main output, where the errors of its output mirrors and its NMOS mirror show up as a difference of its diode currents that the replicas copy. For the pick that term alone is 54.6 mV at one sigma, against 22.9 mV from OTA2's replicas, 30.0 mV from OTA3 with its own mirror and 12.2 mV from OTA1's input offset. This breakdown was read back from the pick's run folders of the run above by a scratch script, and no tool of the project repeats it.
 
-The plain stage has by far the most gm (145 uS at 9.2 uA) but no linear range. Its peak ratio is 0.29 and its compression 8.9 dB at ff, 5.5 V, -40 C, so the output current runs out long before the 0.304 V peak. More current does not help, because the tail and the signal scale together.
+The triplet expands. t450's fundamental grows 2.0 to 2.1 dB and its gm moves by 45 % within 0.1 V, and its lag with 2 um mirrors is 1.46 to 1.54 degree. The doublets hold their flatness to 7.3 % or less everywhere. Their fundamental grows at the cold, fast point, most with the narrowest device (+1.21 to +1.24 dB for d150, +0.90 to +0.94 dB for d173, at ff, 5.5 V, -40 C), while a wider narrow device costs peak ratio about the offset (1.41 for d150, 1.33 for d160 and 1.24 for d173 at ff, 3.0 V, -40 C).
 
-The degenerated stages give up three to five times the gm at the same current (32 to 68 uS). The mirrors, cascodes and tails are the same for every stage, so go is nearly the same, and gm/go falls by the same factor. It is lowest at 5.5 V and half the bias. At 5.5 V the output cascode MCOP has about 3.5 V across it, and at L = 4 um the kit's pfet_g5v0d10v5 model then gives a drain-to-bulk current that grows with VDS at about 1.1 nS per uA of drain current (a single device at ff, -40 C with 3.6 V across it, from the same models). That conductance halves with the bias less than the gm does, which is why 0.5x at 5.5 V is the weakest point.
-
-The doublet_n20 stage keeps more gm (51 to 68 uS), but its wider narrow device leaves the doublet too little offset, so its peak ratio is 1.03 to 1.06, under 1.4. doublet_n12 has the best linear range (peak ratio 1.67 or more, and the fundamental never falls) but the least gm, so it misses gm/go at 0.5x. The two triplets sit between them. Their peak ratio is 1.42 to 1.48 and their gm 33 to 45 uS.
-
-The triode stage misses on the trim. Its gm follows Itune only as r^0.57 (the doublets go as r^0.80 and the triplets as r^0.72), so it needs 0.53x at ff, 5.5 V, -40 C and 1.95x at ss, 3.0 V, 125 C. Its linear range also falls short at the fast corner (peak ratio 0.95 and compression 1.02 dB).
-
-The mirror width matters at twice the bias. With 3 um mirrors gm/go at 2x falls to 97 to 499 at 3.0 V and 125 C for every degenerated stage, far under 1000, because the narrower mirror needs more gate voltage at twice the current and at 3.0 V the output cascodes leave saturation. With 4 um mirrors the same happens from 10.6 uA up, except for doublet_n20 at 10.6 uA (1133). The 5 um mirrors keep gm/go at 2x above 1000 at every current, and lose a little gm/go at 0.5x, where the PMOS mirror has less drain voltage.
-
-The matching bar needs current. sigma of gm1/gm2 is 2.8 % to 2.95 % at 9.2 uA for every degenerated stage and 2.46 % to 2.63 % at 12 uA, with little change from the mirror width. The supply estimate stays under 340 uA at 12 uA (323 to 329 uA for the doublets and triplets). Every candidate meets the lag bar at 1x on the schematic except six with 3 um mirrors at 10.6 and 12 uA (up to 1.15 degree at ff, 3.0 V, 125 C), and every worst Qd error of the first 40 is under 3.2 %.
-
-The MIM unit comes out at 812.0 fF at tt, 914.0 fF at ss and 715.9 fF at ff, whatever the temperature and supply. The kit's model has no temperature or voltage term, so the trim at each point answers only for the process corner of the capacitor and for the change of gm.
+The mirror length trades lag for offset. With the doublets, 5/1 um mirrors lag under 0.35 degree and 2 um mirrors 0.93 to 1.10 degree. The PMOS top of the bias cell trades gm/go at half the bias against twice the bias. With 5/1 um mirrors neither top holds gm/go at 0.5x, and with 6/2 um mirrors the top at 3 leaves gm/go at 2x at 315 to 360, while 2.5 holds it at 1077 to 1229.
 
 ## Closest candidate
 
-The closest candidate is triplet_i12u0_w5, the triplet at 12 uA per side with 5/1 um mirrors. Its record is build/input_stage/triplet_i12u0_w5/record.tcl, and sized/ota_do.tcl holds it with the cell renamed and the replica trim set on the OTA bench. It misses one bar. Its gm/go at 0.5x is 1876 at ff, 5.5 V, -40 C, the only one of its 24 points at 0.5x and 1x under 2000. Every other figure meets its bar.
+The closest candidate is d150_i12u0_w6_l2_t2u5, with two missed bars. Its fundamental grows 1.21 dB at the trimmed bias of ff, 5.5 V, -40 C at zero input and 1.22 dB about minus its one-sigma offset (6 of its 12 lin runs are over 1 dB), and the sigma of its VOUT offset is 60.3 mV with OTA3's mirror at 4 um. d150_i12u0_w8_l2_t3 also misses two bars, by a hair more (60.4 mV). sized/ota_do.tcl, sized/bias_tune.tcl and sized/ota_sum.tcl hold its records, with OTA3's NMOS mirror at 4 um.
 
-| figure | triplet_i12u0_w5 |
+| figure | d150_i12u0_w6_l2_t2u5 |
 |---|---|
-| gm at 1x, tt, 3.3 V, 27 C | 45.01 uS |
-| needed Itune | 0.733x (ff, 5.5 V, -40 C) to 1.525x (ss, 3.0 V, 125 C) |
-| peak ratio | 1.440 at its worst (ff, 5.5 V, -40 C) |
-| compression | -0.65 dB at its worst (ss, 3.0 V, 125 C) |
-| lag at 1 MHz | 0.848 degree at its worst (ff, 3.0 V, 125 C) |
-| gm/go at 2x | 1177 at its worst (ss, 3.0 V, 125 C) |
-| sigma of gm1/gm2 | 2.50 % |
-| worst Qd error of the first 40 | 2.30 % (seed 1, pair 11) |
-| section supply estimate | 323.2 uA |
+| gm at 1x, tt, 3.3 V, 27 C | 37.83 uS, alpha 0.625 |
+| needed Itune | 0.678x (ff, 3.0 V, -40 C) to 1.737x (ss, 5.5 V, 125 C) |
+| peak ratio | 1.414 at its worst (ff, 3.0 V, -40 C, about plus its offset) |
+| fundamental | +1.22 dB at its worst (ff, 5.5 V, -40 C, about minus its offset) |
+| flatness of gm to 0.1 V | 6.89 % at its worst (ff, 5.5 V, -40 C) |
+| lag at 1 MHz | 0.953 degree at its worst (ff, 3.0 V, 125 C) |
+| gm/go at 0.5x and 1x, at 2x | 3463, 1077 at their worst |
+| sigma of gm1/gm2, worst Qd error of 40 | 1.64 %, 1.67 % |
+| sigma of the VOUT offset | 60.3 mV (OTA3 mirror at 4 um), sigma of OTA3's input 65.6 mV |
+| section supply estimate | 315.5 uA |
 
-triplet_i12u0_w4, triplet_c3_i12u0_w4, triplet_c3_i12u0_w5 and doublet_n20_i12u0_w5 also miss one bar each. The two 4 um triplets miss gm/go at 2x by 62 % and 63 %, doublet_n20_i12u0_w5 misses the peak ratio by 27 %, and triplet_c3_i12u0_w5 misses gm/go at 0.5x by 10.5 % against 6.2 % for triplet_i12u0_w5.
+The direct run of its sample 13 wired as the section at DC gave -103.72 mV against -104.47 mV estimated, inside the 7.22 mV allowed, and the other samples of the deck kept their gm1 to 2.7e-11.
 
-Note that the margins are thin. The standard error of a sigma from 200 samples is about 5 % of it, and draws move when the netlist changes (the same triplet at 9.2 uA gave 2.55 % and 2.84 % in two runs whose only difference was the NMOS cascode bias), so 2.50 % against the 2.6 % bar is not a firm pass. The peak ratio is 3 % above its bar.
-
-To make it pass, gm/go at 5.5 V and half the bias must rise by about 7 %. The cascode bias trades this against gm/go at twice the bias and 3.0 V (a PMOS top device at a sixth of the mirror's W/L gave 2128 at 0.5x but 523 at 2x on the schematic), so the bias cell of the section, which must track Itune from 0.5x to 2x, is where it belongs.
+After extraction the cell misses row ota_lag by 0.0125 degree at ff, 3.0 V, 125 C and the rows of the linear range at 0.6x bias and -40 C, which are pending (ota_do, the double-output transconductor, section Figures).
 
 ## What the study does not cover
 
 - Everything is on the schematic. The lag here has no junction or wiring capacitance, and the row ota_lag after extraction is the real check.
-- Mismatch is run only at tt, 3.3 V and 27 C and only at 1x, not over the Itune range or the corners.
-- The Qd error counts gm1/gm2 only. The mismatch of C1 and C2, and that of the ITUNE distribution mirror (each OTA here has its own ideal IBIAS), are left out.
-- The worst Qd error of 40 samples is a rough estimate of the tail.
-- The trim assumes that f0d goes as gm/C with one 20 um x 20 um MIM unit standing for C1 and C2. Larger capacitors have a smaller edge term and spread a little less.
-- The linear range is read at four points only, at their needed Itune, with the outputs held at the input common mode. The rows of the OTA hold it at 0.6x as well, and the section's own 1 MHz transient is still needed.
-- The supply estimate is built from one OTA, with the bias cell counted as one OTA's own biasing plus ITUNE.
-- No bar asks that every device be saturated. At an input common mode of 1.25 V the centre tail of the triplet is short of saturation at ss, 3.0 V (ota_do, the double-output transconductor, section Over the tuning range).
-- The replica ratio is reported but not part of the pick.
+- Mismatch is run only at tt, 3.3 V and 27 C and only at 1x, not over the Itune range or the corners. The offset estimate takes the nodes of the section at 1.5 V and OTA3 as linear about zero input, and it is held against a direct run at one sample only.
+- The lin runs about the offset use the full-size ota_do at OTA3's density, not ota_sum itself.
+- The Qd error counts gm1/gm2 only. The mismatch of C1 and C2 and that of the Itune distribution are left out.
+- The trim assumes that f0d goes as gm/C with one 20 um x 20 um MIM unit standing for C1 and C2.
+- The linear range is read at four points only, at their needed Itune. The rows of the OTA hold it at 0.6x as well, and the section's own 1 MHz transient is still needed.
+- No bar asks that every device be saturated. The saturation survey (Saturation survey of ota_do and bias_tune) finds the output cascodes and MCNMD short at twice the bias.
+- Candidates share their random streams (the same seeds in the same instance order), so their mismatch figures are not independent draws, and the sigma of 200 samples has a standard error of about 5 %.
