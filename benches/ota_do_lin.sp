@@ -85,8 +85,7 @@ foreach step 1.25 1.5 1.75
   end
   let last = points - 1
   let slope = (iout[2, last] - iout[0, last - 2]) / (input[2, last] - input[0, last - 2])
-  let centre = (length(slope) - 1) / 2
-  let level = slope / slope[centre]
+  let level = slope / $gm_step
   let inside = abs(input[1, last - 1]) le 0.101
   let flatness = 100 * vecmax(abs(level - 1) * inside)
   set flatness_step = $&flatness

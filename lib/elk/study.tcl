@@ -322,17 +322,24 @@ proc elk::study::least {values} {
     return [extreme $values least]
 }
 
+proc elk::study::mean {values} {
+    if {[llength $values] == 0} {
+        fail summary "no values"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + [number summary value $value]}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
 # Sample standard deviation (n - 1)
 proc elk::study::sigma {values} {
     set count [llength $values]
     if {$count < 2} {
         fail summary "a spread needs at least two values, got $count"
     }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + [number summary value $value]}]
-    }
-    set mean [expr {$sum / $count}]
+    set mean [mean $values]
     set squares 0.0
     foreach value $values {
         set squares [expr {$squares + ($value - $mean) ** 2}]
@@ -376,11 +383,7 @@ proc elk::study::mismatch {pairs {expected ""} {head ""}} {
         lappend errors [qd_error $ratio]
     }
     set worst [greatest [lrange $errors 0 $head-1]]
-    set sum 0.0
-    foreach ratio $ratios {
-        set sum [expr {$sum + $ratio}]
-    }
-    return [dict create count [llength $ratios] mean [expr {$sum / [llength $ratios]}] \
+    return [dict create count [llength $ratios] mean [mean $ratios] \
         sigma [sigma $ratios] worst_error [lindex $errors $worst] worst_sample $worst \
         head $head ratios $ratios]
 }
@@ -1177,14 +1180,6 @@ proc elk::study::input::offset {sample index iinj} {
         net $net null1 $null(a) null2 $null(b)]
 }
 
-proc elk::study::input::mean {values} {
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    return [expr {$sum / [llength $values]}]
-}
-
 # Offsets of every sample at each OTA3 mirror length (the k-th length is
 # OTA3 number k of the samples). sigma is over every sample (n - 1), the
 # worst is the greatest |VOUT - VIN| of the first head samples, with its
@@ -1221,7 +1216,7 @@ proc elk::study::input::offsets {samples lengths iinj {expected ""} {head ""}} {
         }
         set sizes [lmap value [lrange $values 0 $head-1] {expr {abs($value)}}]
         set worst [elk::study::greatest $sizes]
-        dict set result $length [dict create sigma [elk::study::sigma $values] mean [mean $values] \
+        dict set result $length [dict create sigma [elk::study::sigma $values] mean [elk::study::mean $values] \
             worst [lindex $values $worst] worst_number [expr {$worst + 1}] \
             input_sigma [elk::study::sigma $inputs] values $values inputs $inputs]
     }
