@@ -25,6 +25,10 @@ were schematic runs outside the project's tools, with the kit's combined
 models and one thread. The plan was revised from them (V1 to V3), and the
 revision was reviewed from the requirements and the plan only (W1 to W7).
 
+A fourth round tried the sizer on targets of other shapes, as a new user
+would, each a short target file (X1 to X5). X4 and X5 were found while the
+fixes of X1 and X2 were tested.
+
 Each row gives the covering test, row or run, or the later part of the work
 that builds it. Rows are named as in the sign-off configuration of the
 section.
@@ -366,8 +370,9 @@ section.
      - H(0) of the product is held to 1e-6 as well. A numerator with no
        constant term is refused
      - tests size-1.0 and size-2.0 (the gain error of the committed records,
-       and a planted error in the integrator's gm ratio); the refusal of a
-       numerator without a constant term has no test yet
+       and a planted error in the integrator's gm ratio), size-6.0 (K forced
+       to 1), size-6.2 and size-6.5 (a scale factor recorded but not
+       applied), target-7.0 (a numerator without a constant term)
    * - W3
      - An offset bound on one draw of 40 fails a fresh draw about one time
        in four near the estimated design point, and VOUT - VIN also carries
@@ -406,3 +411,49 @@ section.
      - minor
      - The buffer's range is 1.1 to 1.9 V
      - not built yet: the range row of sample_hold
+   * - X1
+     - A zero pair exactly on the imaginary axis was refused, and one within
+       rounding of it was split as a right-half-plane pair with Q of about
+       -7e29, while the size command printed Qn = Inf
+     - high
+     - A pair within 1e-9 of its magnitude of the axis is placed on it with
+       Qn = infinity, and sized with k2 = -k1 C2/C1. A pole pair on or right
+       of the axis stays an error
+     - tests poly-8.2 to poly-8.5, split-7.0 to split-7.8 and size-5.0 to
+       size-5.5 (a notch on, 1e-12 off and just outside the tolerance, and
+       a fifth-order elliptic target with two pairs on the axis)
+   * - X2
+     - A target with H(0) other than 1 and no real pole was refused without
+       saying what the user could do
+     - minor
+     - The message gives the gain left over in dB and names option
+       -dc unity, which scales the numerator to H(0) = 1 and keeps the factor
+       in the record
+     - tests split-8.0 to split-8.5, size-6.1 to size-6.8 (a fourth-order
+       Chebyshev target normalized to a 0 dB peak)
+   * - X3
+     - The gm/ID tables scaled one 5 um finger by W/5, and the kit's models
+       give 1.86 times the nfet gds per um at 4 um, so a 4 um finger read
+       gds 46 % low
+     - high
+     - Tables at two reference finger widths in every model bin that the
+       cells draw, blended in 1/W inside the finger's own bin
+     - tests tables-4.5 to tables-4.8 (fingers of 4 and 1 um on the grid)
+       and tables-5.0 to tables-5.6 (off the grid, against ngspice)
+   * - X4
+     - Records held twelve significant digits, and a zero pair just outside
+       the axis tolerance (Q of 2.3e8) then failed the product check by
+       1e-4, because the s term of its numerator is the difference of two
+       nearly equal terms
+     - medium
+     - Records write each number in the shortest form that reads back to
+       the same double
+     - tests size-5.3 and size-6.9
+   * - X5
+     - With the zeros on the axis the s term of the target is zero and is
+       compared against the largest coefficient, so a 1e-5 error in k2 of
+       section A of the elliptic target passed the product check
+     - medium
+     - The product check also requires every zero pair that the target has
+       on the axis to come back on it, within the same tolerance
+     - tests size-5.6 to size-5.8

@@ -185,4 +185,64 @@ test poly-7.2 {zero constant term can't be compared} -body {
     elk::poly::mismatch {0 1} {1 1}
 } -returnCodes error -result {polynomial with a zero constant term can't be scaled to a unit constant}
 
+test poly-7.3 {a coefficient within rounding of zero is compared against the largest} -body {
+    # the odd terms that moving a pair onto the axis leaves behind
+    list [within [elk::poly::mismatch {1 0 2} {1 -4e-27 2}] 1e-12] \
+        [within [elk::poly::mismatch {1 4e-27 2} {1 0 2}] 1e-12]
+} -result {1 1}
+
+test poly-7.4 {a small coefficient above rounding is still compared against itself} -body {
+    format %.3g [elk::poly::mismatch {1 1.00001e-10 2} {1 1e-10 2}]
+} -result 1e-05
+
+# division and the imaginary axis
+
+test poly-8.0 {division by a quadratic against a hand calculation} -body {
+    # (2 + 3s + s^2)(1 + s) + (5 + 7s) = 7 + 12s + 4s^2 + s^3
+    elk::poly::divide {7 12 4 1} {2 3 1}
+} -result {{1 1} {5 7}}
+
+test poly-8.1 {division by a zero polynomial fails} -body {
+    elk::poly::divide {1 2 3} {0 0}
+} -returnCodes error -result {division by a zero polynomial}
+
+proc axis_pair {offset} {
+    # zero pair at |z| = 2 with real part offset * |z|
+    set re [expr {2.0 * $offset}]
+    set im [expr {sqrt(4.0 - $re * $re)}]
+    return [from_roots {} [list [list $re $im]]]
+}
+
+test poly-8.2 {a pair exactly on the axis has Q = Inf and leaves the polynomial as it is} -body {
+    set factors [elk::poly::factors {4.0 0.0 1.0} 0]
+    list [dict get $factors quadratics] [dict get $factors polynomial]
+} -result {{{2.0 Inf}} {4.0 0.0 1.0}}
+
+test poly-8.3 {pairs off the axis by 1e-12 of |z| to either side are moved onto it} -body {
+    lmap offset {-1e-12 1e-12} {
+        set factors [elk::poly::factors [axis_pair $offset] 0]
+        lassign [lindex [dict get $factors quadratics] 0] w0 q
+        list [format %.12f $w0] $q [within [elk::poly::mismatch [dict get $factors polynomial] {4 0 1}] 1e-12]
+    }
+} -result {{2.000000000000 Inf 1} {2.000000000000 Inf 1}}
+
+test poly-8.4 {the axis tolerance: 0.9e-9 of |z| is on the axis, 1.1e-9 is not} -body {
+    lmap offset {-0.9e-9 0.9e-9 -1.1e-9 1.1e-9} {
+        set q [lindex [dict get [elk::poly::factors [axis_pair $offset] 0] quadratics] 0 1]
+        if {$q == Inf} {
+            set q axis
+        } else {
+            format %.4g $q
+        }
+    }
+} -result {axis axis 4.545e+08 -4.545e+08}
+
+test poly-8.5 {a pair moved onto the axis inside a larger polynomial keeps the other factors} -body {
+    set p [elk::poly::multiply [axis_pair 1e-12] [from_roots {-1} {{-0.5 3}}]]
+    set factors [elk::poly::factors $p 1]
+    set wanted [elk::poly::multiply {4 0 1} [from_roots {-1} {{-0.5 3}}]]
+    list [lsort [lmap pair [dict get $factors quadratics] {format %.6f [lindex $pair 1]}]] \
+        [within [elk::poly::mismatch [dict get $factors polynomial] $wanted] 1e-12]
+} -result {{3.041381 inf} 1}
+
 cleanupTests

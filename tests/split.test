@@ -175,12 +175,109 @@ test split-6.3 {more zero pairs than pole pairs can't be placed} -body {
     elk::split::factor [target_of [elk::poly::product {{1 0.1 1} {1 0.2 4}}] {1 2 2 1}]
 } -returnCodes error -result {2 zero pairs for 1 pole pairs: every section carries at most one zero pair}
 
-test split-6.4 {H(0) other than 1 without a real pole has nowhere to go} -body {
+test split-6.4 {H(0) other than 1 without a real pole is refused with the gain left over and the option} -body {
     elk::split::factor [target_of {2} {1 1 1}]
-} -returnCodes error -result {H(0) = 2 needs a lossy integrator, and the target has no real pole}
+} -returnCodes error -result {H(0) = 2 (+6.021 dB) is left over: the target has no real pole for a lossy integrator, and every Fig. 2 section has a DC gain of exactly 1. Option -dc unity scales the numerator to H(0) = 1}
 
 test split-6.5 {unknown pole pair} -body {
     elk::split::candidates $factored C
 } -returnCodes error -result {no pole pair 'C' (known: A, B)}
+
+# zeros on the imaginary axis
+
+proc case_target {name} {
+    elk::target::read [file join $::root tests cases targets $name]
+}
+
+# the notch case with its numerator replaced
+proc notch_with {numerator} {
+    dict replace [case_target notch] numerator $numerator
+}
+
+test split-7.0 {notch: a zero pair exactly on the axis is split with Qn = Inf} -body {
+    set split [elk::split::factor [case_target notch]]
+    list [dict get $split zeros] [format %.6f [dict get $split poles A q]]
+} -result {{Z1 {w0 1.0 q Inf}} 2.000000}
+
+test split-7.1 {notch: pairs off the axis by 1e-12 of |z| to either side split as on it} -body {
+    lmap b {2e-12 -2e-12} {
+        set split [elk::split::factor [notch_with [list 1.0 $b 1.0]]]
+        list [format %.12f [dict get $split zeros Z1 w0]] [dict get $split zeros Z1 q] [dict get $split numerator]
+    }
+} -result {{1.000000000000 Inf {1.0 0.0 1.0}} {1.000000000000 Inf {1.0 0.0 1.0}}}
+
+test split-7.2 {notch: a pair just outside the tolerance keeps its finite Q and its sign} -body {
+    lmap b {4.4e-9 -4.4e-9} {
+        format %.4g [dict get [elk::split::factor [notch_with [list 1.0 $b 1.0]]] zeros Z1 q]
+    }
+} -result {2.273e+08 -2.273e+08}
+
+test split-7.3 {the factor table prints a pair on the axis as such, with Q infinity} -body {
+    set lines [split [elk::split::factor_table [elk::split::factor [case_target notch]]] \n]
+    regexp -inline {zero Z1 .*} [lsearch -inline $lines {zero Z1*}]
+} -result {{zero Z1      1.000000   infinity  imaginary axis}}
+
+test split-7.4 {notch: the pairing scores are finite, with k2 = -k1 C2/C1} -body {
+    set split [elk::split::factor [case_target notch]]
+    set scored [elk::split::score [dict get $split poles A] [dict get $split zeros Z1]]
+    # gm1 = 1, w0d = 1: C1 = 1/Qd, C2 = Qd, so C2/C1 = Qd^2 = 4
+    list [expr {[dict get $scored dc] < Inf && [dict get $scored replica] < Inf}] \
+        [format %.6f [dict get $scored k2]] [format %.6f [expr {-4.0 * [dict get $scored k1]}]]
+} -result {1 -25.000000 -25.000000}
+
+test split-7.5 {elliptic target: two zero pairs on the axis, both pairings scored} -body {
+    set split [elk::split::factor [case_target elliptic5]]
+    lassign [elk::split::pick [elk::split::candidates $split {A B}]] ranked chosen
+    list [lmap name {Z1 Z2} {dict get $split zeros $name q}] [llength [dict get $split real_poles]] \
+        [format %.6f [dict get $split gain]] [llength $ranked] $chosen
+} -result {{Inf Inf} 1 1.000000 2 {A:Z1 B:Z2}}
+
+test split-7.6 {a pole pair on the imaginary axis stays an error} -body {
+    elk::split::factor [target_of {1} {1 0 1}]
+} -returnCodes error -result {the pole pair at w = 1 is not in the left half plane}
+
+test split-7.7 {a pole pair right of the axis stays an error} -body {
+    elk::split::factor [target_of {1} {1 -0.5 1}]
+} -returnCodes error -result {the pole pair at w = 1 is not in the left half plane}
+
+test split-7.8 {a real pole in the right half plane is an error} -body {
+    elk::split::factor [target_of {1} {1 -1}]
+} -returnCodes error -result {the real pole at s = 1 is not in the left half plane}
+
+# DC gain
+
+test split-8.0 {Chebyshev target of 0 dB peak: 0.5 dB left over, refused by default} -body {
+    elk::split::factor [case_target chebyshev4]
+} -returnCodes error -match glob -result {H(0) = 0.944061 (-0.500 dB) is left over:*Option -dc unity*}
+
+test split-8.1 {an inverted target names its gain in dB and says so} -body {
+    elk::split::factor [target_of {-0.5} {1 1 1}]
+} -returnCodes error -match glob -result {H(0) = -0.5 (-6.021 dB, inverted) is left over:*}
+
+test split-8.2 {H(0) just inside and just past the product check's bound} -body {
+    list [catch {elk::split::factor [target_of {1.0000009} {1 1 1}]}] \
+        [catch {elk::split::factor [target_of {1.0000011} {1 1 1}]}]
+} -result {0 1}
+
+test split-8.3 {with the numerator scaled to unity the Chebyshev target splits} -body {
+    set target [elk::target::unity [case_target chebyshev4]]
+    set split [elk::split::factor $target]
+    list [format %.6f [dict get $target dc_scale]] [format %.12f [dict get $split gain]] [dict keys [dict get $split poles]]
+} -result {1.059254 1.000000000000 {A B}}
+
+test split-8.4 {the split command: refused without the option, scale printed with it} -body {
+    set tool [file join $root bin elkbiquadsizer]
+    set path [file join $root tests cases targets chebyshev4]
+    set refused [catch {exec tclsh $tool split $path} message]
+    set text [exec tclsh $tool split $path -dc unity]
+    list $refused [string match "*-0.500 dB*-dc unity*" $message] \
+        [lsearch -inline [split $text \n] {numerator scaled*}]
+} -result {1 1 {numerator scaled by 1.05925 (+0.500 dB) to H(0) = 1 (-dc unity)}}
+
+test split-8.5 {the split command takes no other -dc value} -body {
+    catch {exec tclsh [file join $root bin elkbiquadsizer] split \
+        [file join $root tests cases targets chebyshev4] -dc half} message
+    set message
+} -result {elkbiquadsizer: -dc takes 'unity', not 'half'}
 
 cleanupTests

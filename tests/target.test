@@ -149,4 +149,24 @@ test target-6.0 {a bad target writes no sizing record} -setup {
     list $status [file exists $out] [string match "*denominator has a root*" $message]
 } -result {1 0 1}
 
+test target-7.0 {numerator with no constant term is refused} -body {
+    reason [variant "numerator    968.38 0" "numerator    0 0"]
+} -result "case:[line_of numerator]: numerator has no constant term, so H(s) has a zero at s = 0, and a Fig. 2 section passes DC"
+
+test target-7.1 {the axis tolerance for poles: 0.9e-9 of |z| is refused, 1.1e-9 is read} -body {
+    # pole pair at |z| = 1 with real part -offset, times (s + 1)
+    lmap offset {0.9e-9 1.1e-9} {
+        set pair [list 1.0 [expr {2.0 * $offset}] 1.0]
+        set denominator [join [elk::poly::multiply $pair {1.0 1.0}]]
+        set text [variant "945 2268 2419.2 1451.5 497.7 79.6" $denominator "968.38 0 -854.03 0 1752.25" 1]
+        expr {[catch {elk::target::parse $text case}] ? "refused" : "read"}
+    }
+} -result {refused read}
+
+test target-7.2 {the numerator scaled to H(0) = 1 keeps its factor} -body {
+    set target [elk::target::unity [elk::target::parse $good case]]
+    list [format %.6f [dict get $target dc_scale]] \
+        [format %.12f [expr {[lindex [dict get $target numerator] 0] / [lindex [dict get $target denominator] 0]}]]
+} -result {0.975857 1.000000000000}
+
 cleanupTests

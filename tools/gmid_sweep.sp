@@ -18,13 +18,19 @@ set wr_singlescale
 set wr_vecnames
 version -s
 
-* reset applies the new length without loading the model file again
-foreach l @LENGTHS@
-  alterparam lval=$l
-  reset
-  foreach t @TEMPERATURES@
-    option temp=$t
-    save v(g) v(d)
+* reset applies the new width and length and picks their model bins
+* without loading the model file again
+foreach w @WIDTHS@
+  alterparam wval=$w
+  foreach l @LENGTHS@
+    alterparam lval=$l
+    reset
+    echo elk bins w $w l $l
+    showmod m.xn.msky130_fd_pr__nfet_g5v0d10v5 : lmin lmax wmin wmax
+    showmod m.xp.msky130_fd_pr__pfet_g5v0d10v5 : lmin lmax wmin wmax
+    foreach t @TEMPERATURES@
+      option temp=$t
+      save v(g) v(d)
 + @m.xn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gm]
 + @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
 + @m.xn.msky130_fd_pr__nfet_g5v0d10v5[cgs] @m.xn.msky130_fd_pr__nfet_g5v0d10v5[cgd]
@@ -33,10 +39,10 @@ foreach l @LENGTHS@
 + @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gds] @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cgg]
 + @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cgs] @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cgd]
 + @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cdd]
-    dc Vg 0 @VSTOP@ @VGSSTEP@ Vd 0 @VSTOP@ @VDSSTEP@
+      dc Vg 0 @VSTOP@ @VGSSTEP@ Vd 0 @VSTOP@ @VDSSTEP@
 
 * braces end the variable names, which would otherwise run on through '-' and '.'
-    wrdata sweep-l{$l}-t{$t}.txt v(g) v(d)
+      wrdata sweep-w{$w}-l{$l}-t{$t}.txt v(g) v(d)
 + @m.xn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gm]
 + @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xn.msky130_fd_pr__nfet_g5v0d10v5[cgg]
 + @m.xn.msky130_fd_pr__nfet_g5v0d10v5[cgs] @m.xn.msky130_fd_pr__nfet_g5v0d10v5[cgd]
@@ -45,7 +51,8 @@ foreach l @LENGTHS@
 + @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gds] @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cgg]
 + @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cgs] @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cgd]
 + @m.xp.msky130_fd_pr__pfet_g5v0d10v5[cdd]
-    destroy all
+      destroy all
+    end
   end
 end
 echo elk sweep complete

@@ -33,6 +33,7 @@ proc write_file {path text} {
 # command line
 
 if {[llength $argv] != 2 || [lindex $argv 0] ne "-out"} usage
+set begun [clock milliseconds]
 set out [file normalize [lindex $argv 1]]
 
 set pdk sky130A
@@ -66,6 +67,14 @@ set vstop [lindex $elk::tables::supply 1]
 set quantities $elk::tables::quantities
 set devices $elk::tables::devices
 set corners $elk::tables::corners
+set widths $elk::tables::widths
+
+# The two devices share wval in the deck, so the union of their widths is
+# swept and each keeps its own.
+set swept_widths [lsort -real -unique [concat {*}[dict values $widths]]]
+
+# finger widths that the bins must cover (um)
+set span {1 15}
 
 set prefix {}
 dict set prefix nfet_g5v0d10v5 @m.xn.msky130_fd_pr__nfet_g5v0d10v5
@@ -92,8 +101,8 @@ set folders {}
 foreach corner $corners {
     set deck [string map [list \
         @MODELS@ $library @CORNER@ $corner \
-        @LENGTH@ [lindex $lengths 0] @WIDTH@ $elk::tables::width \
-        @LENGTHS@ $lengths @TEMPERATURES@ $temperatures \
+        @LENGTH@ [lindex $lengths 0] @WIDTH@ [lindex $swept_widths 0] \
+        @LENGTHS@ $lengths @WIDTHS@ $swept_widths @TEMPERATURES@ $temperatures \
         @VSTOP@ $vstop \
         @VGSSTEP@ [dict get $elk::tables::steps vgs] \
         @VDSSTEP@ [dict get $elk::tables::steps vds]] $deck_template]
@@ -130,6 +139,10 @@ set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # checks of one run
 
+# Some pfet bins of the kit carry a negative Eta0 (phv_model.39 in tt and ff,
+# phv_model.32 in ss, both at L of 1 to 2 um), and BSIM4's parameter check
+# says so whenever one is loaded. That warning, right after its "Checking
+# parameters" line, is let through and no other.
 proc check_run {folder} {
     set complaint ""
     foreach stream {run.err run.out} {
@@ -138,12 +151,21 @@ proc check_run {folder} {
             error "$path: missing"
         }
         set number 0
+        set previous ""
         foreach line [split [slurp $path] \n] {
             incr number
+            if {[regexp {^Warning: Eta0 = \S+ is negative\.$} $line]
+                    && [regexp {^Checking parameters for BSIM 4\.5 model \S+$} $previous]} {
+                set previous $line
+                continue
+            }
             if {[regexp -nocase {^\s*(error|fatal|warning)\M} $line]
                     || [regexp -nocase {singular matrix|stepping failed|timestep too small|iteration limit|no such vector} $line]} {
                 set complaint "$path:$number: ngspice reports '[string trim $line]'"
                 break
+            }
+            if {[string trim $line] ne ""} {
+                set previous $line
             }
         }
         if {$complaint ne ""} break
@@ -169,7 +191,7 @@ proc check_run {folder} {
     return $version
 }
 
-# One wrdata file holds one L and temperature, VGS running fastest.
+# One wrdata file holds one width, L and temperature, VGS running fastest.
 proc read_sweep {path} {
     global vectors vgs_values vds_values
     if {![file exists $path]} {
@@ -207,6 +229,88 @@ proc read_sweep {path} {
     return $result
 }
 
+# The bins ngspice chose, from the showmod lines after each "elk bins" line:
+# a dict of width, length and instance to model, lmin, lmax, wmin, wmax in um.
+proc read_bins {path} {
+    global swept_widths lengths
+    set bins {}
+    set here {}
+    set model {}
+    set number 0
+    foreach line [split [slurp $path] \n] {
+        incr number
+        if {[regexp {^elk bins w (\S+) l (\S+)$} $line -> width length]} {
+            set here [list $width $length]
+            set model {}
+        } elseif {[regexp {^\s*model\s+(x[np]):(\S+)$} $line -> instance name]} {
+            if {$here eq ""} {
+                error "$path:$number: model line ahead of any 'elk bins' line"
+            }
+            set model [concat $here $instance]
+            dict set bins {*}$model model $name
+        } elseif {[regexp {^\s*(lmin|lmax|wmin|wmax)\s+(\S+)$} $line -> key value]} {
+            if {$model eq ""} {
+                error "$path:$number: '$key' outside a showmod listing"
+            }
+            elk::tables::number "$path:$number" $value $key
+            dict set bins {*}$model $key [format %.6g [expr {$value * 1e6}]]
+        }
+    }
+    foreach width $swept_widths {
+        foreach length $lengths {
+            foreach instance {xn xp} {
+                foreach key {model lmin lmax wmin wmax} {
+                    if {![dict exists $bins $width $length $instance $key]} {
+                        error "$path: no $key of $instance at w $width l $length"
+                    }
+                }
+            }
+        }
+    }
+    return $bins
+}
+
+# Bins of one device, one per pair of reference widths. Every surprise is
+# an error: a width whose bin moves with L, a pair split over two bins, two
+# pairs in one bin, or bins that leave part of the span uncovered.
+proc device_bins {bins device} {
+    global widths lengths span
+    set instance [dict get {nfet_g5v0d10v5 xn pfet_g5v0d10v5 xp} $device]
+    set chosen {}
+    foreach width [dict get $widths $device] {
+        set edges {}
+        foreach length $lengths {
+            set bin [dict get $bins $width $length $instance]
+            if {[dict get $bin lmin] > $length * (1 + 1e-9) || [dict get $bin lmax] < $length * (1 - 1e-9)} {
+                error "$device w $width l $length: ngspice chose [dict get $bin model], of L [dict get $bin lmin] to [dict get $bin lmax] um"
+            }
+            set here [list [dict get $bin wmin] [dict get $bin wmax]]
+            if {$edges eq ""} {
+                set edges $here
+            } elseif {$here ne $edges} {
+                error "$device w $width: the bin moves with L, W [join $edges { to }] um at l [lindex $lengths 0] and [join $here { to }] um at l $length"
+            }
+        }
+        lappend chosen $edges
+    }
+    set result {}
+    foreach {low high} $chosen {low_width high_width} [dict get $widths $device] {
+        if {$low ne $high} {
+            error "$device: references $low_width and $high_width fall in two bins, W [join $low { to }] and [join $high { to }] um"
+        }
+        if {$low in $result} {
+            error "$device: two pairs of references in the bin W [join $low { to }] um"
+        }
+        lappend result $low
+    }
+    set first [lindex [dict get $widths $device] 0]
+    set last [lindex [dict get $widths $device] end]
+    if {$first > [lindex $span 0] || $last < [lindex $span 1]} {
+        error "$device: the references run from $first to $last um and do not cover [join $span { to }] um"
+    }
+    return $result
+}
+
 proc figure {value} {
     if {$value == 0} {
         return 0
@@ -214,47 +318,57 @@ proc figure {value} {
     return [format %.4g $value]
 }
 
-proc table_text {corner version sweeps} {
-    global pdk model_text devices lengths temperatures vds_values vgs_values quantities
-    set width $elk::tables::width
+proc table_text {corner version sweeps bins} {
+    global pdk model_text devices widths lengths temperatures vds_values vgs_values quantities
     set lines [list \
         "# gm/ID and gds/ID table, $pdk corner $corner" \
         "# generated by make tables: tclsh tools/tables.tcl" \
         "# Source and body at 0 (VSB = 0). The pfet is swept with gate and drain below" \
         "# ground and is stored as VSG, VSD and the magnitude of ID." \
-        "# Reference width W = $width um, nf = 1: ID, gm, gds and the capacitances scale with W/$width." \
+        "# Every block holds one finger (nf = 1) of a reference width W (um). The widths" \
+        "# come in pairs, one pair to each model bin (wmin wmax, um) that ngspice chose" \
+        "# for them. A finger is looked up in its own bin, with ID, gm, gds and the" \
+        "# capacitances per um of width blended linearly in 1/W between the pair." \
         "# The capacitances are the intrinsic BSIM4 entries (cgs = dQg/dVs, cgd = dQg/dVd," \
         "# cdd = dQd/dVd), overlap and junction parts left out, signed as ngspice reports them." \
-        "# One block per device, L (um), temperature (C) and VDS (V); one row per VGS (V)." \
+        "# One block per device, W, L (um), temperature (C) and VDS (V); one row per VGS (V)." \
         "format $elk::tables::format" \
         "kit $pdk" \
         "corner $corner" \
         "models .lib $model_text $corner" \
         "simulator $version" \
         "bias vsb 0" \
-        "width $width nf $elk::tables::fingers" \
-        "devices [llength $devices] $devices" \
+        "devices [llength $devices] $devices"]
+    foreach device $devices {
+        set references [dict get $widths $device]
+        set edges [dict get $bins $device]
+        lappend lines "widths $device [llength $references] $references" \
+            "bins $device [llength $edges] [concat {*}$edges]"
+    }
+    lappend lines \
         "l [llength $lengths] $lengths" \
         "temp [llength $temperatures] $temperatures" \
         "vds [llength $vds_values] $vds_values" \
         "vgs [llength $vgs_values] $vgs_values" \
         "columns [expr {[llength $quantities] + 1}] vgs $quantities" \
-        "units [expr {[llength $quantities] + 1}] V [dict values $elk::tables::units]"]
+        "units [expr {[llength $quantities] + 1}] V [dict values $elk::tables::units]"
     set count [llength $quantities]
     set offset 0
     foreach device $devices {
         set last [expr {$offset + $count - 1}]
-        foreach l $lengths {
-            foreach temp $temperatures {
-                set rows [dict get $sweeps $l $temp]
-                set index 0
-                foreach vds $vds_values {
-                    lappend lines "block $device l $l temp $temp vds $vds"
-                    foreach vgs $vgs_values {
-                        set values [lrange [lindex $rows $index] $offset $last]
-                        incr index
-                        lset values 0 [expr {abs([lindex $values 0])}]
-                        lappend lines "$vgs [join [lmap value $values {figure $value}]]"
+        foreach width [dict get $widths $device] {
+            foreach l $lengths {
+                foreach temp $temperatures {
+                    set rows [dict get $sweeps $width $l $temp]
+                    set index 0
+                    foreach vds $vds_values {
+                        lappend lines "block $device w $width l $l temp $temp vds $vds"
+                        foreach vgs $vgs_values {
+                            set values [lrange [lindex $rows $index] $offset $last]
+                            incr index
+                            lset values 0 [expr {abs([lindex $values 0])}]
+                            lappend lines "$vgs [join [lmap value $values {figure $value}]]"
+                        }
                     }
                 }
             }
@@ -272,13 +386,20 @@ set versions {}
 dict for {corner folder} $folders {
     if {[catch {
         set version [check_run $folder]
+        set chosen [read_bins [file join $folder run.out]]
+        set bins {}
+        foreach device $devices {
+            dict set bins $device [device_bins $chosen $device]
+        }
         set sweeps {}
-        foreach l $lengths {
-            foreach temp $temperatures {
-                dict set sweeps $l $temp [read_sweep [file join $folder sweep-l$l-t$temp.txt]]
+        foreach width $swept_widths {
+            foreach l $lengths {
+                foreach temp $temperatures {
+                    dict set sweeps $width $l $temp [read_sweep [file join $folder sweep-w$width-l$l-t$temp.txt]]
+                }
             }
         }
-        dict set texts $corner [table_text $corner $version $sweeps]
+        dict set texts $corner [table_text $corner $version $sweeps $bins]
         lappend versions $version
     } message]} {
         lappend failures "$corner: $message"
@@ -312,4 +433,4 @@ dict for {corner text} $texts {
     file rename -force $path.part $path
     puts "tables: [file tail $path], [file size $path] bytes"
 }
-puts "tables: ngspice took $elapsed s for [dict size $folders] corners"
+puts "tables: ngspice took $elapsed s for [dict size $folders] corners, [expr {([clock milliseconds] - $begun) / 1000}] s in all"

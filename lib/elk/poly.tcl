@@ -6,6 +6,8 @@ namespace eval elk::poly {
     variable polish_steps 3
     # cluster tolerance at multiplicity m is spread * epsilon^(1/m), relative
     variable spread 10.0
+    # a root whose real part is within axis * |root| of zero lies on the imaginary axis
+    variable axis 1e-9
 }
 
 proc elk::poly::fail {message} {
@@ -100,9 +102,12 @@ proc elk::poly::unit_constant {p} {
 }
 
 # Largest coefficient difference relative to the coefficient of b, after
-# both are scaled to a unit constant term. A coefficient that is zero in b
-# is compared against the largest coefficient of b instead.
+# both are scaled to a unit constant term. A coefficient of b that is zero,
+# or within rounding of zero (as the odd terms of a numerator whose zeros
+# were moved onto the axis are), is compared against the largest
+# coefficient of b instead.
 proc elk::poly::mismatch {a b} {
+    variable epsilon
     set a [unit_constant $a]
     set b [unit_constant $b]
     set count [expr {max([llength $a], [llength $b])}]
@@ -114,7 +119,7 @@ proc elk::poly::mismatch {a b} {
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {$i < [llength $a] ? [lindex $a $i] : 0.0}]
         set y [expr {$i < [llength $b] ? [lindex $b $i] : 0.0}]
-        set reference [expr {$y != 0 ? abs($y) : $largest}]
+        set reference [expr {abs($y) > 16.0 * $epsilon * $largest ? abs($y) : $largest}]
         set worst [expr {max($worst, abs($x - $y) / $reference)}]
     }
     return $worst
@@ -398,25 +403,77 @@ proc elk::poly::roots {p} {
     return [dict create real [lsort -real $real] complex [lsort -real -index 0 $complex]]
 }
 
+# Quotient and remainder of p / q, both in ascending powers
+proc elk::poly::divide {p q} {
+    set p [trim $p]
+    set q [trim $q]
+    set n [expr {[llength $p] - 1}]
+    set m [expr {[llength $q] - 1}]
+    set lead [lindex $q end]
+    if {$lead == 0} {
+        fail "division by a zero polynomial"
+    }
+    if {$m > $n} {
+        return [list {0.0} $p]
+    }
+    if {$m == 0} {
+        return [list [scale $p [expr {1.0 / $lead}]] {0.0}]
+    }
+    set remainder $p
+    set quotient [lrepeat [expr {$n - $m + 1}] 0.0]
+    for {set i [expr {$n - $m}]} {$i >= 0} {incr i -1} {
+        set c [expr {[lindex $remainder [expr {$i + $m}]] / $lead}]
+        lset quotient $i $c
+        for {set j 0} {$j <= $m} {incr j} {
+            set k [expr {$i + $j}]
+            lset remainder $k [expr {[lindex $remainder $k] - $c * [lindex $q $j]}]
+        }
+    }
+    return [list $quotient [lrange $remainder 0 [expr {$m - 1}]]]
+}
+
+proc elk::poly::largest {p} {
+    set result 0.0
+    foreach x $p {
+        set result [expr {max($result, abs($x))}]
+    }
+    return $result
+}
+
 # factors
 
 # Splits p into its constant, quadratic factors 1 + s/(w0 Q) + s^2/w0^2 and
 # linear factors 1 - s/r. Every conjugate pair is a quadratic; real roots
 # of one sign are paired, closest first, until at most `leave` are left.
+#
+# A pair within the axis tolerance of the imaginary axis is placed on it,
+# with Q = Inf. The returned polynomial is p with those pairs moved: p is
+# divided by each pair's quadratic as found and multiplied by the quadratic
+# on the axis, so the product check still sees the rest of p as written.
 proc elk::poly::factors {p {leave 1}} {
+    variable axis
     set p [trim $p]
     if {[lindex $p 0] == 0} {
         fail "polynomial has a root at s = 0"
     }
     set found [roots $p]
     set quadratics {}
+    set moved $p
     foreach z [dict get $found complex] {
         lassign $z re im
         set w0 [expr {hypot($re, $im)}]
-        if {$re == 0} {
-            fail "roots on the imaginary axis at w = $w0 have no finite Q"
+        if {abs($re) > $axis * $w0} {
+            lappend quadratics [list $w0 [expr {-$w0 / (2.0 * $re)}]]
+            continue
         }
-        lappend quadratics [list $w0 [expr {-$w0 / (2.0 * $re)}]]
+        lappend quadratics [list $w0 Inf]
+        if {$re == 0} continue
+        set as_found [list 1.0 [expr {-2.0 * $re / ($w0 * $w0)}] [expr {1.0 / ($w0 * $w0)}]]
+        lassign [divide $moved $as_found] quotient remainder
+        if {[largest $remainder] > $axis * [largest $moved]} {
+            fail "root finder: the pair at w = [format %.6g $w0] does not divide the polynomial"
+        }
+        set moved [multiply $quotient [quadratic $w0 Inf]]
     }
 
     set real [dict get $found real]
@@ -445,7 +502,7 @@ proc elk::poly::factors {p {leave 1}} {
         lappend quadratics [list $w0 [expr {-$w0 / ($a + $b)}]]
         set real [lreplace [lreplace $real $j $j] $i $i]
     }
-    return [dict create constant [lindex $p 0] quadratics $quadratics linears $real]
+    return [dict create constant [lindex $p 0] quadratics $quadratics linears $real polynomial $moved]
 }
 
 proc elk::poly::quadratic {w0 q} {

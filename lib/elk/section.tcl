@@ -36,12 +36,21 @@ proc elk::section::response {values} {
         fail "k2 must be a nonzero number, not '$k2'"
     }
     dict set result w0n [expr {sqrt($k1 * $gm3 * $gm2 / ($c1 * $c2))}]
-    dict set result qn [expr {sqrt($k1 * $gm3 * $c2 / ($gm2 * $c1)) / (1.0 + $k1 * $c2 / ($k2 * $c1))}]
+
+    # zeros within the axis tolerance of the imaginary axis, as the target's factors place them
+    set damping [expr {1.0 + $k1 * $c2 / ($k2 * $c1)}]
+    set scale [expr {sqrt($k1 * $gm3 * $c2 / ($gm2 * $c1))}]
+    if {abs($damping) <= 2.0 * $elk::poly::axis * $scale} {
+        dict set result qn Inf
+    } else {
+        dict set result qn [expr {$scale / $damping}]
+    }
     return $result
 }
 
 # Component values for w0d, Qd (and w0n, Qn where the section has zeros),
-# with gm2 = gm1, gm3 = gm1/4 and either gm1 or C1 given.
+# with gm2 = gm1, gm3 = gm1/4 and either gm1 or C1 given. Qn = Inf (zeros
+# on the imaginary axis) gives 1 + k1 C2/(k2 C1) = 0, so k2 = -k1 C2/C1.
 proc elk::section::design {targets args} {
     variable gm3_ratio
     if {[llength $args] != 2 || [lindex $args 0] ni {-gm1 -c1}} {

@@ -2,7 +2,6 @@
 
 namespace eval elk::size {
     variable tolerance 1e-6
-    variable digits 12
     variable section_keys {zeros targets response values}
 }
 
@@ -56,6 +55,9 @@ proc elk::size::filter {target gm} {
     set record [dict create name [dict get $target name] kind filter \
         target [dict get $target source] scale [dict get $target scale] gm $gm \
         gain [dict get $factored gain]]
+    if {[dict exists $target dc_scale]} {
+        dict set record dc_scale [dict get $target dc_scale]
+    }
     dict set record pairing [pairing_entry $ranked $chosen]
     dict set record sections [sections_of $factored [chosen_candidate $ranked $chosen] \
         [dict get $target scale] [list -gm1 $gm]]
@@ -80,6 +82,9 @@ proc elk::size::section {target name section f0d gm} {
     lassign [elk::split::pick [elk::split::candidates $factored [list $section]]] ranked chosen
     set record [dict create name $name kind section target [dict get $target source] \
         scale $scale gm $gm f0d $f0d]
+    if {[dict exists $target dc_scale]} {
+        dict set record dc_scale [dict get $target dc_scale]
+    }
     dict set record pairing [pairing_entry $ranked $chosen]
     dict set record sections [sections_of $factored [chosen_candidate $ranked $chosen] $scale [list -gm1 $gm]]
     return $record
@@ -112,12 +117,18 @@ proc elk::size::sections_of {factored candidate scale choice} {
 
 # record text
 
+# Numbers are written in the shortest form that reads back to the same
+# double. Twelve digits were not enough for a zero pair just off the axis,
+# where k2 sits within a part in 1e8 of -k1 C2/C1 and the s term of the
+# numerator is the small difference of two large ones.
 proc elk::size::format_value {value} {
-    variable digits
-    if {[string is double -strict $value]} {
-        return [format %.${digits}g $value]
+    if {![string is double -strict $value]} {
+        return $value
     }
-    return $value
+    if {abs($value) == Inf} {
+        return [expr {$value > 0 ? "Inf" : "-Inf"}]
+    }
+    return [expr {double($value)}]
 }
 
 # Nested dicts of the record, written one key a line
@@ -180,6 +191,10 @@ proc elk::size::parse {text source} {
     if {[dict get $body kind] ni {filter section}} {
         fail $source "kind '[dict get $body kind]' is neither filter nor section"
     }
+    if {[dict exists $body dc_scale] && (![elk::measure::is_number [dict get $body dc_scale]]
+            || [dict get $body dc_scale] == 0)} {
+        fail $source "dc_scale '[dict get $body dc_scale]' is not a nonzero number"
+    }
     variable section_keys
     dict for {section entry} [dict get $body sections] {
         if {[catch {dict size $entry}]} {
@@ -214,9 +229,12 @@ proc elk::size::normalized {p omega} {
 # Rebuilds every section from its values, multiplies them in normalized s
 # and holds the product against the target factor by factor of the record's
 # kind: the whole target for a filter, the section's own factors for one
-# section. Returns the mismatches; fails past the tolerance.
+# section. The target is the one read from its file; the record's dc_scale,
+# where it has one, is applied to it here. Returns the mismatches; fails
+# past the tolerance.
 proc elk::size::invariant {record target} {
     variable tolerance
+    set target [elk::target::as_sized $target $record]
     set omega [expr {[two_pi] * [dict get $record scale]}]
     set numerators {}
     set denominators {}
@@ -234,12 +252,12 @@ proc elk::size::invariant {record target} {
     set numerator [elk::poly::scale [elk::poly::product $numerators] $gain]
     set denominator [elk::poly::product $denominators]
 
+    set factored [elk::split::factor $target 0]
     if {[dict get $record kind] eq "filter"} {
-        set wanted_numerator [dict get $target numerator]
-        set wanted_denominator [dict get $target denominator]
+        set wanted_numerator [dict get $factored numerator]
+        set wanted_denominator [dict get $factored denominator]
         set wanted_gain [expr {[lindex $wanted_numerator 0] / [lindex $wanted_denominator 0]}]
     } else {
-        set factored [elk::split::factor $target]
         set parts_n {}
         set parts_d {}
         dict for {section entry} [dict get $record sections] {
@@ -262,6 +280,18 @@ proc elk::size::invariant {record target} {
     dict for {name error} $result {
         if {!($error <= $tolerance)} {
             fail [dict get $record name] "rebuilt $name differs from the target by [format %.3g $error] relative, above $tolerance"
+        }
+    }
+
+    # The s term of a numerator with zeros on the axis is zero, so the
+    # coefficients above see a wrong k2 only through the largest coefficient.
+    # Such zeros must come back on the axis, within its tolerance.
+    dict for {section entry} [dict get $record sections] {
+        set zero [dict get $entry zeros]
+        if {$zero eq "none" || [dict get $factored zeros $zero q] != Inf} continue
+        set qn [dict get [elk::section::response [dict get $entry values]] qn]
+        if {$qn != Inf} {
+            fail [dict get $record name] "rebuilt zeros of section $section are off the imaginary axis (Qn = [format %.6g $qn])"
         }
     }
     return $result
@@ -294,7 +324,13 @@ proc elk::size::report {record errors} {
         lappend row [expr {[dict get $values c1] * 1e12}] [expr {[dict get $values c2] * 1e12}]
         set cells {}
         foreach value $row {
-            lappend cells [expr {[string is double -strict $value] ? [format %.6g $value] : $value}]
+            if {[string is double -strict $value] && abs($value) == Inf} {
+                lappend cells infinity
+            } elseif {[string is double -strict $value]} {
+                lappend cells [format %.6g $value]
+            } else {
+                lappend cells $value
+            }
         }
         lappend lines [format "%-8s %-5s %10s %8s %10s %9s %9s %9s %9s %9s %9s %8s %8s" {*}$cells]
     }
@@ -304,7 +340,15 @@ proc elk::size::report {record errors} {
                 $gain [expr {$fp / 1e3}] [expr {$gm_a * 1e6}] [expr {$gm_b * 1e6}] [expr {$c * 1e12}]]
         }
     }
+    if {[dict exists $record dc_scale]} {
+        lappend lines [dc_scale_line [dict get $record dc_scale]]
+    }
     lappend lines [format "product check: numerator %.2g, denominator %.2g, H(0) %.2g relative (limit %g)" \
         [dict get $errors numerator] [dict get $errors denominator] [dict get $errors gain] $elk::size::tolerance]
     return [join $lines \n]
+}
+
+proc elk::size::dc_scale_line {factor} {
+    return [format "numerator scaled by %.6g (%+.3f dB) to H(0) = 1 (-dc unity)" \
+        $factor [expr {20.0 * log10(abs($factor))}]]
 }

@@ -11,12 +11,26 @@ proc elk::split::fail {message} {
 }
 
 # Pole pairs A, B, ... by falling Qd; zero pairs Z1, Z2, ... by falling Qn.
-# Frequencies stay in the target's normalized w.
-proc elk::split::factor {target} {
+# Frequencies stay in the target's normalized w. The numerator is kept as
+# the sections will realize it, with zero pairs near the axis moved onto it.
+# With refuse 1 a DC gain that neither a section nor an integrator makes is
+# an error; the product check passes 0 and judges H(0) itself.
+proc elk::split::factor {target {refuse 1}} {
     set denominator [elk::poly::factors [dict get $target denominator] 1]
     set numerator [elk::poly::factors [dict get $target numerator] 1]
     if {[llength [dict get $numerator linears]] > 0} {
         fail "an odd number of real zeros ([join [dict get $numerator linears] {, }]) can't be placed in Fig. 2 sections"
+    }
+    foreach pair [dict get $denominator quadratics] {
+        lassign $pair w0 q
+        if {!($q > 0) || $q == Inf} {
+            fail "the pole pair at w = [format %.6g $w0] is not in the left half plane"
+        }
+    }
+    foreach root [dict get $denominator linears] {
+        if {$root >= 0} {
+            fail "the real pole at s = [format %.6g $root] is not in the left half plane"
+        }
     }
     set poles [lsort -real -decreasing -index 1 [dict get $denominator quadratics]]
     set zeros [lsort -real -decreasing -index 1 [dict get $numerator quadratics]]
@@ -24,7 +38,8 @@ proc elk::split::factor {target} {
         fail "[llength $zeros] zero pairs for [llength $poles] pole pairs: every section carries at most one zero pair"
     }
 
-    set result [dict create gain [expr {[dict get $numerator constant] / [dict get $denominator constant]}]]
+    set result [dict create gain [expr {[dict get $numerator constant] / [dict get $denominator constant]}] \
+        numerator [dict get $numerator polynomial] denominator [elk::poly::trim [dict get $target denominator]]]
     set letters {A B C D E F G H}
     if {[llength $poles] > [llength $letters]} {
         fail "[llength $poles] pole pairs, more than the sizer names"
@@ -41,10 +56,24 @@ proc elk::split::factor {target} {
     }
     dict set result zeros $named
     dict set result real_poles [lmap root [dict get $denominator linears] {expr {-$root}}]
-    if {[llength [dict get $result real_poles]] == 0 && abs([dict get $result gain] - 1.0) > 1e-12} {
-        fail "H(0) = [format %.6g [dict get $result gain]] needs a lossy integrator, and the target has no real pole"
+    if {$refuse} {
+        unity $result
     }
     return $result
+}
+
+# Without a real pole H(0) must be 1 to within the product check's bound,
+# because every Fig. 2 section has a DC gain of exactly 1.
+proc elk::split::unity {factored} {
+    set gain [dict get $factored gain]
+    if {[llength [dict get $factored real_poles]] > 0 || abs($gain - 1.0) <= $elk::size::tolerance} {
+        return
+    }
+    set left [format "%+.3f dB" [expr {20.0 * log10(abs($gain))}]]
+    if {$gain < 0} {
+        append left ", inverted"
+    }
+    fail "H(0) = [format %.6g $gain] ($left) is left over: the target has no real pole for a lossy integrator, and every Fig. 2 section has a DC gain of exactly 1. Option -dc unity scales the numerator to H(0) = 1"
 }
 
 # Scores of one pole pair with one zero pair, at gm1 = gm2 = 1 and w0d = 1.
@@ -193,8 +222,13 @@ proc elk::split::factor_table {factored} {
             "lossy integrator, K = [format %.6f [dict get $factored gain]]"]
     }
     dict for {name pair} [dict get $factored zeros] {
-        set side [expr {[dict get $pair q] > 0 ? "left" : "right"}]
-        lappend lines [format "%-10s %10.6f %10.6f  %s" "zero $name" [dict get $pair w0] [dict get $pair q] "$side half plane"]
+        set q [dict get $pair q]
+        if {$q == Inf} {
+            lappend lines [format "%-10s %10.6f %10s  %s" "zero $name" [dict get $pair w0] infinity "imaginary axis"]
+        } else {
+            set side [expr {$q > 0 ? "left" : "right"}]
+            lappend lines [format "%-10s %10.6f %10.6f  %s" "zero $name" [dict get $pair w0] $q "$side half plane"]
+        }
     }
     return [join $lines \n]
 }

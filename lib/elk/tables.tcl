@@ -5,14 +5,22 @@ namespace eval elk::tables {
     variable temperatures {-40 27 125}
     variable lengths {0.5 1 2 4 8}
     variable steps {vgs 0.1 vds 0.25}
-    variable width 5
-    variable fingers 1
     variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5}
+
+    # Reference finger widths (um), two to a model bin. ngspice 45 puts a
+    # finger on a shared bin edge into the lower bin, so each bin is held by
+    # its upper edge and by the narrowest finger on the 5 nm grid above its
+    # lower edge. The 0.75 to 1 um bin is there for the 1 um fingers.
+    variable widths {
+        nfet_g5v0d10v5 {0.755 1 1.005 3 3.005 5 5.005 7 7.005 15}
+        pfet_g5v0d10v5 {0.755 1 1.005 3 3.005 7 7.005 15}
+    }
+
     variable corners {tt ss ff}
     variable quantities {id gm gds cgg cgs cgd cdd}
     variable units {id A gm S gds S cgg F cgs F cgd F cdd F}
-    variable format "elk-tables 1"
-    variable header_keys {format kit corner models simulator bias width devices l temp vds vgs columns units}
+    variable format "elk-tables 2"
+    variable header_keys {format kit corner models simulator bias devices l temp vds vgs columns units}
     variable number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
@@ -62,6 +70,25 @@ proc elk::tables::number {source value what} {
         fail $source "$what: '$value' is not finite"
     }
     return $value
+}
+
+proc elk::tables::near {a b} {
+    return [expr {abs($a - $b) <= 1e-9 * max(1.0, abs($b))}]
+}
+
+# Two references to a bin, both inside it
+proc elk::tables::check_bins {source device widths bins} {
+    if {[llength $widths] != 2 * [llength $bins]} {
+        fail $source "widths $device: [llength $widths] references for [llength $bins] bins, two belong to each bin"
+    }
+    foreach bin $bins {low high} $widths {
+        lassign $bin bottom top
+        foreach width [list $low $high] {
+            if {($width < $bottom && ![near $width $bottom]) || ($width > $top && ![near $width $top])} {
+                fail $source "widths $device: reference $width lies outside its bin $bottom to $top"
+            }
+        }
+    }
 }
 
 # reading
@@ -139,18 +166,44 @@ proc elk::tables::parse_header {source key words} {
             }
             return $rest
         }
-        width {
-            if {[llength $rest] != 3 || [lindex $rest 1] ne "nf"} {
-                fail $source "width: 'width W nf N' expected, found '[join $words]'"
+        widths {
+            set key "widths [lindex $words 1]"
+            set values [header_list $source [concat [list $key] [lrange $words 2 end]]]
+            check_axis $source $key $values
+            if {[lindex $values 0] <= 0} {
+                fail $source "$key: widths must be positive"
             }
-            set value [number $source [lindex $rest 0] width]
-            if {$value <= 0} {
-                fail $source "width: $value must be positive"
+            return $values
+        }
+        bins {
+            set device [lindex $words 1]
+            set count [lindex $words 2]
+            if {![string is integer -strict $count] || $count < 1} {
+                fail $source "bins $device: count '$count' is not a positive integer"
             }
-            if {[lindex $rest 2] ne "1"} {
-                fail $source "width: nf [lindex $rest 2] is not 1"
+            set edges [lrange $words 3 end]
+            if {[llength $edges] != 2 * $count} {
+                fail $source "bins $device: count says $count, the line lists [llength $edges] edges where [expr {2 * $count}] belong"
             }
-            return $value
+            set bins {}
+            foreach {low high} $edges {
+                number $source $low "bins $device"
+                number $source $high "bins $device"
+                if {$low <= 0 || $high <= $low} {
+                    fail $source "bins $device: bin $low to $high is empty or not positive"
+                }
+                if {[llength $bins]} {
+                    set previous [lindex $bins end 1]
+                    if {![near $low $previous]} {
+                        if {$low < $previous} {
+                            fail $source "bins $device: bin $low to $high overlaps the bin below, which ends at $previous"
+                        }
+                        fail $source "bins $device: gap from $previous to $low"
+                    }
+                }
+                lappend bins [list $low $high]
+            }
+            return $bins
         }
         devices {
             return [header_list $source $words]
@@ -186,8 +239,12 @@ proc elk::tables::parse {text source} {
     set index 0
     set header {}
 
-    # header lines in their fixed order
-    foreach key $header_keys {
+    # header lines in their fixed order, a widths and a bins line per device
+    set keys $header_keys
+    set position 0
+    while {$position < [llength $keys]} {
+        set key [lindex $keys $position]
+        incr position
         while {$index < $total && [regexp {^\s*(#|$)} [lindex $lines $index]]} {
             incr index
         }
@@ -201,10 +258,28 @@ proc elk::tables::parse {text source} {
         incr index
         set where "$source:$index"
         set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] ne $key} {
+        if {[lrange $words 0 [llength $key]-1] ne $key} {
             fail $where "'$key' line expected, found '[string trim $line]'"
         }
-        dict set header $key [parse_header $where $key $words]
+        lassign $key name device
+        switch -- $name {
+            widths - bins {
+                dict set header $name $device [parse_header $where $name $words]
+            }
+            default {
+                dict set header $name [parse_header $where $name $words]
+            }
+        }
+        if {$name eq "devices"} {
+            set expansion {}
+            foreach device [dict get $header devices] {
+                lappend expansion [list widths $device] [list bins $device]
+            }
+            set keys [linsert $keys $position {*}$expansion]
+        }
+        if {$name eq "bins"} {
+            check_bins $where $device [dict get $header widths $device] [dict get $header bins $device]
+        }
     }
 
     set vgs [dict get $header vgs]
@@ -212,63 +287,67 @@ proc elk::tables::parse {text source} {
     set columns [llength [dict get $header columns]]
     set row_pattern "^\\s*${number_pattern}(?:\\s+${number_pattern}){[expr {$columns - 1}]}\\s*\$"
 
-    # blocks in the order device, l, temp, vds
+    # blocks in the order device, width, l, temp, vds
     set data {}
     foreach device [dict get $header devices] {
-        set per_length {}
-        foreach l [dict get $header l] {
-            set per_temp {}
-            foreach temp [dict get $header temp] {
-                set per_vds {}
-                foreach vds [dict get $header vds] {
-                    set expected "block $device l $l temp $temp vds $vds"
-                    while {$index < $total && [regexp {^\s*(#|$)} [lindex $lines $index]]} {
-                        incr index
-                    }
-                    if {$index >= $total} {
-                        fail $source "truncated table: '$expected' missing"
-                    }
-                    set line [lindex $lines $index]
-                    incr index
-                    if {[join [regexp -all -inline {\S+} $line]] ne $expected} {
-                        fail "$source:$index" "'$expected' expected, found '[string trim $line]'"
-                    }
-                    set rows {}
-                    foreach value $vgs {
+        set per_width {}
+        foreach width [dict get $header widths $device] {
+            set per_length {}
+            foreach l [dict get $header l] {
+                set per_temp {}
+                foreach temp [dict get $header temp] {
+                    set per_vds {}
+                    foreach vds [dict get $header vds] {
+                        set expected "block $device w $width l $l temp $temp vds $vds"
+                        while {$index < $total && [regexp {^\s*(#|$)} [lindex $lines $index]]} {
+                            incr index
+                        }
                         if {$index >= $total} {
-                            fail $source "truncated table: '$expected' ends after [llength $rows] of $count rows"
+                            fail $source "truncated table: '$expected' missing"
                         }
                         set line [lindex $lines $index]
                         incr index
-                        if {![regexp $row_pattern $line]} {
-                            row_fault "$source:$index" $line $columns $expected [llength $rows] $count
+                        if {[join [regexp -all -inline {\S+} $line]] ne $expected} {
+                            fail "$source:$index" "'$expected' expected, found '[string trim $line]'"
                         }
-                        set row [string trim $line]
-                        if {[regexp {[eE]\+?[0-9]{3}} $line]} {
-                            foreach word $row {
-                                if {abs(double($word)) > 1e300} {
-                                    fail "$source:$index" "'$word' is not finite"
+                        set rows {}
+                        foreach value $vgs {
+                            if {$index >= $total} {
+                                fail $source "truncated table: '$expected' ends after [llength $rows] of $count rows"
+                            }
+                            set line [lindex $lines $index]
+                            incr index
+                            if {![regexp $row_pattern $line]} {
+                                row_fault "$source:$index" $line $columns $expected [llength $rows] $count
+                            }
+                            set row [string trim $line]
+                            if {[regexp {[eE]\+?[0-9]{3}} $line]} {
+                                foreach word $row {
+                                    if {abs(double($word)) > 1e300} {
+                                        fail "$source:$index" "'$word' is not finite"
+                                    }
                                 }
                             }
-                        }
-                        if {abs([lindex $row 0] - $value) > 1e-9} {
-                            set next [lindex $vgs [llength $rows]+1]
-                            set following [lindex [regexp -inline {\S+} [lindex $lines $index]] 0]
-                            if {$next ne "" && abs([lindex $row 0] - $next) <= 1e-9
-                                    && [string is double -strict $following] && $following != $value} {
-                                fail "$source:$index" "'$expected' has no row for vgs $value"
+                            if {abs([lindex $row 0] - $value) > 1e-9} {
+                                set next [lindex $vgs [llength $rows]+1]
+                                set following [lindex [regexp -inline {\S+} [lindex $lines $index]] 0]
+                                if {$next ne "" && abs([lindex $row 0] - $next) <= 1e-9
+                                        && [string is double -strict $following] && $following != $value} {
+                                    fail "$source:$index" "'$expected' has no row for vgs $value"
+                                }
+                                fail "$source:$index" "vgs [lindex $row 0] found where $value belongs"
                             }
-                            fail "$source:$index" "vgs [lindex $row 0] found where $value belongs"
+                            lappend rows [lrange $row 1 end]
                         }
-                        lappend rows [lrange $row 1 end]
+                        lappend per_vds $rows
                     }
-                    lappend per_vds $rows
+                    lappend per_temp $per_vds
                 }
-                lappend per_temp $per_vds
+                lappend per_length $per_temp
             }
-            lappend per_length $per_temp
+            lappend per_width $per_length
         }
-        dict set data $device $per_length
+        dict set data $device $per_width
     }
 
     while {$index < $total && [regexp {^\s*(#|$)} [lindex $lines $index]]} {
@@ -384,30 +463,37 @@ proc elk::tables::length_index {source lengths l} {
     fail $source "l $l is not a swept length ([join $lengths {, }])"
 }
 
-proc elk::tables::lookup {table device l vgs vds temp {w {}}} {
-    variable quantities
-    set source [dict get $table source]
-    set devices [dict get $table devices]
-    if {$device ni $devices} {
-        fail $source "unknown device '$device' (known: [join $devices {, }])"
+# The bin of a finger: the bin whose two references bracket it, else the
+# bin whose edges hold it strictly (a finger off the 5 nm grid, between
+# one bin's upper and the next bin's lower reference).
+proc elk::tables::width_bin {source table device width} {
+    set widths [dict get $table widths $device]
+    set bins [dict get $table bins $device]
+    set first [lindex $widths 0]
+    set last [lindex $widths end]
+    if {($width < $first && ![near $width $first]) || ($width > $last && ![near $width $last])} {
+        fail $source "$device: finger width $width um is outside the bins of the table, which cover $first to $last um"
     }
-    foreach name {l vgs vds temp} {
-        number $source [set $name] $name
+    set index 0
+    foreach {low high} $widths {
+        if {($width >= $low || [near $width $low]) && ($width <= $high || [near $width $high])} {
+            return $index
+        }
+        incr index
     }
-    set width [dict get $table width]
-    if {$w eq ""} {
-        set w $width
+    set index 0
+    foreach bin $bins {
+        lassign $bin bottom top
+        if {$width > $bottom && $width < $top} {
+            return $index
+        }
+        incr index
     }
-    if {[number $source $w width] <= 0} {
-        fail $source "width $w must be positive"
-    }
+    fail $source "$device: finger width $width um lies on a bin edge that neither bin's references hold"
+}
 
-    set rows [lindex [dict get $table data $device] [length_index $source [dict get $table l] $l]]
-    set brackets [list \
-        [bracket $source temp [dict get $table temp] $temp] \
-        [bracket $source vds [dict get $table vds] $vds] \
-        [bracket $source vgs [dict get $table vgs] $vgs]]
-
+# One reference width: the VGS, VDS and temperature blend of its rows
+proc elk::tables::grid_point {rows brackets} {
     lassign [lindex $brackets 2] low high fraction
     set points {}
     foreach temp_index [lrange [lindex $brackets 0] 0 1] {
@@ -426,11 +512,52 @@ proc elk::tables::lookup {table device l vgs vds temp {w {}}} {
         }
         set points $reduced
     }
+    return [lindex $points 0]
+}
 
-    set scale [expr {double($w) / $width}]
+# Width is the finger width in um and fingers the finger count; the result
+# is for the whole device. Inside a bin the values per um of width run
+# close to a straight line in 1/W, so the two references of the finger's
+# bin are blended that way and never scaled across a bin edge.
+proc elk::tables::lookup {table device l vgs vds temp width {fingers 1}} {
+    variable quantities
+    set source [dict get $table source]
+    set devices [dict get $table devices]
+    if {$device ni $devices} {
+        fail $source "unknown device '$device' (known: [join $devices {, }])"
+    }
+    foreach name {l vgs vds temp} {
+        number $source [set $name] $name
+    }
+    if {[number $source $width width] <= 0} {
+        fail $source "width $width must be positive"
+    }
+    if {![regexp {^[1-9][0-9]{0,5}$} $fingers]} {
+        fail $source "fingers: '$fingers' is not a positive integer"
+    }
+
+    set bin [width_bin $source $table $device $width]
+    set length [length_index $source [dict get $table l] $l]
+    set brackets [list \
+        [bracket $source temp [dict get $table temp] $temp] \
+        [bracket $source vds [dict get $table vds] $vds] \
+        [bracket $source vgs [dict get $table vgs] $vgs]]
+
+    set pair [list [expr {2 * $bin}] [expr {2 * $bin + 1}]]
+    set references [lmap index $pair {lindex [dict get $table widths $device] $index}]
+    set points [lmap index $pair {
+        grid_point [lindex [dict get $table data $device] $index $length] $brackets
+    }]
+
+    # On a reference the fraction is exactly 0 or 1, and the stored row
+    # comes back times fingers.
+    lassign $references low high
+    set fraction [expr {(1.0 / $width - 1.0 / $low) / (1.0 / $high - 1.0 / $low)}]
     set result {}
-    foreach name $quantities value [lindex $points 0] {
-        dict set result $name [expr {$value * $scale}]
+    foreach name $quantities first [lindex $points 0] second [lindex $points 1] {
+        set value [expr {(1.0 - $fraction) * $first * (double($width) / $low)
+            + $fraction * $second * (double($width) / $high)}]
+        dict set result $name [expr {$value * $fingers}]
     }
     return $result
 }

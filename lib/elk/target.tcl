@@ -83,6 +83,9 @@ proc elk::target::parse {text source} {
         dict set result $key $coefficients
     }
     lassign [dict get $entries numerator] line
+    if {[lindex [dict get $result numerator] 0] == 0} {
+        fail "$source:$line" "numerator has no constant term, so H(s) has a zero at s = 0, and a Fig. 2 section passes DC"
+    }
     set numerator_degree [expr {[llength [dict get $result numerator]] - 1}]
     set denominator_degree [expr {[llength [dict get $result denominator]] - 1}]
     if {$numerator_degree > $denominator_degree} {
@@ -99,7 +102,7 @@ proc elk::target::parse {text source} {
     # a root within rounding of the imaginary axis counts as on it
     foreach z [concat [lmap r [dict get $found real] {list $r 0.0}] [dict get $found complex]] {
         set re [lindex $z 0]
-        if {$re >= -1e-9 * [elk::poly::cabs $z]} {
+        if {$re >= -$elk::poly::axis * [elk::poly::cabs $z]} {
             fail "$source:$line" "denominator has a root with real part [format %.6g $re], not in the left half plane"
         }
     }
@@ -132,4 +135,23 @@ proc elk::target::parse {text source} {
         dict set result $key [list [expr {double($low)}] [expr {double($high)}]]
     }
     return $result
+}
+
+# The target with its numerator scaled so that H(0) = 1 (option -dc unity).
+# The factor is kept as dc_scale for the sizing record.
+proc elk::target::unity {target} {
+    set numerator [dict get $target numerator]
+    set factor [expr {[lindex [dict get $target denominator] 0] / [lindex $numerator 0]}]
+    dict set target numerator [elk::poly::scale $numerator $factor]
+    dict set target dc_scale $factor
+    return $target
+}
+
+# The target as the sizing record says it was sized
+proc elk::target::as_sized {target record} {
+    if {![dict exists $record dc_scale]} {
+        return $target
+    }
+    set numerator [elk::poly::scale [dict get $target numerator] [dict get $record dc_scale]]
+    return [dict replace $target numerator $numerator dc_scale [dict get $record dc_scale]]
 }

@@ -29,7 +29,7 @@ The second command sizes the first-release section and prints its pairing candid
     section  zeros  f0d (kHz)       Qd  f0n (kHz)        Qn  gm1 (uS)  gm2 (uS)  gm3 (uS)        k1        k2  C1 (pF)  C2 (pF)
     A        Z1          1000 0.917043    485.822  0.613645        50        50      12.5  0.944091  -2.89785  8.67762  7.29759
 
-With `-o FILE` it also writes the sizing record, once the product check has passed. The views of a cell come from its size record:
+With `-o FILE` it also writes the sizing record, once the product check has passed. A target whose H(0) is not 1 and that has no real pole for the lossy integrator is refused, since every Fig. 2 section has a DC gain of 1; `-dc unity` on `split` or `size` scales its numerator to H(0) = 1 and keeps the factor in the record. The views of a cell come from its size record:
 
     bin/elkbiquadsizer netlist ota_do          # the schematic as SPICE
     bin/elkbiquadsizer bench ota_do ac         # the AC testbench of the OTA, with the bias cell
