@@ -26,7 +26,7 @@ $ bin/elkbiquadsizer size tests/cases/targets/chebyshev4
 elkbiquadsizer: H(0) = 0.944061 (-0.500 dB) is left over: the target has no real pole for a lossy integrator, and every Fig. 2 section has a DC gain of exactly 1. Option -dc unity scales the numerator to H(0) = 1
 $ bin/elkbiquadsizer size tests/cases/targets/chebyshev4 -dc unity | tail -2
 numerator scaled by 1.05925 (+0.500 dB) to H(0) = 1 (-dc unity)
-product check: numerator 0, denominator 3.2e-12, H(0) 2.6e-12 relative (limit 1e-06)
+product check: numerator 0, denominator 1.4e-16, H(0) 0 relative (limit 1e-06)
 ```
 
 ## Roots and factors
