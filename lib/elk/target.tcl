@@ -137,14 +137,16 @@ proc elk::target::parse {text source} {
     return $result
 }
 
+proc elk::target::scaled {target factor} {
+    dict set target numerator [elk::poly::scale [dict get $target numerator] $factor]
+    dict set target dc_scale $factor
+    return $target
+}
+
 # The target with its numerator scaled so that H(0) = 1 (option -dc unity).
 # The factor is kept as dc_scale for the sizing record.
 proc elk::target::unity {target} {
-    set numerator [dict get $target numerator]
-    set factor [expr {[lindex [dict get $target denominator] 0] / [lindex $numerator 0]}]
-    dict set target numerator [elk::poly::scale $numerator $factor]
-    dict set target dc_scale $factor
-    return $target
+    scaled $target [expr {[lindex [dict get $target denominator] 0] / [lindex [dict get $target numerator] 0]}]
 }
 
 # The target as the sizing record says it was sized
@@ -152,6 +154,5 @@ proc elk::target::as_sized {target record} {
     if {![dict exists $record dc_scale]} {
         return $target
     }
-    set numerator [elk::poly::scale [dict get $target numerator] [dict get $record dc_scale]]
-    return [dict replace $target numerator $numerator dc_scale [dict get $record dc_scale]]
+    scaled $target [dict get $record dc_scale]
 }
