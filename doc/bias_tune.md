@@ -65,7 +65,7 @@ The start-up bench (benches/bias_tune_start.sp) ramps both supplies from 0 over 
 
 ## Figures
 
-Rows bias_cell_current, bias_cell_ratio, bias_side_ratio and bias_startup hold the cell at tt, ss and ff, at 3.0 and 5.5 V and at -40 and 125 C. The table comes from `signoff run signoff/biquad_hq.toml` on commit c417e8f, after extraction (parasitics "c"), with the kit's combined models and ngspice 45 with one thread. The cell ratio is the cell's supply current over Itune (1.5 by design), and the side ratio is ota_do's current per side over Itune (2.4 by design), read at its replica outputs.
+Rows bias_cell_current, bias_cell_ratio, bias_side_ratio and bias_startup hold the cell at tt, ss and ff, at 3.0 and 5.5 V and at -40 and 125 C, with the inputs and the outputs OUT, OUTRP and OUTRN of ota_do at 1.5 V, the section's DC level (benches/bias_tune_dc.sp and benches/bias_tune_start.sp). The table comes from `signoff run signoff/biquad_hq.toml` on commit c417e8f, after extraction (parasitics "c"), with the kit's combined models and ngspice 45 with one thread. The cell ratio is the cell's supply current over Itune (1.5 by design), and the side ratio is ota_do's current per side over Itune (2.4 by design), read at its replica outputs.
 
 | point | cell current (uA) | cell ratio at 0.5x, 1x, 2x | side ratio at 0.5x, 1x, 2x | start-up error (%) at 0.5x, 1x, 2x |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ Rows bias_cell_current, bias_cell_ratio, bias_side_ratio and bias_startup hold t
 | ff, 3.0 V, 125 C | 7.57 | 1.523, 1.515, 1.503 | 2.449, 2.444, 2.425 | 0.00013, 0.00020, 0.00027 |
 | ff, 5.5 V, 125 C | 7.93 | 1.612, 1.586, 1.561 | 2.473, 2.460, 2.435 | 0.00010, 0.00025, 0.00033 |
 
-Every row is met. The cell draws 7.53 to 7.93 uA at nominal Itune against the 20 uA budget. The cell ratio stays between 1.4967 and 1.6119 (limits 1.35 and 1.65) and rises with the supply, by up to 7.5 % at half the bias, because the sinks see more drain voltage than the Itune diode. The side ratio stays between 2.4255 and 2.5946 (limits 2.16 and 2.64), above 2.4 at every point and most at ss and half the bias. The start-up error is at most 0.00043 %.
+Every row is met at that level. The cell draws 7.53 to 7.93 uA at nominal Itune against the 20 uA budget. The cell ratio stays between 1.4967 and 1.6119 (limits 1.35 and 1.65) and rises with the supply, by up to 7.5 % at half the bias, because the sinks see more drain voltage than the Itune diode. The side ratio stays between 2.4255 and 2.5946 (limits 2.16 and 2.64), above 2.4 at every point and most at ss and half the bias. The start-up error is at most 0.00043 %.
 
 A branch of the cell that drops out of saturation loses its current, which row bias_cell_ratio sees. The sign-off run plants one such fault, the [[fault]] entry bias_mpct_weak, which gives MPCT L = 20 um and W = 0.42 um in the size record in place of 4 um and 1 um, about 12 times less W/L. VCP must then fall further below VDD to pass Itune/2, and at 3.0 V the supply runs out. A scratch operating point of the schematic netlists at tt, 3.0 V, 125 C (kit's combined models, ngspice 45, one thread, not repeated by any tool) puts VCP at 40.2 mV, so the sink MNP has 40.2 mV across it against a vdsat of 0.146 V. MNP then carries 0.98 uA in place of 2.51 uA, and the cell ratio falls to 1.207 (1.513 unpatched). In the sign-off run on commit c417e8f, row bias_cell_ratio caught the fault with 12 of its 36 values outside, the least being 1.0867 at ss, 3.0 V, 125 C and twice the bias.
 

@@ -4,7 +4,7 @@ ota_do is the symmetrical current-mirror OTA of the section, with a second pair 
 
 | port | direction | description |
 |---|---|---|
-| INP, INN | input | differential input, common mode 1.25 V to 1.75 V |
+| INP, INN | input | differential input. The DC level of every signal node of the section is 1.5 V; 1.25 V to 1.75 V is the range that the signal swings over |
 | OUT | output | main output, gm (INP - INN) |
 | OUTRP, OUTRN | output | replica outputs, 1/k1 times the currents of sides A and B |
 | NB | input | tail gate, the ITUNE line of the bias cell; 12 uA per side at Itune = 5 uA |
@@ -43,7 +43,7 @@ Each PMOS cascode sits in a well of its own with its bulk on its source. Note th
 
 ## Figures
 
-The rows of signoff/biquad_hq.toml hold the OTA at tt, ss and ff, each at 3.0 and 5.5 V and at -40 and 125 C, with the bias cell in the bench and Itune at 0.5x, 1x and 2x of 5 uA. The table comes from `signoff run signoff/biquad_hq.toml` on commit c417e8f, after extraction (parasitics "c"), with the kit's combined models (sky130A/libs.tech/combined under $PDK_ROOT, with the corner's R and C files) and ngspice 45 with one thread. The lag is in degrees at 1 MHz.
+The rows of signoff/biquad_hq.toml hold the OTA at tt, ss and ff, each at 3.0 and 5.5 V and at -40 and 125 C, with the bias cell in the bench and Itune at 0.5x, 1x and 2x of 5 uA. The AC bench of these rows (benches/ota_do_ac.sp) holds the inputs and the outputs OUT, OUTRP and OUTRN at 1.5 V, the section's DC level. The table comes from `signoff run signoff/biquad_hq.toml` on commit c417e8f, after extraction (parasitics "c"), with the kit's combined models (sky130A/libs.tech/combined under $PDK_ROOT, with the corner's R and C files) and ngspice 45 with one thread. The lag is in degrees at 1 MHz.
 
 | point | gm (uS) | gm/go at 0.5x | gm/go | gm/go at 2x | lag at 0.5x | lag | lag at 2x | replica ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The rows of signoff/biquad_hq.toml hold the OTA at tt, ss and ff, each at 3.0 an
 | ff, 5.5 V, -40 C | 42.39 | 5201 | 7464 | 8146 | 0.671 | 0.503 | 0.309 | 1.0586 |
 | ff, 5.5 V, 125 C | 29.92 | 5114 | 6605 | 4722 | 1.153 | 0.972 | 0.843 | 1.0599 |
 
-gm/go is met at every point and bias, least at 3.0 V and 125 C (3493 at half the bias, 3693 at nominal bias and 1075 at twice the bias). Row ota_lag misses at one point, ff, 3.0 V, 125 C, by 0.0125 degree, and tt, 3.0 V, 125 C sits at 0.996 degree. The 2 um mirrors cost this lag: the same doublet with 5/1 um mirrors lags under 0.3 degree on the schematic, but its offset at VOUT is near 104 mV at one sigma. At half the bias the lag passes 1 degree at every 125 C point (stretch row ota_lag_low_bias, up to 1.287 degree), since the nondominant poles follow gm down. Row ota_lag is pending with this figure. The section's pre-distortion of C2/C1 and 1/k1 is made at the trimmed bias from the section's own schematic, so it corrects what lag remains at TT.
+With the inputs and outputs at 1.5 V, gm/go is met at every point and bias, least at 3.0 V and 125 C (3493 at half the bias, 3693 at nominal bias and 1075 at twice the bias). With the inputs and outputs at 1.75 V and twice the bias, gm/go fails row ota_gain_high_bias at 3.0 V and 125 C, because the PMOS output cascodes MCOP, MCRP and MCRN leave saturation (see Over the tuning range). Row ota_lag misses at one point, ff, 3.0 V, 125 C, by 0.0125 degree, and tt, 3.0 V, 125 C sits at 0.996 degree. The 2 um mirrors cost this lag: the same doublet with 5/1 um mirrors lags under 0.3 degree on the schematic, but its offset at VOUT is near 104 mV at one sigma. At half the bias the lag passes 1 degree at every 125 C point (stretch row ota_lag_low_bias, up to 1.287 degree), since the nondominant poles follow gm down. Row ota_lag is pending with this figure. The section's pre-distortion of C2/C1 and 1/k1 is made at the trimmed bias from the section's own schematic, so it corrects what lag remains at TT.
 
 ## The gm window
 
@@ -72,7 +72,7 @@ where s(r) is gm at r times the nominal bias over gm at nominal bias. The study 
 
 ## Over the tuning range
 
-The PMOS triode top of the bias cell sits at 2.5 times under the W/L of the 6/2 um mirror, per unit current. At 3 the study's same candidate kept gm/go at 2x at only 315 on the schematic, because the drop of the triode top grows faster with the current than the mirror's saturation voltage and leaves the output cascodes too little. At 2.5 gm/go holds at half the bias and at twice the bias, as the table shows. The needed Itune runs from 0.678x (ff, 3.0 V, -40 C) to 1.737x (ss, 5.5 V, 125 C) in the study.
+The PMOS triode top of the bias cell sits at 2.5 times under the W/L of the 6/2 um mirror, per unit current. At 3 the study's same candidate kept gm/go at 2x at only 315 on the schematic, because the drop of the triode top grows faster with the current than the mirror's saturation voltage and leaves the output cascodes too little. At 2.5 gm/go holds at half the bias and at twice the bias with the inputs and outputs at 1.5 V, as the table in Figures shows. The needed Itune runs from 0.678x (ff, 3.0 V, -40 C) to 1.737x (ss, 5.5 V, 125 C) in the study.
 
 The saturation survey (Saturation survey of ota_do and bias_tune) checks every device of both cells on the schematic at the 12 points, at 0.5x, 1x and 2x and at input common modes of 1.25, 1.5 and 1.75 V. Every device is saturated at 0.5x and 1x. At twice the bias six devices are short: the PMOS output cascodes MCOP, MCRP and MCRN with the outputs at 1.75 V (by up to 113 mV at ss, 3.0 V, 125 C), the NMOS diode cascode MCNMD at an input common mode of 1.25 V (48 mV at ss, 5.5 V, 125 C) and the tails (8 mV at ss, 3.0 V, -40 C). A drain sweep of MCOP at its worst point puts its knee within 2 mV of its drain voltage, so the survey's margin from the model's vdsat is pessimistic for these cascodes, but they are not saturated branches. The doublet has no centre tail, so the short centre tail of the triplet is gone.
 
