@@ -458,8 +458,8 @@ section.
        on the axis to come back on it, within the same tolerance
      - tests size-5.6 to size-5.8
    * - Y1
-     - The port table gave input common mode 1.25 to 1.75 V; outputs at
-       1.75 V and twice the bias fail row ota_gain_high_bias
+     - Port table gave input common mode 1.25 to 1.75 V; outputs at 1.75 V
+       and twice the bias fail row ota_gain_high_bias
      - medium
-     - Notes state the section's 1.5 V DC level; circuit kept
-     - saturation survey (listed miss survey-6.1)
+     - Notes state the section's 1.5 V DC level; this misses no requirement
+     - test survey-6.1 (a listed miss)

@@ -43,7 +43,7 @@ Each PMOS cascode sits in a well of its own with its bulk on its source. Note th
 
 ## Figures
 
-The rows of signoff/biquad_hq.toml hold the OTA at tt, ss and ff, each at 3.0 and 5.5 V and at -40 and 125 C, with the bias cell in the bench and Itune at 0.5x, 1x and 2x of 5 uA. The AC bench of these rows (benches/ota_do_ac.sp) holds the inputs and the outputs OUT, OUTRP and OUTRN at 1.5 V, the section's DC level. The table comes from `signoff run signoff/biquad_hq.toml` on commit c417e8f, after extraction (parasitics "c"), with the kit's combined models (sky130A/libs.tech/combined under $PDK_ROOT, with the corner's R and C files) and ngspice 45 with one thread. The lag is in degrees at 1 MHz.
+The rows of signoff/biquad_hq.toml hold the OTA at tt, ss and ff, each at 3.0 and 5.5 V and at -40 and 125 C, with the bias cell in the bench and Itune at 0.5x, 1x and 2x of 5 uA. The AC bench of these rows (benches/ota_do_ac.sp) holds the inputs and the outputs OUT, OUTRP and OUTRN at 1.5 V. The table comes from `signoff run signoff/biquad_hq.toml` on commit c417e8f, after extraction (parasitics "c"), with the kit's combined models (sky130A/libs.tech/combined under $PDK_ROOT, with the corner's R and C files) and ngspice 45 with one thread. The lag is in degrees at 1 MHz.
 
 | point | gm (uS) | gm/go at 0.5x | gm/go | gm/go at 2x | lag at 0.5x | lag | lag at 2x | replica ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The rows of signoff/biquad_hq.toml hold the OTA at tt, ss and ff, each at 3.0 an
 | ff, 5.5 V, -40 C | 42.39 | 5201 | 7464 | 8146 | 0.671 | 0.503 | 0.309 | 1.0586 |
 | ff, 5.5 V, 125 C | 29.92 | 5114 | 6605 | 4722 | 1.153 | 0.972 | 0.843 | 1.0599 |
 
-With the inputs and outputs at 1.5 V, gm/go is met at every point and bias, least at 3.0 V and 125 C (3493 at half the bias, 3693 at nominal bias and 1075 at twice the bias). With the inputs and outputs at 1.75 V and twice the bias, gm/go fails row ota_gain_high_bias at 3.0 V and 125 C, because the PMOS output cascodes MCOP, MCRP and MCRN leave saturation (see Over the tuning range). Row ota_lag misses at one point, ff, 3.0 V, 125 C, by 0.0125 degree, and tt, 3.0 V, 125 C sits at 0.996 degree. The 2 um mirrors cost this lag: the same doublet with 5/1 um mirrors lags under 0.3 degree on the schematic, but its offset at VOUT is near 104 mV at one sigma. At half the bias the lag passes 1 degree at every 125 C point (stretch row ota_lag_low_bias, up to 1.287 degree), since the nondominant poles follow gm down. Row ota_lag is pending with this figure. The section's pre-distortion of C2/C1 and 1/k1 is made at the trimmed bias from the section's own schematic, so it corrects what lag remains at TT.
+At 1.5 V gm/go is met at every point and bias, least at 3.0 V and 125 C (3493 at half the bias, 3693 at nominal bias and 1075 at twice the bias). With the inputs and outputs at 1.75 V and twice the bias, gm/go fails row ota_gain_high_bias at 3.0 V and 125 C, because the PMOS output cascodes MCOP, MCRP and MCRN leave saturation (see Over the tuning range). Row ota_lag misses at one point, ff, 3.0 V, 125 C, by 0.0125 degree, and tt, 3.0 V, 125 C sits at 0.996 degree. The 2 um mirrors cost this lag: the same doublet with 5/1 um mirrors lags under 0.3 degree on the schematic, but its offset at VOUT is near 104 mV at one sigma. At half the bias the lag passes 1 degree at every 125 C point (stretch row ota_lag_low_bias, up to 1.287 degree), since the nondominant poles follow gm down. Row ota_lag is pending with this figure. The section's pre-distortion of C2/C1 and 1/k1 is made at the trimmed bias from the section's own schematic, so it corrects what lag remains at TT.
 
 ## The gm window
 
